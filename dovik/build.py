@@ -1,0 +1,73 @@
+"""Build every view of the library into build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cdl import write_cdl
+from .cell import DescriptionError, load_all
+from .generator import LayoutError, generate
+from .geometry import write_gds
+from .lef import write_cell_lef, write_site_lef
+from .mag import write_mag
+from .template import SITE
+from .verilog import write_verilog
+
+VIEWS = ("gds", "mag", "lef", "cdl", "verilog")
+
+
+def port_directions(cell):
+    directions = []
+    for port in cell.ports:
+        if port in cell.inputs:
+            directions.append((port, "INPUT"))
+        elif port in cell.outputs:
+            directions.append((port, "OUTPUT"))
+        else:
+            directions.append((port, "INOUT"))
+    return directions
+
+
+def build_cell(cell, out, source):
+    layout = generate(cell)
+    name = cell.full_name
+    ports = port_directions(cell)
+    write_gds(layout, out / "gds" / f"{name}.gds")
+    write_mag(layout, out / "mag" / f"{name}.mag", ports)
+    write_cell_lef(layout, ports, out / "lef" / f"{name}.lef", source, kind=cell.kind)
+    write_cdl(cell, out / "cdl" / f"{name}.cdl", source)
+    write_verilog(cell, out / "verilog" / f"{name}.v", source)
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
+    parser.add_argument("--out", default="build", help="folder the views are written to")
+    parser.add_argument("names", nargs="*", help="build only these cells (short names)")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    for view in VIEWS:
+        (out / view).mkdir(parents=True, exist_ok=True)
+    write_site_lef(out / "lef" / f"{SITE}.lef")
+    try:
+        cells = load_all(args.cells)
+    except DescriptionError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    for cell in cells:
+        if args.names and cell.name not in args.names:
+            continue
+        source = f"{Path(args.cells).name}/{cell.name}.py"
+        try:
+            layout = build_cell(cell, out, source)
+        except (LayoutError, DescriptionError, ValueError) as error:
+            print(f"build: {cell.name}: {error}", file=sys.stderr)
+            return 1
+        print(f"{cell.full_name}: {layout.width // 460} sites")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,462 @@
+"""Cell descriptions: devices, networks, the stated function and the checks on them."""
+
+import itertools
+import re
+import runpy
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import template
+
+NFET_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"
+MIN_WIDTH = 0.42
+GRID = 0.005
+LENGTH = 0.15
+
+MODELS = {"n": NFET_MODEL, "p": PFET_MODEL}
+DEVICE_NAMES = {"n": "nfet", "p": "pfet"}
+BULKS = {"n": template.PWELL_PIN, "p": template.NWELL_PIN}
+SUPPLY_PORTS = (template.GROUND, template.PWELL_PIN, template.NWELL_PIN, template.POWER)
+KINDS = ("logic", "tap")
+
+# Limits in picometres. Widths are compared as whole picometres, so float noise
+# from arithmetic on widths never decides a grid or limit check.
+PICO = 1_000_000
+MIN_WIDTH_PM = round(MIN_WIDTH * PICO)
+GRID_PM = round(GRID * PICO)
+LENGTH_PM = round(LENGTH * PICO)
+BAND_PM = {
+    "n": (template.NBAND[1] - template.NBAND[0]) * 1000,
+    "p": (template.PBAND[1] - template.PBAND[0]) * 1000,
+}
+
+PORT_NAME = re.compile(r"[A-Z][A-Z0-9_]*")
+CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+
+class DescriptionError(Exception):
+    pass
+
+
+# devices and networks
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    gate: str
+    w: float
+    fingers: int = 1
+    l: float = LENGTH
+    model: str = None
+
+    def __post_init__(self):
+        if self.model is None and self.kind in MODELS:
+            object.__setattr__(self, "model", MODELS[self.kind])
+
+    @property
+    def label(self):
+        return f"{DEVICE_NAMES.get(self.kind, 'device')} {self.gate}"
+
+
+@dataclass(frozen=True)
+class Series:
+    parts: tuple
+
+
+@dataclass(frozen=True)
+class Parallel:
+    parts: tuple
+
+
+def nfet(gate, w, fingers=1, l=LENGTH, model=NFET_MODEL):
+    return Device("n", gate, w, fingers, l, model)
+
+
+def pfet(gate, w, fingers=1, l=LENGTH, model=PFET_MODEL):
+    return Device("p", gate, w, fingers, l, model)
+
+
+def series(*parts):
+    return Series(tuple(parts))
+
+
+def parallel(*parts):
+    return Parallel(tuple(parts))
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: dict
+    pulldown: object = None
+    pullup: object = None
+    kind: str = "logic"
+    tuned: bool = False
+    lattice: object = None
+    shared: tuple = ()
+
+    @property
+    def full_name(self):
+        return template.PREFIX + self.name
+
+    @property
+    def ports(self):
+        if self.kind == "tap":
+            return [template.GROUND, template.POWER]
+        return [*self.inputs, *SUPPLY_PORTS, *self.outputs]
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    gate: str
+    drain: str
+    source: str
+    bulk: str
+    w: float
+    fingers: int
+    l: float
+    model: str
+
+    @property
+    def w_nm(self):
+        return round(self.w * PICO) // 1000
+
+    @property
+    def l_nm(self):
+        return round(self.l * PICO) // 1000
+
+
+# expressions
+
+OPERATORS = ("|", "^", "&")
+TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01](?!\w)|[!&|^()]|\S)")
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+class _Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = TOKEN.findall(text)
+        self.at = 0
+
+    def error(self, reason):
+        return DescriptionError(f"malformed expression {self.text!r}: {reason}")
+
+    def peek(self):
+        return self.tokens[self.at] if self.at < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        self.at += 1
+        return token
+
+    def whole(self):
+        if not self.tokens:
+            raise self.error("it is empty")
+        tree = self.level(0)
+        if self.peek() is not None:
+            raise self.error(f"unexpected {self.peek()!r}")
+        return tree
+
+    def level(self, depth):
+        if depth == len(OPERATORS):
+            return self.unary()
+        operator = OPERATORS[depth]
+        terms = [self.level(depth + 1)]
+        while self.peek() == operator:
+            self.take()
+            terms.append(self.level(depth + 1))
+        return terms[0] if len(terms) == 1 else (operator, tuple(terms))
+
+    def unary(self):
+        token = self.take()
+        if token == "!":
+            return ("!", self.unary())
+        if token == "(":
+            inner = self.level(0)
+            if self.take() != ")":
+                raise self.error("a ( is not closed")
+            return inner
+        if token in ("0", "1"):
+            return int(token)
+        if token is not None and NAME.fullmatch(token):
+            return token
+        raise self.error("it ends early" if token is None else f"unexpected {token!r}")
+
+
+def parse_expression(text):
+    """The tree of an expression: a name, 0 or 1, ("!", tree) or (operator, (trees...))."""
+    if not isinstance(text, str):
+        raise DescriptionError(f"malformed expression {text!r}: not a string")
+    return _Parser(text).whole()
+
+
+def expression_names(tree):
+    if isinstance(tree, str):
+        return {tree}
+    if isinstance(tree, int):
+        return set()
+    if tree[0] == "!":
+        return expression_names(tree[1])
+    return set().union(*map(expression_names, tree[1]))
+
+
+def _value(tree, values):
+    if isinstance(tree, str):
+        if tree not in values:
+            raise DescriptionError(f"no value given for {tree}")
+        return bool(values[tree])
+    if isinstance(tree, int):
+        return bool(tree)
+    if tree[0] == "!":
+        return not _value(tree[1], values)
+    terms = [_value(term, values) for term in tree[1]]
+    if tree[0] == "&":
+        return all(terms)
+    if tree[0] == "|":
+        return any(terms)
+    return sum(terms) % 2 == 1
+
+
+def evaluate(expression, values):
+    """The expression (text or tree) at values, a mapping of name to 0/1 or bool."""
+    tree = parse_expression(expression) if isinstance(expression, str) else expression
+    return _value(tree, values)
+
+
+def conducts(network, values):
+    """Switch level: an nfet conducts with its gate at 1, a pfet with its gate at 0."""
+    if isinstance(network, Device):
+        if network.kind not in MODELS:
+            raise DescriptionError(f"device {network.gate}: kind {network.kind!r} is neither 'n' nor 'p'")
+        if network.gate not in values:
+            raise DescriptionError(f"no value given for {network.gate}")
+        return bool(values[network.gate]) == (network.kind == "n")
+    if isinstance(network, Series):
+        return all(conducts(part, values) for part in network.parts)
+    if isinstance(network, Parallel):
+        return any(conducts(part, values) for part in network.parts)
+    raise DescriptionError(f"{network!r} is not a device, series or parallel group")
+
+
+# checks
+
+def _picometres(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    return round(value * PICO)
+
+
+def _um(picometres):
+    return f"{picometres / PICO:g}"
+
+
+def _devices(network, where):
+    """Every device of a network, depth first, after checking its structure."""
+    if isinstance(network, Device):
+        return [network]
+    if isinstance(network, (Series, Parallel)):
+        group = "series" if isinstance(network, Series) else "parallel"
+        if not isinstance(network.parts, tuple) or not network.parts:
+            raise DescriptionError(f"the {where} has an empty {group} group")
+        return [device for part in network.parts for device in _devices(part, where)]
+    raise DescriptionError(f"the {where} holds {network!r}, which is not a device, series or parallel group")
+
+
+def _device_problem(device, network_kind, where, inputs):
+    label = device.label
+    if device.kind not in MODELS:
+        return f"device {device.gate}: kind {device.kind!r} is neither 'n' nor 'p'"
+    if device.kind != network_kind:
+        return f"{label} is in the {where}, which holds {DEVICE_NAMES[network_kind]}s only"
+    if device.gate not in inputs:
+        return f"{label}: gate {device.gate!r} is not an input"
+    if device.model != MODELS[device.kind]:
+        return f"{label}: model {device.model} is not {MODELS[device.kind]}"
+    if isinstance(device.fingers, bool) or not isinstance(device.fingers, int) or device.fingers < 1:
+        return f"{label}: fingers {device.fingers!r} is not a positive whole number"
+
+    width = _picometres(device.w)
+    if width is None:
+        return f"{label}: finger width {device.w!r} is not a number"
+    if width < MIN_WIDTH_PM:
+        return f"{label}: finger width {_um(width)} um is under {_um(MIN_WIDTH_PM)} um"
+    if width % GRID_PM:
+        return f"{label}: finger width {_um(width)} um is off the {_um(GRID_PM)} um grid"
+    band = BAND_PM[device.kind]
+    if width > band:
+        return f"{label}: finger width {_um(width)} um is over {_um(band)} um, the {DEVICE_NAMES[device.kind]} band"
+
+    length = _picometres(device.l)
+    if length is None:
+        return f"{label}: length {device.l!r} is not a number"
+    if length != LENGTH_PM:
+        return f"{label}: length {_um(length)} um is not {_um(LENGTH_PM)} um"
+    return None
+
+
+def _check_ports(cell, problem):
+    if not isinstance(cell.inputs, (list, tuple)):
+        raise problem(f"inputs {cell.inputs!r} is not a list")
+    if not isinstance(cell.outputs, dict):
+        raise problem(f"outputs {cell.outputs!r} is not a mapping of output to expression")
+    names = [*cell.inputs, *cell.outputs]
+    for port in names:
+        if not isinstance(port, str) or not PORT_NAME.fullmatch(port):
+            raise problem(f"{port!r} is not a port name (upper case, as the kit names them)")
+        if port in SUPPLY_PORTS:
+            raise problem(f"{port} is a supply and cannot be a signal port")
+        if names.count(port) > 1:
+            raise problem(f"port {port} is named twice")
+
+
+def validate(cell):
+    """Stop on anything in the description that the generator or the kit cannot take."""
+    if not isinstance(cell, Cell):
+        raise DescriptionError(f"{cell!r} is not a Cell")
+    if not isinstance(cell.name, str) or not CELL_NAME.fullmatch(cell.name):
+        raise DescriptionError(f"{cell.name!r} is not a cell name (lower case, as in inv_1)")
+
+    def problem(text):
+        return DescriptionError(f"{cell.name}: {text}")
+
+    if cell.kind not in KINDS:
+        raise problem(f"kind {cell.kind!r} is not one of {', '.join(KINDS)}")
+    if not isinstance(cell.tuned, bool):
+        raise problem(f"tuned {cell.tuned!r} is not True or False")
+    _check_ports(cell, problem)
+
+    if cell.kind == "tap":
+        if cell.inputs or cell.outputs or cell.pulldown is not None or cell.pullup is not None:
+            raise problem("a tap cell has no inputs, outputs or networks")
+        return
+
+    # ports and networks
+    if not cell.inputs:
+        raise problem("a logic cell needs at least one input")
+    if len(cell.outputs) != 1:
+        raise problem(f"a logic cell drives exactly one output from its networks, not {len(cell.outputs)}")
+    if cell.pulldown is None or cell.pullup is None:
+        raise problem("a logic cell needs a pull-down and a pull-up")
+    networks = (("n", "pull-down", cell.pulldown), ("p", "pull-up", cell.pullup))
+    used = set()
+    for kind, where, network in networks:
+        try:
+            devices = _devices(network, where)
+        except DescriptionError as error:
+            raise problem(str(error)) from None
+        for device in devices:
+            reason = _device_problem(device, kind, where, cell.inputs)
+            if reason:
+                raise problem(reason)
+            used.add(device.gate)
+    for port in cell.inputs:
+        if port not in used:
+            raise problem(f"input {port} drives no gate")
+
+    # stated function
+    (output, expression), = cell.outputs.items()
+    try:
+        tree = parse_expression(expression)
+    except DescriptionError as error:
+        raise problem(f"output {output}: {error}") from None
+    strangers = sorted(expression_names(tree) - set(cell.inputs))
+    if strangers:
+        raise problem(f"output {output}: the expression names {', '.join(strangers)}, which is not an input")
+
+    # every input vector at switch level
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        values = dict(zip(cell.inputs, bits))
+        level = _value(tree, values)
+        vector = " ".join(f"{port}={bit}" for port, bit in values.items())
+        for _, where, network in networks:
+            wanted = level if where == "pull-up" else not level
+            if conducts(network, values) != wanted:
+                state = "conducts" if not wanted else "is open"
+                raise problem(f"the {where} {state} at {vector}, where {output} = {expression} is {int(level)}")
+
+
+# flat transistor list
+
+def transistors(cell):
+    """Pull-down then pull-up, depth first. In a series group the first part sits at the output.
+
+    Internal nodes are numbered in the order the list first names them, drain before source.
+    """
+    validate(cell)
+    if cell.kind == "tap":
+        return []
+    output = next(iter(cell.outputs))
+    found = []
+
+    def place(part, upper, lower, nodes):
+        if isinstance(part, Device):
+            found.append((part, upper, lower))
+        elif isinstance(part, Parallel):
+            for branch in part.parts:
+                place(branch, upper, lower, nodes)
+        else:
+            for index, branch in enumerate(part.parts):
+                below = lower if index == len(part.parts) - 1 else next(nodes)
+                place(branch, upper, below, nodes)
+                upper = below
+
+    names = {}
+    for network, supply, prefix in ((cell.pulldown, template.GROUND, "n"), (cell.pullup, template.POWER, "p")):
+        start = len(found)
+        place(network, output, supply, ((prefix, index) for index in itertools.count()))
+        for _, upper, lower in found[start:]:
+            for node in (upper, lower):
+                if isinstance(node, tuple) and node not in names:
+                    names[node] = f"{prefix}{sum(key[0] == prefix for key in names) + 1}"
+
+    return [Transistor(f"M{index}", device.kind, device.gate, names.get(upper, upper), names.get(lower, lower),
+                       BULKS[device.kind], device.w, device.fingers, device.l, device.model)
+            for index, (device, upper, lower) in enumerate(found)]
+
+
+# description files
+
+def load_cell(path):
+    """Run one description file and return its validated Cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise DescriptionError(f"{path}: no such description file")
+    try:
+        scope = runpy.run_path(str(path), run_name=f"dovik_description_{path.stem}")
+    except (Exception, SystemExit) as error:
+        raise DescriptionError(f"{path}: {type(error).__name__}: {error}") from error
+
+    cells = list({id(value): value for value in scope.values() if isinstance(value, Cell)}.values())
+    if not cells:
+        raise DescriptionError(f"{path}: defines no Cell")
+    if len(cells) > 1:
+        names = ", ".join(str(cell.name) for cell in cells)
+        raise DescriptionError(f"{path}: defines {len(cells)} Cells ({names}), and a description holds exactly one")
+    try:
+        validate(cells[0])
+    except DescriptionError as error:
+        raise DescriptionError(f"{path}: {error}") from None
+    return cells[0]
+
+
+def load_all(folder="cells"):
+    """Every description in the folder, in file name order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DescriptionError(f"{folder}: no such folder of cell descriptions")
+    paths = sorted(folder.glob("*.py"))
+    if not paths:
+        raise DescriptionError(f"{folder}: holds no cell descriptions")
+    cells = []
+    for path in paths:
+        cell = load_cell(path)
+        # Views and run folders are named after the cell, so the file name must agree.
+        if cell.name != path.stem:
+            raise DescriptionError(f"{path}: describes {cell.name}, but the file is named {path.stem}")
+        cells.append(cell)
+    return cells

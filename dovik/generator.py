@@ -1,0 +1,577 @@
+"""Layout generator for the dovik_12t row."""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+from . import template as T
+from .cell import transistors
+from .geometry import Layout
+from .rules import RULES, half_space
+
+R = RULES
+
+# derived pitches
+CONTACT = R["licon.1"]
+GATE = R["poly.1a"]
+GATE_TO_CONTACT = R["licon.11"]
+CONTACTED_PITCH = GATE + 2 * GATE_TO_CONTACT + CONTACT            # 430
+SERIES_PITCH = GATE + R["poly.2"]                                  # 360
+STEP_PITCH = GATE + R["poly.7"] + R["poly.4"]                      # 475
+END_EXTENSION = GATE // 2 + GATE_TO_CONTACT + CONTACT + R["licon.5a"]   # 340
+LICON_PITCH = CONTACT + R["licon.2"]
+LI_HALF = R["li.1"] // 2
+
+# vertical plan
+LI_RAIL_LOW = T.RAIL_LI_WIDTH // 2
+LI_RAIL_HIGH = T.HEIGHT - T.RAIL_LI_WIDTH // 2
+PAD_LICON = T.POLY_CONTACT_ROW
+PAD_POLY = (PAD_LICON[0] - R["licon.8a"], PAD_LICON[1] + R["licon.8a"])
+PIN_TRACK_Y = T.H_TRACK_OFFSET + 4 * T.TRACK_PITCH                 # 1530
+PAD_LI = (PIN_TRACK_Y - CONTACT // 2, PAD_LICON[1] + R["li.5"])     # 1445 to 1800
+N_LI_TOP = PAD_LI[0] - R["li.3"]                                   # 1275
+P_LI_BOTTOM = PAD_LI[1] + R["li.3"]                                # 1970
+STRAP = R["li.1"]
+NPC_STRIP = (PAD_LICON[0] - R["npc.enclosure"], PAD_LICON[1] + R["npc.enclosure"])
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    kind: str                 # "n" or "p"
+    nets: list                # net of each node column
+    widths: list              # finger width of each gate column, nm
+    align: str = "rail"       # diffusion against the rail side or the gap side
+    contacted: list = field(default_factory=list)
+
+
+@dataclass
+class Plan:
+    gates: list               # input of each gate column
+    nrow: Row
+    prow: Row
+
+
+# ordering
+
+def _edges(devices):
+    edges = []
+    for device in devices:
+        for finger in range(device.fingers):
+            edges.append((device.gate, device.drain, device.source, int(round(device.w * 1000))))
+    return edges
+
+
+def _trails(edges, labels):
+    """Every trail through all edges whose gate sequence is `labels`, as node lists."""
+    results = []
+
+    def walk(node, used, nodes, widths, position):
+        if position == len(labels):
+            results.append((list(nodes), list(widths)))
+            return
+        for index, (gate, a, b, width) in enumerate(edges):
+            if index in used or gate != labels[position]:
+                continue
+            for start, end in ((a, b), (b, a)):
+                if node is not None and start != node:
+                    continue
+                used.add(index)
+                if node is None:
+                    nodes.append(start)
+                nodes.append(end)
+                widths.append(width)
+                walk(end, used, nodes, widths, position + 1)
+                widths.pop()
+                nodes.pop()
+                if node is None:
+                    nodes.pop()
+                used.discard(index)
+    walk(None, set(), [], [], 0)
+    return results
+
+
+def plans(cell):
+    devices = transistors(cell)
+    nedges = _edges([d for d in devices if d.kind == "n"])
+    pedges = _edges([d for d in devices if d.kind == "p"])
+    if sorted(e[0] for e in nedges) != sorted(e[0] for e in pedges):
+        raise LayoutError(f"{cell.name}: the pull-down and pull-up need the same gate columns")
+    seen = set()
+    for labels in sorted(set(itertools.permutations([e[0] for e in nedges]))):
+        for nnodes, nwidths in _trails(nedges, labels):
+            for pnodes, pwidths in _trails(pedges, labels):
+                key = (labels, tuple(nnodes), tuple(pnodes), tuple(nwidths), tuple(pwidths))
+                if key in seen:
+                    continue
+                seen.add(key)
+                yield Plan(list(labels), Row("n", nnodes, nwidths), Row("p", pnodes, pwidths))
+
+
+# one attempt
+
+ALIGNS = [(n, p) for n in ("rail", "center", "gap") for p in ("rail", "center", "gap")]
+
+
+class Attempt:
+    def __init__(self, cell, plan, sites, offset):
+        self.cell = cell
+        self.plan = plan
+        self.sites = sites
+        self.offset = offset
+        self.width = T.cell_width(sites)
+        self.outputs = list(cell.outputs)
+        self.layout = Layout(cell.full_name, self.width, T.HEIGHT)
+
+    # columns
+
+    def columns(self):
+        plan = self.plan
+        count = len(plan.gates)
+        for row in (plan.nrow, plan.prow):
+            row.contacted = [self.needs_contact(row, i) for i in range(count + 1)]
+        gate_x = [self.offset + END_EXTENSION]
+        for i in range(1, count):
+            contacted = plan.nrow.contacted[i] or plan.prow.contacted[i]
+            pitch = CONTACTED_PITCH if contacted else SERIES_PITCH
+            if plan.nrow.widths[i - 1] != plan.nrow.widths[i] or plan.prow.widths[i - 1] != plan.prow.widths[i]:
+                pitch = max(pitch, STEP_PITCH)
+            gate_x.append(gate_x[-1] + pitch)
+        node_x = [gate_x[0] - END_EXTENSION + R["licon.5a"] + CONTACT // 2]
+        node_x += [(gate_x[i - 1] + gate_x[i]) // 2 for i in range(1, count)]
+        node_x.append(gate_x[-1] + END_EXTENSION - R["licon.5a"] - CONTACT // 2)
+        self.gate_x = gate_x
+        self.node_x = node_x
+        self.diff_x = (gate_x[0] - END_EXTENSION, gate_x[-1] + END_EXTENSION)
+        if self.diff_x[1] > self.width - half_space("difftap.3"):
+            raise LayoutError("diffusion does not fit")
+        for x in gate_x:
+            if x % 5:
+                raise LayoutError("gate off grid")
+
+    def needs_contact(self, row, i):
+        net = row.nets[i]
+        if net in T.SUPPLIES or net in self.outputs:
+            return True
+        return row.nets.count(net) > 1 or i in (0, len(row.nets) - 1)
+
+    # vertical ranges of each device
+
+    def device_y(self, row, width):
+        if row.kind == "n":
+            low, high = T.NBAND
+        else:
+            low, high = T.PBAND
+        if width > high - low:
+            raise LayoutError("finger over its band")
+        if row.align == "center":
+            middle = (low + high) // 2
+            bottom = (middle - width // 2) // 5 * 5
+            return (bottom, bottom + width)
+        toward_low = (row.kind == "n") == (row.align == "rail")
+        return (low, low + width) if toward_low else (high - width, high)
+
+    # straps
+
+    def straps(self, row):
+        """Nets of the row with more than one contacted column, as x intervals."""
+        rail_net = T.GROUND if row.kind == "n" else T.POWER
+        spans = {}
+        for i, net in enumerate(row.nets):
+            if not row.contacted[i] or net == rail_net:
+                continue
+            spans.setdefault(net, []).append(self.node_x[i])
+        result = {}
+        for net, xs in spans.items():
+            if net in self.outputs:
+                xs = xs + [self.bar_x[net]]
+            if max(xs) - min(xs) > 90 or len(self.node_columns(row, net)) > 1:
+                result[net] = (min(xs), max(xs))
+        return result
+
+    def node_columns(self, row, net):
+        return [i for i, n in enumerate(row.nets) if n == net and row.contacted[i]]
+
+    def strap_side(self, row, net):
+        if net in self.outputs:
+            return "gap"
+        return "gap" if row.align == "rail" else "rail"
+
+    def strap_y(self, row, side):
+        if row.kind == "n":
+            if side == "gap":
+                return (N_LI_TOP - STRAP, N_LI_TOP)
+            low = LI_RAIL_LOW + R["li.3"]
+            return (low, low + STRAP)
+        if side == "gap":
+            return (P_LI_BOTTOM, P_LI_BOTTOM + STRAP)
+        high = LI_RAIL_HIGH - R["li.3"]
+        return (high - STRAP, high)
+
+    # gap row
+
+    def place_gap(self):
+        """Pads and output bars along the gap row, left to right, nearest their gates first."""
+        pads = []
+        for net in self.cell.inputs:
+            lines = [self.gate_x[i] for i, g in enumerate(self.plan.gates) if g == net]
+            pads.append((net, lines))
+        pads.sort(key=lambda pad: min(pad[1]))
+        bars = []
+        for net in self.outputs:
+            cols = [self.node_x[i] for row in (self.plan.nrow, self.plan.prow)
+                    for i in self.node_columns(row, net)]
+            bars.append((net, cols))
+        tracks = T.v_tracks(self.width)
+        lines_all = list(zip(self.gate_x, self.plan.gates))
+        li_edge = (half_space("li.3"), self.width - half_space("li.3"))
+        poly_edge = (half_space("poly.2"), self.width - half_space("poly.2"))
+        pad_half = CONTACT // 2 + R["licon.8"]
+
+        def pad_candidates(net, anchors):
+            low, high = min(anchors), max(anchors)
+            found = []
+            for shift in range(-320, 325, 5):
+                xp = (low + high) // 2 + shift
+                poly = (min(xp - pad_half, low - GATE // 2), max(xp + pad_half, high + GATE // 2))
+                if poly[0] < poly_edge[0] or poly[1] > poly_edge[1]:
+                    continue
+                if any(g != net and gap_between(poly, (x - GATE // 2, x + GATE // 2)) < R["poly.2"]
+                       for x, g in lines_all):
+                    continue
+                for t in tracks:
+                    if abs(t - xp) > 320:
+                        continue
+                    li = (min(xp, t) - LI_HALF, max(xp, t) + LI_HALF)
+                    if li[0] < li_edge[0] or li[1] > li_edge[1]:
+                        continue
+                    found.append((abs(shift) + abs(t - xp), ("pad", net, xp, li, poly)))
+            found.sort(key=lambda c: (c[0], c[1][2]))
+            return [c[1] for c in found]
+
+        def bar_candidates(net, anchors):
+            found = []
+            for x in range(li_edge[0] + LI_HALF, li_edge[1] - LI_HALF + 5, 5):
+                found.append((min(abs(x - a) for a in anchors), ("bar", net, x, (x - LI_HALF, x + LI_HALF), None)))
+            found.sort(key=lambda c: (c[0], c[1][2]))
+            return [c[1] for c in found]
+
+        solutions = []
+        for order in self.gap_orders(pads, bars):
+            lists = [pad_candidates(*item[1:]) if item[0] == "pad" else bar_candidates(*item[1:])
+                     for item in order]
+            failed = set()
+
+            def search(index, li_right, poly_right):
+                if index == len(lists):
+                    return []
+                key = (index, li_right, poly_right)
+                if key in failed:
+                    return None
+                for cand in lists[index]:
+                    _, net, x, li, poly = cand
+                    if li[0] - li_right < R["li.3"]:
+                        continue
+                    if poly and poly[0] - poly_right < R["poly.2"]:
+                        continue
+                    rest = search(index + 1, li[1], poly[1] if poly else poly_right)
+                    if rest is not None:
+                        return [cand] + rest
+                failed.add(key)
+                return None
+
+            placed = search(0, -10**6, -10**6)
+            if placed:
+                cost = sum(abs(c[2] - (sum(o[2]) / len(o[2]))) for c, o in zip(placed, order))
+                solutions.append((cost, len(solutions), placed))
+        if not solutions:
+            raise LayoutError("gap row does not fit")
+        return [placed for _, _, placed in sorted(solutions)]
+
+    def gap_orders(self, pads, bars):
+        """Pads keep their gate order; each output bar may sit in any slot between them."""
+        orders = [[("pad",) + pad for pad in pads]]
+        for net, cols in bars:
+            grown = []
+            for order in orders:
+                for slot in range(len(order) + 1):
+                    grown.append(order[:slot] + [("bar", net, cols)] + order[slot:])
+            orders = grown
+        return orders
+
+    # drawing
+
+    def build(self, aligns=ALIGNS):
+        self.columns()
+        errors = []
+        for nalign, palign in aligns:
+            for placed in self.place_gap():
+                self.plan.nrow.align, self.plan.prow.align = nalign, palign
+                self.layout = Layout(self.cell.full_name, self.width, T.HEIGHT)
+                self.gap_items = placed
+                self.bar_x = {c[1]: c[2] for c in placed if c[0] == "bar"}
+                try:
+                    return self.draw()
+                except LayoutError as error:
+                    errors.append(str(error))
+        raise LayoutError(errors[0] if errors else "nothing tried")
+
+    def draw(self):
+        self.draw_frame()
+        nstraps = self.straps(self.plan.nrow)
+        pstraps = self.straps(self.plan.prow)
+        self.check_blocking(self.plan.nrow, nstraps)
+        self.check_blocking(self.plan.prow, pstraps)
+        attach = {}
+        for row, straps in ((self.plan.nrow, nstraps), (self.plan.prow, pstraps)):
+            self.draw_row(row, straps, attach)
+        self.draw_gates()
+        self.draw_gap(attach)
+        return self.layout
+
+    def check_blocking(self, row, straps):
+        rail_net = T.GROUND if row.kind == "n" else T.POWER
+        for net, (x0, x1) in straps.items():
+            side = self.strap_side(row, net)
+            span = (x0 - LI_HALF, x1 + LI_HALF)
+            for i, other in enumerate(row.nets):
+                if other == net or not row.contacted[i]:
+                    continue
+                x = self.node_x[i]
+                if gap_between(span, (x - LI_HALF, x + LI_HALF)) >= R["li.3"]:
+                    continue
+                if side == "rail" and other == rail_net:
+                    raise LayoutError("supply blocked by a strap")
+                if side == "gap" and other in self.outputs:
+                    raise LayoutError("output blocked by a strap")
+            for other, (o0, o1) in straps.items():
+                if other != net and self.strap_side(row, other) == side and \
+                        gap_between(span, (o0 - LI_HALF, o1 + LI_HALF)) < R["li.3"]:
+                    raise LayoutError("straps overlap")
+            for bar_net, bx in self.bar_x.items():
+                if bar_net != net and side == "gap" and \
+                        gap_between(span, (bx - LI_HALF, bx + LI_HALF)) < R["li.3"]:
+                    raise LayoutError("bar crosses a strap")
+
+    def draw_frame(self):
+        layout = self.layout
+        w, h = self.width, T.HEIGHT
+        layout.add("boundary", 0, 0, w, h)
+        layout.add("areaid.sc", 0, 0, w, h)
+        layout.add("nwell", 0, T.WELL_EDGE, w, h + T.WELL_OVERHANG)
+        layout.add("nsdm", 0, -T.IMPLANT_OVERHANG, w, T.WELL_EDGE)
+        layout.add("lvtn", 0, -T.IMPLANT_OVERHANG, w, T.WELL_EDGE)
+        layout.add("psdm", 0, T.WELL_EDGE, w, h + T.IMPLANT_OVERHANG)
+        layout.add("npc", 0, NPC_STRIP[0], w, NPC_STRIP[1])
+        draw_rails(layout, w)
+        layout.pin(T.NWELL_PIN, "nwell", 145, LI_RAIL_HIGH, 315, LI_RAIL_HIGH + T.RAIL_LI_WIDTH, use="POWER", direction="INOUT")
+        layout.pin(T.PWELL_PIN, "pwell", 145, -LI_RAIL_LOW, 315, LI_RAIL_LOW, use="GROUND", direction="INOUT")
+
+    def draw_row(self, row, straps, attach):
+        layout = self.layout
+        count = len(self.plan.gates)
+        rail_net = T.GROUND if row.kind == "n" else T.POWER
+        ys = [self.device_y(row, w) for w in row.widths]
+        self.row_y = getattr(self, "row_y", {})
+        self.row_y[row.kind] = ys
+
+        # diffusion
+        for i in range(count):
+            left = self.diff_x[0] if i == 0 else self.node_x[i]
+            right = self.diff_x[1] if i == count - 1 else self.node_x[i + 1]
+            if i > 0 and row.widths[i - 1] != row.widths[i]:
+                left = self.step_x(i - 1, i, row)
+            if i < count - 1 and row.widths[i] != row.widths[i + 1]:
+                right = self.step_x(i, i + 1, row)
+            layout.add("diff", left, ys[i][0], right, ys[i][1])
+
+        # contacts
+        strap_rects = {}
+        for net, (x0, x1) in straps.items():
+            y0, y1 = self.strap_y(row, self.strap_side(row, net))
+            strap_rects[net] = (x0 - LI_HALF, y0, x1 + LI_HALF, y1)
+        for i, net in enumerate(row.nets):
+            if not row.contacted[i]:
+                continue
+            x = self.node_x[i]
+            neighbours = [ys[j] for j in (i - 1, i) if 0 <= j < count]
+            low = max(y[0] for y in neighbours) + R["licon.5c"]
+            high = min(y[1] for y in neighbours) - R["licon.5c"]
+            if row.kind == "n":
+                high = min(high, N_LI_TOP - R["li.5"])
+                if net != rail_net:
+                    low = max(low, LI_RAIL_LOW + R["li.3"] + R["li.5"])
+            else:
+                low = max(low, P_LI_BOTTOM + R["li.5"])
+                if net != rail_net:
+                    high = min(high, LI_RAIL_HIGH - R["li.3"] - R["li.5"])
+            for other, rect in strap_rects.items():
+                if other == net or not (rect[0] - R["li.3"] < x + LI_HALF and x - LI_HALF < rect[2] + R["li.3"]):
+                    continue
+                if rect[1] > (low + high) / 2:
+                    high = min(high, rect[1] - R["li.3"] - R["li.5"])
+                else:
+                    low = max(low, rect[3] + R["li.3"] + R["li.5"])
+            number = (high - low + R["licon.2"]) // LICON_PITCH
+            if number < 1:
+                raise LayoutError(f"no room for a contact on {net}")
+            span = number * LICON_PITCH - R["licon.2"]
+            start = low + ((high - low - span) // 2) // 5 * 5
+            if net == rail_net:
+                start = low if row.kind == "n" else high - span
+            for k in range(number):
+                y = start + k * LICON_PITCH
+                layout.add("licon", x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+            li_low, li_high = start - R["li.5"], start + span + R["li.5"]
+            if net == rail_net:
+                if row.kind == "n":
+                    li_low = 0
+                else:
+                    li_high = T.HEIGHT
+            if net in strap_rects:
+                rect = strap_rects[net]
+                li_low, li_high = min(li_low, rect[1]), max(li_high, rect[3])
+            layout.add("li", x - LI_HALF, li_low, x + LI_HALF, li_high, net=net)
+            attach.setdefault(net, {}).setdefault(row.kind, []).append((x, li_low, li_high))
+        for net, rect in strap_rects.items():
+            layout.add("li", *rect, net=net)
+            attach.setdefault(net, {}).setdefault(row.kind + "strap", []).append(rect)
+
+    def step_x(self, left, right, row):
+        wide_left = row.widths[left] > row.widths[right]
+        if wide_left:
+            return self.gate_x[left] + GATE // 2 + R["poly.7"]
+        return self.gate_x[right] - GATE // 2 - R["poly.7"]
+
+    def draw_gates(self):
+        layout = self.layout
+        nys = self.row_y["n"]
+        pys = self.row_y["p"]
+        for i, x in enumerate(self.gate_x):
+            layout.add("poly", x - GATE // 2, nys[i][0] - R["poly.8"], x + GATE // 2, pys[i][1] + R["poly.8"])
+
+    def draw_gap(self, attach):
+        layout = self.layout
+        for kind, net, xp, li, poly in self.gap_items:
+            if kind == "pad":
+                layout.add("poly", poly[0], PAD_POLY[0], poly[1], PAD_POLY[1])
+                layout.add("licon", xp - CONTACT // 2, PAD_LICON[0], xp + CONTACT // 2, PAD_LICON[1])
+                layout.add("li", li[0], PAD_LI[0], li[1], PAD_LI[1], net=net)
+                track = min(T.v_tracks(self.width), key=lambda t: (not li[0] + LI_HALF <= t <= li[1] - LI_HALF, abs(t - xp)))
+                half = R["ct.1"] // 2
+                layout.pin(net, "li", track - half, PIN_TRACK_Y - half, track + half, PIN_TRACK_Y + half)
+                continue
+            ends = attach.get(net, {})
+            low = self.bar_end(ends, "n", xp)
+            high = self.bar_end(ends, "p", xp)
+            layout.add("li", xp - LI_HALF, low, xp + LI_HALF, high, net=net)
+        for net in self.outputs:
+            self.output_pin(net)
+
+    def output_pin(self, net):
+        """The output pin is the first li shape of the net that holds an mcon on a track crossing."""
+        half = R["ct.1"] // 2
+        for rect in self.layout.nets[net]:
+            if rect.layer != "li":
+                continue
+            for x in T.v_tracks(self.width):
+                for y in T.h_tracks()[1:-1]:
+                    if rect.x0 <= x - half and x + half <= rect.x1 and rect.y0 <= y - half and y + half <= rect.y1:
+                        self.layout.pin(net, "li", x - half, y - half, x + half, y + half, direction="OUTPUT")
+                        return
+        raise LayoutError(f"output {net} covers no track crossing")
+
+    def bar_end(self, ends, kind, x):
+        straps = ends.get(kind + "strap", [])
+        for rect in straps:
+            if rect[0] <= x - LI_HALF and x + LI_HALF <= rect[2]:
+                return rect[1] if kind == "n" else rect[3]
+        for cx, low, high in ends.get(kind, []):
+            if abs(cx - x) <= 90:
+                return high - STRAP if kind == "n" else low + STRAP
+        raise LayoutError(f"output bar at {x} reaches nothing in the {kind} row")
+
+
+def gap_between(a, b):
+    return max(a[0], b[0]) - min(a[1], b[1])
+
+
+def draw_rails(layout, width):
+    half = T.RAIL_M1_WIDTH // 2
+    for net, y in ((T.GROUND, 0), (T.POWER, T.HEIGHT)):
+        layout.add("met1", 0, y - half, width, y + half, net=net)
+        layout.add("li", 0, y - T.RAIL_LI_WIDTH // 2, width, y + T.RAIL_LI_WIDTH // 2, net=net)
+        for x in T.v_tracks(width):
+            layout.add("mcon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+        use = "GROUND" if net == T.GROUND else "POWER"
+        layout.pin(net, "met1", 0, y - half, width, y + half, use=use, direction="INOUT")
+
+
+def generate(cell):
+    if cell.kind == "tap":
+        return generate_tap(cell)
+    best = None
+    errors = []
+    all_plans = list(plans(cell))
+    count = len(all_plans[0].gates)
+    least = END_EXTENSION * 2 + SERIES_PITCH * (count - 1) + 2 * half_space("difftap.3")
+    first = max(1, math.ceil(least / T.SITE_WIDTH))
+    for sites in range(first, first + 3):
+        for plan in all_plans:
+            for offset in range(half_space("difftap.3"), half_space("difftap.3") + T.SITE_WIDTH, 5):
+                attempt = Attempt(cell, Plan(plan.gates, Row("n", plan.nrow.nets, plan.nrow.widths),
+                                             Row("p", plan.prow.nets, plan.prow.widths)), sites, offset)
+                try:
+                    layout = attempt.build()
+                except LayoutError as error:
+                    errors.append(str(error))
+                    continue
+                if best is None or li_area(layout) < best[0]:
+                    best = (li_area(layout), layout)
+                break
+        if best:
+            return best[1]
+    reasons = sorted(set(errors))
+    raise LayoutError(f"{cell.name}: no layout fits ({'; '.join(reasons[:6])})")
+
+
+def li_area(layout):
+    return sum(r.width * r.height for r in layout.rects if r.layer == "li")
+
+
+def generate_tap(cell):
+    width = T.SITE_WIDTH
+    layout = Layout(cell.full_name, width, T.HEIGHT)
+    h = T.HEIGHT
+    layout.add("boundary", 0, 0, width, h)
+    layout.add("areaid.sc", 0, 0, width, h)
+    # the well runs past both side edges so that the well tap is enclosed at the end of a row
+    layout.add("nwell", -T.WELL_OVERHANG, T.WELL_EDGE, width + T.WELL_OVERHANG, h + T.WELL_OVERHANG)
+    layout.add("lvtn", 0, -T.IMPLANT_OVERHANG, width, T.WELL_EDGE)
+    draw_rails(layout, width)
+    x0, x1 = 145, 315
+
+    # substrate tap
+    ptap = (330, 760)
+    enclosure = R["nsd.5a"]
+    layout.add("tap", x0, ptap[0], x1, ptap[1])
+    layout.add("psdm", 0, T.IMPLANT_OVERHANG, width, ptap[1] + enclosure)
+    layout.add("nsdm", 0, -T.IMPLANT_OVERHANG, width, T.IMPLANT_OVERHANG)
+    layout.add("nsdm", 0, ptap[1] + enclosure, width, T.WELL_EDGE)
+    middle = (ptap[0] + ptap[1]) // 2 // 5 * 5
+    layout.add("licon", x0, middle - CONTACT // 2, x1, middle + CONTACT // 2)
+    layout.add("li", x0, 0, x1, middle + CONTACT // 2 + R["li.5"], net=T.GROUND)
+
+    # well tap
+    ntap = (3300, 3720)
+    layout.add("tap", x0, ntap[0], x1, ntap[1])
+    layout.add("nsdm", 0, ntap[0] - enclosure, width, h - T.IMPLANT_OVERHANG)
+    layout.add("psdm", 0, T.WELL_EDGE, width, ntap[0] - enclosure)
+    layout.add("psdm", 0, h - T.IMPLANT_OVERHANG, width, h + T.IMPLANT_OVERHANG)
+    middle = (ntap[0] + ntap[1]) // 2 // 5 * 5
+    layout.add("licon", x0, middle - CONTACT // 2, x1, middle + CONTACT // 2)
+    layout.add("li", x0, middle - CONTACT // 2 - R["li.5"], x1, h, net=T.POWER)
+    return layout
