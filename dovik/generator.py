@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from . import template as T
 from .cell import transistors
 from .geometry import Layout
+from .primitives import RoomError, contact_stack, fold, mcon_row, poly_contact
 from .rules import RULES, half_space
 
 R = RULES
@@ -58,37 +59,34 @@ class Plan:
 # ordering
 
 def _edges(devices):
-    edges = []
-    for device in devices:
-        for finger in range(device.fingers):
-            edges.append((device.gate, device.drain, device.source, int(round(device.w * 1000))))
-    return edges
+    return [(d.gate, d.drain, d.source, int(round(d.w * 1000)), d.fingers) for d in devices]
 
 
 def _trails(edges, labels):
-    """Every trail through all edges whose gate sequence is `labels`, as node lists."""
+    """Every trail through all devices whose gate sequence is `labels`, as node and width lists.
+
+    A device with several fingers is folded, so it takes as many gate columns in a row.
+    """
     results = []
 
     def walk(node, used, nodes, widths, position):
         if position == len(labels):
             results.append((list(nodes), list(widths)))
             return
-        for index, (gate, a, b, width) in enumerate(edges):
+        for index, (gate, a, b, width, fingers) in enumerate(edges):
             if index in used or gate != labels[position]:
                 continue
-            for start, end in ((a, b), (b, a)):
+            for start, other in ((a, b), (b, a)):
                 if node is not None and start != node:
                     continue
+                folded = fold(start, other, fingers)
                 used.add(index)
-                if node is None:
-                    nodes.append(start)
-                nodes.append(end)
-                widths.append(width)
-                walk(end, used, nodes, widths, position + 1)
-                widths.pop()
-                nodes.pop()
-                if node is None:
-                    nodes.pop()
+                added = folded if node is None else folded[1:]
+                nodes.extend(added)
+                widths.extend([width] * fingers)
+                walk(folded[-1], used, nodes, widths, position + 1)
+                del widths[len(widths) - fingers:]
+                del nodes[len(nodes) - len(added):]
                 used.discard(index)
     walk(None, set(), [], [], 0)
     return results
@@ -98,17 +96,18 @@ def plans(cell):
     devices = transistors(cell)
     nedges = _edges([d for d in devices if d.kind == "n"])
     pedges = _edges([d for d in devices if d.kind == "p"])
-    if sorted(e[0] for e in nedges) != sorted(e[0] for e in pedges):
-        raise LayoutError(f"{cell.name}: the pull-down and pull-up need the same gate columns")
+    if sorted((e[0], e[4]) for e in nedges) != sorted((e[0], e[4]) for e in pedges):
+        raise LayoutError(f"{cell.name}: every input needs the same fingers in the pull-down and pull-up")
     seen = set()
     for labels in sorted(set(itertools.permutations([e[0] for e in nedges]))):
         for nnodes, nwidths in _trails(nedges, labels):
             for pnodes, pwidths in _trails(pedges, labels):
-                key = (labels, tuple(nnodes), tuple(pnodes), tuple(nwidths), tuple(pwidths))
+                columns = [g for label in labels for g in [label] * next(e[4] for e in nedges if e[0] == label)]
+                key = (tuple(columns), tuple(nnodes), tuple(pnodes), tuple(nwidths), tuple(pwidths))
                 if key in seen:
                     continue
                 seen.add(key)
-                yield Plan(list(labels), Row("n", nnodes, nwidths), Row("p", pnodes, pwidths))
+                yield Plan(columns, Row("n", nnodes, nwidths), Row("p", pnodes, pwidths))
 
 
 # one attempt
@@ -415,17 +414,13 @@ class Attempt:
                     high = min(high, rect[1] - R["li.3"] - R["li.5"])
                 else:
                     low = max(low, rect[3] + R["li.3"] + R["li.5"])
-            number = (high - low + R["licon.2"]) // LICON_PITCH
-            if number < 1:
-                raise LayoutError(f"no room for a contact on {net}")
-            span = number * LICON_PITCH - R["licon.2"]
-            start = low + ((high - low - span) // 2) // 5 * 5
+            anchor = "middle"
             if net == rail_net:
-                start = low if row.kind == "n" else high - span
-            for k in range(number):
-                y = start + k * LICON_PITCH
-                layout.add("licon", x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-            li_low, li_high = start - R["li.5"], start + span + R["li.5"]
+                anchor = "low" if row.kind == "n" else "high"
+            try:
+                li_low, li_high = contact_stack(layout, x, low, high, anchor)
+            except RoomError:
+                raise LayoutError(f"no room for a contact on {net}") from None
             if net == rail_net:
                 if row.kind == "n":
                     li_low = 0
@@ -457,8 +452,8 @@ class Attempt:
         layout = self.layout
         for kind, net, xp, li, poly in self.gap_items:
             if kind == "pad":
-                layout.add("poly", poly[0], PAD_POLY[0], poly[1], PAD_POLY[1])
-                layout.add("licon", xp - CONTACT // 2, PAD_LICON[0], xp + CONTACT // 2, PAD_LICON[1])
+                lines = [x for x, g in zip(self.gate_x, self.plan.gates) if g == net]
+                poly_contact(layout, xp, PAD_LICON, (min(lines) - GATE // 2, max(lines) + GATE // 2), net)
                 layout.add("li", li[0], PAD_LI[0], li[1], PAD_LI[1], net=net)
                 track = min(T.v_tracks(self.width), key=lambda t: (not li[0] + LI_HALF <= t <= li[1] - LI_HALF, abs(t - xp)))
                 half = R["ct.1"] // 2
@@ -504,8 +499,7 @@ def draw_rails(layout, width):
     for net, y in ((T.GROUND, 0), (T.POWER, T.HEIGHT)):
         layout.add("met1", 0, y - half, width, y + half, net=net)
         layout.add("li", 0, y - T.RAIL_LI_WIDTH // 2, width, y + T.RAIL_LI_WIDTH // 2, net=net)
-        for x in T.v_tracks(width):
-            layout.add("mcon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+        mcon_row(layout, y, T.v_tracks(width))
         use = "GROUND" if net == T.GROUND else "POWER"
         layout.pin(net, "met1", 0, y - half, width, y + half, use=use, direction="INOUT")
 
