@@ -18,7 +18,8 @@ GATE = R["poly.1a"]
 GATE_TO_CONTACT = R["licon.11"]
 CONTACTED_PITCH = GATE + 2 * GATE_TO_CONTACT + CONTACT            # 430
 SERIES_PITCH = GATE + R["poly.2"]                                  # 360
-STEP_PITCH = GATE + R["poly.7"] + R["poly.4"]                      # 475
+# rounded up to 10 nm so that the contact column between the gates stays on the 5 nm grid
+STEP_PITCH = -(-(GATE + R["poly.7"] + R["poly.4"]) // 10) * 10      # 480
 END_EXTENSION = GATE // 2 + GATE_TO_CONTACT + CONTACT + R["licon.5a"]   # 340
 LICON_PITCH = CONTACT + R["licon.2"]
 LI_HALF = R["li.1"] // 2
@@ -510,11 +511,14 @@ def generate(cell):
     best = None
     errors = []
     all_plans = list(plans(cell))
-    count = len(all_plans[0].gates)
-    least = END_EXTENSION * 2 + SERIES_PITCH * (count - 1) + 2 * half_space("difftap.3")
-    first = max(1, math.ceil(least / T.SITE_WIDTH))
+    if not all_plans:
+        raise LayoutError(f"{cell.name}: the pull-down and pull-up share no gate order")
+    least = {id(plan): least_sites(cell, plan) for plan in all_plans}
+    first = min(least.values())
     for sites in range(first, first + 3):
         for plan in all_plans:
+            if least[id(plan)] > sites:
+                continue
             for offset in range(half_space("difftap.3"), half_space("difftap.3") + T.SITE_WIDTH, 5):
                 attempt = Attempt(cell, Plan(plan.gates, Row("n", plan.nrow.nets, plan.nrow.widths),
                                              Row("p", plan.prow.nets, plan.prow.widths)), sites, offset)
@@ -530,6 +534,14 @@ def generate(cell):
             return best[1]
     reasons = sorted(set(errors))
     raise LayoutError(f"{cell.name}: no layout fits ({'; '.join(reasons[:6])})")
+
+
+def least_sites(cell, plan):
+    """Sites that the diffusion of a plan needs with its gate pitches and edge spacing."""
+    attempt = Attempt(cell, plan, 10**6, half_space("difftap.3"))
+    attempt.columns()
+    length = attempt.diff_x[1] - attempt.diff_x[0] + 2 * half_space("difftap.3")
+    return math.ceil(length / T.SITE_WIDTH)
 
 
 def li_area(layout):

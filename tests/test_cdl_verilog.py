@@ -28,7 +28,7 @@ AOI21_CDL = """\
 *.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XM0 Y A1 n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 m=1
 XM1 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 m=1
-XM2 Y B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1
+XM2 Y B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 m=1
 XM3 Y A1 p1 VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=1
 XM4 Y A2 p1 VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=1
 XM5 p1 B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=1

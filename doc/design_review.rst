@@ -1,0 +1,81 @@
+Design review
+=============
+
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built.
+
+The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - wrong result
+     - System leakage was charged as m times the candidate's own leakage. For nand2_1 at D = 6 and m = 100, a candidate 4.9% faster with 10% more leakage scored 4.6% worse, although with the study's fixed system leakage it is 4.8% better, so the choice flips.
+     - P_sys = m·D·P_leak,start is taken from the starting point and held for the whole run, and E_op = D·E_sw + T·(D·P_leak + P_sys). The block study also holds P_sys fixed across adders.
+     - A hand calculation of E_op from one logged candidate, and a test with two candidates whose order flips between the two formulas. Not built yet (tuner).
+   * - DR-2
+     - blocks a requirement
+     - With views written straight into ``lib/``, every rebuild overwrote the committed file, so a stale committed view could never be caught.
+     - Every view is written to ``build/`` and signoff judges ``build/``. ``make lib`` copies the committed views to ``lib/``.
+     - The signoff ``rebuilt`` check in every CI run, with an entry for each of ``lib/cdl``, ``lib/mag``, ``lib/lef`` and ``lib/verilog``. Liberty gets its entry when it is written.
+   * - DR-3
+     - blocks a requirement
+     - A .mag holding only device and wiring types makes Magic regrow lvtn 0.18 um around each gate and nsdm and psdm 0.125 um past diffusion, with no areaid.standardc or boundary, so the .mag and our GDS differ in every cell.
+     - The .mag writer emits FIXED_BBOX and the NSDM, PSDM, LVTN, NPC and STDCELL mask hints from the same rectangles as the GDS.
+     - ``test_mag_writes_our_gds_and_extracts_alike``, which has Magic write GDS from each .mag and compares it with ours on every layer and by extraction. The signoff ``rebuilt`` check holds ``lib/mag`` to the rebuilt files.
+   * - DR-4
+     - blocks a requirement
+     - The five-corner noise margins ran in a corner runner of our own, outside signoff, only because ff, sf and fs carry no Liberty. A ``cells`` configuration accepts such corners. At 0.5 V ss is also not the slowest corner for every edge (sf slows pfet_01v8 2.6 times more than ss, and fs slows nfet_01v8_lvt 2.2 times more).
+     - The locked limits hold tt, ss, ff, sf and fs at 0.5 V, with Liberty at tt and ss. The margin becomes a signoff bench with a specification row per cell at every corner, and the logic step time covers sf and fs.
+     - The signoff ``logic`` check at all five corners, open until the Verilog models exist. The margin bench and its rows are not built yet.
+   * - DR-5
+     - blocks a requirement
+     - A 0.52 um gap between the bands (nfet to 1.36 um, pfet from 1.88 um) cannot hold a poly contact, which needs 0.19 um to any diffusion and 0.235 um to p diffusion. A licon at y = 1.535 to 1.705 um breaks licon.14 and the pdiff rule.
+     - The n-well and implant edge moves to 1.83 um and the pfet band starts at 2.01 um. The licon row sits at 1.55 to 1.72 um, and one pfet finger is at most 1.78 um.
+     - The signoff ``drc`` check on every cell, and ``test_gap_keeps_rule``, ``test_poly_contact_row_holds_one_licon`` and ``test_well_and_implant_edge``.
+   * - DR-6
+     - blocks a requirement
+     - Keeping every layer but the rails half a spacing from the side edges pulls the n-well 0.635 um in from each side. inv_1 would need 6 sites, every cell would get an n-well island, and lvtn would no longer span the cell.
+     - The n-well, implants, lvtn and areaid.standardc run to the side edges. Only diffusion, poly, li1 and met1 keep half their spacing.
+     - The signoff ``abutment`` and ``drc`` checks, and ``test_wells_and_implants_run_to_side_edges`` and ``test_half_spacing_from_side_edges``.
+   * - DR-7
+     - wrong result
+     - ngspice's default gmin of 1e-12 S carries 0.5 pA across each reverse-biased junction at 0.5 V. inv_1 at A = 0 read 0.737 pA against 0.238 pA at gmin 1e-15, and the nor2_1 ratio of AB = 00 to AB = 11 read 3.8 against 0.21 at ss, so the two states swap. A cross-check at the same gmin agrees and catches nothing.
+     - Every ngspice session, and signoff through the locked simulator options, run at gmin 1e-15. The DC cross-check of each Liberty leakage state runs at 1e-15 and at 1e-18, each within 1%.
+     - The leakage cross-check test at two gmin values. Not built yet (Liberty).
+   * - DR-8
+     - costly
+     - A 0.46 um poly pitch made every multi-gate cell one site wider than the rules need (nand2_1 4 sites against the kit's 3, aoi21_1 5 against 4). Its 0.27 um poly contact pads were also only 0.19 um apart, under the 0.21 um poly spacing.
+     - Gates sit 0.43 um apart with a diffusion contact between them and 0.36 um apart in series without one. Poly jogs so that pads are at least 0.48 um apart. inv_1, nand2_1 and nor2_1 fit in 3 sites, and aoi21_1 and oai21_1 in 4.
+     - The signoff ``drc`` check on every cell, ``test_gate_pitch``, and ``test_sites`` for the site count of each cell. The comparison of cell widths with the kit's in the datasheet is not built yet.
+   * - DR-9
+     - blocks a requirement
+     - Margins taken only at slope −1 fail every non-inverting cell, since buf_2 at tt has slopes from 0 to +118 and no −1 point. The tie cell has no input, so its least margin is taken over an empty set.
+     - Unity-gain points follow the cell's sense (slope −1 or +1), and VOL and VOH are paired by that sense. Cells with no input have no transfer curve and are listed as such.
+     - Margin tests on an inverting and a non-inverting curve, and buf_2 and the tie cell in the margin bench. Not built yet.
+   * - DR-10
+     - wrong result
+     - The planned butterfly-square cross-check measures another quantity. For inv_1 at tt the unity-gain minimum is 0.142 V and the butterfly square 0.174 V, while a bug that swaps VIL and VIH gives 0.212 V, which is as close to 0.174 V as the right answer.
+     - At each reported VIL and VIH a separate operating point and small-signal gain must show a gain of 1 within 5%, with VOH and VOL within 5 mV of the curve.
+     - The margin cross-check test on inv_1. Not built yet.
+   * - DR-11
+     - wrong result
+     - A missing or misnamed ``tuning/nand2_1.toml`` let the build fall back to the starting widths, and both the rebuilt views and the chosen-point test stayed green.
+     - Each cell description states whether the cell is tuned. A tuned cell without a readable width file stops the build, and the chosen-point test compares the widths in ``lib/cdl`` with that file.
+     - A test with the width file removed, which must fail. Not built yet (tuner).
+   * - DR-12
+     - costly
+     - The planted "just below zero at sf" margin case cannot come from a real cell, because at sf the most lopsided legal nor3 keeps NML = +0.079 V. The corner that binds is fs, where nand3 with 0.42 um nfets has NMH from −0.3 mV (0.84 um pfets) to −4.9 mV (0.42 um pfets).
+     - The case is a transfer curve stored from a real sf run, and the fault moves VIL just below VOL. nand3_1 starts with nfets of at least 0.5 um.
+     - The noise-margin test and its fault entry, and nand3_1's margin at fs. Not built yet.
+   * - DR-13
+     - wrong result
+     - The tuner scores only the slowest input, so capacitance added to the other pins costs nothing. For example, widening aoi21_1's B1 pfet to 1.26 um speeds A1's rise, while nothing in the testbed drives B1 and its larger load is never seen. Found on a second reading of the plan, with nothing simulated.
+     - Each candidate runs the study testbed once per input, with the shaping stages and loads connected through that input. E_op and the delay cap use the largest d and the mean E_sw over all inputs.
+     - Not built yet (tuner).

@@ -1,0 +1,121 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 51897803
+<< nwell >>
+rect 0 366 276 854
+<< pwell >>
+rect 29 -17 63 32
+rect 1 32 189 168
+<< scpmos >>
+rect 80 566 110 758
+<< nmoslvt >>
+rect 80 58 110 142
+<< ndiff >>
+rect 27 58 80 83
+rect 110 58 163 70
+rect 110 70 121 104
+rect 155 70 163 104
+rect 27 83 35 117
+rect 69 83 80 117
+rect 110 104 163 142
+rect 27 117 80 142
+<< pdiff >>
+rect 27 566 80 644
+rect 110 566 163 611
+rect 110 611 121 645
+rect 155 611 163 645
+rect 27 644 35 678
+rect 69 644 80 678
+rect 110 645 163 679
+rect 27 678 80 712
+rect 110 679 121 713
+rect 155 679 163 713
+rect 27 712 35 746
+rect 69 712 80 746
+rect 110 713 163 758
+rect 27 746 80 758
+<< ndiffc >>
+rect 121 70 155 104
+rect 35 83 69 117
+<< pdiffc >>
+rect 121 611 155 645
+rect 35 644 69 678
+rect 121 679 155 713
+rect 35 712 69 746
+<< poly >>
+rect 80 32 110 58
+rect 80 142 110 294
+rect 80 294 147 310
+rect 80 310 103 344
+rect 137 310 147 344
+rect 80 344 147 360
+rect 80 360 110 566
+rect 80 758 110 784
+<< polycont >>
+rect 103 310 137 344
+<< locali >>
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 121 17 155 70
+rect 35 67 69 83
+rect 121 104 155 120
+rect 35 117 69 394
+rect 103 289 155 310
+rect 137 310 155 344
+rect 103 344 155 360
+rect 35 394 155 428
+rect 121 428 155 611
+rect 35 628 69 644
+rect 121 645 155 679
+rect 35 678 69 712
+rect 121 713 155 729
+rect 35 746 69 799
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 276 833
+<< viali >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 29 799 63 833
+rect 121 799 155 833
+rect 213 799 247 833
+<< metal1 >>
+rect 0 -48 276 -17
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 17 276 48
+rect 0 768 276 799
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 276 833
+rect 0 833 276 864
+<< labels >>
+rlabel locali s 121 289 155 323 0 A
+port 1 nsew signal input
+rlabel metal1 s 0 -48 276 48 0 VGND
+port 2 nsew ground bidirectional abutment
+rlabel pwell s 29 -17 63 17 0 VNB
+port 3 nsew ground bidirectional
+rlabel nwell s 29 799 63 833 0 VPB
+port 4 nsew power bidirectional
+rlabel metal1 s 0 768 276 864 0 VPWR
+port 5 nsew power bidirectional abutment
+rlabel locali s 121 425 155 459 0 Y
+port 6 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 276 816
+string GENERATOR dovik.mag
+string MASKHINTS_LVTN 0 -38 276 366
+string MASKHINTS_NPC 0 290 276 364
+string MASKHINTS_NSDM 0 -38 276 366
+string MASKHINTS_PSDM 0 366 276 854
+string MASKHINTS_STDCELL 0 0 276 816
+<< end >>
