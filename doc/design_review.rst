@@ -33,7 +33,7 @@ The last column names what covers each finding in this project, either a signoff
      - blocks a requirement
      - The five-corner noise margins ran in a corner runner of our own, outside signoff, only because ff, sf and fs carry no Liberty. A ``cells`` configuration accepts such corners. At 0.5 V ss is also not the slowest corner for every edge (sf slows pfet_01v8 2.6 times more than ss, and fs slows nfet_01v8_lvt 2.2 times more).
      - The locked limits hold tt, ss, ff, sf and fs at 0.5 V, with Liberty at tt and ss. The margin becomes a signoff bench with a specification row per cell at every corner, and the logic step time covers sf and fs.
-     - The signoff ``logic`` check at all five corners, open until the Verilog models exist. The margin bench and its rows are not built yet.
+     - The signoff ``logic`` check, which passes for every cell at all five corners with a 4 us step. The margin bench and its rows are not built yet.
    * - DR-5
      - blocks a requirement
      - A 0.52 um gap between the bands (nfet to 1.36 um, pfet from 1.88 um) cannot hold a poly contact, which needs 0.19 um to any diffusion and 0.235 um to p diffusion. A licon at y = 1.535 to 1.705 um breaks licon.14 and the pdiff rule.

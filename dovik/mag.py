@@ -5,11 +5,12 @@ import zlib
 import klayout.db as db
 
 from dovik import template
+from dovik.kit import KIT
 
 # one internal unit at magscale 1 2
 UNIT = 5
 
-TECH = "sky130A"
+TECH = KIT
 GENERATOR = "dovik.mag"
 
 # Magic's long type names, in the tech file's order, which is the order Magic saves them in

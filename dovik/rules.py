@@ -1,6 +1,6 @@
 """SKY130 rule values used by the generator, in nm, each under the kit's rule name.
 
-Where the kit's KLayout deck (sky130A_mr.drc) and Magic's sky130A tech file differ,
+Where the kit's KLayout manufacturing-rule deck and Magic's sky130A tech file differ,
 the stricter value is kept.
 """
 

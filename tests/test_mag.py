@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import random
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ import klayout.db as db
 import pytest
 
 import dovik.mag
+from dovik.kit import KitError, magicrc
 from dovik.geometry import Layout, write_gds
 from dovik.mag import LICON_TYPES, PLANES, magic_types, mag_text, region, write_mag
 
@@ -50,12 +50,10 @@ CASES = [f"handmade:{name}" for name in HANDMADE] + [f"build:{name}" for name in
 def run_magic(folder, commands):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set")
-    rcfile = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        pytest.fail(f"no Magic startup file at {rcfile}")
+    try:
+        rcfile = magicrc()
+    except KitError as error:
+        pytest.fail(str(error))
 
     # Magic stops a script at its first error and still exits with 0, so a marker written by the
     # last command shows that every command ran.
