@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from . import template as T
 from .cell import transistors
 from .geometry import Layout
-from .primitives import RoomError, contact_stack, fold, mcon_row, poly_contact
+from .primitives import PAD_HALF, RoomError, contact_stack, fold, mcon_row, poly_contact
 from .rules import RULES, half_space
 
 R = RULES
@@ -21,19 +21,19 @@ SERIES_PITCH = GATE + R["poly.2"]                                  # 360
 # rounded up to 10 nm so that the contact column between the gates stays on the 5 nm grid
 STEP_PITCH = -(-(GATE + R["poly.7"] + R["poly.4"]) // 10) * 10      # 480
 END_EXTENSION = GATE // 2 + GATE_TO_CONTACT + CONTACT + R["licon.5a"]   # 340
-LICON_PITCH = CONTACT + R["licon.2"]
 LI_HALF = R["li.1"] // 2
 
 # vertical plan
 LI_RAIL_LOW = T.RAIL_LI_WIDTH // 2
 LI_RAIL_HIGH = T.HEIGHT - T.RAIL_LI_WIDTH // 2
 PAD_LICON = T.POLY_CONTACT_ROW
-PAD_POLY = (PAD_LICON[0] - R["licon.8a"], PAD_LICON[1] + R["licon.8a"])
 PIN_TRACK_Y = T.H_TRACK_OFFSET + 4 * T.TRACK_PITCH                 # 1530
 PAD_LI = (PIN_TRACK_Y - CONTACT // 2, PAD_LICON[1] + R["li.5"])     # 1445 to 1800
 N_LI_TOP = PAD_LI[0] - R["li.3"]                                   # 1275
 P_LI_BOTTOM = PAD_LI[1] + R["li.3"]                                # 1970
 STRAP = R["li.1"]
+# farthest a poly pad, or the track its pin covers, may sit from the middle of its gates
+PAD_REACH = 320
 NPC_STRIP = (PAD_LICON[0] - R["npc.enclosure"], PAD_LICON[1] + R["npc.enclosure"])
 
 
@@ -125,6 +125,7 @@ class Attempt:
         self.width = T.cell_width(sites)
         self.outputs = list(cell.outputs)
         self.layout = Layout(cell.full_name, self.width, T.HEIGHT)
+        self.row_y = {}
 
     # columns
 
@@ -148,9 +149,6 @@ class Attempt:
         self.diff_x = (gate_x[0] - END_EXTENSION, gate_x[-1] + END_EXTENSION)
         if self.diff_x[1] > self.width - half_space("difftap.3"):
             raise LayoutError("diffusion does not fit")
-        for x in gate_x:
-            if x % 5:
-                raise LayoutError("gate off grid")
 
     def needs_contact(self, row, i):
         net = row.nets[i]
@@ -188,7 +186,7 @@ class Attempt:
         for net, xs in spans.items():
             if net in self.outputs:
                 xs = xs + [self.bar_x[net]]
-            if max(xs) - min(xs) > 90 or len(self.node_columns(row, net)) > 1:
+            if max(xs) - min(xs) > LI_HALF or len(self.node_columns(row, net)) > 1:
                 result[net] = (min(xs), max(xs))
         return result
 
@@ -229,21 +227,20 @@ class Attempt:
         lines_all = list(zip(self.gate_x, self.plan.gates))
         li_edge = (half_space("li.3"), self.width - half_space("li.3"))
         poly_edge = (half_space("poly.2"), self.width - half_space("poly.2"))
-        pad_half = CONTACT // 2 + R["licon.8"]
 
         def pad_candidates(net, anchors):
             low, high = min(anchors), max(anchors)
             found = []
-            for shift in range(-320, 325, 5):
+            for shift in range(-PAD_REACH, PAD_REACH + 5, 5):
                 xp = (low + high) // 2 + shift
-                poly = (min(xp - pad_half, low - GATE // 2), max(xp + pad_half, high + GATE // 2))
+                poly = (min(xp - PAD_HALF, low - GATE // 2), max(xp + PAD_HALF, high + GATE // 2))
                 if poly[0] < poly_edge[0] or poly[1] > poly_edge[1]:
                     continue
                 if any(g != net and gap_between(poly, (x - GATE // 2, x + GATE // 2)) < R["poly.2"]
                        for x, g in lines_all):
                     continue
                 for t in tracks:
-                    if abs(t - xp) > 320:
+                    if abs(t - xp) > PAD_REACH:
                         continue
                     li = (min(xp, t) - LI_HALF, max(xp, t) + LI_HALF)
                     if li[0] < li_edge[0] or li[1] > li_edge[1]:
@@ -306,9 +303,10 @@ class Attempt:
 
     def build(self, aligns=ALIGNS):
         self.columns()
+        solutions = self.place_gap()
         errors = []
         for nalign, palign in aligns:
-            for placed in self.place_gap():
+            for placed in solutions:
                 self.plan.nrow.align, self.plan.prow.align = nalign, palign
                 self.layout = Layout(self.cell.full_name, self.width, T.HEIGHT)
                 self.gap_items = placed
@@ -375,7 +373,6 @@ class Attempt:
         count = len(self.plan.gates)
         rail_net = T.GROUND if row.kind == "n" else T.POWER
         ys = [self.device_y(row, w) for w in row.widths]
-        self.row_y = getattr(self, "row_y", {})
         self.row_y[row.kind] = ys
 
         # diffusion
@@ -486,7 +483,7 @@ class Attempt:
             if rect[0] <= x - LI_HALF and x + LI_HALF <= rect[2]:
                 return rect[1] if kind == "n" else rect[3]
         for cx, low, high in ends.get(kind, []):
-            if abs(cx - x) <= 90:
+            if abs(cx - x) <= LI_HALF:
                 return high - STRAP if kind == "n" else low + STRAP
         raise LayoutError(f"output bar at {x} reaches nothing in the {kind} row")
 
