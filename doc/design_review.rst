@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -79,3 +79,13 @@ The last column names what covers each finding in this project, either a signoff
      - The tuner scores only the slowest input, so capacitance added to the other pins costs nothing. For example, widening aoi21_1's B1 pfet to 1.26 um speeds A1's rise, while nothing in the testbed drives B1 and its larger load is never seen. Found on a second reading of the plan, with nothing simulated.
      - Each candidate runs the study testbed once per input, with the shaping stages and loads connected through that input. E_op and the delay cap use the largest d and the mean E_sw over all inputs.
      - Not built yet (tuner).
+   * - DR-14
+     - blocks a requirement
+     - A row that ends in a tap cell leaves its n-tap 0.145 um from the open side edge, under the 0.18 um n-well enclosure of difftap.10, when the tap's n-well stops at the edge like every other cell's. Magic's full DRC reported it on a row of the first six cells. Found while drawing, not by the reviewers.
+     - The tap cell's n-well runs 0.19 um past both side edges, as the kit's tap cell does. Logic cells keep their n-well to the side edges.
+     - The signoff ``drc`` and ``abutment`` checks, and ``test_wells_and_implants_run_to_side_edges``.
+   * - DR-15
+     - costly
+     - A step in finger width along a band needs 0.25 um of diffusion past the wider gate and 0.075 um from the narrower gate's poly, so that gate pitch grows to 0.48 um. aoi21_1 with a 0.42 um B1 nfet beside 0.64 um A1 and A2 nfets then needs 5 sites instead of 4. Found while drawing.
+     - Every starting description keeps one finger width per band. The generator still draws a step, at the 0.48 um pitch, so the tuner can reach such points at the cost of area.
+     - ``test_width_step_takes_five_sites`` and ``test_sites``.
