@@ -16,22 +16,10 @@ from .verilog import write_verilog
 VIEWS = ("gds", "mag", "lef", "cdl", "verilog")
 
 
-def port_directions(cell):
-    directions = []
-    for port in cell.ports:
-        if port in cell.inputs:
-            directions.append((port, "INPUT"))
-        elif port in cell.outputs:
-            directions.append((port, "OUTPUT"))
-        else:
-            directions.append((port, "INOUT"))
-    return directions
-
-
 def build_cell(cell, out, source):
     layout = generate(cell)
     name = cell.full_name
-    ports = port_directions(cell)
+    ports = [(port, cell.direction(port)) for port in cell.ports]
     write_gds(layout, out / "gds" / f"{name}.gds")
     write_mag(layout, out / "mag" / f"{name}.mag", ports)
     write_cell_lef(layout, ports, out / "lef" / f"{name}.lef", source, kind=cell.kind)

@@ -107,6 +107,14 @@ class Cell:
             return [template.GROUND, template.POWER]
         return [*self.inputs, *SUPPLY_PORTS, *self.outputs]
 
+    def direction(self, port):
+        """INPUT, OUTPUT or INOUT, as LEF and the .mag writer name it."""
+        if port in self.outputs:
+            return "OUTPUT"
+        if port in self.inputs:
+            return "INPUT"
+        return "INOUT"
+
 
 @dataclass(frozen=True)
 class Transistor:
