@@ -4,14 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cdl import write_cdl
 from .cell import DescriptionError, load_all
-from .generator import LayoutError, generate
-from .geometry import write_gds
-from .lef import write_cell_lef, write_site_lef
-from .mag import write_mag
-from .template import SITE
-from .verilog import write_verilog
+from .layout.generator import LayoutError, generate
+from .layout.geometry import write_gds
+from .layout.template import SITE
+from .views.cdl import write_cdl
+from .views.lef import write_cell_lef, write_site_lef
+from .views.mag import write_mag
+from .views.verilog import write_verilog
 
 VIEWS = ("gds", "mag", "lef", "cdl", "verilog")
 

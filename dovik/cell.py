@@ -6,7 +6,7 @@ import runpy
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import template
+from .layout import template
 
 NFET_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_MODEL = "sky130_fd_pr__pfet_01v8"

@@ -8,11 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dovik.lef import write_cell_lef
-from dovik import template as T
+from dovik.views.lef import write_cell_lef
+from dovik.layout import template as T
 from dovik.cell import Cell, DescriptionError, load_all, load_cell, nfet, pfet, transistors
-from dovik.generator import LayoutError, generate
-from dovik.rules import RULES as R, half_space
+from dovik.layout.generator import LayoutError, generate
+from dovik.layout.rules import RULES as R, half_space
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generator"
@@ -228,7 +228,7 @@ def test_same_layout_twice(name):
 
 SNAPSHOT = """
 from dovik.cell import load_all
-from dovik.generator import generate
+from dovik.layout.generator import generate
 for cell in load_all("cells"):
     layout = generate(cell)
     print(cell.name, layout.rects, layout.pins, sorted(layout.nets))

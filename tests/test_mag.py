@@ -10,10 +10,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-import dovik.mag
+import dovik.views.mag
 from dovik.kit import KitError, magicrc
-from dovik.geometry import Layout, write_gds
-from dovik.mag import LICON_TYPES, PLANES, magic_types, mag_text, region, write_mag
+from dovik.layout.geometry import Layout, write_gds
+from dovik.views.mag import LICON_TYPES, PLANES, magic_types, mag_text, region, write_mag
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -363,7 +363,7 @@ def test_mag_header_and_properties():
     lines = text.splitlines()
     assert lines[:3] == ["magic", "tech sky130A", "magscale 1 2"]
     assert lines[3].startswith("timestamp ") and int(lines[3].split()[1]) > 0
-    assert "string GENERATOR dovik.mag" in lines
+    assert "string GENERATOR dovik.views.mag" in lines
     assert "string FIXED_BBOX 0 0 460 816" in lines
     assert "string MASKHINTS_STDCELL 0 0 460 816" in lines
     assert "string MASKHINTS_LVTN 0 -38 460 309" in lines
@@ -530,9 +530,9 @@ def test_hint_line_limit(monkeypatch):
     layout = handmade.buffer()
     lines = mag_text(layout, handmade.BUFFER_PORTS).splitlines()
     line = next(text for text in lines if text.startswith("string MASKHINTS_NPC"))
-    monkeypatch.setattr(dovik.mag, "LINE_LIMIT", len(line))
+    monkeypatch.setattr(dovik.views.mag, "LINE_LIMIT", len(line))
     mag_text(layout, handmade.BUFFER_PORTS)
-    monkeypatch.setattr(dovik.mag, "LINE_LIMIT", len(line) - 1)
+    monkeypatch.setattr(dovik.views.mag, "LINE_LIMIT", len(line) - 1)
     with pytest.raises(ValueError, match="npc needs 2 rectangles"):
         mag_text(layout, handmade.BUFFER_PORTS)
 

@@ -1,8 +1,8 @@
 import pytest
 
-from dovik.geometry import Layout
-from dovik.primitives import RoomError, contact_stack, fold, poly_contact
-from dovik.rules import RULES as R
+from dovik.layout.geometry import Layout
+from dovik.layout.primitives import RoomError, contact_stack, fold, poly_contact
+from dovik.layout.rules import RULES as R
 
 X = 500
 LOW = 300

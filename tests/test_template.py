@@ -1,8 +1,8 @@
 import pytest
 
-from dovik import template as T
+from dovik.layout import template as T
 from dovik.cell import BAND_PM
-from dovik.rules import RULES, half_space, rule
+from dovik.layout.rules import RULES, half_space, rule
 
 
 # gap between the bands

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 773678849
+timestamp 967152734
 << nwell >>
 rect 0 366 368 854
 << pwell >>
@@ -215,7 +215,7 @@ rlabel locali s 213 221 247 255 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 368 816
-string GENERATOR dovik.mag
+string GENERATOR dovik.views.mag
 string MASKHINTS_LVTN 0 -38 368 366
 string MASKHINTS_NPC 0 290 368 364
 string MASKHINTS_NSDM 0 -38 368 366

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 51897803
+timestamp 1452303652
 << nwell >>
 rect 0 366 276 854
 << pwell >>
@@ -112,7 +112,7 @@ rlabel locali s 121 425 155 459 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 276 816
-string GENERATOR dovik.mag
+string GENERATOR dovik.views.mag
 string MASKHINTS_LVTN 0 -38 276 366
 string MASKHINTS_NPC 0 290 276 364
 string MASKHINTS_NSDM 0 -38 276 366

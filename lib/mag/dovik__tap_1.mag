@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 762924644
+timestamp 679254651
 << nwell >>
 rect -38 366 130 854
 << pwell >>
@@ -44,7 +44,7 @@ rlabel metal1 s 0 768 92 864 0 VPWR
 port 2 nsew power bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 92 816
-string GENERATOR dovik.mag
+string GENERATOR dovik.views.mag
 string MASKHINTS_LVTN 0 -38 92 366
 string MASKHINTS_NSDM 0 -38 92 38 0 177 92 366 0 635 92 778
 string MASKHINTS_PSDM 0 38 92 177 0 366 92 635 0 778 92 854

@@ -1,6 +1,6 @@
 """Hand-drawn layouts for the LEF and .mag writer tests, independent of the generator."""
 
-from dovik.geometry import Layout
+from dovik.layout.geometry import Layout
 
 HEIGHT = 4080
 

@@ -4,14 +4,16 @@ import zlib
 
 import klayout.db as db
 
-from dovik import template
-from dovik.kit import KIT
+from ..kit import KIT
+from ..layout import template
+from ..layout.regions import (PORT_CLASSES, boxes, pwell_region, port_list, port_use, refuse, region,
+                              within)
 
 # one internal unit at magscale 1 2
 UNIT = 5
 
 TECH = KIT
-GENERATOR = "dovik.mag"
+GENERATOR = "dovik.views.mag"
 
 # Magic's long type names, in the tech file's order, which is the order Magic saves them in
 TYPE_ORDER = (
@@ -39,86 +41,9 @@ LABEL_TYPES = {"li": "locali", "met1": "metal1", "nwell": "nwell", "pwell": "pwe
 # mask-hint name in the gdsii output style, and the drawn layer it carries
 HINTS = (("LVTN", "lvtn"), ("NPC", "npc"), ("NSDM", "nsdm"), ("PSDM", "psdm"), ("STDCELL", "areaid.sc"))
 
-PORT_CLASSES = {"INPUT": "input", "OUTPUT": "output", "INOUT": "bidirectional"}
 
 # Magic's reader keeps 2048 characters of a line
 LINE_LIMIT = 2000
-
-# GDS input style: pwell is diffusion and tap outside the n-well grown by 0.13 um, joined with the
-# substrate pins and closed by 0.42 um
-PWELL_GROW = 130
-PWELL_CLOSE = 420
-
-
-def port_use(name):
-    if name in (template.POWER, template.NWELL_PIN):
-        return "POWER"
-    if name in (template.GROUND, template.PWELL_PIN):
-        return "GROUND"
-    return "SIGNAL"
-
-
-def port_list(layout, ports=None):
-    """Ports as (name, direction) with direction INPUT, OUTPUT or INOUT, checked against the pins.
-
-    Without ports, the order and directions are those of the pins' first appearance.
-    """
-    if ports is None:
-        ports = []
-        for pin in layout.pins:
-            if pin.net not in [name for name, _ in ports]:
-                ports.append((pin.net, pin.direction))
-    checked = []
-    for name, direction in ports:
-        direction = str(direction).upper()
-        if direction not in PORT_CLASSES:
-            raise ValueError(f"{layout.name}: port {name} has direction {direction!r}, "
-                             f"not one of {', '.join(PORT_CLASSES)}")
-        if name in [n for n, _ in checked]:
-            raise ValueError(f"{layout.name}: port {name} is listed twice")
-        checked.append((name, direction))
-    names = {name for name, _ in checked}
-    for pin in layout.pins:
-        if pin.net not in names:
-            raise ValueError(f"{layout.name}: pin {pin.net} is not a port")
-    for name in names:
-        if not any(pin.net == name for pin in layout.pins):
-            raise ValueError(f"{layout.name}: port {name} has no pin")
-    return checked
-
-
-def region(rects):
-    return db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in rects])
-
-
-def boxes(reg):
-    """Non-overlapping rectangles of a region, as horizontal strips, sorted."""
-    result = []
-    for polygon in reg.merged().decompose_trapezoids_to_region(db.Polygon.TD_simple).each():
-        if not polygon.is_box():
-            raise ValueError(f"shape {polygon} is not Manhattan")
-        box = polygon.bbox()
-        result.append((box.left, box.bottom, box.right, box.top))
-    return sorted(result, key=lambda b: (b[1], b[0], b[3], b[2]))
-
-
-def _inside(box, reg):
-    return (db.Region(box) - reg).is_empty()
-
-
-def _refuse(reg, layout, message):
-    if not reg.is_empty():
-        first = next(reg.merged().each()).bbox()
-        raise ValueError(f"{layout.name}: {message}, at {first} nm")
-
-
-def pwell_region(layout):
-    """The substrate region Magic draws as pwell when it reads our GDS."""
-    drawn = {name: region(layout.on(name)) for name in ("nwell", "diff", "tap")}
-    pins = region([pin.rect for pin in layout.pins if pin.rect.layer == "pwell"])
-    grown = ((drawn["diff"] + drawn["tap"]) - drawn["nwell"]).sized(PWELL_GROW) + pins
-    return grown.sized(PWELL_CLOSE).sized(-PWELL_CLOSE) - drawn["nwell"]
-
 
 def magic_types(layout):
     """Regions in nm of every Magic type the layout needs, keyed by Magic's long type name."""
@@ -130,10 +55,10 @@ def magic_types(layout):
     active = diff + tap
 
     # implants
-    _refuse(diff & tap, layout, "diff and tap overlap")
-    _refuse(active & nsdm & psdm, layout, "diffusion under both nsdm and psdm")
-    _refuse(active - nsdm - psdm, layout, "diffusion under neither nsdm nor psdm")
-    _refuse(tap & poly, layout, "poly over tap")
+    refuse(diff & tap, layout, "diff and tap overlap")
+    refuse(active & nsdm & psdm, layout, "diffusion under both nsdm and psdm")
+    refuse(active - nsdm - psdm, layout, "diffusion under neither nsdm nor psdm")
+    refuse(tap & poly, layout, "poly over tap")
 
     # transistors, split as Magic's GDS reader splits them
     gate = diff & poly
@@ -160,9 +85,9 @@ def magic_types(layout):
     cuts = {name: [] for name, _ in grounds}
     for rect in layout.on("licon"):
         box = db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
-        if not _inside(box, drawn["li"]):
+        if not within(box, drawn["li"]):
             raise ValueError(f"{layout.name}: licon {rect} is not covered by li")
-        kinds = [name for name, ground in grounds if _inside(box, ground)]
+        kinds = [name for name, ground in grounds if within(box, ground)]
         if len(kinds) != 1:
             raise ValueError(f"{layout.name}: licon {rect} does not sit wholly on one diffusion, "
                              "tap or field poly")
@@ -176,7 +101,7 @@ def magic_types(layout):
     # mcon, each cut between li and met1
     for rect in layout.on("mcon"):
         box = db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
-        if not (_inside(box, drawn["li"]) and _inside(box, drawn["met1"])):
+        if not (within(box, drawn["li"]) and within(box, drawn["met1"])):
             raise ValueError(f"{layout.name}: mcon {rect} is not covered by li and met1")
     mcon = drawn["mcon"]
 

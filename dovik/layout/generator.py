@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import template as T
-from .cell import transistors
+from ..cell import transistors
 from .geometry import Layout
 from .primitives import PAD_HALF, RoomError, contact_stack, fold, mcon_row, poly_contact
 from .rules import RULES, half_space

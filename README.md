@@ -17,7 +17,7 @@ Sign-off is the machine's `signoff` command (see `signoff help`). Only a last li
 
 ## The row and the cells
 
-Every cell sits on one template, held in `dovik/template.py`. The rule values the generator uses are in `dovik/rules.py` under the kit's rule names.
+Every cell sits on one template, held in `dovik/layout/template.py`. The rule values the generator uses are in `dovik/layout/rules.py` under the kit's rule names.
 
 | Item | Value |
 |---|---|
@@ -30,7 +30,7 @@ Every cell sits on one template, held in `dovik/template.py`. The rule values th
 | pfet band | diffusion from y = 2.01 to 3.79 um |
 | Taps | none in logic cells; `dovik__tap_1` ties the n-well to VPWR and the substrate to VGND |
 
-The generator (`dovik/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. Everything is searched in a fixed order, so the same description always gives the same layout.
+The generator (`dovik/layout/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. Everything is searched in a fixed order, so the same description always gives the same layout.
 
 The rails and their mcons are centred on the cell edges, as in the kit's cells, so that a row and the flipped row above or below it share them. For that reason signoff measures each cell's drawn height as 4.56 um, and the rows `height_*` of the specification stay open under a `tool:` row in `signoff/pending`. The boundary, areaid.standardc and LEF SIZE are 4.08 um.
 
