@@ -1,16 +1,16 @@
-# dovik build, library copy and tests
+# dovik build, characterisation, library copy and tests
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/.installed
-VIEWS := cdl mag lef verilog
+VIEWS := cdl mag lef verilog liberty
 
 # Keep pip's cache inside the clone, so an empty HOME works.
 export PIP_CACHE_DIR := $(CURDIR)/$(VENV)/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all .venv views lib test clean
+.PHONY: all .venv views extract characterise liberty verilog build report lib test clean
 
 all: lib
 
@@ -21,16 +21,36 @@ $(INSTALLED): pyproject.toml constraints.txt
 	$(PYTHON) -m pip install --quiet -c constraints.txt -e .
 	touch $@
 
+# layout, LEF, .mag and CDL
 views: $(INSTALLED)
 	$(PYTHON) -m dovik.build
 
-lib: views
+extract: views
+	signoff extract signoff/dovik.toml
+
+# one ngspice session per Liberty corner, side by side
+characterise: extract
+	$(PYTHON) -m dovik.characterise
+
+liberty: characterise
+	$(PYTHON) -m dovik.select
+
+verilog: liberty
+	$(PYTHON) -m dovik.views.verilog
+
+build: verilog
+
+report: $(INSTALLED)
+	$(PYTHON) -m dovik.report
+
+lib: build
 	for view in $(VIEWS); do \
 	    rm -rf lib/$$view && mkdir -p lib/$$view && cp build/$$view/* lib/$$view/ || exit 1; \
 	done
+	$(PYTHON) -m dovik.report
 
-# The views come first, so that the tests that read build/ see every cell.
-test: views
+# Everything is built first, so that the tests that read build/ see every view.
+test: build
 	$(PYTHON) -m pytest
 	signoff run signoff/dovik.toml
 

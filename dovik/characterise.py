@@ -1,0 +1,298 @@
+"""Characterisation of the library at its Liberty corners, from the netlists that signoff extract writes."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .cell import DescriptionError, load_all
+from .spice import benches, waves
+from .spice.benches import BenchError, Fixture
+from .spice.session import Session, SpiceError, corners
+from .spice.waves import WaveError
+
+GENERATOR = "dovik.characterise"
+LIBERTY_CORNERS = ("tt", "ss")
+
+# table indices as multiples of the FO4 slew and of inv_1's input capacitance
+SLEW_STEPS = (0.125, 0.25, 0.5, 1, 2, 4, 8)
+LOAD_STEPS = (0.5, 1, 2, 4, 8, 16, 32)
+
+# library thresholds
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+RAMP_PER_SLEW = 1 / (UPPER - LOWER)
+
+START = 1e-9
+FIRST_STOP = 2e-6
+DOUBLINGS = 6
+CALIBRATION_RAMP = 20e-9
+CALIBRATION_LOAD = 2e-15
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def round_to(value, digits=4):
+    return float(f"{value:.{digits}g}")
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class Run:
+    """The characterisation circuit of one corner and its session."""
+
+    def __init__(self, cells, corner, netlists, folder, timeout):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.cells = [cell for cell in cells if cell.kind == "logic"]
+        if not any(cell.full_name == benches.INVERTER for cell in self.cells):
+            raise CharacterisationError(f"the FO4 chain needs {benches.INVERTER}")
+        for cell in self.cells:
+            if cell.full_name not in netlists:
+                raise CharacterisationError(f"{cell.full_name}: no extracted netlist")
+        benches.check_inverter_ports(netlists[benches.INVERTER])
+        self.fixtures = []
+        for cell in self.cells:
+            ports = benches.subckt_ports(netlists[cell.full_name], cell.full_name)
+            for arc in benches.arcs(cell):
+                fixture = Fixture(len(self.fixtures), cell.full_name, ports, list(cell.inputs), arc.output, arc)
+                self.fixtures.append(fixture)
+        self.params = {"t0": START, "ramp": CALIBRATION_RAMP, "cl": CALIBRATION_LOAD, "lfo4_0": 0.0, "lfo4_1": 0.0}
+        for fixture in self.fixtures:
+            self.params |= fixture.set_state(fixture.arc.state(self.start_level(fixture.arc)), self.vdd)
+        circuit = benches.include_lines(netlists[cell.full_name] for cell in self.cells)
+        circuit += [f".param {name}={value:.9g}" for name, value in self.params.items()]
+        circuit += benches.fo4_chain(self.vdd)
+        for fixture in self.fixtures:
+            circuit += fixture.lines()
+        self.session = Session(corner, folder, circuit, timeout=timeout, extra_options="noinit method=gear reltol=1e-4")
+
+    @staticmethod
+    def start_level(arc):
+        return 0 if arc.input_edge == "rise" else 1
+
+    def alter(self, **values):
+        changed = {name: value for name, value in values.items() if self.params.get(name) != value}
+        if changed:
+            self.params |= changed
+            self.session.alter(**changed)
+
+    def moving(self, fixtures):
+        """Parameters that make these fixtures switch and hold every other one still."""
+        values = {}
+        for fixture in self.fixtures:
+            arc = fixture.arc
+            moving = arc.pin if fixture in fixtures else None
+            values |= fixture.set_state(arc.state(self.start_level(arc)), self.vdd, moving)
+        return values
+
+    def transient(self, name, stop, vectors, outputs):
+        """Run, doubling the stop time until every watched output has settled; outputs are (vector, edge)."""
+        for attempt in range(DOUBLINGS + 1):
+            table = self.session.tran(stop / 1000, stop, vectors, name)
+            if all(waves.settled(np.array(table[vector]), self.vdd, edge) for vector, edge in outputs):
+                return table, stop
+            stop *= 2
+        raise CharacterisationError(f"{name}: outputs still moving after {DOUBLINGS} doublings of the stop time")
+
+    # FO4 and the table indices
+
+    def calibrate(self):
+        inverters = [fixture for fixture in self.fixtures if fixture.cell == benches.INVERTER]
+        delays, slews, charges = [], [], []
+        for edge in ("rise", "fall"):
+            low, high = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+            self.alter(**self.moving(inverters), lfo4_0=low, lfo4_1=high, ramp=CALIBRATION_RAMP, cl=CALIBRATION_LOAD)
+            # the inverter under test is the third stage, so its output moves against the source
+            out_edge = "fall" if edge == "rise" else "rise"
+            in_edge = edge
+            vectors = ["v(fo4_2)", "v(fo4_3)", "v(fo4_4)"] + [vector for fixture in inverters for vector in fixture.vectors()]
+            watched = [("v(fo4_4)", in_edge)] + [(f"v({fixture.node(fixture.output)})", fixture.arc.output_edge) for fixture in inverters]
+            table, _ = self.transient(f"fo4_{edge}", FIRST_STOP, vectors, watched)
+            time_ = np.array(table["time"])
+            delay, slew = waves.transition(time_, table["v(fo4_2)"], table["v(fo4_3)"], self.vdd, in_edge, out_edge, LOWER, UPPER, MIDDLE)
+            delays.append(delay)
+            slews.append(slew)
+            for fixture in inverters:
+                pin = fixture.arc.pin
+                charges.append(abs(waves.charge(time_, -np.array(table[f"i({fixture.source(pin)})"]))))
+        self.alter(lfo4_0=0.0, lfo4_1=0.0)
+        fo4 = sum(delays) / 2
+        fo4_slew = sum(slews) / 2
+        capacitance = sum(charges) / len(charges) / self.vdd
+        self.index = {"slew_ns": [round_to(fo4_slew * step * 1e9) for step in SLEW_STEPS],
+                      "load_pf": [round_to(capacitance * step * 1e12) for step in LOAD_STEPS]}
+        self.figures = {"fo4_ns": fo4 * 1e9, "fo4_rise_ns": delays[1] * 1e9, "fo4_fall_ns": delays[0] * 1e9,
+                        "fo4_slew_ns": fo4_slew * 1e9, "inv_1_capacitance_pf": capacitance * 1e12}
+
+    # arcs over the whole table
+
+    def watched(self):
+        return [(f"v({fixture.node(fixture.output)})", fixture.arc.output_edge) for fixture in self.fixtures]
+
+    def vectors(self):
+        return [vector for fixture in self.fixtures for vector in fixture.vectors()]
+
+    def probe(self):
+        """The slowest corner of the table, to learn how long the runs must last."""
+        ramp = self.index["slew_ns"][-1] * 1e-9 * RAMP_PER_SLEW
+        self.alter(**self.moving(self.fixtures), ramp=ramp, cl=self.index["load_pf"][-1] * 1e-12)
+        _, stop = self.transient("probe", START + ramp + FIRST_STOP, self.vectors(), self.watched())
+        self.tail = stop - START - ramp
+
+    def measure(self, fixture, table, ramp, load, stop):
+        arc, time_ = fixture.arc, np.array(table["time"])
+        volts_in = np.array(table[f"v({fixture.node(arc.pin)})"])
+        volts_out = np.array(table[f"v({fixture.node(arc.output)})"])
+        delay, slew = waves.transition(time_, volts_in, volts_out, self.vdd, arc.input_edge, arc.output_edge, LOWER, UPPER, MIDDLE)
+        supplied = -np.array(table[f"i({fixture.supply})"])
+        middle = waves.last_crossing(time_, volts_out, MIDDLE * self.vdd, arc.output_edge, "the output")
+        drawn = self.vdd * waves.charge(time_, supplied)
+        leaking = self.vdd * (supplied[0] * middle + supplied[-1] * (stop - middle))
+        load_energy = load * self.vdd ** 2 if arc.output_edge == "rise" else 0.0
+        charge = waves.charge(time_, -np.array(table[f"i({fixture.source(arc.pin)})"]))
+        return {"delay": delay, "slew": slew, "energy": drawn - leaking - load_energy, "charge": charge}
+
+    def tables(self):
+        found = {fixture.index: {key: np.zeros((7, 7)) for key in ("delay", "slew", "energy", "charge")} for fixture in self.fixtures}
+        self.alter(**self.moving(self.fixtures))
+        for i, slew in enumerate(self.index["slew_ns"]):
+            for j, load in enumerate(self.index["load_pf"]):
+                ramp, load = slew * 1e-9 * RAMP_PER_SLEW, load * 1e-12
+                self.alter(ramp=ramp, cl=load)
+                table, stop = self.transient(f"point_{i}_{j}", START + ramp + self.tail, self.vectors(), self.watched())
+                (self.session.folder / f"point_{i}_{j}.txt").unlink()
+                for fixture in self.fixtures:
+                    try:
+                        values = self.measure(fixture, table, ramp, load, stop)
+                    except WaveError as error:
+                        raise CharacterisationError(f"{fixture.cell} {fixture.arc.pin} {fixture.arc.input_edge} "
+                                                    f"at slew {slew} ns, load {load * 1e12:.4g} pF: {error}") from None
+                    for key, value in values.items():
+                        found[fixture.index][key][i, j] = value
+        self.found = found
+
+    # leakage of every input state
+
+    def leakage(self):
+        self.leaks = {}
+        for cell in self.cells:
+            mine = [fixture for fixture in self.fixtures if fixture.cell == cell.full_name]
+            todo = benches.states(cell)
+            self.leaks[cell.full_name] = []
+            for start in range(0, len(todo), len(mine)):
+                batch = list(zip(mine, todo[start:start + len(mine)]))
+                values = {}
+                for fixture, state in batch:
+                    values |= fixture.set_state(state, self.vdd)
+                self.alter(**values)
+                vectors = [f"i({fixture.supply})" for fixture, _ in batch]
+                result = self.session.op(vectors, f"leakage_{benches.safe_name(cell.name)}_{start}")
+                for fixture, state in batch:
+                    watts = -result[f"i({fixture.supply})"] * self.vdd
+                    if watts <= 0:
+                        raise CharacterisationError(f"{cell.full_name} {benches.when(state)}: the supply delivers {watts:.4g} W")
+                    self.leaks[cell.full_name].append({"state": state, "when": benches.when(state), "power_pw": watts * 1e12})
+        self.alter(**self.moving(self.fixtures))
+
+    # results
+
+    def results(self, netlists):
+        cpu = self.session.cpu_seconds()
+        stats = {"transients": self.session.transients, "cpu_s": round(cpu, 2), "fixtures": len(self.fixtures)}
+        results = {}
+        for cell in self.cells:
+            entries = []
+            for fixture in self.fixtures:
+                if fixture.cell != cell.full_name:
+                    continue
+                arc, tables = fixture.arc, self.found[fixture.index]
+                entries.append({"pin": arc.pin, "output": arc.output, "side": dict(arc.side), "sense": arc.sense,
+                                "input_edge": arc.input_edge, "output_edge": arc.output_edge,
+                                "delay_ns": (tables["delay"] * 1e9).round(6).tolist(),
+                                "slew_ns": (tables["slew"] * 1e9).round(6).tolist(),
+                                "energy_pj": (tables["energy"] * 1e12).round(9).tolist(),
+                                "charge_pc": (tables["charge"] * 1e12).round(9).tolist()})
+            results[cell.full_name] = {
+                "generator": GENERATOR, "cell": cell.full_name, "function": dict(cell.outputs), "inputs": list(cell.inputs),
+                "corner": vars(self.corner), "netlist": str(netlists[cell.full_name]), "netlist_sha256": digest(netlists[cell.full_name]),
+                "thresholds": {"lower": LOWER, "middle": MIDDLE, "upper": UPPER},
+                "index": self.index, "figures": self.figures, "arcs": entries, "leakage": self.leaks[cell.full_name],
+                "session": stats}
+        return results, stats
+
+
+def run_corner(cells, corner, netlists, out, timeout):
+    folder = Path(out) / "runs" / f"char_{corner.name}"
+    started = time.monotonic()
+    run = Run(cells, corner, netlists, folder, timeout)
+    try:
+        run.calibrate()
+        run.probe()
+        run.tables()
+        run.leakage()
+        results, stats = run.results(netlists)
+    finally:
+        run.session.close()
+    stats["wall_s"] = round(time.monotonic() - started, 1)
+    target = Path(out) / "char" / corner.name
+    target.mkdir(parents=True, exist_ok=True)
+    for name, result in results.items():
+        (target / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    (target / "session.json").write_text(json.dumps({"corner": corner.name, **stats}, indent=1) + "\n")
+    return corner.name, stats
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--corners", nargs="*", default=list(LIBERTY_CORNERS))
+    parser.add_argument("--timeout", type=float, default=1800, help="seconds one ngspice command may take")
+    args = parser.parse_args(argv)
+    try:
+        cells = load_all(args.cells)
+        known = corners()
+        chosen = [known[name] for name in args.corners]
+    except (DescriptionError, SpiceError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"characterise: no corner {error} in the limits", file=sys.stderr)
+        return 1
+    netlists = {}
+    for cell in cells:
+        path = Path(args.extracted) / f"{cell.full_name}.spice"
+        if cell.kind == "logic":
+            if not path.is_file():
+                print(f"characterise: {path}: no extracted netlist; run signoff extract first", file=sys.stderr)
+                return 1
+            netlists[cell.full_name] = path
+    workers = max(1, min(len(chosen), len(os.sched_getaffinity(0))))
+    failed = False
+    with ProcessPoolExecutor(workers) as pool:
+        jobs = [pool.submit(run_corner, cells, corner, netlists, args.out, args.timeout) for corner in chosen]
+        for job in jobs:
+            try:
+                name, stats = job.result()
+            except (CharacterisationError, SpiceError, BenchError, WaveError) as error:
+                print(f"characterise: {error}", file=sys.stderr)
+                failed = True
+                continue
+            print(f"characterise {name}: {stats['transients']} transients, {stats['cpu_s']} CPU s, {stats['wall_s']} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

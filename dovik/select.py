@@ -1,0 +1,139 @@
+"""Worst-arc selection from the stored characterisation results, and the Liberty files written from it."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .cell import DescriptionError, load_all
+from .spice.session import SpiceError, corners
+from .views.liberty import LibertyError, library_name, write_liberty
+
+LIBERTY_CORNERS = ("tt", "ss")
+TABLE_KEYS = ("delay_ns", "slew_ns", "energy_pj", "charge_pc")
+
+
+class SelectionError(ValueError):
+    pass
+
+
+def _table(arc, key, shape, where):
+    try:
+        table = np.array(arc[key], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise SelectionError(f"{where}: {key} is missing or not a table of numbers") from None
+    if table.shape != shape:
+        raise SelectionError(f"{where}: {key} is {table.shape}, not {shape}")
+    if not np.isfinite(table).all():
+        raise SelectionError(f"{where}: {key} holds a value that is not finite")
+    return table
+
+
+def slowest(tables):
+    """Each entry from the side state that is slowest there."""
+    return np.max(np.stack(tables), axis=0)
+
+
+def select(result):
+    """One cell's Liberty content from its stored results: tables, capacitances and leakage."""
+    name = result.get("cell")
+    if not name:
+        raise SelectionError("a result without a cell name")
+    try:
+        index = result["index"]
+        shape = (len(index["slew_ns"]), len(index["load_pf"]))
+        vdd = float(result["corner"]["vdd"])
+        arcs = result["arcs"]
+        leakage = result["leakage"]
+    except (KeyError, TypeError, ValueError):
+        raise SelectionError(f"{name}: the result lacks its index, corner, arcs or leakage") from None
+    if not arcs:
+        raise SelectionError(f"{name}: no arcs")
+
+    groups = {}
+    for number, arc in enumerate(arcs):
+        where = f"{name} arc {number}"
+        try:
+            key = (arc["pin"], arc["output"])
+            edge, sense, input_edge = arc["output_edge"], arc["sense"], arc["input_edge"]
+        except KeyError as error:
+            raise SelectionError(f"{where}: no {error.args[0]}") from None
+        if edge not in ("rise", "fall") or input_edge not in ("rise", "fall"):
+            raise SelectionError(f"{where}: edges {input_edge!r} to {edge!r}")
+        tables = {table: _table(arc, table, shape, where) for table in TABLE_KEYS}
+        group = groups.setdefault(key, {"senses": set(), "rise": [], "fall": [], "charge": {"rise": [], "fall": []}})
+        group["senses"].add(sense)
+        group[edge].append(tables)
+        group["charge"][input_edge].append(abs(tables["charge_pc"][0, 0]) / vdd)
+
+    timing, power, pins = [], [], {}
+    for (pin, output), group in groups.items():
+        for edge in ("rise", "fall"):
+            if not group[edge]:
+                raise SelectionError(f"{name}: {pin} never makes {output} {edge}")
+        sense = group["senses"].pop() if len(group["senses"]) == 1 else "non_unate"
+        timing.append({"pin": output, "related": pin, "sense": sense,
+                       "cell_rise": slowest([t["delay_ns"] for t in group["rise"]]),
+                       "rise_transition": slowest([t["slew_ns"] for t in group["rise"]]),
+                       "cell_fall": slowest([t["delay_ns"] for t in group["fall"]]),
+                       "fall_transition": slowest([t["slew_ns"] for t in group["fall"]])})
+        power.append({"pin": output, "related": pin,
+                      "rise_power": np.mean([t["energy_pj"] for t in group["rise"]], axis=0),
+                      "fall_power": np.mean([t["energy_pj"] for t in group["fall"]], axis=0)})
+        rise, fall = (float(np.mean(group["charge"][edge])) for edge in ("rise", "fall"))
+        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+
+    states = []
+    for entry in leakage:
+        try:
+            states.append({"when": str(entry["when"]), "value": float(entry["power_pw"])})
+        except (KeyError, TypeError, ValueError):
+            raise SelectionError(f"{name}: a leakage entry lacks its when or power") from None
+    if not states:
+        raise SelectionError(f"{name}: no leakage states")
+    return {"name": name, "index": index, "timing": timing, "power": power, "pins": pins, "leakage": states,
+            "cell_leakage": float(np.mean([state["value"] for state in states]))}
+
+
+def read_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SelectionError(f"{path}: no characterisation result")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SelectionError(f"{path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--out", default="build/liberty")
+    parser.add_argument("--corners", nargs="*", default=list(LIBERTY_CORNERS))
+    args = parser.parse_args(argv)
+    try:
+        cells = load_all(args.cells)
+        known = corners()
+        for name in args.corners:
+            if name not in known:
+                raise SelectionError(f"no corner {name} in the limits")
+            corner = known[name]
+            selected = {}
+            for cell in cells:
+                if cell.kind == "logic":
+                    selected[cell.full_name] = select(read_result(Path(args.char) / name / f"{cell.full_name}.json"))
+            path = Path(args.out) / f"{library_name(corner)}.lib"
+            write_liberty(path, corner, cells, selected, Path(args.lef), source=f"{args.char}/{name}")
+            print(f"wrote {path}")
+    except (SelectionError, LibertyError, DescriptionError, SpiceError) as error:
+        print(f"select: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

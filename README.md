@@ -7,8 +7,8 @@ dovik is a SKY130 standard-cell library that runs at 0.5 V on a 12-track row (4.
 On a fresh machine with the tools below, from the root of a clone:
 
 ```sh
-make lib     # builds every view into build/ and copies the committed ones to lib/
-make test    # pytest, the build, and signoff run signoff/dovik.toml
+make lib     # builds, extracts and characterises every cell into build/, and copies the committed views to lib/
+make test    # the same build, then pytest and signoff run signoff/dovik.toml
 ```
 
 Both create the virtual environment `.venv` in the clone on first use and keep pip's cache inside it, so an empty HOME is enough. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -47,6 +47,23 @@ The widths below are those `python -m dovik.build` prints, and the areas are the
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
+## Characterisation
+
+Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only changes parameters with `alterparam` and `reset`. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
+
+One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The run starts from the DC operating point, so the inner nodes start fully settled.
+
+| Figure | How it is taken |
+|---|---|
+| Delay and slew | Last crossing of each threshold on the output |
+| Internal energy | Charge from the fixture's own supply times VDD, less leakage over the window and, where the output rises, less the load's C·V² |
+| Pin capacitance | Charge delivered by the input source over the swing, at the first slew and load index |
+| Leakage | Supply current times VDD at the DC operating point of each input state |
+
+The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt, FO4 is about 130 ns, so the indices run from 10 ns to 670 ns and from 0.9 fF to 58 fF.
+
+The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`) gives each corner's session, the slowest side state of every arc and the leakage of every state.
+
 ## Tools
 
 | Tool | Use |
@@ -60,16 +77,19 @@ The starting widths keep one finger width per band in every cell, because a step
 | Python 3.11 or later | With its `venv` module |
 | GNU make | The targets above |
 
-The machine provides these. The Python packages (numpy, scipy, gdstk, klayout and pytest) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
+The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, pytest and liberty-parser) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `dovik/` | The Python package: row template, rule table, geometry core, generator and view writers |
+| `dovik/` | The Python package: cell descriptions and build (`cell.py`, `build.py`), characterisation (`characterise.py`), selection (`select.py`) and its report |
+| `dovik/layout/` | Row template, rule table, geometry core, primitives, generator, and the regions that the LEF and .mag writers share |
+| `dovik/views/` | Writers for CDL, Verilog, LEF, .mag and Liberty |
+| `dovik/spice/` | The ngspice session, the fixtures and the waveform measures |
 | `cells/` | One Python description per cell |
-| `lib/` | Committed views (CDL, .mag, LEF, Verilog), copied from `build/` by `make lib` |
+| `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |
-| `doc/` | The design review table and other documents |
+| `doc/` | The design review table and the characterisation report |
 | `build/` | Everything the build and signoff write (not committed) |
