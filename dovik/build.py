@@ -1,4 +1,4 @@
-"""Build every view of the library into build/."""
+"""Build the layouts, LEF, .mag and CDL of every cell into build/."""
 
 import argparse
 import sys
@@ -11,9 +11,8 @@ from .layout.template import SITE
 from .views.cdl import write_cdl
 from .views.lef import write_cell_lef, write_site_lef
 from .views.mag import write_mag
-from .views.verilog import write_verilog
 
-VIEWS = ("gds", "mag", "lef", "cdl", "verilog")
+VIEWS = ("gds", "mag", "lef", "cdl")
 
 
 def build_cell(cell, out, source):
@@ -24,7 +23,6 @@ def build_cell(cell, out, source):
     write_mag(layout, out / "mag" / f"{name}.mag", ports)
     write_cell_lef(layout, ports, out / "lef" / f"{name}.lef", source, kind=cell.kind)
     write_cdl(cell, out / "cdl" / f"{name}.cdl", source)
-    write_verilog(cell, out / "verilog" / f"{name}.v", source)
     return layout
 
 

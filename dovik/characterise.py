@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .cell import DescriptionError, load_all
+from .kit import KitError
 from .spice import benches, waves
 from .spice.benches import BenchError, Fixture
 from .spice.session import Session, SpiceError, corners
@@ -32,8 +33,14 @@ RAMP_PER_SLEW = 1 / (UPPER - LOWER)
 START = 1e-9
 FIRST_STOP = 2e-6
 DOUBLINGS = 6
+STEPS_PER_RAMP = 50
+STEPS_PER_RUN = 500
 CALIBRATION_RAMP = 20e-9
 CALIBRATION_LOAD = 2e-15
+
+# At ss a state may leak 20 fA, and gmin 1e-15 adds 0.5 to 1.1 fA across the junctions, so the operating
+# points for leakage run at gmin 1e-18 (1e-21 gives the same figures within 0.05%).
+LEAKAGE_GMIN = 1e-18
 
 
 class CharacterisationError(RuntimeError):
@@ -75,7 +82,7 @@ class Run:
         circuit += benches.fo4_chain(self.vdd)
         for fixture in self.fixtures:
             circuit += fixture.lines()
-        self.session = Session(corner, folder, circuit, timeout=timeout, extra_options="noinit method=gear reltol=1e-4")
+        self.session = Session(corner, folder, circuit, timeout=timeout, extra_options="noinit method=gear reltol=1e-4 trtol=0.1")
 
     @staticmethod
     def start_level(arc):
@@ -96,10 +103,12 @@ class Run:
             values |= fixture.set_state(arc.state(self.start_level(arc)), self.vdd, moving)
         return values
 
-    def transient(self, name, stop, vectors, outputs):
+    def transient(self, name, stop, vectors, outputs, ramp):
         """Run, doubling the stop time until every watched output has settled; outputs are (vector, edge)."""
         for attempt in range(DOUBLINGS + 1):
-            table = self.session.tran(stop / 1000, stop, vectors, name)
+            # Step size is left to the truncation error, within a cap set by the ramp or the run's length.
+            longest = max(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
+            table = self.session.tran(longest / 10, stop, vectors, name, maximum=longest)
             if all(waves.settled(np.array(table[vector]), self.vdd, edge) for vector, edge in outputs):
                 return table, stop
             stop *= 2
@@ -118,7 +127,7 @@ class Run:
             in_edge = edge
             vectors = ["v(fo4_2)", "v(fo4_3)", "v(fo4_4)"] + [vector for fixture in inverters for vector in fixture.vectors()]
             watched = [("v(fo4_4)", in_edge)] + [(f"v({fixture.node(fixture.output)})", fixture.arc.output_edge) for fixture in inverters]
-            table, _ = self.transient(f"fo4_{edge}", FIRST_STOP, vectors, watched)
+            table, _ = self.transient(f"fo4_{edge}", FIRST_STOP, vectors, watched, CALIBRATION_RAMP)
             time_ = np.array(table["time"])
             delay, slew = waves.transition(time_, table["v(fo4_2)"], table["v(fo4_3)"], self.vdd, in_edge, out_edge, LOWER, UPPER, MIDDLE)
             delays.append(delay)
@@ -147,7 +156,7 @@ class Run:
         """The slowest corner of the table, to learn how long the runs must last."""
         ramp = self.index["slew_ns"][-1] * 1e-9 * RAMP_PER_SLEW
         self.alter(**self.moving(self.fixtures), ramp=ramp, cl=self.index["load_pf"][-1] * 1e-12)
-        _, stop = self.transient("probe", START + ramp + FIRST_STOP, self.vectors(), self.watched())
+        _, stop = self.transient("probe", START + ramp + FIRST_STOP, self.vectors(), self.watched(), ramp)
         self.tail = stop - START - ramp
 
     def measure(self, fixture, table, ramp, load, stop):
@@ -170,7 +179,7 @@ class Run:
             for j, load in enumerate(self.index["load_pf"]):
                 ramp, load = slew * 1e-9 * RAMP_PER_SLEW, load * 1e-12
                 self.alter(ramp=ramp, cl=load)
-                table, stop = self.transient(f"point_{i}_{j}", START + ramp + self.tail, self.vectors(), self.watched())
+                table, stop = self.transient(f"point_{i}_{j}", START + ramp + self.tail, self.vectors(), self.watched(), ramp)
                 (self.session.folder / f"point_{i}_{j}.txt").unlink()
                 for fixture in self.fixtures:
                     try:
@@ -197,7 +206,7 @@ class Run:
                     values |= fixture.set_state(state, self.vdd)
                 self.alter(**values)
                 vectors = [f"i({fixture.supply})" for fixture, _ in batch]
-                result = self.session.op(vectors, f"leakage_{benches.safe_name(cell.name)}_{start}")
+                result = self.session.op(vectors, f"leakage_{benches.safe_name(cell.name)}_{start}", gmin=LEAKAGE_GMIN)
                 for fixture, state in batch:
                     watts = -result[f"i({fixture.supply})"] * self.vdd
                     if watts <= 0:
@@ -265,7 +274,7 @@ def main(argv=None):
         cells = load_all(args.cells)
         known = corners()
         chosen = [known[name] for name in args.corners]
-    except (DescriptionError, SpiceError) as error:
+    except (DescriptionError, SpiceError, KitError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     except KeyError as error:
@@ -286,7 +295,7 @@ def main(argv=None):
         for job in jobs:
             try:
                 name, stats = job.result()
-            except (CharacterisationError, SpiceError, BenchError, WaveError) as error:
+            except (CharacterisationError, SpiceError, BenchError, WaveError, KitError) as error:
                 print(f"characterise: {error}", file=sys.stderr)
                 failed = True
                 continue

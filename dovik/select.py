@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .cell import DescriptionError, load_all
+from .kit import KitError
 from .spice.session import SpiceError, corners
 from .views.liberty import LibertyError, library_name, write_liberty
 
@@ -49,6 +50,15 @@ def select(result):
         leakage = result["leakage"]
     except (KeyError, TypeError, ValueError):
         raise SelectionError(f"{name}: the result lacks its index, corner, arcs or leakage") from None
+    for axis in ("slew_ns", "load_pf"):
+        try:
+            values = np.array(index[axis], dtype=float)
+        except (TypeError, ValueError):
+            raise SelectionError(f"{name}: index {axis} is not a list of numbers") from None
+        if values.ndim != 1 or not np.isfinite(values).all() or (values <= 0).any() or (np.diff(values) <= 0).any():
+            raise SelectionError(f"{name}: index {axis} must be positive, finite and rising")
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise SelectionError(f"{name}: supply {vdd} V")
     if not arcs:
         raise SelectionError(f"{name}: no arcs")
 
@@ -88,9 +98,12 @@ def select(result):
     states = []
     for entry in leakage:
         try:
-            states.append({"when": str(entry["when"]), "value": float(entry["power_pw"])})
+            state = {"when": str(entry["when"]), "value": float(entry["power_pw"])}
         except (KeyError, TypeError, ValueError):
             raise SelectionError(f"{name}: a leakage entry lacks its when or power") from None
+        if not np.isfinite(state["value"]) or state["value"] <= 0:
+            raise SelectionError(f"{name}: leakage {state['value']} pW at {state['when']}")
+        states.append(state)
     if not states:
         raise SelectionError(f"{name}: no leakage states")
     return {"name": name, "index": index, "timing": timing, "power": power, "pins": pins, "leakage": states,
@@ -129,7 +142,7 @@ def main(argv=None):
             path = Path(args.out) / f"{library_name(corner)}.lib"
             write_liberty(path, corner, cells, selected, Path(args.lef), source=f"{args.char}/{name}")
             print(f"wrote {path}")
-    except (SelectionError, LibertyError, DescriptionError, SpiceError) as error:
+    except (SelectionError, LibertyError, DescriptionError, SpiceError, KitError) as error:
         print(f"select: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,6 +18,9 @@ LIMITS = Path("signoff/dovik.limits.toml")
 ERROR = re.compile(r"error|fail|abort|singular|too small|not found|no such|cannot|could not|unknown|"
                    r"not available|zero length|skipped", re.I)
 
+# A failed gmin or source step is one try of several; a real failure is reported again as an abort.
+STEPPING = re.compile(r"^\s*(dynamic )?(gmin|source) stepping failed\s*$", re.I)
+
 
 class SpiceError(RuntimeError):
     pass
@@ -61,6 +64,16 @@ def options(path=LIMITS):
     if not text or not isinstance(text, str):
         raise SpiceError(f"{path}: no [spice] options")
     return text
+
+
+def configured_gmin(path=LIMITS):
+    found = re.search(r"\bgmin\s*=\s*(\S+)", options(path), re.I)
+    if not found:
+        raise SpiceError(f"{path}: the [spice] options set no gmin")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise SpiceError(f"{path}: gmin {found[1]!r} is not a number") from None
 
 
 def models(kit=KIT):
@@ -138,10 +151,15 @@ class Session:
             self.process = subprocess.Popen([binary, "-p"], cwd=self.folder, env=environment, text=True, bufsize=1,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except OSError as error:
+            self.log.close()
             raise SpiceError(f"cannot start {binary}: {error}") from None
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
-        text = self.command("source circuit.sp", "set wr_singlescale", "set wr_vecnames")
+        try:
+            text = self.command("source circuit.sp", "set wr_singlescale", "set wr_vecnames")
+        except SpiceError:
+            self.close()
+            raise
         if "Circuit:" not in text:
             self.close()
             raise SpiceError(f"{self.folder}: ngspice did not read the circuit")
@@ -180,7 +198,7 @@ class Session:
                 continue
             printed.append(line)
         self.log.flush()
-        wrong = [line for line in printed if ERROR.search(line)]
+        wrong = [line for line in printed if ERROR.search(line) and not STEPPING.match(line)]
         if wrong:
             raise SpiceError(f"{self.folder}: ngspice said {wrong[0].strip()!r} during {lines[0]!r}")
         return "\n".join(printed)
@@ -200,10 +218,14 @@ class Session:
             raise SpiceError(f"{path}: the transient stopped at {table['time'][-1]:.4g} s, short of {stop:.4g} s")
         return table
 
-    def op(self, vectors, name):
+    def op(self, vectors, name, gmin=None):
+        """A DC operating point, at another gmin if one is given; the configured gmin is set again after it."""
         path = self.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
-        self.command("op", f"wrdata {name}.txt {' '.join(vectors)}")
+        lines = ["op", f"wrdata {name}.txt {' '.join(vectors)}"]
+        if gmin is not None:
+            lines = [f"option gmin={gmin:.6g}", *lines, f"option gmin={configured_gmin():.6g}"]
+        self.command(*lines)
         table = read_table(path, vectors)
         return {key: values[-1] for key, values in table.items()}
 
@@ -216,6 +238,8 @@ class Session:
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
+        if self.log.closed:
+            return
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

@@ -1,0 +1,5 @@
+* dovik__inv_1 without parasitics
+.subckt dovik__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+.ends dovik__inv_1

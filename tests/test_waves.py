@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from dovik.spice.waves import WaveError, charge, crossings, last_crossing, settled, transition
+
+NS = 1e-9
+
+
+# crossings
+
+def test_rising_ramp_crossing_is_interpolated():
+    time = [0, 1 * NS, 3 * NS, 4 * NS]
+    volts = [0.0, 0.0, 0.5, 0.5]
+    assert crossings(time, volts, 0.1, "rise") == pytest.approx([1.4 * NS], rel=1e-12)
+    assert crossings(time, volts, 0.25, "rise") == pytest.approx([2 * NS], rel=1e-12)
+    assert crossings(time, volts, 0.1, "fall") == []
+
+
+def test_falling_ramp_crossing_is_interpolated():
+    time = [0, 2 * NS, 6 * NS]
+    volts = [0.5, 0.5, 0.0]
+    assert crossings(time, volts, 0.4, "fall") == pytest.approx([2.8 * NS], rel=1e-12)
+    assert crossings(time, volts, 0.4, "rise") == []
+
+
+def test_sample_on_the_level_counts_once():
+    assert crossings([0, 1, 2], [0.0, 0.25, 0.5], 0.25, "rise") == pytest.approx([1.0])
+
+
+def test_every_crossing_is_found_in_order():
+    time = np.arange(7.0)
+    volts = [0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 1.0]
+    assert crossings(time, volts, 0.5, "rise") == pytest.approx([0.5, 2.5, 4.5])
+    assert crossings(time, volts, 0.5, "fall") == pytest.approx([1.5, 3.5])
+    assert last_crossing(time, volts, 0.5, "rise", "the output") == pytest.approx(4.5)
+
+
+def test_waveform_that_never_crosses_fails():
+    time, volts = [0, 1, 2], [0.0, 0.2, 0.24]
+    assert crossings(time, volts, 0.25, "rise") == []
+    with pytest.raises(WaveError, match="the output never crosses 0.25 V on its rise"):
+        last_crossing(time, volts, 0.25, "rise", "the output")
+
+
+@pytest.mark.parametrize("time, volts, message", [
+    ([0, 2, 1], [0.0, 0.5, 1.0], "time runs backwards"),
+    ([0, 1, 2], [0.0, 1.0], "one time for each"),
+    ([0], [0.0], "at least two samples"),
+    ([], [], "at least two samples"),
+], ids=["backwards", "lengths", "one sample", "empty"])
+def test_malformed_waveform_fails(time, volts, message):
+    with pytest.raises(WaveError, match=message):
+        crossings(time, volts, 0.5, "rise")
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(WaveError, match="neither rise nor fall"):
+        crossings([0, 1], [0.0, 1.0], 0.5, "up")
+
+
+# delay and slew
+
+def ramp(time, start, stop, first, last):
+    return np.interp(time, [start, stop], [first, last])
+
+
+TIME = np.linspace(0, 10 * NS, 1001)
+
+
+def test_falling_output_after_rising_input():
+    volts_in = ramp(TIME, 1 * NS, 2 * NS, 0.0, 1.0)
+    volts_out = ramp(TIME, 2 * NS, 4 * NS, 1.0, 0.0)
+    delay, slew = transition(TIME, volts_in, volts_out, 1.0, "rise", "fall")
+    assert delay == pytest.approx(1.5 * NS, rel=1e-9)
+    assert slew == pytest.approx(1.2 * NS, rel=1e-9)
+
+
+def test_rising_output_after_falling_input():
+    volts_in = ramp(TIME, 1 * NS, 3 * NS, 0.5, 0.0)
+    volts_out = ramp(TIME, 3 * NS, 8 * NS, 0.0, 0.5)
+    delay, slew = transition(TIME, volts_in, volts_out, 0.5, "fall", "rise")
+    assert delay == pytest.approx(3.5 * NS, rel=1e-9)
+    assert slew == pytest.approx(3.0 * NS, rel=1e-9)
+
+
+def test_other_thresholds():
+    volts_in = ramp(TIME, 0, 1 * NS, 0.0, 1.0)
+    volts_out = ramp(TIME, 1 * NS, 5 * NS, 0.0, 1.0)
+    delay, slew = transition(TIME, volts_in, volts_out, 1.0, "rise", "rise", lower=0.1, upper=0.9, middle=0.4)
+    assert delay == pytest.approx(2.2 * NS, rel=1e-9)
+    assert slew == pytest.approx(3.2 * NS, rel=1e-9)
+
+
+def test_glitch_uses_the_last_crossings():
+    # the output dips through 50% and back before its real fall
+    times = np.array([0, 1, 2, 3, 4, 5, 6, 7, 10]) * NS
+    volts_in = np.array([0, 1, 1, 1, 1, 1, 1, 1, 1], float)
+    volts_out = np.array([1, 1, 0.3, 1, 1, 1, 0, 0, 0], float)
+    delay, slew = transition(times, volts_in, volts_out, 1.0, "rise", "fall")
+    assert delay == pytest.approx(5.0 * NS, rel=1e-9)
+    assert slew == pytest.approx(0.6 * NS, rel=1e-9)
+
+
+def test_output_moving_the_wrong_way_fails():
+    volts_in = ramp(TIME, 1 * NS, 2 * NS, 0.0, 1.0)
+    volts_out = ramp(TIME, 2 * NS, 4 * NS, 0.0, 1.0)
+    with pytest.raises(WaveError, match="the output never crosses"):
+        transition(TIME, volts_in, volts_out, 1.0, "rise", "fall")
+
+
+def test_output_short_of_the_upper_threshold_fails():
+    volts_in = ramp(TIME, 1 * NS, 2 * NS, 0.0, 1.0)
+    volts_out = ramp(TIME, 2 * NS, 4 * NS, 0.0, 0.79)
+    with pytest.raises(WaveError, match="never crosses 0.8 V"):
+        transition(TIME, volts_in, volts_out, 1.0, "rise", "rise")
+
+
+def test_still_input_fails():
+    volts_out = ramp(TIME, 2 * NS, 4 * NS, 1.0, 0.0)
+    with pytest.raises(WaveError, match="the input never crosses"):
+        transition(TIME, np.zeros_like(TIME), volts_out, 1.0, "rise", "fall")
+
+
+@pytest.mark.parametrize("final, edge, expected", [
+    (0.496, "rise", True), (0.494, "rise", False), (0.004, "fall", True), (0.006, "fall", False),
+], ids=["rise inside", "rise past", "fall inside", "fall past"])
+def test_settled_within_one_percent(final, edge, expected):
+    assert settled([0.25, final], 0.5, edge) is expected
+
+
+# charge
+
+def test_charge_of_a_constant():
+    time = np.linspace(0, 10, 11)
+    assert charge(time, np.full(11, 2.0)) == pytest.approx(20.0)
+    assert charge(time, np.full(11, 2.0), 2.5, 5.25) == pytest.approx(5.5)
+
+
+def test_charge_of_a_triangle_inside_the_run():
+    time, current = [0, 2, 4, 6], [0.0, 4.0, 0.0, 0.0]
+    assert charge(time, current) == pytest.approx(8.0)
+    assert charge(time, current, 1, 3) == pytest.approx(6.0)
+    assert charge(time, current, 1, 1.5) == pytest.approx(1.25)
+    assert charge(time, current, 2, 2) == 0.0
+
+
+def test_negative_charge_keeps_its_sign():
+    assert charge([0, 1, 2], [0.0, -2.0, 0.0]) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 3), (1, 6.1), (3, 1), (7, 8)],
+                         ids=["before", "after", "reversed", "beyond"])
+def test_window_outside_the_run_fails(start, stop):
+    with pytest.raises(WaveError, match="outside the run"):
+        charge([0, 2, 4, 6], [0.0, 4.0, 0.0, 0.0], start, stop)
+
+
+def test_malformed_current_fails():
+    with pytest.raises(WaveError, match="one time for each"):
+        charge([0, 1, 2], [0.0, 1.0])
