@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, and DR-16 and DR-17 while they were characterised.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -23,7 +23,7 @@ The last column names what covers each finding in this project, either a signoff
      - blocks a requirement
      - With views written straight into ``lib/``, every rebuild overwrote the committed file, so a stale committed view could never be caught.
      - Every view is written to ``build/`` and signoff judges ``build/``. ``make lib`` copies the committed views to ``lib/``.
-     - The signoff ``rebuilt`` check in every CI run, with an entry for each of ``lib/cdl``, ``lib/mag``, ``lib/lef`` and ``lib/verilog``. Liberty gets its entry when it is written.
+     - The signoff ``rebuilt`` check in every CI run, with an entry for each of ``lib/cdl``, ``lib/mag``, ``lib/lef``, ``lib/verilog`` and ``lib/liberty``.
    * - DR-3
      - blocks a requirement
      - A .mag holding only device and wiring types makes Magic regrow lvtn 0.18 um around each gate and nsdm and psdm 0.125 um past diffusion, with no areaid.standardc or boundary, so the .mag and our GDS differ in every cell.
@@ -48,7 +48,7 @@ The last column names what covers each finding in this project, either a signoff
      - wrong result
      - ngspice's default gmin of 1e-12 S carries 0.5 pA across each reverse-biased junction at 0.5 V. inv_1 at A = 0 read 0.737 pA against 0.238 pA at gmin 1e-15, and the nor2_1 ratio of AB = 00 to AB = 11 read 3.8 against 0.21 at ss, so the two states swap. A cross-check at the same gmin agrees and catches nothing.
      - Every ngspice session, and signoff through the locked simulator options, run at gmin 1e-15. The DC cross-check of each Liberty leakage state runs at 1e-15 and at 1e-18, each within 1%.
-     - The leakage cross-check test at two gmin values. Not built yet (Liberty).
+     - ``test_every_leakage_state_matches_its_own_dc_run``, which runs every Liberty leakage state of both corners in a fresh ngspice process at gmin 1e-15 and 1e-18. At ss the comparison at 1e-15 is a listed miss (see DR-16).
    * - DR-8
      - costly
      - A 0.46 um poly pitch made every multi-gate cell one site wider than the rules need (nand2_1 4 sites against the kit's 3, aoi21_1 5 against 4). Its 0.27 um poly contact pads were also only 0.19 um apart, under the 0.21 um poly spacing.
@@ -89,3 +89,13 @@ The last column names what covers each finding in this project, either a signoff
      - A step in finger width along a band needs 0.25 um of diffusion past the wider gate and 0.075 um from the narrower gate's poly, so that gate pitch grows to 0.48 um. aoi21_1 with a 0.42 um B1 nfet beside 0.64 um A1 and A2 nfets then needs 5 sites instead of 4. Found while drawing.
      - Every starting description keeps one finger width per band. The generator still draws a step, at the 0.48 um pitch, so the tuner can reach such points at the cost of area.
      - ``test_width_step_takes_five_sites`` and ``test_sites``.
+   * - DR-16
+     - wrong result
+     - At ss the least leaky states draw 9 to 91 fA, and gmin 1e-15 still adds 0.5 to 1.1 fA across the junctions. Leakage taken at the configured gmin lay up to 5.3% above the figure at 1e-18 (oai21_1 at A1 = A2 = B1 = 0), and 1e-21 agreed with 1e-18 within 0.05%. Found by the leakage cross-check, not by the reviewers.
+     - The characterisation takes each leakage operating point at gmin 1e-18 and sets the configured 1e-15 again afterwards. Every transient, and signoff, keep 1e-15. The comparison at 1e-15 cannot reach 1% at ss, so it stays in as a listed miss.
+     - ``test_every_leakage_state_matches_its_own_dc_run`` at both gmin values. The ss case at 1e-15 is an expected failure listed in ``signoff/pending``.
+   * - DR-17
+     - wrong result
+     - A transient whose step is capped at a thousandth of its length takes 5 ns steps over a 5 us run at tt, while the fastest input ramp lasts 17 ns. aoi21_1's B1 delay at the first slew and load index read 23.0 ns against 24.5 ns with a 0.09 ns step, which is 6% short. Found by the second computation of energy, not by the reviewers.
+     - The step is left to the truncation error (trtol 0.1) within a cap of the longer of 1/50 of the input ramp and 1/500 of the run. Delays at the first and the middle table entry then lie within 0.4% of a run with a 0.09 ns step, and the largest error seen, 0.7% on a slew at the longest ramp, is well inside the 5% of the arcs check.
+     - The signoff ``arcs`` check at tt and ss, and ``test_internal_energy_tt``, which compares rise and fall energy with a fresh run at a 250th of the ramp.
