@@ -55,7 +55,7 @@ def leakage_of(result, when):
     raise SelectionError(f"{result['cell']}: no leakage state {when}")
 
 
-def report(char, corners):
+def report(char, corners, run="`make lib`"):
     sessions, results = {}, {}
     for corner in corners:
         path = Path(char) / corner / "session.json"
@@ -73,7 +73,7 @@ def report(char, corners):
              "for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one "
              "entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below "
              "splits the session's CPU time by fixture count, and is an estimate.", "",
-             f"The figures come from `make lib` on {revision()}.", "",
+             f"The figures come from {run} on {revision()}.", "",
              "## Sessions", "",
              "| Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |",
              "|---|---|---|---|---|---|"]
@@ -123,9 +123,10 @@ def main(argv=None):
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--corners", nargs="*", default=["tt", "ss"])
     parser.add_argument("--out", default="doc/characterisation.md")
+    parser.add_argument("--run", default="`make lib`", help="the run that made the results, for the report's text")
     args = parser.parse_args(argv)
     try:
-        text = report(args.char, args.corners)
+        text = report(args.char, args.corners, args.run)
     except (SelectionError, KeyError, ValueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -4,29 +4,29 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 78cacce-dirty.
+The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 8280e8a.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 130.1 | 53 | 30 | 60.2 | 65.2 |
-| ss | 530.6 | 55 | 30 | 58.5 | 62.9 |
+| tt | 130.1 | 53 | 30 | 75.5 | 81.4 |
+| ss | 530.6 | 55 | 30 | 78.6 | 84.1 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 20.1 |
-| dovik__inv_1 | tt | 2 | 4.0 |
-| dovik__nand2_1 | tt | 4 | 8.0 |
-| dovik__nor2_1 | tt | 4 | 8.0 |
-| dovik__oai21_1 | tt | 10 | 20.1 |
-| dovik__aoi21_1 | ss | 10 | 19.5 |
-| dovik__inv_1 | ss | 2 | 3.9 |
-| dovik__nand2_1 | ss | 4 | 7.8 |
-| dovik__nor2_1 | ss | 4 | 7.8 |
-| dovik__oai21_1 | ss | 10 | 19.5 |
+| dovik__aoi21_1 | tt | 10 | 25.2 |
+| dovik__inv_1 | tt | 2 | 5.0 |
+| dovik__nand2_1 | tt | 4 | 10.1 |
+| dovik__nor2_1 | tt | 4 | 10.1 |
+| dovik__oai21_1 | tt | 10 | 25.2 |
+| dovik__aoi21_1 | ss | 10 | 26.2 |
+| dovik__inv_1 | ss | 2 | 5.2 |
+| dovik__nand2_1 | ss | 4 | 10.5 |
+| dovik__nor2_1 | ss | 4 | 10.5 |
+| dovik__oai21_1 | ss | 10 | 26.2 |
 
 ## Slowest side state
 
