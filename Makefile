@@ -10,7 +10,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(VENV)/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all .venv views extract characterise liberty verilog build report lib test clean
+.PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet lib test clean
 
 all: lib
 
@@ -28,6 +28,12 @@ views: $(INSTALLED)
 extract: views
 	signoff extract signoff/dovik.toml
 
+# the kit's nearest cells, extracted from the kit's own layout for the datasheet
+KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 nand2_1 nor2_1 a21oi_1 o21ai_1)
+
+extract-kit: $(INSTALLED)
+	signoff extract signoff/dovik.toml $(KIT_CELLS)
+
 # one ngspice session per Liberty corner, side by side
 characterise: extract
 	$(PYTHON) -m dovik.characterise
@@ -40,17 +46,27 @@ verilog: liberty
 
 build: verilog
 
+# the reference study's gate figures and the noise margins, for our cells and the kit's
+study: extract extract-kit
+	$(PYTHON) -m dovik.study
+
+margins: extract extract-kit
+	$(PYTHON) -m dovik.margins sweep
+
+datasheet: study margins
+	$(PYTHON) -m dovik.datasheet
+
 report: $(INSTALLED)
 	$(PYTHON) -m dovik.report
 
-lib: build
+lib: build datasheet
 	for view in $(VIEWS); do \
 	    rm -rf lib/$$view && mkdir -p lib/$$view && cp build/$$view/* lib/$$view/ || exit 1; \
 	done
 	$(PYTHON) -m dovik.report
 
-# Everything is built first, so that the tests that read build/ see every view.
-test: build
+# Everything is built first, so that the tests that read build/ see every view and figure.
+test: build study margins
 	$(PYTHON) -m pytest
 	signoff run signoff/dovik.toml
 

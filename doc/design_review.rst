@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, and DR-16 and DR-17 while they were characterised.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, and DR-18 and DR-19 while the study testbed was built.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -33,7 +33,7 @@ The last column names what covers each finding in this project, either a signoff
      - blocks a requirement
      - The five-corner noise margins ran in a corner runner of our own, outside signoff, only because ff, sf and fs carry no Liberty. A ``cells`` configuration accepts such corners. At 0.5 V ss is also not the slowest corner for every edge (sf slows pfet_01v8 2.6 times more than ss, and fs slows nfet_01v8_lvt 2.2 times more).
      - The locked limits hold tt, ss, ff, sf and fs at 0.5 V, with Liberty at tt and ss. The margin becomes a signoff bench with a specification row per cell at every corner, and the logic step time covers sf and fs.
-     - The signoff ``logic`` check, which passes for every cell at all five corners with a 4 us step. The margin bench and its rows are not built yet.
+     - The signoff ``logic`` check, which passes for every cell at all five corners with a 4 us step, and the signoff ``spec`` check, which runs the bench ``margins_<cell>`` of every drawn cell at all five corners against its ``margin_<cell>`` row.
    * - DR-5
      - blocks a requirement
      - A 0.52 um gap between the bands (nfet to 1.36 um, pfet from 1.88 um) cannot hold a poly contact, which needs 0.19 um to any diffusion and 0.235 um to p diffusion. A licon at y = 1.535 to 1.705 um breaks licon.14 and the pdiff rule.
@@ -58,12 +58,12 @@ The last column names what covers each finding in this project, either a signoff
      - blocks a requirement
      - Margins taken only at slope −1 fail every non-inverting cell, since buf_2 at tt has slopes from 0 to +118 and no −1 point. The tie cell has no input, so its least margin is taken over an empty set.
      - Unity-gain points follow the cell's sense (slope −1 or +1), and VOL and VOH are paired by that sense. Cells with no input have no transfer curve and are listed as such.
-     - Margin tests on an inverting and a non-inverting curve, and buf_2 and the tie cell in the margin bench. Not built yet.
+     - ``test_inverting_curve``, ``test_non_inverting_curve_pairs_by_its_sense``, ``test_buffer_takes_its_sense_from_the_function`` and ``test_cell_without_input_has_no_curve`` (the tap cell). buf_2 and the tie cell are not drawn yet.
    * - DR-10
      - wrong result
      - The planned butterfly-square cross-check measures another quantity. For inv_1 at tt the unity-gain minimum is 0.142 V and the butterfly square 0.174 V, while a bug that swaps VIL and VIH gives 0.212 V, which is as close to 0.174 V as the right answer.
      - At each reported VIL and VIH a separate operating point and small-signal gain must show a gain of 1 within 5%, with VOH and VOL within 5 mV of the curve.
-     - The margin cross-check test on inv_1. Not built yet.
+     - ``test_margins_hold_at_each_vil_and_vih`` on inv_1 and nand2_1 at tt, and ``test_point_check_limits``.
    * - DR-11
      - wrong result
      - A missing or misnamed ``tuning/nand2_1.toml`` let the build fall back to the starting widths, and both the rebuilt views and the chosen-point test stayed green.
@@ -73,7 +73,7 @@ The last column names what covers each finding in this project, either a signoff
      - costly
      - The planted "just below zero at sf" margin case cannot come from a real cell, because at sf the most lopsided legal nor3 keeps NML = +0.079 V. The corner that binds is fs, where nand3 with 0.42 um nfets has NMH from −0.3 mV (0.84 um pfets) to −4.9 mV (0.42 um pfets).
      - The case is a transfer curve stored from a real sf run, and the fault moves VIL just below VOL. nand3_1 starts with nfets of at least 0.5 um.
-     - The noise-margin test and its fault entry, and nand3_1's margin at fs. Not built yet.
+     - ``test_stored_sf_case`` on a curve of nand2_1 stored from a real sf run, and the fault ``noise_margin_sf_case``, which moves its VIL 0.68 mV below its VOL. nand3_1's margin at fs waits for the cell.
    * - DR-13
      - wrong result
      - The tuner scores only the slowest input, so capacitance added to the other pins costs nothing. For example, widening aoi21_1's B1 pfet to 1.26 um speeds A1's rise, while nothing in the testbed drives B1 and its larger load is never seen. Found on a second reading of the plan, with nothing simulated.
@@ -99,3 +99,13 @@ The last column names what covers each finding in this project, either a signoff
      - A transient whose step is capped at a thousandth of its length takes 5 ns steps over a 5 us run at tt, while the fastest input ramp lasts 17 ns. aoi21_1's B1 delay at the first slew and load index read 23.0 ns against 24.5 ns with a 0.09 ns step, which is 6% short. Found by the second computation of energy, not by the reviewers.
      - The step is left to the truncation error (trtol 0.1) within a cap of the longer of 1/50 of the input ramp and 1/500 of the run. Delays at the first and the middle table entry then lie within 0.4% of a run with a 0.09 ns step, and the largest error seen, 0.7% on a slew at the longest ramp, is well inside the 5% of the arcs check.
      - The signoff ``arcs`` check at tt and ss, and ``test_internal_energy_tt``, which compares rise and fall energy with a fresh run at a 250th of the ramp.
+   * - DR-18
+     - wrong result
+     - The study testbed's fanout used ngspice's ``m=`` on the load instances. On our extracted cells ``m=4`` multiplied the wiring capacitors by 4 and left the transistors single, because each kit device sits in a subcircuit of its own, so the load's leakage came out a quarter of four real copies and the delay 31% short. Found while building the testbed, not by the reviewers.
+     - Each driven pin of a load or shaping stage goes through a 0 V source, and a current-controlled source draws H − 1 times its current from the net.
+     - ``test_mirrored_fanout_matches_copies``, which holds this fanout to a full tree of copies at H = 2.
+   * - DR-19
+     - costly
+     - The plan runs every fixture of a corner in one circuit. Every kit transistor carries its own copy of the model bins, about 0.7 MB, so the study's one circuit for 240 cases grew to 4.7 GB and its first 4 us transient took 11 minutes. Found while building the testbed.
+     - The study runs one session per cell, side by side, with all its inputs, side states, fanouts and edges in one circuit. The characterisation keeps one session per corner, where the circuit is about 180 transistors.
+     - The study's run in ``make test`` (``dovik.study``), whose session figures are in ``build/study/tt/summary.json``.

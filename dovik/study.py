@@ -1,0 +1,710 @@
+"""Logical effort, parasitic delay, switching energy and leakage of our cells and the kit's nearest cells."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+
+from .cell import DescriptionError, load_all
+from .characterise import LEAKAGE_GMIN, digest
+from .kit import KIT, KitError, kit_root
+from .layout import template
+from .spice import benches, waves
+from .spice.benches import BenchError
+from .spice.session import Session, SpiceError, corners
+
+GENERATOR = "dovik.study"
+OURS = "dovik"
+KIT_LIBRARY = "sky130_fd_sc_hd"
+KIT_FUNCTIONS = f"{KIT_LIBRARY}__tt_025C_1v80.lib"
+
+# our cells and the kit's nearest, inverters first
+PAIRS = (("dovik__inv_1", "sky130_fd_sc_hd__inv_1"),
+         ("dovik__nand2_1", "sky130_fd_sc_hd__nand2_1"),
+         ("dovik__nor2_1", "sky130_fd_sc_hd__nor2_1"),
+         ("dovik__aoi21_1", "sky130_fd_sc_hd__a21oi_1"),
+         ("dovik__oai21_1", "sky130_fd_sc_hd__o21ai_1"))
+INVERTERS = {OURS: PAIRS[0][0], KIT_LIBRARY: PAIRS[0][1]}
+
+FANOUTS = (1, 2, 4, 6)
+FO4_FANOUT = 4
+TAU_PER_FO4 = 5
+
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+
+START = 1e-9
+RAMP = 20e-9
+FIRST_STOP = 2e-6
+DOUBLINGS = 8
+STEPS_PER_RAMP = 50
+STEPS_PER_RUN = 500
+OPTIONS = "noinit method=gear reltol=1e-4 trtol=0.1"
+
+SUPPLY = "study_vdd"
+
+# testbed stages by the node they drive: 0 is the ramp, 3 the output of the cell under test
+STAGES = ("shaping_1", "shaping_2", "under_test", "load_1", "load_2")
+UNDER_TEST = 3
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def side_key(side):
+    """A side state as text, A1=0,A2=1, or - when there is none."""
+    return ",".join(f"{pin}={level}" for pin, level in dict(side).items()) or "-"
+
+
+def side_levels(key):
+    return {} if key == "-" else {pin: int(level) for pin, level in (part.split("=") for part in key.split(","))}
+
+
+# the cells
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    library: str
+    inputs: tuple
+    output: str
+    function: str
+    netlist: Path
+
+    @property
+    def full_name(self):
+        return self.name
+
+    @property
+    def outputs(self):
+        return {self.output: self.function}
+
+
+def netlist_of(name, extracted):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise StudyError(f"{path}: no extracted netlist; run signoff extract first")
+    return path
+
+
+def our_gates(folder, extracted, names=None):
+    names = names or [ours for ours, _ in PAIRS]
+    try:
+        cells = {cell.full_name: cell for cell in load_all(folder)}
+    except DescriptionError as error:
+        raise StudyError(str(error)) from None
+    gates = []
+    for name in names:
+        cell = cells.get(name)
+        if cell is None or cell.kind != "logic":
+            raise StudyError(f"{folder}: no logic cell {name}")
+        if len(cell.outputs) != 1:
+            raise StudyError(f"{name}: the testbed takes a cell with one output, not {len(cell.outputs)}")
+        (output, function), = cell.outputs.items()
+        gates.append(Gate(name, OURS, tuple(cell.inputs), output, function, netlist_of(name, extracted)))
+    return gates
+
+
+def kit_liberty(kit=KIT):
+    try:
+        path = kit_root(kit) / "libs.ref" / KIT_LIBRARY / "lib" / KIT_FUNCTIONS
+    except KitError as error:
+        raise StudyError(str(error)) from None
+    if not path.is_file():
+        raise StudyError(f"the kit {kit} has no {KIT_FUNCTIONS}")
+    return path
+
+
+def _group_end(text, start, where):
+    """Index just past the brace that closes the group opened at start, skipping strings and comments."""
+    depth, index = 0, start
+    while index < len(text):
+        if text.startswith("/*", index):
+            close = text.find("*/", index + 2)
+            if close < 0:
+                break
+            index = close + 2
+            continue
+        character = text[index]
+        if character == '"':
+            close = text.find('"', index + 1)
+            if close < 0:
+                break
+            index = close + 1
+            continue
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+        index += 1
+    raise StudyError(f"{where}: its group is never closed")
+
+
+def liberty_cell(text, name, where):
+    """The group of one cell, cut out of a Liberty text and parsed alone, so the whole file is never parsed."""
+    found = list(re.finditer(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(name), text))
+    if len(found) != 1:
+        raise StudyError(f"{where}: {len(found)} cells named {name}, where one is expected")
+    start = found[0].start()
+    end = _group_end(text, found[0].end() - 1, f"{where} cell {name}")
+    try:
+        library = parse_liberty("library (cut) {\n" + text[start:end] + "\n}")
+    except (ParserError, ValueError, AssertionError) as error:
+        first = (str(error).strip().splitlines() or ["no reason given"])[0]
+        raise StudyError(f"{where}: cell {name} cannot be read: {first}") from None
+    return library.get_groups("cell")[0]
+
+
+def _plain(value):
+    return str(getattr(value, "value", value)).strip().strip('"')
+
+
+def kit_pins(text, name, where):
+    """Inputs, output and the output's function of a kit cell, from the kit's Liberty."""
+    group = liberty_cell(text, name, where)
+    inputs, outputs = [], []
+    for pin in group.get_groups("pin"):
+        direction = _plain(pin.get("direction"))
+        if direction == "input":
+            inputs.append(_plain(pin.args[0]))
+        elif direction == "output":
+            function = pin.get("function")
+            if function is None:
+                raise StudyError(f"{where}: {name} output {_plain(pin.args[0])} has no function")
+            outputs.append((_plain(pin.args[0]), _plain(function)))
+    if len(outputs) != 1 or not inputs:
+        raise StudyError(f"{where}: {name} has {len(inputs)} inputs and {len(outputs)} outputs, "
+                         f"where the testbed needs inputs and one output")
+    (output, function), = outputs
+    return tuple(inputs), output, function
+
+
+def kit_gates(extracted, kit=KIT, names=None):
+    path = kit_liberty(kit)
+    text = path.read_text()
+    gates = []
+    for name in names or [theirs for _, theirs in PAIRS]:
+        inputs, output, function = kit_pins(text, name, path.name)
+        gates.append(Gate(name, KIT_LIBRARY, inputs, output, function, netlist_of(name, extracted)))
+    return gates
+
+
+def instance_ports(gate):
+    """Port order from the netlist, with every port known as a supply, an input or the output."""
+    try:
+        ports = benches.subckt_ports(gate.netlist, gate.name)
+    except BenchError as error:
+        raise StudyError(str(error)) from None
+    known = {*template.SUPPLIES, *gate.inputs, gate.output}
+    stray = [port for port in ports if port not in known]
+    missing = [port for port in known if port not in ports]
+    if stray or missing:
+        raise StudyError(f"{gate.netlist}: {gate.name} has ports {' '.join(ports)}, "
+                         f"where {' '.join(sorted(known))} are expected")
+    return ports
+
+
+def instance(name, gate, ports, supply, nodes, levels):
+    """One X line: signal pins from nodes, side inputs to a rail by level."""
+    rails = {template.POWER: supply, template.NWELL_PIN: supply, template.GROUND: "0", template.PWELL_PIN: "0"}
+    names = []
+    for port in ports:
+        if port in rails:
+            names.append(rails[port])
+        elif port in nodes:
+            names.append(nodes[port])
+        else:
+            names.append(SUPPLY if levels[port] else "0")
+    return f"{name} {' '.join(names)} {gate.name}"
+
+
+# the testbed
+
+@dataclass(frozen=True)
+class Case:
+    """The cell under test at one input, side state, fanout and input edge."""
+    index: int
+    gate: Gate
+    pin: str
+    side: tuple
+    fanout: int
+    input_edge: str
+    output_edge: str
+
+    def node(self, stage):
+        return f"s{self.index}_{stage}"
+
+    @property
+    def supply(self):
+        return f"vd{self.index}"
+
+    def stage_edge(self, stage):
+        """Edge of the node a stage drives. Every stage is the same cell in the same side state, so the
+        even nodes, the ramp among them, carry the input edge and the odd ones the output edge."""
+        return self.input_edge if stage % 2 == 0 else self.output_edge
+
+    def describe(self):
+        return f"{self.gate.name} {self.pin} ({side_key(self.side)}) fanout {self.fanout} input {self.input_edge}"
+
+    def lines(self, ports, vdd):
+        """Ramp, two shaping stages, the cell on its own supply, and two load stages, each node at fanout H.
+
+        ngspice's m= on an instance of our cells scales the extracted capacitors but not the kit's
+        transistors, which sit in subcircuits of their own, so m=4 gave an inverter 31% less delay than
+        four copies did. Each driven pin is taken through a 0 V source instead, and a current-controlled
+        source draws H-1 times its current from the node, which is exact for H identical copies.
+        """
+        first, last = (0.0, vdd) if self.input_edge == "rise" else (vdd, 0.0)
+        levels = dict(self.side)
+        k = self.index
+        lines = [f"* case {k}: {self.describe()}",
+                 f"vr{k} {self.node(0)} 0 pwl(0 {first:g} {START:.9g} {first:g} {START + RAMP:.9g} {last:g})",
+                 f"{self.supply} {self.node('vdd')} 0 {vdd:g}"]
+        for stage, role in enumerate(STAGES, 1):
+            driven = self.node(stage - 1)
+            if stage > 1:
+                sensed = f"{driven}_pin"
+                lines.append(f"vm{k}_{stage} {driven} {sensed} 0")
+                if self.fanout > 1:
+                    lines.append(f"fm{k}_{stage} {driven} 0 vm{k}_{stage} {self.fanout - 1}")
+                driven = sensed
+            supply = self.node("vdd") if stage == UNDER_TEST else SUPPLY
+            nodes = {self.pin: driven, self.gate.output: self.node(stage)}
+            lines.append(instance(f"x{k}_{role}", self.gate, ports, supply, nodes, levels))
+        return lines
+
+    def vectors(self):
+        return [f"v({self.node(UNDER_TEST - 1)})", f"v({self.node(UNDER_TEST)})", f"v({self.node(UNDER_TEST + 1)})",
+                f"i({self.supply})"]
+
+    def watched(self):
+        """The output of the cell under test and of the first load stage, with the edge each must end on."""
+        return [(f"v({self.node(UNDER_TEST)})", self.output_edge),
+                (f"v({self.node(UNDER_TEST + 1)})", self.stage_edge(UNDER_TEST + 1))]
+
+
+def cases_of(gates):
+    found = []
+    for gate in gates:
+        for arc in benches.arcs(gate):
+            for fanout in FANOUTS:
+                found.append(Case(len(found), gate, arc.pin, arc.side, fanout, arc.input_edge, arc.output_edge))
+    return found
+
+
+@dataclass(frozen=True)
+class Still:
+    """A separate, unloaded instance of a cell held in one input state."""
+    index: int
+    gate: Gate
+    state: dict
+
+    @property
+    def supply(self):
+        return f"vl{self.index}"
+
+    def lines(self, ports, vdd):
+        nodes = {self.gate.output: f"l{self.index}_out"}
+        return [f"* leakage {self.index}: {self.gate.name} {benches.when(self.state)}",
+                f"{self.supply} l{self.index}_vdd 0 {vdd:g}",
+                instance(f"xl{self.index}", self.gate, ports, f"l{self.index}_vdd", nodes, self.state)]
+
+
+def settled(table, watched, vdd):
+    return all(waves.settled(np.array(table[vector]), vdd, edge) for vector, edge in watched)
+
+
+class Study:
+    """Testbeds and leakage instances in one circuit and one ngspice session."""
+
+    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice"):
+        self.gates = list(gates)
+        self.corner = corner
+        self.vdd = corner.vdd
+        ports = {gate.name: instance_ports(gate) for gate in self.gates}
+        self.cases = cases_of(self.gates)
+        self.stills = []
+        for gate in self.gates:
+            for state in benches.states(gate):
+                self.stills.append(Still(len(self.stills), gate, state))
+        circuit = benches.include_lines(gate.netlist for gate in self.gates)
+        circuit.append(f"vstudy {SUPPLY} 0 {self.vdd:g}")
+        for case in self.cases:
+            circuit += case.lines(ports[case.gate.name], self.vdd)
+        for still in self.stills:
+            circuit += still.lines(ports[still.gate.name], self.vdd)
+        self.session = Session(corner, folder, circuit, timeout=timeout, binary=binary, extra_options=OPTIONS)
+
+    def close(self):
+        self.session.close()
+
+    def leakage(self):
+        vectors = [f"i({still.supply})" for still in self.stills]
+        values = self.session.op(vectors, "leakage", gmin=LEAKAGE_GMIN)
+        found = {}
+        for still in self.stills:
+            watts = -values[f"i({still.supply})"] * self.vdd
+            if not watts > 0:
+                raise StudyError(f"{still.gate.name} {benches.when(still.state)}: the supply delivers {watts:.4g} W")
+            found.setdefault(still.gate.name, []).append(
+                {"state": still.state, "when": benches.when(still.state), "power_pw": watts * 1e12})
+        return found
+
+    def transient(self, first_stop=FIRST_STOP):
+        """Every case switches at once; the stop time doubles until every watched output has settled."""
+        vectors = [vector for case in self.cases for vector in case.vectors()]
+        watched = [pair for case in self.cases for pair in case.watched()]
+        stop = first_stop
+        for _ in range(DOUBLINGS + 1):
+            # Step size is left to the truncation error, within a cap set by the ramp or the run's length.
+            longest = max(RAMP / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
+            table = self.session.tran(longest / 10, stop, vectors, "study", maximum=longest)
+            if settled(table, watched, self.vdd):
+                self.stop = stop
+                return table
+            stop *= 2
+        moving = [vector for vector, edge in watched if not waves.settled(np.array(table[vector]), self.vdd, edge)]
+        raise StudyError(f"{self.session.folder}: {len(moving)} outputs still moving after {DOUBLINGS} doublings "
+                         f"of the stop time, {moving[0]} first")
+
+    def measure(self, table):
+        time_ = np.array(table["time"])
+        stop = time_[-1]
+        records = {}
+        for case in self.cases:
+            volts_in = np.array(table[case.vectors()[0]])
+            volts_out = np.array(table[case.vectors()[1]])
+            try:
+                delay, slew = waves.transition(time_, volts_in, volts_out, self.vdd, case.input_edge, case.output_edge,
+                                               LOWER, UPPER, MIDDLE)
+                low = waves.last_crossing(time_, volts_in, LOWER * self.vdd, case.input_edge, "the input")
+                high = waves.last_crossing(time_, volts_in, UPPER * self.vdd, case.input_edge, "the input")
+                middle = waves.last_crossing(time_, volts_out, MIDDLE * self.vdd, case.output_edge, "the output")
+            except waves.WaveError as error:
+                raise StudyError(f"{case.describe()}: {error}") from None
+            supplied = -np.array(table[f"i({case.supply})"])
+            drawn = self.vdd * waves.charge(time_, supplied)
+            leaking = self.vdd * (supplied[0] * middle + supplied[-1] * (stop - middle))
+            records.setdefault(case.gate.name, []).append({
+                "pin": case.pin, "side": dict(case.side), "fanout": case.fanout,
+                "input_edge": case.input_edge, "output_edge": case.output_edge,
+                "delay_ns": delay * 1e9, "output_slew_ns": slew * 1e9, "input_slew_ns": abs(high - low) * 1e9,
+                "energy_fj": (drawn - leaking) * 1e15})
+        return records
+
+    def stats(self):
+        return {"transients": self.session.transients, "cpu_s": round(self.session.cpu_seconds(), 2),
+                "cases": len(self.cases), "leakage_instances": len(self.stills), "stop_s": self.stop}
+
+
+# figures
+
+def _finite(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise StudyError(f"{what}: {value!r} is not a finite number")
+    return float(value)
+
+
+def edges(records):
+    """Rise and fall delays and energies by pin, side state and fanout."""
+    table = {}
+    for record in records:
+        key = (record["pin"], side_key(record["side"]))
+        entry = table.setdefault(key, {}).setdefault(record["fanout"], {})
+        what = f"{record['pin']} ({key[1]}) fanout {record['fanout']} output {record['output_edge']}"
+        if record["output_edge"] not in ("rise", "fall"):
+            raise StudyError(f"{what}: output edge {record['output_edge']!r} is neither rise nor fall")
+        if record["output_edge"] in entry:
+            raise StudyError(f"{what}: measured twice")
+        entry[record["output_edge"]] = {"delay": _finite(record["delay_ns"], f"{what} delay"),
+                                        "energy": _finite(record["energy_fj"], f"{what} energy")}
+    for (pin, side), fanouts in table.items():
+        for fanout, entry in fanouts.items():
+            if set(entry) != {"rise", "fall"}:
+                raise StudyError(f"{pin} ({side}) fanout {fanout}: only the {' and '.join(entry)} edge was measured")
+    return table
+
+
+def average(entry, what="delay"):
+    return (entry["rise"][what] + entry["fall"][what]) / 2
+
+
+def at_fanout(table, key, fanout):
+    if fanout not in table[key]:
+        raise StudyError(f"{key[0]} ({key[1]}): nothing measured at fanout {fanout}")
+    return table[key][fanout]
+
+
+def slowest_sides(table, fanout=FO4_FANOUT):
+    """For each pin, the side state with the largest average delay at the fanout; a tie keeps the first."""
+    chosen = {}
+    for key in table:
+        pin = key[0]
+        value = average(at_fanout(table, key, fanout))
+        if pin not in chosen or value > chosen[pin][1]:
+            chosen[pin] = (key, value)
+    return {pin: key for pin, (key, _) in chosen.items()}
+
+
+def worst_input(table, fanout=FO4_FANOUT):
+    """The pin with the largest average delay at the fanout, in its slowest side state; a tie keeps the first."""
+    sides = slowest_sides(table, fanout)
+    if not sides:
+        raise StudyError("no input was measured")
+    worst = None
+    for pin, key in sides.items():
+        value = average(at_fanout(table, key, fanout))
+        if worst is None or value > worst[1]:
+            worst = (key, value)
+    return worst[0], sides
+
+
+def fit(delays, fanouts=FANOUTS):
+    """Least-squares line of delay against fanout: slope, intercept and the residual at each fanout."""
+    given = sorted(delays)
+    if given != sorted(fanouts):
+        raise StudyError(f"a fit needs delays at fanouts {', '.join(map(str, fanouts))}, "
+                         f"and has them at {', '.join(map(str, given)) or 'none'}")
+    if len(given) < 2:
+        raise StudyError("a fit needs two fanouts at least")
+    x = np.array(given, float)
+    y = np.array([_finite(delays[fanout], f"delay at fanout {fanout}") for fanout in given])
+    slope, intercept = np.polyfit(x, y, 1)
+    residuals = y - (slope * x + intercept)
+    return {"slope_ns": float(slope), "intercept_ns": float(intercept),
+            "residuals_ns": {int(fanout): float(value) for fanout, value in zip(given, residuals)}}
+
+
+def fo4(records):
+    """The inverter's average delay at fanout 4, from its one input."""
+    table = edges(records)
+    if len(table) != 1:
+        raise StudyError(f"the inverter has {len(table)} inputs and side states, where one is expected")
+    key, = table
+    return average(at_fanout(table, key, FO4_FANOUT))
+
+
+def cell_figures(records, tau_ns):
+    """g and p of the worst input, its delays and switching energy at fanout 4."""
+    tau_ns = _finite(tau_ns, "tau")
+    if tau_ns <= 0:
+        raise StudyError(f"tau {tau_ns} ns is not positive")
+    table = edges(records)
+    key, sides = worst_input(table)
+    fits = {}
+    for name in ("rise", "fall", "average"):
+        points = {fanout: (average(entry) if name == "average" else entry[name]["delay"])
+                  for fanout, entry in table[key].items()}
+        fits[name] = fit(points)
+    loaded = at_fanout(table, key, FO4_FANOUT)
+    states = [{"pin": pin, "side": side_levels(side), "average_delay_ns": average(at_fanout(table, (pin, side), FO4_FANOUT)),
+               "slowest": sides[pin] == (pin, side)} for pin, side in table]
+    return {"pin": key[0], "side": side_levels(key[1]),
+            "g": fits["average"]["slope_ns"] / tau_ns, "p": fits["average"]["intercept_ns"] / tau_ns,
+            "fit": fits,
+            "delay_ns": {str(fanout): {"rise": entry["rise"]["delay"], "fall": entry["fall"]["delay"],
+                                       "average": average(entry)} for fanout, entry in sorted(table[key].items())},
+            "delay_rise_ns": loaded["rise"]["delay"], "delay_fall_ns": loaded["fall"]["delay"],
+            "delay_average_ns": average(loaded),
+            "energy_rise_fj": loaded["rise"]["energy"], "energy_fall_fj": loaded["fall"]["energy"],
+            "energy_fj": average(loaded, "energy"),
+            "side_states": states}
+
+
+def highest_leakage(states):
+    if not states:
+        raise StudyError("no leakage state was measured")
+    worst = states[0]
+    for state in states[1:]:
+        if state["power_pw"] > worst["power_pw"]:
+            worst = state
+    return worst
+
+
+def library_figures(gates, records, leakage):
+    """FO4 and tau of each library from its own inverter, and every cell's figures relative to that inverter."""
+    results, libraries = {}, {}
+    for library, inverter in INVERTERS.items():
+        mine = [gate for gate in gates if gate.library == library]
+        if not mine:
+            continue
+        if inverter not in records:
+            raise StudyError(f"the {library} figures need {inverter} in the study")
+        fo4_ns = fo4(records[inverter])
+        tau_ns = fo4_ns / TAU_PER_FO4
+        base = cell_figures(records[inverter], tau_ns)
+        base_leakage = highest_leakage(leakage[inverter])
+        libraries[library] = {"inverter": inverter, "fo4_ns": fo4_ns, "tau_ns": tau_ns,
+                              "energy_fj": base["energy_fj"], "leakage_pw": base_leakage["power_pw"]}
+        for gate in mine:
+            figures = cell_figures(records[gate.name], tau_ns)
+            worst = highest_leakage(leakage[gate.name])
+            figures |= {"leakage_pw": worst["power_pw"], "leakage_state": worst["when"],
+                        "energy_relative": figures["energy_fj"] / base["energy_fj"],
+                        "leakage_relative": worst["power_pw"] / base_leakage["power_pw"]}
+            results[gate.name] = figures
+    return results, libraries
+
+
+def nor2_states(gates, leakage):
+    """nor2 leakage at AB = 00 against AB = 11 in each library, as the reference study compares them."""
+    found = {}
+    for gate in gates:
+        if not re.search(r"__nor2_1$", gate.name):
+            continue
+        by_state = {tuple(sorted(entry["state"].items())): entry["power_pw"] for entry in leakage[gate.name]}
+        low = by_state.get((("A", 0), ("B", 0)))
+        high = by_state.get((("A", 1), ("B", 1)))
+        if low is None or high is None:
+            raise StudyError(f"{gate.name}: no leakage at AB = 00 or AB = 11")
+        found[gate.library] = {"cell": gate.name, "ab00_pw": low, "ab11_pw": high, "ratio": low / high}
+    return found
+
+
+# one corner
+
+def simulate(gate, corner, folder, first_stop, timeout):
+    """The testbeds and leakage states of one cell in a session of its own."""
+    started = time.monotonic()
+    study = Study([gate], corner, folder, timeout)
+    try:
+        leakage = study.leakage()
+        records = study.measure(study.transient(first_stop))
+        stats = study.stats()
+    finally:
+        study.close()
+    stats["wall_s"] = round(time.monotonic() - started, 1)
+    return records[gate.name], leakage[gate.name], stats
+
+
+def simulate_all(gates, chosen, out, timeout, workers):
+    """Each cell of each corner in a session of its own, the inverters first so that every other cell of
+    their library starts from the stop time its inverter needed."""
+    # The kit defines the model bins inside each transistor's subcircuit, so every transistor carries a
+    # copy of them (about 0.7 MB). One circuit of all ten cells took 4.7 GB and 11 minutes for its first
+    # transient, against about 50 CPU s for the largest cell on its own, so the cells are run apart.
+    found = {}
+    with ProcessPoolExecutor(workers) as pool:
+        try:
+            inverters = [gate for gate in gates if gate.name in INVERTERS.values()]
+            others = [gate for gate in gates if gate not in inverters]
+            for group in (inverters, others):
+                jobs = {}
+                for corner in chosen:
+                    for gate in group:
+                        folder = Path(out) / "runs" / f"study_{corner.name}" / gate.name
+                        inverter = found.get((corner.name, INVERTERS[gate.library]))
+                        first_stop = inverter[2]["stop_s"] if inverter else FIRST_STOP
+                        jobs[corner.name, gate.name] = pool.submit(simulate, gate, corner, folder, first_stop, timeout)
+                for key, job in jobs.items():
+                    found[key] = job.result()
+        except BrokenProcessPool:
+            raise StudyError("a study session ended without a result") from None
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return found
+
+
+def write_corner(gates, corner, found, out):
+    records = {gate.name: found[corner.name, gate.name][0] for gate in gates}
+    leakage = {gate.name: found[corner.name, gate.name][1] for gate in gates}
+    cells = {gate.name: found[corner.name, gate.name][2] for gate in gates}
+    stats = {"sessions": len(cells), "transients": sum(entry["transients"] for entry in cells.values()),
+             "cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 2), "cells": cells}
+    figures, libraries = library_figures(gates, records, leakage)
+
+    target = Path(out) / "study" / corner.name
+    target.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for gate in gates:
+        library = libraries[gate.library]
+        mine = figures[gate.name]
+        result = {"generator": GENERATOR, "cell": gate.name, "library": gate.library, "function": gate.outputs,
+                  "inputs": list(gate.inputs), "corner": vars(corner), "netlist": str(gate.netlist),
+                  "netlist_sha256": digest(gate.netlist), "fanouts": list(FANOUTS),
+                  "thresholds": {"lower": LOWER, "middle": MIDDLE, "upper": UPPER},
+                  "fo4_ns": library["fo4_ns"], "tau_ns": library["tau_ns"],
+                  "worst": {key: value for key, value in mine.items() if key != "side_states"},
+                  "side_states": mine["side_states"],
+                  "measurements": records[gate.name], "leakage": leakage[gate.name], "session": cells[gate.name]}
+        (target / f"{gate.name}.json").write_text(json.dumps(result, indent=1) + "\n")
+        rows.append({"cell": gate.name, "library": gate.library, "worst_input": mine["pin"], "side": mine["side"],
+                     "g": mine["g"], "p": mine["p"],
+                     "delay_rise_ns": mine["delay_rise_ns"], "delay_fall_ns": mine["delay_fall_ns"],
+                     "delay_ns": mine["delay_average_ns"],
+                     "energy_fj": mine["energy_fj"], "energy_relative": mine["energy_relative"],
+                     "leakage_pw": mine["leakage_pw"], "leakage_state": mine["leakage_state"],
+                     "leakage_relative": mine["leakage_relative"]})
+    summary = {"generator": GENERATOR, "corner": vars(corner), "fanouts": list(FANOUTS), "fo4_fanout": FO4_FANOUT,
+               "libraries": libraries, "pairs": [list(pair) for pair in PAIRS], "cells": rows,
+               "nor2_leakage": nor2_states(gates, leakage), "session": stats}
+    (target / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+def table_lines(summary):
+    lines = [f"{'cell':28} {'input':6} {'g':>6} {'p':>6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9} {'rel':>6} "
+             f"{'leak pW':>9} {'rel':>6}"]
+    for row in summary["cells"]:
+        lines.append(f"{row['cell']:28} {row['worst_input']:6} {row['g']:6.3f} {row['p']:6.3f} {row['delay_rise_ns']:9.2f} "
+                     f"{row['delay_fall_ns']:9.2f} {row['energy_fj']:9.4f} {row['energy_relative']:6.3f} "
+                     f"{row['leakage_pw']:9.4g} {row['leakage_relative']:6.3f}")
+    for name, library in summary["libraries"].items():
+        lines.append(f"{name}: FO4 {library['fo4_ns']:.2f} ns, tau {library['tau_ns']:.2f} ns")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--kit", default=KIT)
+    parser.add_argument("--timeout", type=float, default=1800, help="seconds one ngspice command may take")
+    args = parser.parse_args(argv)
+    try:
+        gates = our_gates(args.cells, args.extracted) + kit_gates(args.extracted, args.kit)
+        for gate in gates:
+            instance_ports(gate)
+        known = corners()
+        missing = [name for name in args.corners if name not in known]
+        if missing:
+            raise StudyError(f"no corner {', '.join(missing)} in the limits")
+        chosen = [known[name] for name in args.corners]
+    except (StudyError, SpiceError, KitError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    workers = max(1, min(len(chosen) * len(gates), len(os.sched_getaffinity(0))))
+    started = time.monotonic()
+    try:
+        found = simulate_all(gates, chosen, args.out, args.timeout, workers)
+        summaries = [write_corner(gates, corner, found, args.out) for corner in chosen]
+    except (StudyError, SpiceError, BenchError, waves.WaveError, KitError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    for summary in summaries:
+        stats = summary["session"]
+        print(f"study {summary['corner']['name']}: {stats['sessions']} sessions, {stats['transients']} transients, "
+              f"{stats['cpu_s']} CPU s, {time.monotonic() - started:.0f} s")
+        for line in table_lines(summary):
+            print(f"  {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

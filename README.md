@@ -7,8 +7,8 @@ dovik is a SKY130 standard-cell library that runs at 0.5 V on a 12-track row (4.
 On a fresh machine with the tools below, from the root of a clone:
 
 ```sh
-make lib     # builds, extracts and characterises every cell into build/, and copies the committed views to lib/
-make test    # the same build, then pytest and signoff run signoff/dovik.toml
+make lib     # builds, extracts and characterises every cell, writes the datasheet, and copies the committed views to lib/
+make test    # the same build with the study and the margins, then pytest and signoff run signoff/dovik.toml
 ```
 
 Both create the virtual environment `.venv` in the clone on first use and keep pip's cache inside it, so an empty HOME is enough. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -64,6 +64,14 @@ The table indices follow each corner's FO4, measured first in the same session o
 
 The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`) gives each corner's session, the slowest side state of every arc and the leakage of every state.
 
+## Study figures and noise margins
+
+`python -m dovik.study` runs the reference study's gate testbed (section II-A, Fig. 1) on our five central cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1 and o21ai_1), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
+
+`python -m dovik.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
+
+`make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
+
 ## Tools
 
 | Tool | Use |
@@ -77,19 +85,19 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 | Python 3.11 or later | With its `venv` module |
 | GNU make | The targets above |
 
-The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, pytest and liberty-parser) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
+The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, pytest, liberty-parser and matplotlib) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `dovik/` | The Python package: cell descriptions and build (`cell.py`, `build.py`), characterisation (`characterise.py`), selection (`select.py`) and its report |
+| `dovik/` | The Python package: cell descriptions and build (`cell.py`, `build.py`), characterisation (`characterise.py`), selection (`select.py`) and its report, the study testbed (`study.py`), noise margins (`margins.py`) and the datasheet |
 | `dovik/layout/` | Row template, rule table, geometry core, primitives, generator, and the regions that the LEF and .mag writers share |
 | `dovik/views/` | Writers for CDL, Verilog, LEF, .mag and Liberty |
-| `dovik/spice/` | The ngspice session, the fixtures and the waveform measures |
+| `dovik/spice/` | The ngspice session, the fixtures, the waveform measures and the cross-checks of leakage, energy and pin capacitance |
 | `cells/` | One Python description per cell |
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |
-| `doc/` | The design review table and the characterisation report |
+| `doc/` | The design review table, the characterisation report and the datasheet |
 | `build/` | Everything the build and signoff write (not committed) |
