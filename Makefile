@@ -10,7 +10,8 @@ export PIP_CACHE_DIR := $(CURDIR)/$(VENV)/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet lib test clean
+.PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet \
+        synth pnr gds sta block block-kit block-report lib test clean
 
 all: lib
 
@@ -46,6 +47,42 @@ verilog: liberty
 
 build: verilog
 
+# the Sklansky adder block: mapped onto our cells, placed and routed on dovik_12t, written as GDS and timed
+BLOCK_RUN := build/runs/pnr
+
+synth: verilog
+	mkdir -p build/block
+	yosys -q -l build/block/synth.log -s block/synth.ys
+	$(PYTHON) -m dovik.block_check build/block/dovik_block.v
+
+pnr: synth
+	mkdir -p build/block $(BLOCK_RUN)
+	for step in floorplan place route; do \
+	    openroad -no_init -exit -log $(BLOCK_RUN)/$$step.log block/pnr/$$step.tcl || exit 1; \
+	done
+
+gds: pnr
+	$(PYTHON) block/gds.py
+
+sta: pnr
+	sta -no_init -exit block/sta.tcl
+	$(PYTHON) -m dovik.block_timing tt ss
+
+block: gds sta
+
+# the same adder on the kit's cells, through the OpenROAD flow scripts on sky130hd; the flow runs
+# in a folder of its own, so nothing is written into $(FLOW_HOME)
+KIT_RUN := build/runs/block_kit
+
+block-kit:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(KIT_RUN) && mkdir -p $(KIT_RUN)
+	$(MAKE) -C $(KIT_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/kit/config.mk \
+	    WORK_HOME=$(CURDIR)/$(KIT_RUN) finish
+
+block-report: block block-kit
+	$(PYTHON) -m dovik.block_report
+
 # the reference study's gate figures and the noise margins, for our cells and the kit's
 study: extract extract-kit
 	$(PYTHON) -m dovik.study
@@ -59,14 +96,14 @@ datasheet: study margins
 report: $(INSTALLED)
 	$(PYTHON) -m dovik.report
 
-lib: build datasheet
+lib: build datasheet block-report
 	for view in $(VIEWS); do \
 	    rm -rf lib/$$view && mkdir -p lib/$$view && cp build/$$view/* lib/$$view/ || exit 1; \
 	done
 	$(PYTHON) -m dovik.report
 
 # Everything is built first, so that the tests that read build/ see every view and figure.
-test: build study margins
+test: build study margins block
 	$(PYTHON) -m pytest
 	signoff run signoff/dovik.toml
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, and DR-18 and DR-19 while the study testbed was built.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -109,3 +109,8 @@ The last column names what covers each finding in this project, either a signoff
      - The plan runs every fixture of a corner in one circuit. Every kit transistor carries its own copy of the model bins, about 0.7 MB, so the study's one circuit for 240 cases grew to 4.7 GB and its first 4 us transient took 11 minutes. Found while building the testbed.
      - The study runs one session per cell, side by side, with all its inputs, side states, fanouts and edges in one circuit. The characterisation keeps one session per corner, where the circuit is about 180 transistors.
      - The study's run in ``make test`` (``dovik.study``), whose session figures are in ``build/study/tt/summary.json``.
+   * - DR-20
+     - blocks a requirement
+     - A row cell's n-well stops at its side edges, so a logic cell at the end of a row leaves its pdiff 0.135 um from the open well edge, under the 0.18 um enclosure of difftap.8. Magic's DRC of the first routed block marked 19 such places with nor2_1 at the right end of a row. Found while placing the block, not by the reviewers.
+     - The block flow ends every row with ``dovik__tap_1``, whose n-well runs 0.19 um past both side edges (DR-14). No logic cell is drawn wider to cover this.
+     - The signoff ``routed`` check, which runs Magic's and the kit's DRC on the routed block's GDS.

@@ -18,7 +18,10 @@ MODELS = {"n": NFET_MODEL, "p": PFET_MODEL}
 DEVICE_NAMES = {"n": "nfet", "p": "pfet"}
 BULKS = {"n": template.PWELL_PIN, "p": template.NWELL_PIN}
 SUPPLY_PORTS = (template.GROUND, template.PWELL_PIN, template.NWELL_PIN, template.POWER)
-KINDS = ("logic", "tap")
+KINDS = ("logic", "tap", "tie", "fill")
+
+# tie outputs and the constant each one holds
+TIE_OUTPUTS = {"HI": "1", "LO": "0"}
 
 # Limits in picometres. Widths are compared as whole picometres, so float noise
 # from arithmetic on widths never decides a grid or limit check.
@@ -96,6 +99,7 @@ class Cell:
     tuned: bool = False
     lattice: object = None
     shared: tuple = ()
+    sites: int = None
 
     @property
     def full_name(self):
@@ -105,6 +109,8 @@ class Cell:
     def ports(self):
         if self.kind == "tap":
             return [template.GROUND, template.POWER]
+        if self.kind == "fill":
+            return list(SUPPLY_PORTS)
         return [*self.inputs, *SUPPLY_PORTS, *self.outputs]
 
     def direction(self, port):
@@ -322,6 +328,22 @@ def _check_ports(cell, problem):
             raise problem(f"port {port} is named twice")
 
 
+def _check_tie(cell, problem):
+    """A tie is one nfet that pulls LO down with its gate on HI and one pfet that pulls HI up with its gate on LO."""
+    if cell.inputs:
+        raise problem("a tie cell has no inputs")
+    if cell.outputs != TIE_OUTPUTS:
+        raise problem(f"a tie cell's outputs are {TIE_OUTPUTS}, not {cell.outputs}")
+    for kind, where, network, gate in (("n", "pull-down", cell.pulldown, "HI"), ("p", "pull-up", cell.pullup, "LO")):
+        if not isinstance(network, Device):
+            raise problem(f"the {where} of a tie cell is one device")
+        reason = _device_problem(network, kind, where, [gate])
+        if reason:
+            raise problem(reason)
+        if network.fingers != 1:
+            raise problem(f"the {where} of a tie cell has one finger")
+
+
 def validate(cell):
     """Stop on anything in the description that the generator or the kit cannot take."""
     if not isinstance(cell, Cell):
@@ -338,9 +360,14 @@ def validate(cell):
         raise problem(f"tuned {cell.tuned!r} is not True or False")
     _check_ports(cell, problem)
 
-    if cell.kind == "tap":
+    if cell.kind in ("tap", "fill"):
         if cell.inputs or cell.outputs or cell.pulldown is not None or cell.pullup is not None:
-            raise problem("a tap cell has no inputs, outputs or networks")
+            raise problem(f"a {cell.kind} cell has no inputs, outputs or networks")
+        if cell.kind == "fill" and (isinstance(cell.sites, bool) or not isinstance(cell.sites, int) or cell.sites < 1):
+            raise problem(f"a fill cell needs a whole number of sites, not {cell.sites!r}")
+        return
+    if cell.kind == "tie":
+        _check_tie(cell, problem)
         return
 
     # ports and networks
@@ -396,8 +423,13 @@ def transistors(cell):
     Internal nodes are numbered in the order the list first names them, drain before source.
     """
     validate(cell)
-    if cell.kind == "tap":
+    if cell.kind in ("tap", "fill"):
         return []
+    if cell.kind == "tie":
+        return [Transistor("M0", "n", "HI", "LO", template.GROUND, BULKS["n"], cell.pulldown.w, 1, cell.pulldown.l,
+                           cell.pulldown.model),
+                Transistor("M1", "p", "LO", "HI", template.POWER, BULKS["p"], cell.pullup.w, 1, cell.pullup.l,
+                           cell.pullup.model)]
     output = next(iter(cell.outputs))
     found = []
 

@@ -42,6 +42,9 @@ CALIBRATION_LOAD = 2e-15
 # points for leakage run at gmin 1e-18 (1e-21 gives the same figures within 0.05%).
 LEAKAGE_GMIN = 1e-18
 
+# 0.1 fW, a ninetieth of the least leakage of any logic cell's state at ss
+TIE_FLOOR = 1e-16
+
 
 class CharacterisationError(RuntimeError):
     pass
@@ -62,9 +65,10 @@ class Run:
         self.corner = corner
         self.vdd = corner.vdd
         self.cells = [cell for cell in cells if cell.kind == "logic"]
+        self.ties = [cell for cell in cells if cell.kind == "tie"]
         if not any(cell.full_name == benches.INVERTER for cell in self.cells):
             raise CharacterisationError(f"the FO4 chain needs {benches.INVERTER}")
-        for cell in self.cells:
+        for cell in self.cells + self.ties:
             if cell.full_name not in netlists:
                 raise CharacterisationError(f"{cell.full_name}: no extracted netlist")
         benches.check_inverter_ports(netlists[benches.INVERTER])
@@ -77,11 +81,16 @@ class Run:
         self.params = {"t0": START, "ramp": CALIBRATION_RAMP, "cl": CALIBRATION_LOAD, "lfo4_0": 0.0, "lfo4_1": 0.0}
         for fixture in self.fixtures:
             self.params |= fixture.set_state(fixture.arc.state(self.start_level(fixture.arc)), self.vdd)
-        circuit = benches.include_lines(netlists[cell.full_name] for cell in self.cells)
+        circuit = benches.include_lines(netlists[cell.full_name] for cell in self.cells + self.ties)
         circuit += [f".param {name}={value:.9g}" for name, value in self.params.items()]
         circuit += benches.fo4_chain(self.vdd)
         for fixture in self.fixtures:
             circuit += fixture.lines()
+        self.still = {}
+        for number, cell in enumerate(self.ties):
+            ports = benches.subckt_ports(netlists[cell.full_name], cell.full_name)
+            self.still[cell.full_name] = f"vt{number}"
+            circuit += benches.still_lines(f"t{number}", cell.full_name, ports)
         self.session = Session(corner, folder, circuit, timeout=timeout, extra_options="noinit method=gear reltol=1e-4 trtol=0.1")
 
     @staticmethod
@@ -195,6 +204,18 @@ class Run:
 
     def leakage(self):
         self.leaks = {}
+        if self.ties:
+            vectors = [f"i({source})" for source in self.still.values()]
+            result = self.session.op(vectors, "leakage_ties", gmin=LEAKAGE_GMIN)
+            for name, source in self.still.items():
+                # Both devices of a tie are on with no voltage across them, so what the supply shows is the
+                # simulator's noise; a figure within the floor either way is recorded as zero.
+                watts = -result[f"i({source})"] * self.vdd
+                if abs(watts) < TIE_FLOOR:
+                    watts = 0.0
+                elif watts < 0:
+                    raise CharacterisationError(f"{name}: the supply takes {-watts:.4g} W at rest")
+                self.leaks[name] = [{"state": {}, "when": "", "power_pw": watts * 1e12}]
         for cell in self.cells:
             mine = [fixture for fixture in self.fixtures if fixture.cell == cell.full_name]
             todo = benches.states(cell)
@@ -220,7 +241,7 @@ class Run:
         cpu = self.session.cpu_seconds()
         stats = {"transients": self.session.transients, "cpu_s": round(cpu, 2), "fixtures": len(self.fixtures)}
         results = {}
-        for cell in self.cells:
+        for cell in self.cells + self.ties:
             entries = []
             for fixture in self.fixtures:
                 if fixture.cell != cell.full_name:
@@ -233,7 +254,8 @@ class Run:
                                 "energy_pj": (tables["energy"] * 1e12).round(9).tolist(),
                                 "charge_pc": (tables["charge"] * 1e12).round(9).tolist()})
             results[cell.full_name] = {
-                "generator": GENERATOR, "cell": cell.full_name, "function": dict(cell.outputs), "inputs": list(cell.inputs),
+                "generator": GENERATOR, "cell": cell.full_name, "kind": cell.kind, "function": dict(cell.outputs),
+                "inputs": list(cell.inputs),
                 "corner": vars(self.corner), "netlist": str(netlists[cell.full_name]), "netlist_sha256": digest(netlists[cell.full_name]),
                 "thresholds": {"lower": LOWER, "middle": MIDDLE, "upper": UPPER},
                 "index": self.index, "figures": self.figures, "arcs": entries, "leakage": self.leaks[cell.full_name],
@@ -283,7 +305,7 @@ def main(argv=None):
     netlists = {}
     for cell in cells:
         path = Path(args.extracted) / f"{cell.full_name}.spice"
-        if cell.kind == "logic":
+        if cell.kind in ("logic", "tie"):
             if not path.is_file():
                 print(f"characterise: {path}: no extracted netlist; run signoff extract first", file=sys.stderr)
                 return 1

@@ -110,6 +110,23 @@ def select(result):
             "cell_leakage": float(np.mean([state["value"] for state in states]))}
 
 
+def select_tie(result):
+    """A tie cell has no arcs; its Liberty entry is its leakage at rest."""
+    name = result.get("cell")
+    if not name:
+        raise SelectionError("a result without a cell name")
+    if result.get("arcs"):
+        raise SelectionError(f"{name}: a tie cell with arcs")
+    try:
+        (entry,) = result["leakage"]
+        value = float(entry["power_pw"])
+    except (KeyError, TypeError, ValueError):
+        raise SelectionError(f"{name}: a tie cell needs exactly one leakage figure") from None
+    if not np.isfinite(value) or value < 0:
+        raise SelectionError(f"{name}: leakage {value} pW")
+    return {"name": name, "cell_leakage": value}
+
+
 def read_result(path):
     path = Path(path)
     if not path.is_file():
@@ -139,6 +156,8 @@ def main(argv=None):
             for cell in cells:
                 if cell.kind == "logic":
                     selected[cell.full_name] = select(read_result(Path(args.char) / name / f"{cell.full_name}.json"))
+                elif cell.kind == "tie":
+                    selected[cell.full_name] = select_tie(read_result(Path(args.char) / name / f"{cell.full_name}.json"))
             path = Path(args.out) / f"{library_name(corner)}.lib"
             write_liberty(path, corner, cells, selected, Path(args.lef), source=f"{args.char}/{name}")
             print(f"wrote {path}")

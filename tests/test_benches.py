@@ -22,7 +22,8 @@ def sides(found, pin, input_edge="rise"):
 
 def test_arc_count_of_every_cell():
     counts = {item.name: len(arcs(item)) for item in load_all(CELLS)}
-    assert counts == {"inv_1": 2, "nand2_1": 4, "nor2_1": 4, "aoi21_1": 10, "oai21_1": 10, "tap_1": 0}
+    assert counts == {"inv_1": 2, "nand2_1": 4, "nor2_1": 4, "aoi21_1": 10, "oai21_1": 10, "tap_1": 0, "tie_1": 0,
+                      "fill_1": 0, "fill_2": 0, "fill_4": 0}
 
 
 def test_inverter_arcs():

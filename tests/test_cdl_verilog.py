@@ -149,7 +149,7 @@ def test_verilog_parses_and_follows_the_description(tmp_path):
         for options in ([], ["-gspecify"]):
             parsed = subprocess.run(["iverilog", "-g2012", *options, "-t", "null", model], capture_output=True, text=True)
             assert parsed.returncode == 0 and not parsed.stderr.strip(), parsed.stderr
-        if not cell.outputs:
+        if not cell.outputs or not cell.inputs:
             continue
 
         # every input vector against the stated function
@@ -175,3 +175,22 @@ def test_verilog_parses_and_follows_the_description(tmp_path):
         levels = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("OUT ")]
         expected = [str(int(evaluate(expression, dict(zip(cell.inputs, bits))))) for bits in vectors]
         assert levels == expected, cell.name
+
+
+def test_tie_model_holds_its_levels(tmp_path):
+    cell = load_cell(ROOT / "cells" / "tie_1.py")
+    model = write_model(cell, tmp_path / "tie.v", "cells/tie_1.py")
+    bench = tmp_path / "bench_tie.v"
+    bench.write_text("\n".join([
+        "module bench;",
+        "wire hi, lo; supply0 low; supply1 high;",
+        "dovik__tie_1 dut(.VGND(low), .VNB(low), .VPB(high), .VPWR(high), .HI(hi), .LO(lo));",
+        'initial begin #1 $display("OUT %b %b", hi, lo); end',
+        "endmodule",
+        "",
+    ]))
+    compiled = tmp_path / "tie.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", compiled, bench, model], check=True)
+    run = subprocess.run(["vvp", "-n", compiled], capture_output=True, text=True, check=True)
+    assert "OUT 1 0" in run.stdout.splitlines()
+    assert "specify" not in model.read_text()

@@ -132,7 +132,8 @@ def test_nested_series_nodes_numbered_down_the_stack():
 
 def test_every_cell_loads():
     cells = load_all(ROOT / "cells")
-    assert [cell.name for cell in cells] == ["aoi21_1", "inv_1", "nand2_1", "nor2_1", "oai21_1", "tap_1"]
+    assert [cell.name for cell in cells] == ["aoi21_1", "fill_1", "fill_2", "fill_4", "inv_1", "nand2_1", "nor2_1",
+                                             "oai21_1", "tap_1", "tie_1"]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -153,3 +154,43 @@ def test_folder_checks():
         load_all(CASES / "misnamed")
     with pytest.raises(DescriptionError, match="no such folder"):
         load_all(CASES / "missing")
+
+
+# tie and fill cells
+
+def tie(**changes):
+    values = dict(name="tie_1", inputs=[], outputs={"HI": "1", "LO": "0"}, pulldown=nfet("HI", w=0.42),
+                  pullup=pfet("LO", w=0.42), kind="tie")
+    return Cell(**(values | changes))
+
+
+def test_tie_devices_hold_each_others_gates():
+    devices = transistors(tie())
+    assert [(d.kind, d.gate, d.drain, d.source) for d in devices] == [("n", "HI", "LO", "VGND"), ("p", "LO", "HI", "VPWR")]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"outputs": {"HI": "1"}}, "outputs are"),
+    ({"outputs": {"HI": "0", "LO": "1"}}, "outputs are"),
+    ({"inputs": ["A"]}, "no inputs"),
+    ({"pulldown": nfet("LO", w=0.42)}, "gate 'LO' is not an input"),
+    ({"pullup": pfet("HI", w=0.42)}, "gate 'HI' is not an input"),
+    ({"pulldown": series(nfet("HI", w=0.42), nfet("HI", w=0.42))}, "is one device"),
+    ({"pulldown": nfet("HI", w=0.40)}, "under 0.42 um"),
+    ({"pullup": pfet("LO", w=0.84, fingers=2)}, "one finger"),
+])
+def test_bad_tie_refused(changes, message):
+    with pytest.raises(DescriptionError, match=message):
+        validate(tie(**changes))
+
+
+@pytest.mark.parametrize("sites", [None, 0, -1, 1.5, True])
+def test_fill_needs_whole_sites(sites):
+    with pytest.raises(DescriptionError, match="whole number of sites"):
+        validate(Cell(name="fill_x", inputs=[], outputs={}, kind="fill", sites=sites))
+
+
+def test_fill_has_no_devices_and_four_supplies():
+    fill = Cell(name="fill_3", inputs=[], outputs={}, kind="fill", sites=3)
+    assert transistors(fill) == []
+    assert fill.ports == ["VGND", "VNB", "VPB", "VPWR"]

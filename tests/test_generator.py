@@ -102,7 +102,8 @@ def test_size_and_height(name, tmp_path):
 
 
 @pytest.mark.parametrize("name, sites", [
-    ("inv_1", 3), ("nand2_1", 3), ("nor2_1", 3), ("aoi21_1", 4), ("oai21_1", 4), ("tap_1", 1),
+    ("inv_1", 3), ("nand2_1", 3), ("nor2_1", 3), ("aoi21_1", 4), ("oai21_1", 4), ("tap_1", 1), ("tie_1", 3),
+    ("fill_1", 1), ("fill_2", 2), ("fill_4", 4),
 ])
 def test_sites(name, sites):
     assert generated(name).width == sites * SITE
@@ -285,3 +286,23 @@ def test_garbled_description():
     cell = Cell("inv_garbled", ["A"], {"Y": "!A"}, pulldown=nfet("A", 0.42), pullup=nfet("A", 0.42))
     with pytest.raises(DescriptionError, match="inv_garbled"):
         generate(cell)
+
+
+# tie and fill cells
+
+def test_tie_pins_on_track_crossings():
+    layout = generated("tie_1")
+    pins = {pin.net: pin.rect for pin in layout.pins if pin.net in ("HI", "LO")}
+    half = 85
+    for net, rect in pins.items():
+        x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
+        assert (x - 230) % SITE == 0 and (y - 170) % 340 == 0, net
+        assert rect.x1 - rect.x0 == 2 * half and rect.y1 - rect.y0 == 2 * half, net
+    assert pins["HI"].y0 > WELL_EDGE - 300 > pins["LO"].y1
+
+
+def test_fill_holds_only_rails_wells_and_implants():
+    for name in ("fill_1", "fill_2", "fill_4"):
+        layers = {rect.layer for rect in generated(name).rects}
+        assert layers <= {"boundary", "areaid.sc", "nwell", "nsdm", "psdm", "lvtn", "met1", "li", "mcon"}, name
+        assert not generated(name).on("diff") and not generated(name).on("poly"), name

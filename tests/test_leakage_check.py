@@ -59,7 +59,8 @@ def test_every_leakage_state_matches_its_own_dc_run(checked, monkeypatch, name, 
     library, results = checked(name)
     logic = [cell for cell in library.cells if cell.inputs]
     assert logic
-    assert len(results) == sum(2 ** len(cell.inputs) for cell in logic)
+    ties = [cell for cell in library.cells if cell.outputs and not cell.inputs]
+    assert len(results) == sum(2 ** len(cell.inputs) for cell in logic) + len(ties)
     failures = [leakage_check.report_line(library, result) for result in results
                 if not within(result.watts[gmin], result.state.watts)]
     assert not failures, "\n".join(failures)
@@ -251,3 +252,12 @@ def test_exit_code_follows_the_limit(monkeypatch, capsys, ratio, code):
 def test_exit_code_on_missing_liberty(tmp_path, capsys):
     assert leakage_check.main([str(tmp_path / "dovik_ss_025C_0v50.lib"), "--out", str(tmp_path)]) == 1
     assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_zero_figure_holds_within_the_floor():
+    assert within(0.9 * leakage_check.ZERO_FLOOR, 0.0)
+    assert within(-0.9 * leakage_check.ZERO_FLOOR, 0.0)
+    assert not within(1.1 * leakage_check.ZERO_FLOOR, 0.0)
+    assert not within(-1.1 * leakage_check.ZERO_FLOOR, 0.0)
+    with pytest.raises(LeakageError):
+        within(float("nan"), 0.0)

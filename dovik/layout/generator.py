@@ -355,18 +355,7 @@ class Attempt:
                     raise LayoutError("bar crosses a strap")
 
     def draw_frame(self):
-        layout = self.layout
-        w, h = self.width, T.HEIGHT
-        layout.add("boundary", 0, 0, w, h)
-        layout.add("areaid.sc", 0, 0, w, h)
-        layout.add("nwell", 0, T.WELL_EDGE, w, h + T.WELL_OVERHANG)
-        layout.add("nsdm", 0, -T.IMPLANT_OVERHANG, w, T.WELL_EDGE)
-        layout.add("lvtn", 0, -T.IMPLANT_OVERHANG, w, T.WELL_EDGE)
-        layout.add("psdm", 0, T.WELL_EDGE, w, h + T.IMPLANT_OVERHANG)
-        layout.add("npc", 0, NPC_STRIP[0], w, NPC_STRIP[1])
-        draw_rails(layout, w)
-        layout.pin(T.NWELL_PIN, "nwell", 145, LI_RAIL_HIGH, 315, LI_RAIL_HIGH + T.RAIL_LI_WIDTH, use="POWER", direction="INOUT")
-        layout.pin(T.PWELL_PIN, "pwell", 145, -LI_RAIL_LOW, 315, LI_RAIL_LOW, use="GROUND", direction="INOUT")
+        draw_frame(self.layout, self.width)
 
     def draw_row(self, row, straps, attach):
         layout = self.layout
@@ -492,6 +481,22 @@ def gap_between(a, b):
     return max(a[0], b[0]) - min(a[1], b[1])
 
 
+def draw_frame(layout, width, npc=True):
+    """Boundary, wells, implants, the npc strip, rails and the well pins that every cell but the tap shares."""
+    h = T.HEIGHT
+    layout.add("boundary", 0, 0, width, h)
+    layout.add("areaid.sc", 0, 0, width, h)
+    layout.add("nwell", 0, T.WELL_EDGE, width, h + T.WELL_OVERHANG)
+    layout.add("nsdm", 0, -T.IMPLANT_OVERHANG, width, T.WELL_EDGE)
+    layout.add("lvtn", 0, -T.IMPLANT_OVERHANG, width, T.WELL_EDGE)
+    layout.add("psdm", 0, T.WELL_EDGE, width, h + T.IMPLANT_OVERHANG)
+    if npc:
+        layout.add("npc", 0, NPC_STRIP[0], width, NPC_STRIP[1])
+    draw_rails(layout, width)
+    layout.pin(T.NWELL_PIN, "nwell", 145, LI_RAIL_HIGH, 315, LI_RAIL_HIGH + T.RAIL_LI_WIDTH, use="POWER", direction="INOUT")
+    layout.pin(T.PWELL_PIN, "pwell", 145, -LI_RAIL_LOW, 315, LI_RAIL_LOW, use="GROUND", direction="INOUT")
+
+
 def draw_rails(layout, width):
     half = T.RAIL_M1_WIDTH // 2
     for net, y in ((T.GROUND, 0), (T.POWER, T.HEIGHT)):
@@ -505,6 +510,10 @@ def draw_rails(layout, width):
 def generate(cell):
     if cell.kind == "tap":
         return generate_tap(cell)
+    if cell.kind == "fill":
+        return generate_fill(cell)
+    if cell.kind == "tie":
+        return generate_tie(cell)
     best = None
     errors = []
     all_plans = list(plans(cell))
@@ -577,4 +586,75 @@ def generate_tap(cell):
     middle = (ntap[0] + ntap[1]) // 2 // 5 * 5
     layout.add("licon", x0, middle - CONTACT // 2, x1, middle + CONTACT // 2)
     layout.add("li", x0, middle - CONTACT // 2 - R["li.5"], x1, h, net=T.POWER)
+    return layout
+
+
+def generate_fill(cell):
+    width = T.cell_width(cell.sites)
+    layout = Layout(cell.full_name, width, T.HEIGHT)
+    draw_frame(layout, width, npc=False)
+    return layout
+
+
+# tie cell plan, x in nm: the nfet gate, the shared column of the LO and HI drains, the pfet gate,
+# and the poly pads of HI (over the nfet gate) and LO (beyond the pfet gate)
+TIE_SITES = 3
+TIE_NGATE = 475
+TIE_DRAIN = TIE_NGATE + CONTACTED_PITCH // 2
+TIE_PGATE = TIE_NGATE + CONTACTED_PITCH
+TIE_HI_PAD = TIE_NGATE
+TIE_LO_PAD = TIE_DRAIN + LI_HALF + R["li.3"] + LI_HALF + 5
+
+
+def generate_tie(cell):
+    """HI and LO from one nfet and one pfet whose gates each hang on the other's drain."""
+    width = T.cell_width(TIE_SITES)
+    layout = Layout(cell.full_name, width, T.HEIGHT)
+    draw_frame(layout, width)
+    nfet, pfet = transistors(cell)
+    n_width, p_width = nfet.w_nm, pfet.w_nm
+    n_y = (T.NBAND[0], T.NBAND[0] + n_width)
+    p_y = (T.PBAND[0], T.PBAND[0] + p_width)
+    if n_y[1] > T.NBAND[1] or p_y[1] > T.PBAND[1]:
+        raise LayoutError(f"{cell.name}: a tie device is wider than its band")
+
+    # diffusion and gates
+    layout.add("diff", TIE_NGATE - END_EXTENSION, n_y[0], TIE_NGATE + END_EXTENSION, n_y[1])
+    layout.add("diff", TIE_PGATE - END_EXTENSION, p_y[0], TIE_PGATE + END_EXTENSION, p_y[1])
+    if TIE_NGATE - END_EXTENSION < half_space("difftap.3") or TIE_PGATE + END_EXTENSION > width - half_space("difftap.3"):
+        raise LayoutError(f"{cell.name}: diffusion does not fit")
+    layout.add("poly", TIE_NGATE - GATE // 2, n_y[0] - R["poly.8"], TIE_NGATE + GATE // 2, PAD_LICON[0] - R["licon.8a"])
+    layout.add("poly", TIE_PGATE - GATE // 2, PAD_LICON[1] + R["licon.8a"], TIE_PGATE + GATE // 2, p_y[1] + R["poly.8"])
+    hi_pad = poly_contact(layout, TIE_HI_PAD, PAD_LICON, (TIE_NGATE - GATE // 2, TIE_NGATE + GATE // 2), "HI")
+    lo_pad = poly_contact(layout, TIE_LO_PAD, PAD_LICON, (TIE_PGATE - GATE // 2, TIE_PGATE + GATE // 2), "LO")
+
+    # source and drain contacts
+    n_contacts = (n_y[0] + R["licon.5c"], n_y[1] - R["licon.5c"])
+    p_contacts = (p_y[0] + R["licon.5c"], p_y[1] - R["licon.5c"])
+    source = TIE_NGATE - CONTACTED_PITCH // 2
+    low, high = contact_stack(layout, source, *n_contacts, anchor="low")
+    layout.add("li", source - LI_HALF, 0, source + LI_HALF, high, net=T.GROUND)
+    supply = TIE_PGATE + CONTACTED_PITCH // 2
+    low, high = contact_stack(layout, supply, *p_contacts, anchor="high")
+    layout.add("li", supply - LI_HALF, low, supply + LI_HALF, T.HEIGHT, net=T.POWER)
+    lo_low, _ = contact_stack(layout, TIE_DRAIN, *n_contacts)
+    _, hi_high = contact_stack(layout, TIE_DRAIN, *p_contacts)
+
+    # LO: drain column up to the strap under the gap, across and up to its pad
+    strap = (N_LI_TOP - STRAP, N_LI_TOP)
+    layout.add("li", TIE_DRAIN - LI_HALF, lo_low, TIE_DRAIN + LI_HALF, strap[1], net="LO")
+    layout.add("li", TIE_DRAIN - LI_HALF, strap[0], TIE_LO_PAD + LI_HALF, strap[1], net="LO")
+    layout.add("li", TIE_LO_PAD - LI_HALF, strap[0], TIE_LO_PAD + LI_HALF, PAD_LI[1], net="LO")
+    layout.add("li", lo_pad[0], PAD_LI[0], lo_pad[2], PAD_LI[1], net="LO")
+
+    # HI: its pad, across the top of the pad row and up the drain column
+    top = (PAD_LI[1] - STRAP, PAD_LI[1])
+    layout.add("li", hi_pad[0], PAD_LI[0], hi_pad[2], PAD_LI[1], net="HI")
+    layout.add("li", TIE_HI_PAD - LI_HALF, top[0], TIE_DRAIN + LI_HALF, top[1], net="HI")
+    layout.add("li", TIE_DRAIN - LI_HALF, top[0], TIE_DRAIN + LI_HALF, hi_high, net="HI")
+
+    # pins on track crossings
+    half = R["ct.1"] // 2
+    for net, y in (("LO", T.h_tracks()[3]), ("HI", T.h_tracks()[5])):
+        layout.pin(net, "li", TIE_DRAIN - half, y - half, TIE_DRAIN + half, y + half, direction="OUTPUT")
     return layout

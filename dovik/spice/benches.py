@@ -36,7 +36,7 @@ class Arc:
 
 def arcs(cell):
     """Every arc of a logic cell: each input, each side state that lets it move the output, both edges."""
-    if not cell.outputs:
+    if not cell.outputs or not cell.inputs:
         return []
     (output, expression), = cell.outputs.items()
     found = []
@@ -131,6 +131,14 @@ class Fixture:
     def vectors(self):
         return ([f"v({self.node(pin)})" for pin in self.inputs] + [f"v({self.node(self.output)})", f"i({self.supply})"]
                 + [f"i({self.source(pin)})" for pin in self.inputs])
+
+
+def still_lines(name, cell, ports):
+    """A cell with no inputs on a supply of its own (v<name>), its outputs open, for leakage."""
+    supply = f"{name}_vdd"
+    connect = {template.POWER: supply, template.NWELL_PIN: supply, template.GROUND: "0", template.PWELL_PIN: "0"}
+    nodes = [connect.get(port, f"{name}_{port.lower()}") for port in ports]
+    return [f"* {cell} at rest", f"v{name} {supply} 0 {{vdd}}", f"x{name} {' '.join(nodes)} {cell}"]
 
 
 def fo4_chain(vdd):

@@ -14,6 +14,10 @@ from .session import Session, SpiceError, corners
 
 GMINS = (1e-15, 1e-18)
 TOLERANCE = 0.01
+
+# A zero figure (a tie cell, whose two devices are on with nothing across them) holds when the DC run
+# stays within 0.1 fW either way, the floor under which dovik.characterise records a zero.
+ZERO_FLOOR = 1e-16
 POWER_UNITS = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
 LIBRARY_NAME = re.compile(r"dovik_([a-z]+)_\d{3}C_\d+v\d+")
 TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
@@ -22,6 +26,10 @@ TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
 # so it shows which gmin each operating point really used.
 SENTINEL_SATURATION = 1e-30
 SENTINEL_TOLERANCE = 0.01
+
+# A zero figure (a tie cell, whose two devices are on with nothing across them) holds when the DC run
+# stays within 0.1 fW either way, the floor under which dovik.characterise records a zero.
+ZERO_FLOOR = 1e-16
 
 
 class LeakageError(ValueError):
@@ -224,9 +232,16 @@ def read_cell(group, unit, where):
             raise LeakageError(f"{where}: pin {' '.join(pin.names)} has direction {direction!r}")
     groups = group.children("leakage_power")
     if not groups:
-        if inputs or outputs:
+        if inputs:
             raise LeakageError(f"{where}: no leakage_power groups")
-        return LibertyCell(name, inputs, outputs, [])
+        if not outputs:
+            return LibertyCell(name, inputs, outputs, [])
+
+        # no inputs, so one state, given as the cell's figure
+        value = read_number(group.attribute("cell_leakage_power", where), where)
+        if value < 0:
+            raise LeakageError(f"{where}: cell_leakage_power {value:g} is negative")
+        return LibertyCell(name, inputs, outputs, [State(name, "", (), value * unit)])
 
     states, seen = [], {}
     for entry in groups:
@@ -285,6 +300,10 @@ def deviation(simulated, liberty):
 
 
 def within(simulated, liberty, tolerance=TOLERANCE):
+    if liberty == 0:
+        if not isinstance(simulated, (int, float)) or not math.isfinite(simulated):
+            raise LeakageError(f"cannot compare a leakage of {simulated!r} W")
+        return abs(simulated) < ZERO_FLOOR
     return abs(deviation(simulated, liberty)) <= tolerance
 
 
@@ -303,10 +322,12 @@ class Result:
     watts: dict           # simulated VPWR power by gmin
 
     def deviations(self):
+        if self.state.watts == 0:
+            return {gmin: float("nan") for gmin in self.watts}
         return {gmin: deviation(watts, self.state.watts) for gmin, watts in self.watts.items()}
 
     def passed(self, tolerance=TOLERANCE):
-        return all(abs(value) <= tolerance for value in self.deviations().values())
+        return all(within(watts, self.state.watts, tolerance) for watts in self.watts.values())
 
 
 def fixture_lines(index, state, ports, cell, vdd):
@@ -372,7 +393,7 @@ def simulate(library, extracted, folder, timeout=600, binary="ngspice"):
             check_sentinel(-values["i(vsentinel)"], gmin, vdd)
             for index, result in enumerate(results):
                 watts = -values[f"i(vs{index})"] * vdd
-                if watts <= 0:
+                if watts <= 0 and not (result.state.watts == 0 and abs(watts) < ZERO_FLOOR):
                     raise LeakageError(f"{result.state.cell} {result.state.when}: the supply delivers {watts:.4g} W "
                                        f"at gmin {gmin:g}")
                 result.watts[gmin] = watts

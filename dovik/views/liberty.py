@@ -154,6 +154,15 @@ def _tap_cell(cell, area):
             *_pg_pins(cell.ports), "  }"]
 
 
+def _tie_cell(cell, selected, area):
+    lines = [f"  cell ({cell.full_name}) {{", f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(selected['cell_leakage'])};", *_pg_pins(template.SUPPLIES)]
+    for pin, expression in cell.outputs.items():
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{liberty_function(expression)}";',
+                  f"      related_power_pin : {template.POWER};", f"      related_ground_pin : {template.GROUND};", "    }"]
+    return lines + ["  }"]
+
+
 def liberty_text(corner, cells, selected, lef_folder, source):
     index = None
     for cell in cells:
@@ -169,7 +178,14 @@ def liberty_text(corner, cells, selected, lef_folder, source):
     lines = _header(corner, index, source)
     for cell in cells:
         area = cell_area(Path(lef_folder) / f"{cell.full_name}.lef")
-        lines += [""] + (_logic_cell(cell, selected[cell.full_name], area) if cell.kind == "logic" else _tap_cell(cell, area))
+        if cell.kind == "logic":
+            lines += [""] + _logic_cell(cell, selected[cell.full_name], area)
+        elif cell.kind == "tie":
+            if cell.full_name not in selected:
+                raise LibertyError(f"{cell.full_name}: no selected results")
+            lines += [""] + _tie_cell(cell, selected[cell.full_name], area)
+        else:
+            lines += [""] + _tap_cell(cell, area)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

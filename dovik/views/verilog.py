@@ -169,8 +169,11 @@ def verilog_text(cell, source, liberty, delays):
         for output, expression in cell.outputs.items():
             lines.append(f"    assign {output} = {verilog_expression(parse_expression(expression))};")
 
-        # repr gives the shortest text that reads back as the same float
-        lines += ["", "    specify"]
+        lines.append("")
+
+    # repr gives the shortest text that reads back as the same float
+    if cell.outputs and cell.inputs:
+        lines += ["    specify"]
         for output in cell.outputs:
             for input_pin in cell.inputs:
                 if (input_pin, output) not in delays:

@@ -1,0 +1,43 @@
+// The routed block: the adder, one of every other row logic cell, and both tie levels
+module dovik_block (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        cin,
+    output [7:0] sum,
+    output       cout,
+
+    input        inv_a,
+    output       inv_y,
+    input        nand2_a,
+    input        nand2_b,
+    output       nand2_y,
+    input        nor2_a,
+    input        nor2_b,
+    output       nor2_y,
+    input        aoi21_a1,
+    input        aoi21_a2,
+    input        aoi21_b1,
+    output       aoi21_y,
+    input        oai21_a1,
+    input        oai21_a2,
+    input        oai21_b1,
+    output       oai21_y,
+
+    output       high,
+    output       low
+);
+
+    sklansky8 adder (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout));
+
+    // cells the adder may not use
+    (* keep *) dovik__inv_1   extra_inv   (.A(inv_a), .Y(inv_y));
+    (* keep *) dovik__nand2_1 extra_nand2 (.A(nand2_a), .B(nand2_b), .Y(nand2_y));
+    (* keep *) dovik__nor2_1  extra_nor2  (.A(nor2_a), .B(nor2_b), .Y(nor2_y));
+    (* keep *) dovik__aoi21_1 extra_aoi21 (.A1(aoi21_a1), .A2(aoi21_a2), .B1(aoi21_b1), .Y(aoi21_y));
+    (* keep *) dovik__oai21_1 extra_oai21 (.A1(oai21_a1), .A2(oai21_a2), .B1(oai21_b1), .Y(oai21_y));
+
+    // tie levels, mapped onto dovik__tie_1 by hilomap
+    assign high = 1'b1;
+    assign low  = 1'b0;
+
+endmodule

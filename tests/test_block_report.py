@@ -1,0 +1,202 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dovik.block_report import (BlockReportError, area_ratio, document, figures, main, measure,
+                                parse_measure, revision, worst_delays)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block_report"
+OURS = CASES / "ours.txt"
+KIT = CASES / "kit.txt"
+STA = str(CASES / "sta_{corner}.rpt")
+
+# Worked out by hand from ours.txt and kit.txt: cell width times height in um.
+OURS_ADDER_AREA = 2 * 1.38 * 4.08 + 1.84 * 4.08
+OURS_LOGIC_AREA = OURS_ADDER_AREA + 2 * 1.38 * 4.08
+KIT_ADDER_AREA = (3.22 + 2.30) * 2.72
+
+
+def ours_figures(text=None):
+    return figures(parse_measure(text if text is not None else OURS.read_text()), "ours", "adder.")
+
+
+def kit_figures(text=None):
+    return figures(parse_measure(text if text is not None else KIT.read_text()), "kit")
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+# measurement
+
+def test_hand_made_measurements():
+    ours = ours_figures()
+    assert (len(ours.logic), len(ours.adder), len(ours.taps), len(ours.fills)) == (5, 3, 1, 1)
+    assert ours.adder_area == pytest.approx(OURS_ADDER_AREA)
+    assert ours.logic_area == pytest.approx(OURS_LOGIC_AREA)
+    assert ours.core_area == pytest.approx(11.04 * 8.16)
+    assert ours.utilisation == pytest.approx(OURS_LOGIC_AREA / (11.04 * 8.16))
+    assert ours.row_height == pytest.approx(4.08)
+
+    # the kit's decap cell has no signal pin, so it counts as fill
+    kit = kit_figures()
+    assert (len(kit.logic), len(kit.adder), len(kit.taps), len(kit.fills)) == (2, 2, 1, 2)
+    assert kit.adder_area == pytest.approx(KIT_ADDER_AREA)
+    assert kit.core_area == pytest.approx(9.2 * 5.44)
+
+
+def test_area_ratio_is_ours_over_the_kits_in_both_orders():
+    ours, kit = ours_figures(), kit_figures()
+    assert ours.adder_area > kit.adder_area
+    assert area_ratio(ours.adder_area, kit.adder_area) == pytest.approx(1.25)
+    assert area_ratio(kit.adder_area, ours.adder_area) == pytest.approx(0.8)
+    assert area_ratio(ours.core_area, kit.core_area) == pytest.approx(90.0864 / 50.048)
+    assert area_ratio(kit.core_area, ours.core_area) == pytest.approx(50.048 / 90.0864)
+
+    paths = worst_delays(STA)
+    assert "adder's cells take 1.25 times the area of the kit's" in document(ours, kit, paths, "abc1234")
+    assert "adder's cells take 0.80 times the area of the kit's" in document(kit, ours, paths, "abc1234")
+
+
+def test_area_ratio_of_a_zero_area_fails():
+    with pytest.raises(BlockReportError):
+        area_ratio(1.0, 0.0)
+    with pytest.raises(BlockReportError):
+        area_ratio(0.0, 1.0)
+
+
+def test_cells_that_just_fill_the_core_pass_and_one_unit_less_fails():
+    # 35.6592 um2 of cells: a core of 35659.2 units by 1000 holds them exactly
+    text = edited(OURS, "core 0 0 11040 8160", "core 0 0 35659200 1")
+    parse_measure(text.replace("dbu 1000", "dbu 1000000"))
+    text = edited(OURS, "core 0 0 11040 8160", "core 0 0 35659199 1")
+    with pytest.raises(BlockReportError, match="cells of"):
+        parse_measure(text.replace("dbu 1000", "dbu 1000000"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("block_report: core 0 0 11040 8160\n", "", "no core"),
+    ("block_report: instances 7", "block_report: instances 8", "count says"),
+    ("block_report: instances 7\n", "", "no instance count"),
+    ("CORE PLACED 1380 4080 3", "CORE PLACED 1380 4O80 3", "not a number"),
+    ("CORE PLACED 1380 4080 3", "CORE PLACED 1380 4080", "unreadable"),
+    ("CORE PLACED 1380 4080 3", "BLOCK PLACED 1380 4080 3", "class BLOCK"),
+    ("CORE PLACED 1380 4080 3", "CORE UNPLACED 1380 4080 3", "not placed"),
+    ("block_report: dbu 1000", "block_report: dbu 1000\nblock_report: dbu 2000", "unreadable"),
+    ("core 0 0 11040 8160", "core 11040 0 0 8160", "empty core"),
+])
+def test_garbled_measurement_fails(old, new, message):
+    with pytest.raises(BlockReportError, match=message):
+        parse_measure(edited(OURS, old, new))
+
+
+def test_empty_measurement_fails():
+    with pytest.raises(BlockReportError, match="no top"):
+        parse_measure("OpenROAD 26Q2\n")
+
+
+def test_adder_prefix_that_names_no_cell_fails():
+    with pytest.raises(BlockReportError, match="no logic cell"):
+        figures(parse_measure(OURS.read_text()), "ours", "nosuch.")
+
+
+def test_logic_cells_of_two_heights_fail():
+    with pytest.raises(BlockReportError, match="heights"):
+        ours_figures(edited(OURS, "CORE PLACED 1840 4080 4", "CORE PLACED 1840 2720 4"))
+
+
+def test_missing_database_fails(tmp_path):
+    with pytest.raises(BlockReportError, match="missing database"):
+        measure(tmp_path / "none.odb", tmp_path / "run", "none")
+
+
+def test_garbled_database_fails(tmp_path):
+    garbled = tmp_path / "garbled.odb"
+    garbled.write_bytes(b"not a database\n")
+    with pytest.raises(BlockReportError, match="openroad failed"):
+        measure(garbled, tmp_path / "run", "garbled")
+
+
+def test_measurement_of_a_hand_made_database(tmp_path):
+    # tiny.def on the kit's cells, which are read where the flow keeps them
+    assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
+    odb = tmp_path / "tiny.odb"
+    environment = dict(os.environ, TINY_DEF=str(CASES / "tiny.def"), TINY_ODB=str(odb))
+    subprocess.run([shutil.which("openroad") or "openroad", "-no_init", "-no_splash", "-exit",
+                    str(CASES / "tiny.tcl")], cwd=tmp_path, env=environment, check=True,
+                   capture_output=True, timeout=120)
+
+    layout = measure(odb, tmp_path / "run", "tiny")
+    assert layout.top == "tiny"
+    assert layout.core_area == pytest.approx(9.2 * 5.44)
+    kinds = {instance.name: instance.kind for instance in layout.instances}
+    assert kinds == {"u1": "logic", "u2": "logic", "tap": "tap", "fill": "fill", "decap": "fill"}
+    tiny = figures(layout, "tiny")
+    assert tiny.logic_area == pytest.approx(2 * 1.38 * 2.72)
+
+
+# timing
+
+def test_worst_path_at_each_corner_in_both_orders():
+    # tt lists its worst path first, ss lists it second
+    paths = worst_delays(STA)
+    assert (paths["tt"].startpoint, paths["tt"].endpoint, paths["tt"].delay) == ("a", "y", 40.0)
+    assert (paths["ss"].startpoint, paths["ss"].endpoint, paths["ss"].delay) == ("a", "y", 120.0)
+
+
+def test_missing_timing_report_fails(tmp_path):
+    with pytest.raises(BlockReportError, match="missing timing report"):
+        worst_delays(str(tmp_path / "sta_{corner}.rpt"))
+
+
+def test_garbled_timing_report_fails(tmp_path):
+    for corner in ("tt", "ss"):
+        text = (CASES / f"sta_{corner}.rpt").read_text()
+        if corner == "ss":
+            text = text.replace("data arrival time", "data arival time", 1)
+        (tmp_path / f"sta_{corner}.rpt").write_text(text)
+    with pytest.raises(BlockReportError, match="sta_ss.rpt"):
+        worst_delays(str(tmp_path / "sta_{corner}.rpt"))
+
+
+def test_report_of_the_wrong_corner_fails(tmp_path):
+    for corner in ("tt", "ss"):
+        shutil.copy(CASES / "sta_tt.rpt", tmp_path / f"sta_{corner}.rpt")
+    with pytest.raises(BlockReportError, match="not ss"):
+        worst_delays(str(tmp_path / "sta_{corner}.rpt"))
+
+
+# document
+
+def test_document_names_its_generator_and_figures():
+    text = document(ours_figures(), kit_figures(), worst_delays(STA), "abc1234-dirty")
+    assert text.splitlines()[0].startswith("<!-- Generated by dovik.block_report")
+    assert "| tt | `a` to `y` | 40.0 |" in text
+    assert "| ss | `a` to `y` | 120.0 |" in text
+    assert "| Logic cells | 5 | 2 |" in text
+    assert "| Tap cells | 1 | 1 |" in text
+    assert "| Fill cells | 1 | 2 |" in text
+    assert "no Liberty at 0.5 V" in text
+    assert "`abc1234-dirty`" in text
+
+
+def test_revision_outside_a_work_tree_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(BlockReportError, match="git describe"):
+        revision()
+
+
+def test_main_fails_without_the_kits_database_and_writes_nothing(tmp_path):
+    out = tmp_path / "block.md"
+    status = main(["--ours", str(tmp_path / "ours.odb"), "--kit", str(tmp_path / "kit.odb"),
+                   "--sta", STA, "--run-dir", str(tmp_path / "run"), "--out", str(out)])
+    assert status == 1
+    assert not out.exists()

@@ -44,6 +44,10 @@ The widths below are those `python -m dovik.build` prints, and the areas are the
 | `dovik__aoi21_1` | Y = !((A1 & A2) \| B1) | 4 | 7.507 | a21oi_1 | 4 | 5.005 |
 | `dovik__oai21_1` | Y = !((A1 \| A2) & B1) | 4 | 7.507 | o21ai_1 | 4 | 5.005 |
 | `dovik__tap_1` | well and substrate tap | 1 | 1.877 | tapvpwrvgnd_1 | 1 | 1.251 |
+| `dovik__tie_1` | HI = 1, LO = 0 | 3 | 5.630 | conb_1 | 3 | 3.754 |
+| `dovik__fill_1`, `_2`, `_4` | rails, wells and implants | 1, 2, 4 | 1.877, 3.754, 7.507 | fill_1, fill_2, fill_4 | 1, 2, 4 | 1.251, 2.502, 5.005 |
+
+The tie cell is one nfet that pulls LO down with its gate on HI and one pfet that pulls HI up with its gate on LO, so no gate sits on a rail. The two gates are in separate columns and the drains share the column between them. Both devices are on with no voltage across them, so the cell's leakage is below what ngspice resolves, and its Liberty figure is zero.
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
@@ -72,6 +76,12 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 `make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
 
+## The block
+
+`make block` builds the specification's block, an 8-bit valency-2 Sklansky adder with carry in and carry out, after the reference study's section III. Each prefix operator is a module of its own in `block/rtl/`, and the top level `dovik_block` adds one instance of every logic cell and two constant outputs, so the routed block holds every row cell. Yosys (`block/synth.ys`) maps each module onto the tt Liberty with ABC before it flattens the design, so ABC cannot turn the tree into a ripple chain, and `hilomap` ties the constants to `dovik__tie_1`. ABC's default mapper crashes on a library with no buffer cell, so the script runs its default sequence with `amap` as the mapper.
+
+OpenROAD places and routes the netlist with our own scripts in `block/pnr/`. They read the kit's technology LEF and our site and cell LEF files, make rows of `dovik_12t` with the tracks of the row template, place taps 14 um apart in a checkerboard and at both ends of every row (the logic cells' n-well stops at their side edges), build met1 rails under a met4 and met5 grid, place, fill with the fill cells and route from met1 to met5. `block/gds.py` writes `build/block/6_final.gds` with our cell GDS merged in, and signoff's `routed` check runs DRC and LVS on it. OpenSTA (`block/sta.tcl`) times the adder at tt and ss with the parasitics that OpenRCX extracts, and `python -m dovik.block_timing` adds up the Liberty delays along the reported path as a cross-check.
+
 ## Tools
 
 | Tool | Use |
@@ -83,6 +93,9 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 | KLayout | The kit's DRC deck, and the `klayout` Python module |
 | sky130A PDK | Found under `$PDK_ROOT` |
 | Python 3.11 or later | With its `venv` module |
+| Yosys | Mapping the block onto the library |
+| OpenROAD and OpenSTA | Placing, routing and timing the block |
+| Icarus Verilog | Simulating the mapped block and the cell models |
 | GNU make | The targets above |
 
 The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, pytest, liberty-parser and matplotlib) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
@@ -96,6 +109,7 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 | `dovik/views/` | Writers for CDL, Verilog, LEF, .mag and Liberty |
 | `dovik/spice/` | The ngspice session, the fixtures, the waveform measures and the cross-checks of leakage, energy and pin capacitance |
 | `cells/` | One Python description per cell |
+| `block/` | The adder RTL, the Yosys script, the OpenROAD and OpenSTA scripts and the GDS merge |
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |

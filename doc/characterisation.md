@@ -4,29 +4,31 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 8280e8a.
+The figures come from `make lib` on revision 8a25bfd-dirty.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 130.1 | 53 | 30 | 75.5 | 81.4 |
-| ss | 530.6 | 55 | 30 | 78.6 | 84.1 |
+| tt | 130.1 | 53 | 30 | 87.2 | 93.3 |
+| ss | 530.6 | 55 | 30 | 77.5 | 82.8 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 25.2 |
-| dovik__inv_1 | tt | 2 | 5.0 |
-| dovik__nand2_1 | tt | 4 | 10.1 |
-| dovik__nor2_1 | tt | 4 | 10.1 |
-| dovik__oai21_1 | tt | 10 | 25.2 |
-| dovik__aoi21_1 | ss | 10 | 26.2 |
+| dovik__aoi21_1 | tt | 10 | 29.1 |
+| dovik__inv_1 | tt | 2 | 5.8 |
+| dovik__nand2_1 | tt | 4 | 11.6 |
+| dovik__nor2_1 | tt | 4 | 11.6 |
+| dovik__oai21_1 | tt | 10 | 29.1 |
+| dovik__tie_1 | tt | 0 | 0.0 |
+| dovik__aoi21_1 | ss | 10 | 25.8 |
 | dovik__inv_1 | ss | 2 | 5.2 |
-| dovik__nand2_1 | ss | 4 | 10.5 |
-| dovik__nor2_1 | ss | 4 | 10.5 |
-| dovik__oai21_1 | ss | 10 | 26.2 |
+| dovik__nand2_1 | ss | 4 | 10.3 |
+| dovik__nor2_1 | ss | 4 | 10.3 |
+| dovik__oai21_1 | ss | 10 | 25.8 |
+| dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
 
@@ -109,6 +111,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | tt | A1&!A2&B1 | 8.295 |
 | dovik__oai21_1 | tt | A1&A2&!B1 | 0.1457 |
 | dovik__oai21_1 | tt | A1&A2&B1 | 4.929 |
+| dovik__tie_1 | tt |  | 0 |
 | dovik__aoi21_1 | ss | !A1&!A2&!B1 | 0.03421 |
 | dovik__aoi21_1 | ss | !A1&!A2&B1 | 0.3702 |
 | dovik__aoi21_1 | ss | !A1&A2&!B1 | 0.0508 |
@@ -129,12 +132,13 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__nor2_1 | ss | A&B | 0.1162 |
 | dovik__oai21_1 | ss | !A1&!A2&!B1 | 0.009845 |
 | dovik__oai21_1 | ss | !A1&!A2&B1 | 0.045 |
-| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.02043 |
+| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.02042 |
 | dovik__oai21_1 | ss | !A1&A2&B1 | 0.841 |
 | dovik__oai21_1 | ss | A1&!A2&!B1 | 0.02043 |
 | dovik__oai21_1 | ss | A1&!A2&B1 | 0.9746 |
 | dovik__oai21_1 | ss | A1&A2&!B1 | 0.02094 |
 | dovik__oai21_1 | ss | A1&A2&B1 | 0.6032 |
+| dovik__tie_1 | ss |  | 0 |
 
 ## NOR2 leakage by state
 

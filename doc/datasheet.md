@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 2cf6ca9-dirty.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 8a25bfd-dirty.
 
 ## How the figures are taken
 
