@@ -1,7 +1,7 @@
-# Power grid of the kit's block: the platform's grid with our block's strap pitch
+# Power grid of the kit's block
 
-# The platform's met4 and met5 straps are 27 um apart, wider than this core, so the straps
-# follow the pitch of our own block's grid instead.
+# The platform's own grid puts its met4 and met5 straps 27 um apart, wider than this core, so the
+# flow reads this grid instead, with the strap pitch of our own block.
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VGND$} -ground
