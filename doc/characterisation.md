@@ -4,30 +4,30 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 8a25bfd-dirty.
+The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 366d14f.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 130.1 | 53 | 30 | 87.2 | 93.3 |
-| ss | 530.6 | 55 | 30 | 77.5 | 82.8 |
+| tt | 130.1 | 53 | 30 | 78.8 | 84.5 |
+| ss | 530.6 | 55 | 30 | 73.1 | 78.2 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 29.1 |
-| dovik__inv_1 | tt | 2 | 5.8 |
-| dovik__nand2_1 | tt | 4 | 11.6 |
-| dovik__nor2_1 | tt | 4 | 11.6 |
-| dovik__oai21_1 | tt | 10 | 29.1 |
+| dovik__aoi21_1 | tt | 10 | 26.3 |
+| dovik__inv_1 | tt | 2 | 5.3 |
+| dovik__nand2_1 | tt | 4 | 10.5 |
+| dovik__nor2_1 | tt | 4 | 10.5 |
+| dovik__oai21_1 | tt | 10 | 26.3 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 25.8 |
-| dovik__inv_1 | ss | 2 | 5.2 |
-| dovik__nand2_1 | ss | 4 | 10.3 |
-| dovik__nor2_1 | ss | 4 | 10.3 |
-| dovik__oai21_1 | ss | 10 | 25.8 |
+| dovik__aoi21_1 | ss | 10 | 24.4 |
+| dovik__inv_1 | ss | 2 | 4.9 |
+| dovik__nand2_1 | ss | 4 | 9.8 |
+| dovik__nor2_1 | ss | 4 | 9.8 |
+| dovik__oai21_1 | ss | 10 | 24.4 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
