@@ -47,7 +47,7 @@ The last column names what covers each finding in this project, either a signoff
    * - DR-7
      - wrong result
      - ngspice's default gmin of 1e-12 S carries 0.5 pA across each reverse-biased junction at 0.5 V. inv_1 at A = 0 read 0.737 pA against 0.238 pA at gmin 1e-15, and the nor2_1 ratio of AB = 00 to AB = 11 read 3.8 against 0.21 at ss, so the two states swap. A cross-check at the same gmin agrees and catches nothing.
-     - Every ngspice session, and signoff through the locked simulator options, run at gmin 1e-15. The DC cross-check of each Liberty leakage state runs at 1e-15 and at 1e-18, each within 1%.
+     - Every ngspice session, and signoff through the locked simulator options, run at gmin 1e-15, and the characterisation takes its leakage operating points at 1e-18 (DR-16). The DC cross-check of each Liberty leakage state runs at 1e-15 and at 1e-18, each within 1%.
      - ``test_every_leakage_state_matches_its_own_dc_run``, which runs every Liberty leakage state of both corners in a fresh ngspice process at gmin 1e-15 and 1e-18. At ss the comparison at 1e-15 is a listed miss (see DR-16).
    * - DR-8
      - costly
@@ -58,7 +58,7 @@ The last column names what covers each finding in this project, either a signoff
      - blocks a requirement
      - Margins taken only at slope −1 fail every non-inverting cell, since buf_2 at tt has slopes from 0 to +118 and no −1 point. The tie cell has no input, so its least margin is taken over an empty set.
      - Unity-gain points follow the cell's sense (slope −1 or +1), and VOL and VOH are paired by that sense. Cells with no input have no transfer curve and are listed as such.
-     - ``test_inverting_curve``, ``test_non_inverting_curve_pairs_by_its_sense``, ``test_buffer_takes_its_sense_from_the_function`` and ``test_cell_without_input_has_no_curve`` (the tap cell). buf_2 and the tie cell are not drawn yet.
+     - ``test_inverting_curve``, ``test_non_inverting_curve_pairs_by_its_sense``, ``test_buffer_takes_its_sense_from_the_function`` and ``test_cell_without_input_has_no_curve``. The tap, tie and fill cells have no input and are listed as such in the margin sweep. buf_2 is not drawn yet.
    * - DR-10
      - wrong result
      - The planned butterfly-square cross-check measures another quantity. For inv_1 at tt the unity-gain minimum is 0.142 V and the butterfly square 0.174 V, while a bug that swaps VIL and VIH gives 0.212 V, which is as close to 0.174 V as the right answer.
@@ -81,7 +81,7 @@ The last column names what covers each finding in this project, either a signoff
      - Not built yet (tuner).
    * - DR-14
      - blocks a requirement
-     - A row that ends in a tap cell leaves its n-tap 0.145 um from the open side edge, under the 0.18 um n-well enclosure of difftap.10, when the tap's n-well stops at the edge like every other cell's. Magic's full DRC reported it on a row of the first six cells. Found while drawing, not by the reviewers.
+     - A row that ends in a tap cell leaves its n-tap 0.145 um from the open side edge, under the 0.18 um n-well enclosure of difftap.10, when the tap's n-well stops at the edge like every other cell's. Magic's full DRC reported it on a row of the first six cells. Found while drawing, after the design review.
      - The tap cell's n-well runs 0.19 um past both side edges, as the kit's tap cell does. Logic cells keep their n-well to the side edges.
      - The signoff ``drc`` and ``abutment`` checks, and ``test_wells_and_implants_run_to_side_edges``.
    * - DR-15
@@ -91,26 +91,26 @@ The last column names what covers each finding in this project, either a signoff
      - ``test_width_step_takes_five_sites`` and ``test_sites``.
    * - DR-16
      - wrong result
-     - At ss the least leaky states draw 9 to 91 fA, and gmin 1e-15 still adds 0.5 to 1.1 fA across the junctions. Leakage taken at the configured gmin lay up to 5.3% above the figure at 1e-18 (oai21_1 at A1 = A2 = B1 = 0), and 1e-21 agreed with 1e-18 within 0.05%. Found by the leakage cross-check, not by the reviewers.
+     - At ss the least leaky states draw 9 to 91 fA, and gmin 1e-15 still adds 0.5 to 1.1 fA across the junctions. Leakage taken at the configured gmin lay up to 5.7% above the figure at 1e-18 (oai21_1 at A1 = A2 = B1 = 0), and 1e-21 agreed with 1e-18 within 0.05%. Found by the leakage cross-check, after the design review.
      - The characterisation takes each leakage operating point at gmin 1e-18 and sets the configured 1e-15 again afterwards. Every transient, and signoff, keep 1e-15. The comparison at 1e-15 cannot reach 1% at ss, so it stays in as a listed miss.
      - ``test_every_leakage_state_matches_its_own_dc_run`` at both gmin values. The ss case at 1e-15 is an expected failure listed in ``signoff/pending``.
    * - DR-17
      - wrong result
-     - A transient whose step is capped at a thousandth of its length takes 5 ns steps over a 5 us run at tt, while the fastest input ramp lasts 17 ns. aoi21_1's B1 delay at the first slew and load index read 23.0 ns against 24.5 ns with a 0.09 ns step, which is 6% short. Found by the second computation of energy, not by the reviewers.
+     - A transient whose step is capped at a thousandth of its length takes 5 ns steps over a 5 us run at tt, while the fastest input ramp lasts 17 ns. aoi21_1's B1 delay at the first slew and load index read 23.0 ns against 24.5 ns with a 0.09 ns step, which is 6% short. Found by the second computation of energy, after the design review.
      - The step is left to the truncation error (trtol 0.1) within a cap of the longer of 1/50 of the input ramp and 1/500 of the run. Delays at the first and the middle table entry then lie within 0.4% of a run with a 0.09 ns step, and the largest error seen, 0.7% on a slew at the longest ramp, is well inside the 5% of the arcs check.
-     - The signoff ``arcs`` check at tt and ss, and ``test_internal_energy_tt``, which compares rise and fall energy with a fresh run at a 250th of the ramp.
+     - The signoff ``arcs`` check at tt and ss, which compares delays and slews with fresh runs within 5%. ``test_internal_energy_tt`` compares rise and fall energy with a fresh run at a 250th of the ramp, which covers the energy and not this delay error.
    * - DR-18
      - wrong result
-     - The study testbed's fanout used ngspice's ``m=`` on the load instances. On our extracted cells ``m=4`` multiplied the wiring capacitors by 4 and left the transistors single, because each kit device sits in a subcircuit of its own, so the load's leakage came out a quarter of four real copies and the delay 31% short. Found while building the testbed, not by the reviewers.
+     - The study testbed's fanout used ngspice's ``m=`` on the load instances. On our extracted cells ``m=4`` multiplied the wiring capacitors by 4 and left the transistors single, because each kit device sits in a subcircuit of its own, so the load's leakage came out a quarter of four real copies and the delay 31% short. Found while building the testbed, after the design review.
      - Each driven pin of a load or shaping stage goes through a 0 V source, and a current-controlled source draws H − 1 times its current from the net.
      - ``test_mirrored_fanout_matches_copies``, which holds this fanout to a full tree of copies at H = 2.
    * - DR-19
      - costly
-     - The plan runs every fixture of a corner in one circuit. Every kit transistor carries its own copy of the model bins, about 0.7 MB, so the study's one circuit for 240 cases grew to 4.7 GB and its first 4 us transient took 11 minutes. Found while building the testbed.
+     - The architecture (section Simulation) runs every fixture of a corner in one circuit. Every kit transistor carries its own copy of the model bins, about 0.7 MB, so the study's one circuit for 240 cases grew to 4.7 GB and its first 4 us transient took 11 minutes. Found while building the testbed.
      - The study runs one session per cell, side by side, with all its inputs, side states, fanouts and edges in one circuit. The characterisation keeps one session per corner, where the circuit is about 180 transistors.
      - The study's run in ``make test`` (``dovik.study``), whose session figures are in ``build/study/tt/summary.json``.
    * - DR-20
      - blocks a requirement
-     - A row cell's n-well stops at its side edges, so a logic cell at the end of a row leaves its pdiff 0.135 um from the open well edge, under the 0.18 um enclosure of difftap.8. Magic's DRC of the first routed block marked 19 such places with nor2_1 at the right end of a row. Found while placing the block, not by the reviewers.
+     - A row cell's n-well stops at its side edges, so a logic cell at the end of a row leaves its pdiff 0.135 um from the open well edge, under the 0.18 um enclosure of difftap.8. Magic's DRC of the first routed block marked 19 such places with nor2_1 at the right end of a row. Found while placing the block, after the design review.
      - The block flow ends every row with ``dovik__tap_1``, whose n-well runs 0.19 um past both side edges (DR-14). No logic cell is drawn wider to cover this.
      - The signoff ``routed`` check, which runs Magic's and the kit's DRC on the routed block's GDS.

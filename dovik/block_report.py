@@ -331,7 +331,7 @@ def document(ours, kit, paths, tree):
         f"includes the {extra} extra cells. "
         "Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at "
         f"their side edges. The kit's library has cells that ours lacks, so its adder has "
-        f"{len(kit.adder)} cells against our {len(ours.adder)}, listed below by type.",
+        f"{len(kit.adder)} cells against our {len(ours.adder)}. The logic cells of both blocks are listed below by type.",
         "",
         "| Block | Cell | Count | Area (um2) |",
         "|---|---|---|---|",

@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import json
-import math
 import os
 import sys
 import time
@@ -38,7 +37,7 @@ STEPS_PER_RUN = 500
 CALIBRATION_RAMP = 20e-9
 CALIBRATION_LOAD = 2e-15
 
-# At ss a state may leak 20 fA, and gmin 1e-15 adds 0.5 to 1.1 fA across the junctions, so the operating
+# At ss a state may leak 9 fA, and gmin 1e-15 adds 0.5 to 1.1 fA across the junctions, so the operating
 # points for leakage run at gmin 1e-18 (1e-21 gives the same figures within 0.05%).
 LEAKAGE_GMIN = 1e-18
 

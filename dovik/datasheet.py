@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SITE_WIDTH = 0.46
 STRETCH_V = 0.06
 
-# reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (0.3 V, 180 nm)
+# reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (180 nm)
 STUDY_NOR2_RATIO = 10
 
 
@@ -67,7 +67,9 @@ def margin_row(summary, name):
     values = entry["min_margin_v"]
     if any(values.get(corner) is None for corner in CORNERS):
         raise DatasheetError(f"{name}: a corner has no noise margin")
-    return values, entry["binding_corner"], entry.get("binding", {})
+    if "binding" not in entry or not entry.get("binding_corner"):
+        raise DatasheetError(f"{name}: the noise margins name no binding corner and input")
+    return values, entry["binding_corner"], entry["binding"]
 
 
 def datasheet(study, margins, sizes, run):
@@ -93,6 +95,8 @@ def datasheet(study, margins, sizes, run):
              "instance at its DC operating point. Both are given relative to the library's own inv_1.", "",
              "The noise margin is the least over every input and side state of NML = VIL − VOL and NMH = VOH − VIH, with "
              "VIL and VIH at the unity-gain points of the DC transfer curve.", "",
+             "This FO4 comes from the study testbed. The characterisation measures its own FO4 on a simpler chain "
+             "to scale the Liberty table indices, and the two differ by a few per cent.", "",
              "## Reference gates", "",
              "| Library | FO4 (ns) | tau (ns) | inv_1 energy per switch (fJ) | inv_1 leakage (pW) |",
              "|---|---|---|---|---|"]
@@ -122,34 +126,39 @@ def datasheet(study, margins, sizes, run):
               "nfet_01v8 with pfet_01v8_hvt.", "",
               "## Noise margins", "",
               "Least noise margin in mV at 0.5 V in each corner. The binding corner is the one with the least margin. "
-              f"The specification requires a margin above zero at every corner; the library's own goal of {STRETCH_V * 1e3:.0f} mV "
-              "is printed by signoff and gates nothing.", "",
+              "The specification requires a margin above zero at every corner. The library's own goal of "
+              f"{STRETCH_V * 1e3:.0f} mV is printed by signoff and gates nothing.", "",
               "| Cell | tt | ss | ff | sf | fs | Binding corner | Binding input |", "|---|---|---|---|---|---|---|---|"]
     below = []
     for pair in pairs:
         for name in pair:
             values, corner, binding = margin_row(margins, name)
-            side = " ".join(f"{pin}={level}" for pin, level in binding.get("side", {}).items())
-            where = f"{binding.get('pin', '')} {binding.get('figure', '')}" + (f" ({side})" if side else "")
+            side = " ".join(f"{pin}={level}" for pin, level in binding["side"].items())
+            where = f"{binding['pin']} {binding['figure']}" + (f" ({side})" if side else "")
             lines.append(f"| {name} | " + " | ".join(f"{values[c] * 1e3:.1f}" for c in CORNERS) + f" | {corner} | {where.strip()} |")
             if min(values.values()) < STRETCH_V and name.startswith("dovik__"):
                 below.append(f"{name} ({min(values.values()) * 1e3:.1f} mV at {corner})")
     if below:
-        lines += ["", f"Below the {STRETCH_V * 1e3:.0f} mV goal: " + ", ".join(below) + ". In fs the nfet_01v8_lvt is slow "
-                  "and the pfet_01v8 fast, so VIH moves up and NMH shrinks; the kit's cells bind in sf instead, where "
-                  "their nfet_01v8 is fast."]
+        lines += ["", f"Below the {STRETCH_V * 1e3:.0f} mV goal: " + ", ".join(below) + "."]
+    for library, prefix in (("Our", "dovik__"), ("The kit's", f"{KIT_LIBRARY}__")):
+        names = [name for pair in pairs for name in pair if name.startswith(prefix)]
+        corners = sorted({margin_row(margins, name)[1] for name in names})
+        figures = sorted({margin_row(margins, name)[2]["figure"] for name in names})
+        lines += ["", f"{library} cells bind in {' and '.join(corners)}, on {' and '.join(figures)}."]
 
     nor2 = study["nor2_leakage"]
     lines += ["", "## NOR2 leakage by input state", "",
               "The study (section II-B) found a 2-input NOR gate's leakage at ab = 00 almost 10 times that at ab = 11, "
-              "at 0.3 V in 180 nm. The same comparison at 0.5 V is printed here as a comparison, not a limit.", "",
+              "in 180 nm. The same comparison at 0.5 V is printed here as a comparison, not a limit.", "",
               "| Cell | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |", "|---|---|---|---|---|"]
     for library in ("dovik", KIT_LIBRARY):
         entry = nor2[library]
         lines.append(f"| {entry['cell']} | {entry['ab00_pw']:.4g} | {entry['ab11_pw']:.4g} | {entry['ratio']:.3g} | "
                      f"about {STUDY_NOR2_RATIO} |")
-    lines += ["", "The kit's nor2_1 leaks most at AB = 00, as in the study. Ours leaks most at AB = 11, so the study's "
-              "advice to park idle NOR gates away from AB = 00 does not carry over to this library."]
+    for library in ("dovik", KIT_LIBRARY):
+        entry = nor2[library]
+        state = "AB = 00, as in the study" if entry["ratio"] > 1 else "AB = 11, against the study"
+        lines += ["", f"{entry['cell']} leaks most at {state}."]
     return "\n".join(lines) + "\n"
 
 

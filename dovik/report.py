@@ -13,15 +13,15 @@ from .select import SelectionError, read_result
 GENERATOR = "dovik.report"
 MIDDLE = (3, 3)
 
-# reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (0.3 V, 180 nm)
+# reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (180 nm)
 STUDY_NOR2_RATIO = 10
 
 
 def revision():
     try:
         found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown revision"
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SelectionError(f"the revision of the tree cannot be read: {error}") from None
     return f"revision {found.stdout.strip()}"
 
 
@@ -108,7 +108,7 @@ def report(char, corners, run="`make lib`"):
 
     lines += ["", "## NOR2 leakage by state", "",
               "The reference study (section II-B) found the leakage of a 2-input NOR gate at ab = 00 almost 10 times that "
-              "at ab = 11, at 0.3 V in 180 nm. The same comparison for dovik__nor2_1 at 0.5 V is printed here as a "
+              "at ab = 11, in 180 nm. The same comparison for dovik__nor2_1 at 0.5 V is printed here as a "
               "comparison, not a limit.", "",
               "| Corner | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |", "|---|---|---|---|---|"]
     for corner in sessions:

@@ -16,8 +16,8 @@ LIBERTY = CASES / "small.lib"
 GDS = ROOT / "block" / "gds.py"
 
 
-# The report was written by OpenSTA (small.tcl) on the hand-made netlist small.v and the
-# two-by-two tables of small.lib. Each stage below is worked out by hand from those tables,
+# The report was written by OpenSTA (small.tcl) on the small netlist small.v and the
+# two-by-two tables of small.lib. Each stage below is worked out from those tables,
 # the y path with slew and load both beyond the table.
 HAND = {
     "z": [("u3", "rise", 30.0), ("u4", "fall", 45.0)],
@@ -237,7 +237,7 @@ def test_sta_stops_on_missing_parasitics(tmp_path):
     assert f"missing routed parasitics: {tmp_path}/6_final.spef" in result.stdout + result.stderr
 
 
-def test_flow_without_fill_cells_skips_the_filler_step(tmp_path):
+def test_flow_without_fill_cells_stops_at_placement(tmp_path):
     lef = tmp_path / "lef"
     lef.mkdir()
     for view in (ROOT / "build" / "lef").glob("*.lef"):
@@ -245,17 +245,12 @@ def test_flow_without_fill_cells_skips_the_filler_step(tmp_path):
             (lef / view.name).write_bytes(view.read_bytes())
     settings = dict(BLOCK_DIR=tmp_path, PNR_RUN_DIR=tmp_path, LEF_DIR=lef,
                     BLOCK_NETLIST=CASES / "chain.v")
-    for step in ("floorplan", "place", "route"):
-        result = openroad(step, tmp_path, **settings)
-        assert result.returncode == 0, result.stdout + result.stderr
-        if step == "place":
-            assert "filler step skipped, no LEF for dovik__fill_1, dovik__fill_2, dovik__fill_4" \
-                in result.stdout
-    for name in ("2_floorplan.odb", "3_place.odb", "6_final.odb", "6_final.def", "6_final.v",
-                 "6_final.spef"):
-        assert (tmp_path / name).stat().st_size > 0, name
-    components = re.search(r"COMPONENTS (\d+) ;", (tmp_path / "6_final.def").read_text())
-    assert int(components.group(1)) == 14 + 6  # the netlist and six taps, no fill
+    result = openroad("floorplan", tmp_path, **settings)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = openroad("place", tmp_path, **settings)
+    assert result.returncode != 0
+    assert "no LEF for dovik__fill_1, dovik__fill_2, dovik__fill_4" in result.stdout + result.stderr
+    assert not (tmp_path / "3_place.odb").exists()
 
 
 def merge(tmp_path, gds_dir):

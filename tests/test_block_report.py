@@ -14,7 +14,7 @@ OURS = CASES / "ours.txt"
 KIT = CASES / "kit.txt"
 STA = str(CASES / "sta_{corner}.rpt")
 
-# Worked out by hand from ours.txt and kit.txt: cell width times height in um.
+# Worked out from ours.txt and kit.txt: cell width times height in um.
 OURS_ADDER_AREA = 2 * 1.38 * 4.08 + 1.84 * 4.08
 OURS_LOGIC_AREA = OURS_ADDER_AREA + 2 * 1.38 * 4.08
 KIT_ADDER_AREA = (3.22 + 2.30) * 2.72

@@ -16,7 +16,7 @@ TESTBENCH = CASES / "block_tb.v"
 
 VECTORS = {"adder": 1 << 17, "cells": 1 << 11, "ties": 1}
 
-# columns of every operator in the 8-bit tree, written out by hand
+# columns of every operator in the 8-bit tree, written out in full
 TREE = {
     1: {"black": {3, 5, 7}, "grey": {1}},
     2: {"black": {6, 7}, "grey": {2, 3}},

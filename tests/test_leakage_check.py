@@ -28,7 +28,7 @@ def variant(tmp_path, old, new, name="variant.lib"):
     return path
 
 
-# the DR-7 cross-check on the built Liberty files
+# the design review's DR-7 cross-check on the built Liberty files
 
 @pytest.fixture(scope="module")
 def checked(tmp_path_factory):

@@ -252,9 +252,9 @@ def test_stored_case_moved_just_past_zero(rows, positive):
 @pytest.mark.parametrize("text, message", [
     (None, "no stored curve"),
     ("0 0.5\n", "first line does not name"),
-    ("# dovik__nand2_1 input A, side B=1, at sf (0.5 V, 25 C), made by hand\n0 0.5\n0.001 high\n", "not a pair of numbers"),
-    ("# dovik__nand2_1 input A, side B=1, at sf (0.5 V, 25 C), made by hand\n0 0.5 0.1\n", "not a pair of numbers"),
-    ("# dovik__nand2_1 input A, side B=high, at sf (0.5 V, 25 C), made by hand\n0 0.5\n", "not PIN=0 or PIN=1"),
+    ("# dovik__nand2_1 input A, side B=1, at sf (0.5 V, 25 C), made by this test\n0 0.5\n0.001 high\n", "not a pair of numbers"),
+    ("# dovik__nand2_1 input A, side B=1, at sf (0.5 V, 25 C), made by this test\n0 0.5 0.1\n", "not a pair of numbers"),
+    ("# dovik__nand2_1 input A, side B=high, at sf (0.5 V, 25 C), made by this test\n0 0.5\n", "not PIN=0 or PIN=1"),
 ], ids=["missing", "no first line", "word", "three columns", "side level"])
 def test_garbled_stored_curve_fails(tmp_path, text, message):
     path = tmp_path / "case.txt"

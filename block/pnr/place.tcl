@@ -11,20 +11,17 @@ dovik_run_step place {
     optimize_mirroring
     check_placement -verbose
 
-    # The fill cells came after the rest of the library, so a library without them still
-    # places, with a message.
     set missing {}
     foreach fill $dovik_fills {
         if {[[ord::get_db] findMaster $fill] eq "NULL"} {
             lappend missing $fill
         }
     }
-    if {$missing eq ""} {
-        filler_placement $dovik_fills
-        check_placement -verbose
-    } else {
-        puts "dovik: filler step skipped, no LEF for [join $missing {, }] in $dovik_lef_dir"
+    if {$missing ne ""} {
+        dovik_fail "no LEF for [join $missing {, }] in $dovik_lef_dir, so the rows cannot be filled"
     }
+    filler_placement $dovik_fills
+    check_placement -verbose
 
     report_design_area
     dovik_save_step 3_place.odb place

@@ -27,10 +27,6 @@ TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
 SENTINEL_SATURATION = 1e-30
 SENTINEL_TOLERANCE = 0.01
 
-# A zero figure (a tie cell, whose two devices are on with nothing across them) holds when the DC run
-# stays within 0.1 fW either way, the floor under which dovik.characterise records a zero.
-ZERO_FLOOR = 1e-16
-
 
 class LeakageError(ValueError):
     pass

@@ -1,4 +1,4 @@
-/* Hand-made two-by-two tables for the block path cross-check */
+/* Two-by-two tables for the block path cross-check */
 library (small) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-# Report of the hand-made case, written as block/sta.tcl writes the block's.
+# Report of the small case, written as block/sta.tcl writes the block's.
 # Run in this folder: sta -no_init -exit small.tcl
 define_corners tt ss
 read_liberty -corner tt small.lib

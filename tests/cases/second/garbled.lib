@@ -1,4 +1,4 @@
-/* Hand-written library cut short and with a stray token */
+/* A library cut short and with a stray token */
 library (case_garbled) {
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,4 +1,4 @@
-* Hand-written netlists for the pin capacitance arithmetic
+* Small netlists for the pin capacitance arithmetic
 .subckt case__inv A VGND VNB VPB VPWR Y
 X0 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15

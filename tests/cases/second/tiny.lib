@@ -1,4 +1,4 @@
-/* Hand-written library for the second computations' unit tests */
+/* A small library for the second computations' unit tests */
 library (case_tiny) {
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -7,8 +7,8 @@ dovik is a SKY130 standard-cell library that runs at 0.5 V on a 12-track row (4.
 On a fresh machine with the tools below, from the root of a clone:
 
 ```sh
-make lib     # builds, extracts and characterises every cell, writes the datasheet, and copies the committed views to lib/
-make test    # the same build with the study and the margins, then pytest and signoff run signoff/dovik.toml
+make lib     # builds, extracts and characterises every cell, builds the block and the kit's, writes the docs, copies the views to lib/
+make test    # the same build with the study, the margins and the block, then pytest and signoff run signoff/dovik.toml
 ```
 
 Both create the virtual environment `.venv` in the clone on first use and keep pip's cache inside it, so an empty HOME is enough. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -64,9 +64,9 @@ One circuit holds a fixture for every arc of every cell: the cell with a supply 
 | Pin capacitance | Charge delivered by the input source over the swing, at the first slew and load index |
 | Leakage | Supply current times VDD at the DC operating point of each input state |
 
-The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt, FO4 is about 130 ns, so the indices run from 10 ns to 670 ns and from 0.9 fF to 58 fF.
+The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 130 ns, so the indices run from 10 ns to 670 ns and from 0.9 fF to 58 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (126 ns in the datasheet), which is the figure to quote.
 
-The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`) gives each corner's session, the slowest side state of every arc and the leakage of every state.
+The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state.
 
 ## Study figures and noise margins
 
@@ -96,6 +96,7 @@ OpenROAD places and routes the netlist with our own scripts in `block/pnr/`. The
 | Yosys | Mapping the block onto the library |
 | OpenROAD and OpenSTA | Placing, routing and timing the block |
 | Icarus Verilog | Simulating the mapped block and the cell models |
+| OpenROAD flow scripts | Under `$FLOW_HOME`: the kit's block (`make block-kit`) and the RC extraction rules of the sky130hd platform, read where they lie |
 | GNU make | The targets above |
 
 The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, pytest, liberty-parser and matplotlib) come from PyPI and are installed by pip into `.venv`, at the versions recorded in `constraints.txt`. Nothing is installed from Debian's packages.
@@ -113,5 +114,5 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |
-| `doc/` | The design review table, the characterisation report and the datasheet |
+| `doc/` | The design review table, the characterisation report, the datasheet and the block page |
 | `build/` | Everything the build and signoff write (not committed) |
