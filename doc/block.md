@@ -24,7 +24,7 @@ Logic cells are the cells with a signal pin, tie cells included. Tap and fill ce
 | Core area (um2) | 1035.994 | 596.822 |
 | Utilisation | 0.534 | 0.545 |
 
-Our adder's cells take 1.57 times the area of the kit's. Our row is 1.50 times as tall as the kit's, and our adder's cells, placed end to end, are 1.05 times as wide. Our core is 1.74 times the kit's. Both cores are sized from their logic cell area, and ours includes the 7 extra cells. Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at their side edges. The kit's library has cells that ours lacks, so its adder has 41 cells against our 84, listed below by type.
+Our adder's cells take 1.57 times the area of the kit's. Our row is 1.50 times as tall as the kit's, and our adder's cells, placed end to end, are 1.05 times as wide. Our core is 1.74 times the kit's. Both cores are sized from their logic cell area, and ours includes the 7 extra cells. Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at their side edges. The kit's library has cells that ours lacks, so its adder has 41 cells against our 84. The logic cells of both blocks are listed below by type.
 
 | Block | Cell | Count | Area (um2) |
 |---|---|---|---|
@@ -53,4 +53,4 @@ The kit has no Liberty at 0.5 V, so its delay is not compared here. The block en
 
 ## Runs
 
-Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD, and the delays from our OpenSTA reports. This page was written by `python -m dovik.block_report` on the tree at `366d14f`.
+Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD, and the delays from our OpenSTA reports. This page was written by `python -m dovik.block_report` on the tree at `b1cd32f`.

@@ -4,30 +4,30 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 366d14f.
+The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision b1cd32f.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 130.1 | 53 | 30 | 78.8 | 84.5 |
-| ss | 530.6 | 55 | 30 | 73.1 | 78.2 |
+| tt | 130.1 | 53 | 30 | 82.6 | 88.6 |
+| ss | 530.6 | 55 | 30 | 72.9 | 77.8 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 26.3 |
-| dovik__inv_1 | tt | 2 | 5.3 |
-| dovik__nand2_1 | tt | 4 | 10.5 |
-| dovik__nor2_1 | tt | 4 | 10.5 |
-| dovik__oai21_1 | tt | 10 | 26.3 |
+| dovik__aoi21_1 | tt | 10 | 27.5 |
+| dovik__inv_1 | tt | 2 | 5.5 |
+| dovik__nand2_1 | tt | 4 | 11.0 |
+| dovik__nor2_1 | tt | 4 | 11.0 |
+| dovik__oai21_1 | tt | 10 | 27.5 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 24.4 |
+| dovik__aoi21_1 | ss | 10 | 24.3 |
 | dovik__inv_1 | ss | 2 | 4.9 |
-| dovik__nand2_1 | ss | 4 | 9.8 |
-| dovik__nor2_1 | ss | 4 | 9.8 |
-| dovik__oai21_1 | ss | 10 | 24.4 |
+| dovik__nand2_1 | ss | 4 | 9.7 |
+| dovik__nor2_1 | ss | 4 | 9.7 |
+| dovik__oai21_1 | ss | 10 | 24.3 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -142,7 +142,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 
 ## NOR2 leakage by state
 
-The reference study (section II-B) found the leakage of a 2-input NOR gate at ab = 00 almost 10 times that at ab = 11, at 0.3 V in 180 nm. The same comparison for dovik__nor2_1 at 0.5 V is printed here as a comparison, not a limit.
+The reference study (section II-B) found the leakage of a 2-input NOR gate at ab = 00 almost 10 times that at ab = 11, in 180 nm. The same comparison for dovik__nor2_1 at 0.5 V is printed here as a comparison, not a limit.
 
 | Corner | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |
 |---|---|---|---|---|

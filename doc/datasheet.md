@@ -2,13 +2,15 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 366d14f.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision b1cd32f.
 
 ## How the figures are taken
 
 Each cell is driven through one input by two shaping stages of the same cell and drives H copies of itself, which drive a second load stage, as in the study's Fig. 1. The cell under test has a supply of its own. The side inputs are held at the non-controlling state that gives the largest delay. FO4 is the average of inv_1's rise and fall delay at H = 4, and tau is FO4/5, each library in its own. The worst input is the one with the largest average delay at H = 4. g and p are the slope and intercept of its average delay against H over H = 1, 2, 4 and 6, in tau. Energy per switch is the mean of the rising and falling transition's energy from the cell's own supply at H = 4, less leakage. Leakage is that of the leakiest input state, on an unloaded instance at its DC operating point. Both are given relative to the library's own inv_1.
 
 The noise margin is the least over every input and side state of NML = VIL − VOL and NMH = VOH − VIH, with VIL and VIH at the unity-gain points of the DC transfer curve.
+
+This FO4 comes from the study testbed. The characterisation measures its own FO4 on a simpler chain to scale the Liberty table indices, and the two differ by a few per cent.
 
 ## Reference gates
 
@@ -38,7 +40,7 @@ In the kit's tau the kit's cells keep their own shape. To compare speed directly
 
 ## Noise margins
 
-Least noise margin in mV at 0.5 V in each corner. The binding corner is the one with the least margin. The specification requires a margin above zero at every corner; the library's own goal of 60 mV is printed by signoff and gates nothing.
+Least noise margin in mV at 0.5 V in each corner. The binding corner is the one with the least margin. The specification requires a margin above zero at every corner. The library's own goal of 60 mV is printed by signoff and gates nothing.
 
 | Cell | tt | ss | ff | sf | fs | Binding corner | Binding input |
 |---|---|---|---|---|---|---|---|
@@ -53,15 +55,21 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | dovik__oai21_1 | 147.4 | 144.7 | 153.1 | 144.0 | 45.7 | fs | A1 NMH (A2=0 B1=1) |
 | sky130_fd_sc_hd__o21ai_1 | 171.7 | 149.5 | 184.9 | 74.5 | 130.1 | sf | B1 NML (A1=1 A2=0) |
 
-Below the 60 mV goal: dovik__inv_1 (31.9 mV at fs), dovik__nand2_1 (46.7 mV at fs), dovik__nor2_1 (34.1 mV at fs), dovik__aoi21_1 (49.3 mV at fs), dovik__oai21_1 (45.7 mV at fs). In fs the nfet_01v8_lvt is slow and the pfet_01v8 fast, so VIH moves up and NMH shrinks; the kit's cells bind in sf instead, where their nfet_01v8 is fast.
+Below the 60 mV goal: dovik__inv_1 (31.9 mV at fs), dovik__nand2_1 (46.7 mV at fs), dovik__nor2_1 (34.1 mV at fs), dovik__aoi21_1 (49.3 mV at fs), dovik__oai21_1 (45.7 mV at fs).
+
+Our cells bind in fs, on NMH.
+
+The kit's cells bind in sf, on NML.
 
 ## NOR2 leakage by input state
 
-The study (section II-B) found a 2-input NOR gate's leakage at ab = 00 almost 10 times that at ab = 11, at 0.3 V in 180 nm. The same comparison at 0.5 V is printed here as a comparison, not a limit.
+The study (section II-B) found a 2-input NOR gate's leakage at ab = 00 almost 10 times that at ab = 11, in 180 nm. The same comparison at 0.5 V is printed here as a comparison, not a limit.
 
 | Cell | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |
 |---|---|---|---|---|
 | dovik__nor2_1 | 0.2275 | 0.7801 | 0.292 | about 10 |
 | sky130_fd_sc_hd__nor2_1 | 0.02467 | 0.0005464 | 45.1 | about 10 |
 
-The kit's nor2_1 leaks most at AB = 00, as in the study. Ours leaks most at AB = 11, so the study's advice to park idle NOR gates away from AB = 00 does not carry over to this library.
+dovik__nor2_1 leaks most at AB = 11, against the study.
+
+sky130_fd_sc_hd__nor2_1 leaks most at AB = 00, as in the study.
