@@ -6,17 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-from .kit import KIT, KitError, kit_root
-from .report import revision
+from .kit import KIT, KIT_LIBRARY, KitError, kit_root
+from .report import STUDY_NOR2_RATIO, revision
 
 GENERATOR = "dovik.datasheet"
-KIT_LIBRARY = "sky130_fd_sc_hd"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SITE_WIDTH = 0.46
 STRETCH_V = 0.06
-
-# reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (180 nm)
-STUDY_NOR2_RATIO = 10
 
 
 class DatasheetError(ValueError):

@@ -13,11 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
 
 from .cell import DescriptionError, load_all
-from .kit import KitError, kit_root
+from .kit import KitError, cell_pins, kit_liberty
 from .layout import template
 from .spice import benches
 from .spice.benches import BenchError
@@ -34,7 +32,6 @@ NON_INVERTING = "positive_unate"
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_CELLS = ("inv_1", "nand2_1", "nor2_1", "a21oi_1", "o21ai_1")
-KIT_LIBERTY = ("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 BENCH_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 BENCH_TIMEOUT = 600
@@ -194,59 +191,19 @@ def least(margins):
 
 # cells
 
-def plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
-
-
-def kit_liberty():
-    path = kit_root().joinpath(*KIT_LIBERTY)
-    if not path.is_file():
-        raise MarginError(f"the kit has no Liberty file {'/'.join(KIT_LIBERTY[1:])}")
-    return path
-
-
-def cell_group(text, name, where):
-    """The text of one cell group of a Liberty file, found by matching its braces."""
-    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
-    if not match:
-        raise MarginError(f"{where}: no cell {name}")
-    depth, position = 1, match.end()
-    while depth:
-        if position >= len(text):
-            raise MarginError(f"{where}: cell {name} is not closed")
-        character = text[position]
-        if character == '"':
-            position = text.index('"', position + 1)
-        elif character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-        position += 1
-    return text[match.start():position]
-
-
 def kit_targets(names, path=None):
     """Kit cells with their inputs and output function, read from the kit's own Liberty."""
-    path = Path(path) if path else kit_liberty()
-    text = path.read_text()
-    found = []
-    for name in names:
-        try:
-            library = parse_liberty(f"library (kit) {{\n{cell_group(text, name, path.name)}\n}}\n")
-        except (ParserError, ValueError, AssertionError) as error:
-            raise MarginError(f"{path.name}: cell {name} cannot be read: {error}") from None
-        inputs, outputs = [], {}
-        for pin in library.get_groups("cell")[0].get_groups("pin"):
-            pin_name, direction = plain(pin.args[0]), plain(pin["direction"])
-            if direction == "input":
-                inputs.append(pin_name)
-            elif direction == "output":
-                if "function" not in pin:
-                    raise MarginError(f"{path.name}: {name} output {pin_name} has no function")
-                outputs[pin_name] = plain(pin["function"])
-        if len(outputs) != 1:
-            raise MarginError(f"{path.name}: {name} has {len(outputs)} outputs with a function, where one is expected")
-        found.append(Target(name, inputs, outputs))
+    try:
+        path = Path(path) if path else kit_liberty()
+        text = path.read_text()
+        found = []
+        for name in names:
+            inputs, outputs = cell_pins(text, name, path.name)
+            if len(outputs) != 1:
+                raise MarginError(f"{path.name}: {name} has {len(outputs)} outputs with a function, where one is expected")
+            found.append(Target(name, inputs, outputs))
+    except KitError as error:
+        raise MarginError(str(error)) from None
     return found
 
 

@@ -13,12 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
 
 from .cell import DescriptionError, load_all
 from .characterise import LEAKAGE_GMIN, digest
-from .kit import KIT, KitError, kit_root
+from .kit import KIT, KIT_LIBRARY, KitError, cell_pins, kit_liberty as kit_file
 from .layout import template
 from .spice import benches, waves
 from .spice.benches import BenchError
@@ -26,8 +24,6 @@ from .spice.session import Session, SpiceError, corners
 
 GENERATOR = "dovik.study"
 OURS = "dovik"
-KIT_LIBRARY = "sky130_fd_sc_hd"
-KIT_FUNCTIONS = f"{KIT_LIBRARY}__tt_025C_1v80.lib"
 
 # our cells and the kit's nearest, inverters first
 PAIRS = (("dovik__inv_1", "sky130_fd_sc_hd__inv_1"),
@@ -118,77 +114,21 @@ def our_gates(folder, extracted, names=None):
 
 def kit_liberty(kit=KIT):
     try:
-        path = kit_root(kit) / "libs.ref" / KIT_LIBRARY / "lib" / KIT_FUNCTIONS
+        return kit_file(kit)
     except KitError as error:
         raise StudyError(str(error)) from None
-    if not path.is_file():
-        raise StudyError(f"the kit {kit} has no {KIT_FUNCTIONS}")
-    return path
-
-
-def _group_end(text, start, where):
-    """Index just past the brace that closes the group opened at start, skipping strings and comments."""
-    depth, index = 0, start
-    while index < len(text):
-        if text.startswith("/*", index):
-            close = text.find("*/", index + 2)
-            if close < 0:
-                break
-            index = close + 2
-            continue
-        character = text[index]
-        if character == '"':
-            close = text.find('"', index + 1)
-            if close < 0:
-                break
-            index = close + 1
-            continue
-        if character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-            if depth == 0:
-                return index + 1
-        index += 1
-    raise StudyError(f"{where}: its group is never closed")
-
-
-def liberty_cell(text, name, where):
-    """The group of one cell, cut out of a Liberty text and parsed alone, so the whole file is never parsed."""
-    found = list(re.finditer(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(name), text))
-    if len(found) != 1:
-        raise StudyError(f"{where}: {len(found)} cells named {name}, where one is expected")
-    start = found[0].start()
-    end = _group_end(text, found[0].end() - 1, f"{where} cell {name}")
-    try:
-        library = parse_liberty("library (cut) {\n" + text[start:end] + "\n}")
-    except (ParserError, ValueError, AssertionError) as error:
-        first = (str(error).strip().splitlines() or ["no reason given"])[0]
-        raise StudyError(f"{where}: cell {name} cannot be read: {first}") from None
-    return library.get_groups("cell")[0]
-
-
-def _plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
 
 
 def kit_pins(text, name, where):
     """Inputs, output and the output's function of a kit cell, from the kit's Liberty."""
-    group = liberty_cell(text, name, where)
-    inputs, outputs = [], []
-    for pin in group.get_groups("pin"):
-        direction = _plain(pin.get("direction"))
-        if direction == "input":
-            inputs.append(_plain(pin.args[0]))
-        elif direction == "output":
-            function = pin.get("function")
-            if function is None:
-                raise StudyError(f"{where}: {name} output {_plain(pin.args[0])} has no function")
-            outputs.append((_plain(pin.args[0]), _plain(function)))
+    try:
+        inputs, outputs = cell_pins(text, name, where)
+    except KitError as error:
+        raise StudyError(str(error)) from None
     if len(outputs) != 1 or not inputs:
         raise StudyError(f"{where}: {name} has {len(inputs)} inputs and {len(outputs)} outputs, "
                          f"where the testbed needs inputs and one output")
-    (output, function), = outputs
+    (output, function), = outputs.items()
     return tuple(inputs), output, function
 
 

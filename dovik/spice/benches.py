@@ -2,7 +2,7 @@
 
 import itertools
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..cell import evaluate
@@ -84,7 +84,6 @@ class Fixture:
     inputs: list
     output: str
     arc: Arc = None
-    params: dict = field(default_factory=dict)
 
     @property
     def supply(self):

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..characterise import TIE_FLOOR
 from ..layout import template
 from ..views.liberty import library_name
 from .benches import BenchError, include_lines, subckt_ports
@@ -16,8 +17,9 @@ GMINS = (1e-15, 1e-18)
 TOLERANCE = 0.01
 
 # A zero figure (a tie cell, whose two devices are on with nothing across them) holds when the DC run
-# stays within 0.1 fW either way, the floor under which dovik.characterise records a zero.
-ZERO_FLOOR = 1e-16
+# stays within the floor under which the characterisation records a zero.
+ZERO_FLOOR = TIE_FLOOR
+
 POWER_UNITS = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
 LIBRARY_NAME = re.compile(r"dovik_([a-z]+)_\d{3}C_\d+v\d+")
 TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")

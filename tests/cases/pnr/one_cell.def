@@ -1,3 +1,4 @@
+# Test fixture, written for the GDS merge tests: one cell placed in a DEF, not a routed result
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
