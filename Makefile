@@ -11,7 +11,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet \
-        synth pnr gds sta block block-kit block-report lib test clean
+        synth pnr gds sta block block-kit block-report lib tune tuning-report test clean
 
 all: lib
 
@@ -37,10 +37,10 @@ extract-kit: $(INSTALLED)
 
 # one ngspice session per Liberty corner, side by side
 characterise: extract
-	$(PYTHON) -m dovik.characterise
+	$(PYTHON) -m dovik.characterisation.characterise
 
 liberty: characterise
-	$(PYTHON) -m dovik.select
+	$(PYTHON) -m dovik.characterisation.select
 
 verilog: liberty
 	$(PYTHON) -m dovik.views.verilog
@@ -53,7 +53,7 @@ BLOCK_RUN := build/runs/pnr
 synth: verilog
 	mkdir -p build/block
 	yosys -q -l build/block/synth.log -s block/synth.ys
-	$(PYTHON) -m dovik.block_check build/block/dovik_block.v
+	$(PYTHON) -m dovik.block.check build/block/dovik_block.v
 
 pnr: synth
 	mkdir -p build/block $(BLOCK_RUN)
@@ -66,7 +66,7 @@ gds: pnr
 
 sta: pnr
 	sta -no_init -exit block/sta.tcl
-	$(PYTHON) -m dovik.block_timing tt ss
+	$(PYTHON) -m dovik.block.timing tt ss
 
 block: gds sta
 
@@ -81,26 +81,39 @@ block-kit:
 	    WORK_HOME=$(CURDIR)/$(KIT_RUN) finish
 
 block-report: block block-kit
-	$(PYTHON) -m dovik.block_report
+	$(PYTHON) -m dovik.block.report
 
 # the reference study's gate figures and the noise margins, for our cells and the kit's
 study: extract extract-kit
-	$(PYTHON) -m dovik.study
+	$(PYTHON) -m dovik.study.testbed
 
 margins: extract extract-kit
-	$(PYTHON) -m dovik.margins sweep
+	$(PYTHON) -m dovik.study.margins sweep
 
 datasheet: study margins
-	$(PYTHON) -m dovik.datasheet
+	$(PYTHON) -m dovik.study.datasheet
+
+# width tuning of one cell (make tune CELL=inv_1); not part of make test, whose chosen-point rebuilds
+# check the committed logs
+TUNE_LIMIT := 96
+TUNE_SEED := 1
+TUNE_WORKERS := 2
+
+tune: $(INSTALLED)
+	@test -n "$(CELL)" || { echo "name the cell: make tune CELL=inv_1"; exit 1; }
+	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS)
+
+tuning-report: $(INSTALLED)
+	$(PYTHON) -m dovik.tuning.report
 
 report: $(INSTALLED)
-	$(PYTHON) -m dovik.report
+	$(PYTHON) -m dovik.characterisation.report
 
 lib: build datasheet block-report
 	for view in $(VIEWS); do \
 	    rm -rf lib/$$view && mkdir -p lib/$$view && cp build/$$view/* lib/$$view/ || exit 1; \
 	done
-	$(PYTHON) -m dovik.report
+	$(PYTHON) -m dovik.characterisation.report
 
 # Everything is built first, so that the tests that read build/ see every view and figure.
 test: build study margins block

@@ -58,7 +58,7 @@ foreach corner $corners {
 }
 
 # The five worst endpoints of each corner, after the units. Every stage shows its input slew
-# and load, from which dovik.block_timing recomputes the path from the Liberty tables.
+# and load, from which dovik.block.timing recomputes the path from the Liberty tables.
 foreach corner $corners {
     set report $block_dir/sta_$corner.rpt
     file delete -force $report

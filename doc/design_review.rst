@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix goes into the tuner when that part is built. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -18,7 +18,7 @@ The last column names what covers each finding in this project, either a signoff
      - wrong result
      - System leakage was charged as m times the candidate's own leakage. For nand2_1 at D = 6 and m = 100, a candidate 4.9% faster with 10% more leakage scored 4.6% worse, although with the study's fixed system leakage it is 4.8% better, so the choice flips.
      - P_sys = m·D·P_leak,start is taken from the starting point and held for the whole run, and E_op = D·E_sw + T·(D·P_leak + P_sys). The block study also holds P_sys fixed across adders.
-     - A hand calculation of E_op from one logged candidate, and a test with two candidates whose order flips between the two formulas. Not built yet (tuner).
+     - ``test_logged_energy_by_hand``, which recomputes E_op and P_sys of a logged candidate of each tuned cell from its inputs' delays, energies and leakage states, ``test_energy_per_operation_by_hand``, and ``test_fixed_system_leakage_flips_the_choice``, whose two candidates swap order between the two formulas.
    * - DR-2
      - blocks a requirement
      - With views written straight into ``lib/``, every rebuild overwrote the committed file, so a stale committed view could never be caught.
@@ -68,7 +68,7 @@ The last column names what covers each finding in this project, either a signoff
      - wrong result
      - A missing or misnamed ``tuning/nand2_1.toml`` let the build fall back to the starting widths, and both the rebuilt views and the chosen-point test stayed green.
      - Each cell description states whether the cell is tuned. A tuned cell without a readable width file stops the build, and the chosen-point test compares the widths in ``lib/cdl`` with that file.
-     - A test with the width file removed, which must fail. Not built yet (tuner).
+     - ``test_build_stops_when_a_tuned_cell_has_no_widths``, which builds with every width file taken away, ``test_tuned_cell_without_readable_widths_stops``, and ``test_committed_cdl_holds_the_chosen_widths``, which compares the widths in ``lib/cdl`` with each toml.
    * - DR-12
      - costly
      - The planted "just below zero at sf" margin case cannot come from a real cell, because at sf the most lopsided legal nor3 keeps NML = +0.079 V. The corner that binds is fs, where nand3 with 0.42 um nfets has NMH from −0.3 mV (0.84 um pfets) to −4.9 mV (0.42 um pfets).
@@ -78,7 +78,7 @@ The last column names what covers each finding in this project, either a signoff
      - wrong result
      - The tuner scores only the slowest input, so capacitance added to the other pins costs nothing. For example, widening aoi21_1's B1 pfet to 1.26 um speeds A1's rise, while nothing in the testbed drives B1 and its larger load is never seen. Found on a second reading of the plan, with nothing simulated.
      - Each candidate runs the study testbed once per input, with the shaping stages and loads connected through that input. E_op and the delay cap use the largest d and the mean E_sw over all inputs.
-     - Not built yet (tuner).
+     - ``test_delay_is_the_slowest_input_and_energy_the_mean_over_inputs``, in both orders, and the tuning logs, which hold d and E_sw for every input of each scored candidate.
    * - DR-14
      - blocks a requirement
      - A row that ends in a tap cell leaves its n-tap 0.145 um from the open side edge, under the 0.18 um n-well enclosure of difftap.10, when the tap's n-well stops at the edge like every other cell's. Magic's full DRC reported it on a row of the first six cells. Found while drawing, after the design review.
@@ -108,9 +108,34 @@ The last column names what covers each finding in this project, either a signoff
      - costly
      - The architecture (section Simulation) runs every fixture of a corner in one circuit. Every kit transistor carries its own copy of the model bins, about 0.7 MB, so the study's one circuit for 240 cases grew to 4.7 GB and its first 4 us transient took 11 minutes. Found while building the testbed.
      - The study runs one session per cell, side by side, with all its inputs, side states, fanouts and edges in one circuit. The characterisation keeps one session per corner, where the circuit is about 180 transistors.
-     - The study's run in ``make test`` (``dovik.study``), whose session figures are in ``build/study/tt/summary.json``.
+     - The study's run in ``make test`` (``dovik.study.testbed``), whose session figures are in ``build/study/tt/summary.json``.
    * - DR-20
      - blocks a requirement
      - A row cell's n-well stops at its side edges, so a logic cell at the end of a row leaves its pdiff 0.135 um from the open well edge, under the 0.18 um enclosure of difftap.8. Magic's DRC of the first routed block marked 19 such places with nor2_1 at the right end of a row. Found while placing the block, after the design review.
      - The block flow ends every row with ``dovik__tap_1``, whose n-well runs 0.19 um past both side edges (DR-14). No logic cell is drawn wider to cover this.
      - The signoff ``routed`` check, which runs Magic's and the kit's DRC on the routed block's GDS.
+   * - DR-21
+     - wrong result
+     - The block study took the cycle from the Cin-to-Cout delay. Our adder's STA worst path runs from b[0] to a sum bit (1593 ns at tt) through two XOR levels that Cin-to-Cout skips, and under the study's own vectors sum[7] settles one XOR after cout, so the tree's cycle came out some 15 to 35% short and the crossover m leaned toward the tree.
+     - t_add is the larger of the delay to the last output that settles under the study's vectors and the ngspice delay of the STA worst path with a sensitising vector. Cin-to-Cout stays a reported figure.
+     - A test that the t_add used is at least the STA worst path's ngspice delay, and a case where cout settles before sum[7]. Not built yet (block energy study).
+   * - DR-22
+     - wrong result
+     - The equal-throughput supply could not be found as planned. At 0.5 V the kit's 10·FO4 alone is 19 us against our whole cycle of about 2.9 us, so without measuring the kit's FO4 again at each supply the search never meets our cycle. Near 0.6 V one 10 mV step moves the kit's cycle by 20 to 25%, and the kit's P_sys was not tied to a supply.
+     - At each trial supply the kit's FO4 and both kit adders are simulated again. The bracket (above ours at 0.5 V, below at 1.8 V) is checked first, and a miss stops with both cycles printed. Bisection runs until the cycles agree within 1%, and P_sys comes from the kit's ripple-carry adder at that supply.
+     - The search on a synthetic cycle curve that brackets and one that does not (which must fail), and a rerun at the found supply within 1%. Not built yet (block energy study).
+   * - DR-23
+     - wrong result
+     - No outcome was defined for a tuning run with no feasible candidate, and the 60 mV run has none, because every starting point misses 60 mV at fs (31.9 to 49.3 mV). For inv_1 a first-order estimate needs Wn/Wp of 1.6 to 2.1 where the 1.0 delay cap allows about 1.0. Points with a width step in aoi21_1 also cost a fifth site and 17 CPU-s of scoring each before the area cap dropped them.
+     - The starting point is always candidate 0. A run with nothing feasible writes no toml, exits with an error and is listed in ``doc/tuning.md``, and never falls back to the start. The 60 mV run sets the delay cap aside and reports its chosen point's d. The area cap is checked on the drawn cell before DRC and LVS.
+     - ``test_nothing_feasible_chooses_nothing`` and ``test_run_with_nothing_feasible_writes_no_widths`` (a stub scorer that fails every candidate), ``test_the_one_feasible_candidate_is_chosen``, and ``test_width_step_is_over_area_before_any_check``, where an aoi21_1 candidate with a stepped B1 nfet is logged at 5 sites against a cap of 4 and no check or simulation is called.
+   * - DR-24
+     - wrong result
+     - Parallel tuner workers each wrote a ``batch.toml`` in their own run folder, but signoff writes its report under ``build/signoff/<name>/``, named after the configuration, and empties that folder at every run. One worker's run wiped the other's report, and "no pass in both" rejected eight clean candidates, differently on each run.
+     - Each batch configuration is named for its cell, worker and batch. Only an item that is present and failed rejects a candidate. A report without the verdict or without an item for a listed candidate stops the run.
+     - ``test_incomplete_or_garbled_report_stops`` (a candidate's item missing, a garbled or unjudged item, no verdict, no check), ``test_failed_item_rejects_only_its_candidate`` in both orders, and ``test_each_worker_and_batch_gets_its_own_configuration``.
+   * - DR-25
+     - blocks a requirement
+     - The block study's switching energy, leakage and crossover m had no second computation. Integrating the supply over both transitions of the study's vector pair doubles E_sw per operation, and every planned test still passed. For the kit's library P_ripple·ΔT is about 0.01 fJ, so a few fJ of ΔE_sw puts m* in the hundreds to thousands, at or past the end of the sweep, and with T_ripple ≤ T_tree there is no crossover at all.
+     - E_sw is compared with Σ C·V² over the nets that toggle, each adder's leakage with the sum of its cells' state leakage, and m* comes from the closed form, printed as "none in range" or "always" where the denominator is not positive or m* lies outside 0.1 to 10,000.
+     - Unit cases for m* in both orders, with T_ripple < T_tree, m* < 0.1 and m* > 10,000, and the E_sw check on one adder. Not built yet (block energy study).

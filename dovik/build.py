@@ -8,6 +8,7 @@ from .cell import DescriptionError, load_all
 from .layout.generator import LayoutError, generate
 from .layout.geometry import write_gds
 from .layout.template import SITE
+from .tuning.chosen import apply_chosen
 from .views.cdl import write_cdl
 from .views.lef import write_cell_lef, write_site_lef
 from .views.mag import write_mag
@@ -30,6 +31,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     parser.add_argument("--out", default="build", help="folder the views are written to")
+    parser.add_argument("--tuning", default="tuning", help="folder of the tuned cells' chosen widths")
     parser.add_argument("names", nargs="*", help="build only these cells (short names)")
     args = parser.parse_args(argv)
 
@@ -46,7 +48,10 @@ def main(argv=None):
         if args.names and cell.name not in args.names:
             continue
         source = f"{Path(args.cells).name}/{cell.name}.py"
+        if cell.tuned:
+            source += f" and {Path(args.tuning).name}/{cell.name}.toml"
         try:
+            cell = apply_chosen(cell, args.tuning)
             layout = build_cell(cell, out, source)
         except (LayoutError, DescriptionError, ValueError) as error:
             print(f"build: {cell.name}: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@
 import itertools
 import re
 import runpy
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .layout import template
@@ -84,6 +84,24 @@ def series(*parts):
     return Series(tuple(parts))
 
 
+@dataclass(frozen=True)
+class Width:
+    """Devices of one kind, named by their gates, that share one finger width while the cell is tuned."""
+    name: str
+    kind: str
+    gates: tuple
+    steps: tuple
+
+
+def width(name, kind, gates, low, high, step):
+    """A width group whose lattice runs from low up to high in steps, each on the manufacturing grid."""
+    low_pm, high_pm, step_pm = (_picometres(value) for value in (low, high, step))
+    if None in (low_pm, high_pm, step_pm) or step_pm <= 0 or high_pm < low_pm:
+        raise DescriptionError(f"width group {name}: {low!r} to {high!r} in steps of {step!r} is no lattice")
+    steps = tuple(value / PICO for value in range(low_pm, high_pm + 1, step_pm))
+    return Width(name, kind, tuple(gates), steps)
+
+
 def parallel(*parts):
     return Parallel(tuple(parts))
 
@@ -97,8 +115,7 @@ class Cell:
     pullup: object = None
     kind: str = "logic"
     tuned: bool = False
-    lattice: object = None
-    shared: tuple = ()
+    lattice: tuple = ()
     sites: int = None
 
     @property
@@ -344,6 +361,49 @@ def _check_tie(cell, problem):
             raise problem(f"the {where} of a tie cell has one finger")
 
 
+def _check_lattice(cell, problem):
+    """Every device in exactly one width group, each group with one starting width that lies on its steps."""
+    if not isinstance(cell.lattice, (list, tuple)):
+        raise problem(f"lattice {cell.lattice!r} is not a list of width groups")
+    if cell.tuned and not cell.lattice:
+        raise problem("a tuned cell needs a lattice")
+    if not cell.lattice:
+        return
+    devices = [*_devices(cell.pulldown, "pull-down"), *_devices(cell.pullup, "pull-up")]
+    owner = {}
+    for group in cell.lattice:
+        if not isinstance(group, Width):
+            raise problem(f"{group!r} is not a width group")
+        if not isinstance(group.name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", group.name):
+            raise problem(f"width group {group.name!r} is not a lower-case name")
+        if any(other.name == group.name for other in owner.values()):
+            raise problem(f"width group {group.name} is named twice")
+        members = [index for index, device in enumerate(devices) if device.kind == group.kind and device.gate in group.gates]
+        stray = [gate for gate in group.gates if not any(devices[index].gate == gate for index in members)]
+        if not members or stray:
+            raise problem(f"width group {group.name}: no {DEVICE_NAMES.get(group.kind, group.kind)} on "
+                          f"{', '.join(stray or group.gates)}")
+        for index in members:
+            if index in owner:
+                raise problem(f"{devices[index].label} is in width groups {owner[index].name} and {group.name}")
+            owner[index] = group
+        if not group.steps or list(group.steps) != sorted(set(group.steps)):
+            raise problem(f"width group {group.name}: the steps must rise, each once")
+        first = devices[members[0]]
+        for step in group.steps:
+            reason = _device_problem(replace(first, w=step), group.kind, "lattice", cell.inputs)
+            if reason:
+                raise problem(f"width group {group.name}: {reason}")
+        starts = {_picometres(devices[index].w) for index in members}
+        if len(starts) > 1:
+            raise problem(f"width group {group.name}: its devices start at {len(starts)} different widths")
+        if starts.pop() not in {_picometres(step) for step in group.steps}:
+            raise problem(f"width group {group.name}: the starting width {first.w:g} um is not on its steps")
+    loose = [device.label for index, device in enumerate(devices) if index not in owner]
+    if loose:
+        raise problem(f"{', '.join(loose)} is in no width group")
+
+
 def validate(cell):
     """Stop on anything in the description that the generator or the kit cannot take."""
     if not isinstance(cell, Cell):
@@ -360,6 +420,8 @@ def validate(cell):
         raise problem(f"tuned {cell.tuned!r} is not True or False")
     _check_ports(cell, problem)
 
+    if cell.kind != "logic" and (cell.tuned or cell.lattice):
+        raise problem(f"a {cell.kind} cell has no widths to tune")
     if cell.kind in ("tap", "fill"):
         if cell.inputs or cell.outputs or cell.pulldown is not None or cell.pullup is not None:
             raise problem(f"a {cell.kind} cell has no inputs, outputs or networks")
@@ -413,6 +475,40 @@ def validate(cell):
             if conducts(network, values) != wanted:
                 state = "conducts" if not wanted else "is open"
                 raise problem(f"the {where} {state} at {vector}, where {output} = {expression} is {int(level)}")
+
+    _check_lattice(cell, problem)
+
+
+# widths of a tuned cell
+
+def start_widths(cell):
+    """The starting width of every width group."""
+    validate(cell)
+    devices = [*_devices(cell.pulldown, "pull-down"), *_devices(cell.pullup, "pull-up")]
+    return {group.name: next(device.w for device in devices if device.kind == group.kind and device.gate in group.gates)
+            for group in cell.lattice}
+
+
+def with_widths(cell, widths, name=None):
+    """The cell with each width group at the given width, which must be one of its steps."""
+    validate(cell)
+    groups = {group.name: group for group in cell.lattice}
+    if set(widths) != set(groups):
+        raise DescriptionError(f"{cell.name}: widths for {', '.join(sorted(widths)) or 'nothing'}, where the width "
+                               f"groups are {', '.join(sorted(groups))}")
+    for key, value in widths.items():
+        if _picometres(value) not in {_picometres(step) for step in groups[key].steps}:
+            raise DescriptionError(f"{cell.name}: width {value!r} um of group {key} is not on its steps")
+
+    def resized(network):
+        if isinstance(network, Device):
+            group = next(group for group in cell.lattice if group.kind == network.kind and network.gate in group.gates)
+            return replace(network, w=_picometres(widths[group.name]) / PICO)
+        return type(network)(tuple(resized(part) for part in network.parts))
+
+    changed = replace(cell, name=name or cell.name, pulldown=resized(cell.pulldown), pullup=resized(cell.pullup))
+    validate(changed)
+    return changed
 
 
 # flat transistor list

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dovik.block_timing import TOLERANCE, Library, TimingError, check, read_report, worst
+from dovik.block.timing import TOLERANCE, Library, TimingError, check, read_report, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pnr"

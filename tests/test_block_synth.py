@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dovik.block_check import (BlockError, check_views, main, prefix_faults, prefix_operators, read_netlist,
+from dovik.block.check import (BlockError, check_views, main, prefix_faults, prefix_operators, read_netlist,
                                read_results, simulate, sklansky, vector_faults)
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,9 +1,10 @@
+import json
 from pathlib import Path
 
 import pytest
 
-from dovik import datasheet
-from dovik.datasheet import DatasheetError
+from dovik.study import datasheet
+from dovik.study.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY = ROOT / "build" / "study" / "tt"
@@ -49,3 +50,13 @@ def test_garbled_summary_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(DatasheetError):
         datasheet.read_json(path)
+
+
+def test_delay_plot_without_a_fall_delay_fails(tmp_path):
+    study = datasheet.read_json(STUDY / "summary.json")
+    name = study["pairs"][0][0]
+    record = datasheet.read_json(STUDY / f"{name}.json")
+    del record["worst"]["delay_ns"]["4"]["fall"]
+    (tmp_path / f"{name}.json").write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="fanout 4 has no fall delay"):
+        datasheet.plots(tmp_path, MARGINS, tmp_path / "plots", [(name,)])

@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from dovik.cell import load_cell
-from dovik.select import select
+from dovik.characterisation.select import select
 from dovik.spice.session import Corner, corners
 from dovik.views.liberty import LibertyError, cell_area, library_name, liberty_text, write_liberty
 

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dovik import margins
+from dovik.study import margins
 from dovik.cell import evaluate, load_all
-from dovik.margins import (INVERTING, NON_INVERTING, Key, MarginError, Target, cell_margins, cell_record, cross_check,
+from dovik.study.margins import (INVERTING, NON_INVERTING, Key, MarginError, Target, cell_margins, cell_record, cross_check,
                            curve_keys, find_key, find_margins, find_targets, kit_targets, least, point_check,
                            read_curve, summary, sweep_corner)
 from dovik.spice.session import corners, header

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from dovik.select import SelectionError, read_result, select, slowest
+from dovik.characterisation.select import SelectionError, read_result, select, slowest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "select"
@@ -253,7 +253,7 @@ def test_stored_b1_tables_are_the_slowest_side_state(corner, name):
 
 def run_selection_tests(copy_root):
     environment = dict(os.environ, PYTHONPATH=str(copy_root))
-    located = subprocess.run([sys.executable, "-c", "import dovik.select; print(dovik.select.__file__)"],
+    located = subprocess.run([sys.executable, "-c", "import dovik.characterisation.select; print(dovik.characterisation.select.__file__)"],
                              cwd=copy_root, env=environment, capture_output=True, text=True, timeout=60)
     assert Path(located.stdout.strip()).is_relative_to(copy_root), located.stdout + located.stderr
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(Path(__file__)),

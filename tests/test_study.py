@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dovik import study
+from dovik.study import testbed as study
 from dovik.cell import evaluate
 from dovik.layout import template
 from dovik.spice import waves
@@ -13,7 +13,7 @@ from dovik.spice.benches import include_lines
 from dovik.spice.second import (Parameters, gate_capacitance, liberty_capacitance, net_capacitors, read_liberty,
                                 read_measures, spice_number, subcircuit)
 from dovik.spice.session import Session, corners
-from dovik.study import FANOUTS, Case, Gate, StudyError
+from dovik.study.testbed import FANOUTS, Case, Gate, StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
@@ -36,7 +36,7 @@ SHORT_CIRCUIT = 0.10
 
 def study_result(cell):
     path = STUDY / f"{cell}.json"
-    assert path.is_file(), f"{path}: run python -m dovik.study first"
+    assert path.is_file(), f"{path}: run python -m dovik.study.testbed first"
     return json.loads(path.read_text())
 
 
@@ -153,6 +153,55 @@ def test_energy_is_the_mean_of_both_edges_of_the_worst_input():
     found = study.cell_figures(entries, 2.0)
     assert found["energy_fj"] == pytest.approx(1.1)
     assert (found["energy_rise_fj"], found["energy_fall_fj"]) == (2.0, 0.2)
+
+
+# the delay-against-fanout table that the plots read
+
+def measured(entries, pin, side):
+    """Rise and fall delay by fanout, straight from the records of one pin and side state."""
+    found = {}
+    for entry in entries:
+        if entry["pin"] == pin and entry["side"] == side:
+            found.setdefault(entry["fanout"], {})[entry["output_edge"]] = entry["delay_ns"]
+    return found
+
+
+def test_delay_table_keeps_both_edges_at_every_fanout():
+    entries = records({("A", (("B", 1),)): line(1.2, 2.0), ("B", (("A", 1),)): line(1.6, 2.5, spread=0.2)})
+    found = study.cell_figures(entries, 2.0)
+    expected = measured(entries, "B", {"A": 1})
+    assert sorted(expected) == list(FANOUTS)
+    assert all(pair["rise"] != pair["fall"] for pair in expected.values())
+    for fanout, pair in expected.items():
+        assert found["delay_ns"][str(fanout)]["rise"] == pair["rise"]
+        assert found["delay_ns"][str(fanout)]["fall"] == pair["fall"]
+    assert study.delays_by_fanout(found) == expected
+
+
+def test_built_delay_tables_match_their_measurements():
+    for ours, theirs in study.PAIRS:
+        for cell in (ours, theirs):
+            result = study_result(cell)
+            worst = result["worst"]
+            expected = measured(result["measurements"], worst["pin"], worst["side"])
+            assert sorted(expected) == list(FANOUTS), cell
+            assert study.delays_by_fanout(worst, cell) == expected, cell
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda table: table["4"].pop("fall"), "fanout 4 has no fall delay"),
+    (lambda table: table["1"].pop("rise"), "fanout 1 has no rise delay"),
+    (lambda table: table["2"].update(fall="slow"), "fall delay at fanout 2: 'slow' is not a finite number"),
+    (lambda table: table.update(four=table.pop("4")), "entry 'four' is not a fanout"),
+    (lambda table: table.clear(), "no delay_ns table"),
+], ids=["no fall", "no rise", "word", "stray key", "empty"])
+def test_delay_table_with_a_lost_edge_or_garbled_entry_fails(garble, message):
+    found = study.cell_figures(records({("A", ()): line(1, 1)}), 2.0)
+    garble(found["delay_ns"])
+    with pytest.raises(StudyError, match=message):
+        study.delays_by_fanout(found)
+    with pytest.raises(StudyError, match="no delay_ns table"):
+        study.delays_by_fanout({"pin": "A"})
 
 
 def test_highest_leakage_in_either_order():

@@ -23,8 +23,51 @@ def test_falling_ramp_crossing_is_interpolated():
     assert crossings(time, volts, 0.4, "rise") == []
 
 
-def test_sample_on_the_level_counts_once():
-    assert crossings([0, 1, 2], [0.0, 0.25, 0.5], 0.25, "rise") == pytest.approx([1.0])
+# A delay is taken where the waveform passes the level, so a sample exactly on the level is a crossing only
+# when the waveform goes on to the other side. Each touch below turns back, once from the side the edge
+# starts on and once from the side it ends on, so counting a sample on the level as past it, or as short
+# of it, finds a crossing that is not there.
+ON_LEVEL = {
+    "rise": {"through": [0.0, 0.25, 0.5], "touch from the start side": [0.0, 0.25, 0.0, 0.5],
+             "touch from the end side": [0.0, 0.5, 0.25, 0.5]},
+    "fall": {"through": [0.5, 0.25, 0.0], "touch from the start side": [0.5, 0.25, 0.5, 0.0],
+             "touch from the end side": [0.5, 0.0, 0.25, 0.0]},
+}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_sample_on_the_level_counts_once(edge):
+    assert crossings([0, 1, 2], ON_LEVEL[edge]["through"], 0.25, edge) == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_touch_from_the_start_side_is_no_crossing(edge):
+    volts = ON_LEVEL[edge]["touch from the start side"]
+    assert crossings([0, 1, 2, 3], volts, 0.25, edge) == pytest.approx([2.5])
+    assert last_crossing([0, 1, 2, 3], volts, 0.25, edge, "the output") == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_touch_from_the_end_side_is_no_crossing(edge):
+    volts = ON_LEVEL[edge]["touch from the end side"]
+    assert crossings([0, 1, 2, 3], volts, 0.25, edge) == pytest.approx([0.5])
+    assert last_crossing([0, 1, 2, 3], volts, 0.25, edge, "the output") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_samples_resting_on_the_level_cross_at_the_first(edge):
+    volts = ON_LEVEL[edge]["through"]
+    volts = volts[:2] + [0.25, 0.25] + volts[2:]
+    assert crossings([0, 1, 2, 3, 4], volts, 0.25, edge) == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("edge, volts", [("rise", [0.0, 0.1, 0.25]), ("fall", [0.5, 0.4, 0.25]),
+                                         ("rise", [0.25, 0.5, 0.5]), ("fall", [0.25, 0.0, 0.0])],
+                         ids=["rise ends on it", "fall ends on it", "rise starts on it", "fall starts on it"])
+def test_level_at_either_end_of_the_run_is_no_crossing(edge, volts):
+    assert crossings([0, 1, 2], volts, 0.25, edge) == []
+    with pytest.raises(WaveError, match="never crosses"):
+        last_crossing([0, 1, 2], volts, 0.25, edge, "the output")
 
 
 def test_every_crossing_is_found_in_order():
@@ -47,7 +90,9 @@ def test_waveform_that_never_crosses_fails():
     ([0, 1, 2], [0.0, 1.0], "one time for each"),
     ([0], [0.0], "at least two samples"),
     ([], [], "at least two samples"),
-], ids=["backwards", "lengths", "one sample", "empty"])
+    ([0, 1, 2], [0.0, np.nan, 1.0], "not a finite number"),
+    ([0, 1, 2], [0.0, np.inf, 1.0], "not a finite number"),
+], ids=["backwards", "lengths", "one sample", "empty", "nan", "infinite"])
 def test_malformed_waveform_fails(time, volts, message):
     with pytest.raises(WaveError, match=message):
         crossings(time, volts, 0.5, "rise")

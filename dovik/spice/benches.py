@@ -1,5 +1,6 @@
 """Fixtures of the characterisation circuit: arcs, leakage states and the FO4 chain."""
 
+import hashlib
 import itertools
 import re
 from dataclasses import dataclass
@@ -52,6 +53,11 @@ def arcs(cell):
                 before, after = (low, high) if input_edge == "rise" else (high, low)
                 found.append(Arc(cell.full_name, pin, output, side, input_edge, "rise" if after > before else "fall"))
     return found
+
+
+def digest(path):
+    """SHA-256 of a netlist, as the records name what they simulated."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def states(cell):

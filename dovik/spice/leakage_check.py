@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise import TIE_FLOOR
+from ..characterisation.characterise import TIE_FLOOR
 from ..layout import template
 from ..views.liberty import library_name
 from .benches import BenchError, include_lines, subckt_ports

@@ -8,20 +8,33 @@ class WaveError(ValueError):
 
 
 def crossings(time, volts, level, edge):
-    """Times at which volts crosses level going up (edge 'rise') or down ('fall'), by linear interpolation."""
+    """Times at which volts passes level going up (edge 'rise') or down ('fall'), by linear interpolation.
+
+    A crossing runs from a sample strictly on one side of the level to the next sample strictly on the
+    other. Samples exactly on the level between them put the crossing at the first of them, and a waveform
+    that touches the level and turns back has not crossed it.
+    """
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     if time.shape != volts.shape or time.size < 2:
         raise WaveError("a waveform needs at least two samples, with one time for each")
     if np.any(np.diff(time) < 0):
         raise WaveError("time runs backwards")
+    if not np.all(np.isfinite(volts)):
+        raise WaveError("a sample is not a finite number")
     if edge not in ("rise", "fall"):
         raise WaveError(f"edge {edge!r} is neither rise nor fall")
-    above = volts >= level if edge == "rise" else volts <= level
-    found = np.nonzero(~above[:-1] & above[1:])[0]
+    side = np.sign(volts - level)
+    start, end = (-1, 1) if edge == "rise" else (1, -1)
+    off = np.nonzero(side)[0]
     result = []
-    for index in found:
-        v0, v1 = volts[index], volts[index + 1]
-        t0, t1 = time[index], time[index + 1]
+    for before, after in zip(off[:-1], off[1:]):
+        if side[before] != start or side[after] != end:
+            continue
+        if after > before + 1:
+            result.append(time[before + 1])
+            continue
+        v0, v1 = volts[before], volts[after]
+        t0, t1 = time[before], time[after]
         result.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
     return result
 

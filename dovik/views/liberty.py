@@ -7,7 +7,7 @@ import numpy as np
 
 from ..layout import template
 
-GENERATOR = "dovik.select"
+GENERATOR = "dovik.characterisation.select"
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 

@@ -1,7 +1,6 @@
 """Characterisation of the library at its Liberty corners, from the netlists that signoff extract writes."""
 
 import argparse
-import hashlib
 import json
 import os
 import sys
@@ -11,14 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import DescriptionError, load_all
-from .kit import KitError
-from .spice import benches, waves
-from .spice.benches import BenchError, Fixture
-from .spice.session import Session, SpiceError, corners
-from .spice.waves import WaveError
+from ..cell import DescriptionError, load_all
+from ..kit import KitError
+from ..spice import benches, waves
+from ..spice.benches import BenchError, Fixture, digest
+from ..spice.session import Session, SpiceError, corners
+from ..spice.waves import WaveError
 
-GENERATOR = "dovik.characterise"
+GENERATOR = "dovik.characterisation.characterise"
 LIBERTY_CORNERS = ("tt", "ss")
 
 # table indices as multiples of the FO4 slew and of inv_1's input capacitance
@@ -52,9 +51,6 @@ class CharacterisationError(RuntimeError):
 def round_to(value, digits=4):
     return float(f"{value:.{digits}g}")
 
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 class Run:

@@ -9,9 +9,9 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .block_timing import TimingError, read_report, worst
+from .timing import TimingError, read_report, worst
 
-GENERATOR = "dovik.block_report"
+GENERATOR = "dovik.block.report"
 OURS_ODB = "build/block/6_final.odb"
 KIT_WORK = "build/runs/block_kit"
 KIT_ODB = f"{KIT_WORK}/results/sky130hd/dovik_block_kit/base/6_final.odb"
@@ -25,7 +25,7 @@ OURS_ADDER_PREFIX = "adder."
 OURS_COMMAND = "make block"
 KIT_COMMAND = ("make -C build/runs/block_kit -f $FLOW_HOME/Makefile "
                "DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish")
-REPORT_COMMAND = "python -m dovik.block_report"
+REPORT_COMMAND = "python -m dovik.block.report"
 
 MARK = "block_report:"
 TIMEOUT = 300

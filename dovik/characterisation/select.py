@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import DescriptionError, load_all
-from .kit import KitError
-from .spice.session import SpiceError, corners
-from .views.liberty import LibertyError, library_name, write_liberty
+from ..cell import DescriptionError, load_all
+from ..kit import KitError
+from ..spice.session import SpiceError, corners
+from ..views.liberty import LibertyError, library_name, write_liberty
 
 LIBERTY_CORNERS = ("tt", "ss")
 TABLE_KEYS = ("delay_ns", "slew_ns", "energy_pj", "charge_pc")

@@ -6,10 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-from .kit import KIT, KIT_LIBRARY, KitError, kit_root
-from .report import STUDY_NOR2_RATIO, revision
+from ..kit import KIT, KIT_LIBRARY, KitError, kit_root
+from ..characterisation.report import STUDY_NOR2_RATIO, revision
+from .testbed import StudyError, delays_by_fanout
 
-GENERATOR = "dovik.datasheet"
+GENERATOR = "dovik.study.datasheet"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SITE_WIDTH = 0.46
 STRETCH_V = 0.06
@@ -171,10 +172,12 @@ def plots(study_folder, margins_folder, out, pairs):
         record = read_json(Path(study_folder) / f"{name}.json")
         worst = record["worst"]
         figure, axes = plt.subplots(figsize=(5, 3.5))
+        try:
+            delays = delays_by_fanout(worst, name)
+        except StudyError as error:
+            raise DatasheetError(str(error)) from None
         for edge in ("rise", "fall"):
-            points = sorted((entry["fanout"], entry["delay_ns"]) for entry in record["measurements"]
-                            if entry["pin"] == worst["pin"] and entry["side"] == worst["side"] and entry["output_edge"] == edge)
-            axes.plot(*zip(*points), marker="o", label=f"output {edge}")
+            axes.plot(list(delays), [entry[edge] for entry in delays.values()], marker="o", label=f"output {edge}")
         axes.set(xlabel="fanout H", ylabel="delay (ns)", title=f"{name}, input {worst['pin']}")
         axes.legend()
         figure.tight_layout()

@@ -10,7 +10,7 @@ import numpy as np
 
 from .select import SelectionError, read_result
 
-GENERATOR = "dovik.report"
+GENERATOR = "dovik.characterisation.report"
 MIDDLE = (3, 3)
 
 # reference study, section II-B: NOR2 leakage at ab = 00 is almost 10 times that at ab = 11 (180 nm)

@@ -1,7 +1,6 @@
 """Static noise margins from the DC transfer curves of every input, at every corner of the limits."""
 
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -14,12 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import DescriptionError, load_all
-from .kit import KitError, cell_pins, kit_liberty
-from .layout import template
-from .spice import benches
-from .spice.benches import BenchError
-from .spice.session import ERROR, STEPPING, Session, SpiceError, corners, read_table, spinit
+from ..cell import DescriptionError, load_all
+from ..kit import KitError, cell_pins, kit_liberty
+from ..layout import template
+from ..spice import benches
+from ..spice.benches import BenchError, digest
+from ..spice.session import ERROR, STEPPING, Session, SpiceError, corners, read_table, spinit
 
 STEP = 1e-3
 MIN_POINTS = 10
@@ -399,9 +398,6 @@ def sweep_corner(corner, targets, netlists, folder, timeout=900):
     return CornerResult(corner, probes, curves, margins_of(probes, curves))
 
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
 
 def cell_record(target, result, netlist):
     record = {"cell": target.full_name, "function": dict(target.outputs), "inputs": list(target.inputs),
@@ -647,7 +643,7 @@ def command_curve(args):
     result = sweep_corner(corner, [target], netlists, Path(args.runs) / f"curve_{corner.name}")
     probe, = [probe for probe in result.probes if probe.key == key]
     side = " ".join(f"{pin}={level}" for pin, level in key.side) or "none"
-    command = " ".join(["python -m dovik.margins curve --corner", corner.name, "--cell", target.full_name, "--pin", key.pin,
+    command = " ".join(["python -m dovik.study.margins curve --corner", corner.name, "--cell", target.full_name, "--pin", key.pin,
                         *(["--side", side] if key.side else []), "--out", str(args.out)])
     heading = (f"# {target.full_name} input {key.pin}, side {side}, at {corner.name} "
                f"({corner.vdd:g} V, {corner.temp:g} C), made by {command}")
@@ -656,7 +652,7 @@ def command_curve(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dovik.margins", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m dovik.study.margins", description=__doc__)
     parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     commands = parser.add_subparsers(dest="command", required=True)
 

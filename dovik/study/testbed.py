@@ -14,15 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import DescriptionError, load_all
-from .characterise import LEAKAGE_GMIN, digest
-from .kit import KIT, KIT_LIBRARY, KitError, cell_pins, kit_liberty as kit_file
-from .layout import template
-from .spice import benches, waves
-from .spice.benches import BenchError
-from .spice.session import Session, SpiceError, corners
+from ..cell import DescriptionError, load_all
+from ..characterisation.characterise import LEAKAGE_GMIN
+from ..kit import KIT, KIT_LIBRARY, KitError, cell_pins, kit_liberty as kit_file
+from ..layout import template
+from ..spice import benches, waves
+from ..spice.benches import BenchError, digest
+from ..spice.session import Session, SpiceError, corners
 
-GENERATOR = "dovik.study"
+GENERATOR = "dovik.study.testbed"
 OURS = "dovik"
 
 # our cells and the kit's nearest, inverters first
@@ -236,11 +236,11 @@ class Case:
                 (f"v({self.node(UNDER_TEST + 1)})", self.stage_edge(UNDER_TEST + 1))]
 
 
-def cases_of(gates):
+def cases_of(gates, fanouts=FANOUTS):
     found = []
     for gate in gates:
         for arc in benches.arcs(gate):
-            for fanout in FANOUTS:
+            for fanout in fanouts:
                 found.append(Case(len(found), gate, arc.pin, arc.side, fanout, arc.input_edge, arc.output_edge))
     return found
 
@@ -270,12 +270,12 @@ def settled(table, watched, vdd):
 class Study:
     """Testbeds and leakage instances in one circuit and one ngspice session."""
 
-    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice"):
+    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice", fanouts=FANOUTS):
         self.gates = list(gates)
         self.corner = corner
         self.vdd = corner.vdd
         ports = {gate.name: instance_ports(gate) for gate in self.gates}
-        self.cases = cases_of(self.gates)
+        self.cases = cases_of(self.gates, fanouts)
         self.stills = []
         for gate in self.gates:
             for state in benches.states(gate):
@@ -462,6 +462,23 @@ def cell_figures(records, tau_ns):
             "energy_rise_fj": loaded["rise"]["energy"], "energy_fall_fj": loaded["fall"]["energy"],
             "energy_fj": average(loaded, "energy"),
             "side_states": states}
+
+
+def delays_by_fanout(worst, what="the worst input"):
+    """The worst input's rise and fall delay at each fanout, from a record's delay_ns table."""
+    table = worst.get("delay_ns") if isinstance(worst, dict) else None
+    if not isinstance(table, dict) or not table:
+        raise StudyError(f"{what}: no delay_ns table")
+    found = {}
+    for fanout, entry in table.items():
+        if not isinstance(entry, dict) or not str(fanout).isdigit():
+            raise StudyError(f"{what}: delay_ns entry {fanout!r} is not a fanout with its edges")
+        missing = [edge for edge in ("rise", "fall") if edge not in entry]
+        if missing:
+            raise StudyError(f"{what}: fanout {fanout} has no {' or '.join(missing)} delay")
+        found[int(fanout)] = {edge: _finite(entry[edge], f"{what} {edge} delay at fanout {fanout}")
+                              for edge in ("rise", "fall")}
+    return dict(sorted(found.items()))
 
 
 def highest_leakage(states):

@@ -1,0 +1,110 @@
+"""Figures of a batch of candidates: the study testbed at the workload's corner and the noise margins at all five."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..magic.extract import digest, extract, total_capacitance
+from ..study import testbed
+from ..study.margins import least, sweep_corner
+from ..study.testbed import FIRST_STOP, Gate, Study, StudyError, average, edges, slowest_sides
+
+
+@dataclass(frozen=True)
+class Figures:
+    """What one candidate scored: delay and energy by input, leakage by state and margins by corner."""
+    netlist: str
+    netlist_sha256: str
+    capacitance_ff: float
+    inputs: dict            # pin -> side, rise_ns, fall_ns, delay_ns, energy_fj
+    leakage: list           # when, power_pw
+    margins: dict           # corner -> least_mv, pin, side, figure
+
+    @property
+    def delay_ns(self):
+        """d: the largest of the inputs' average delays, each in its slowest side state."""
+        return max(entry["delay_ns"] for entry in self.inputs.values())
+
+    @property
+    def switching_fj(self):
+        """E_sw: the mean over the inputs of the average rise and fall energy."""
+        return sum(entry["energy_fj"] for entry in self.inputs.values()) / len(self.inputs)
+
+    @property
+    def leakage_pw(self):
+        """P_leak: the mean over every input state."""
+        return sum(entry["power_pw"] for entry in self.leakage) / len(self.leakage)
+
+    @property
+    def least_margin_mv(self):
+        return min(entry["least_mv"] for entry in self.margins.values())
+
+
+def input_figures(records, fanout, where):
+    """Each input at the fanout, in the side state with the largest average delay."""
+    table = edges(records)
+    try:
+        sides = slowest_sides(table, fanout)
+    except StudyError as error:
+        raise StudyError(f"{where}: {error}") from None
+    found = {}
+    for pin, key in sides.items():
+        entry = table[key][fanout]
+        found[pin] = {"side": testbed.side_levels(key[1]), "rise_ns": entry["rise"]["delay"],
+                      "fall_ns": entry["fall"]["delay"], "delay_ns": average(entry),
+                      "rise_fj": entry["rise"]["energy"], "fall_fj": entry["fall"]["energy"],
+                      "energy_fj": average(entry, "energy")}
+    return found
+
+
+def extract_all(candidates, views, folder):
+    """Each candidate's GDS through the Magic driver; candidates are Cells at their drawn widths."""
+    return {cell.full_name: extract(Path(views) / "gds" / f"{cell.full_name}.gds", cell.full_name,
+                                    Path(folder) / cell.full_name)
+            for cell in candidates}
+
+
+def gates_of(candidates, netlists):
+    found = []
+    for cell in candidates:
+        (output, function), = cell.outputs.items()
+        found.append(Gate(cell.full_name, "dovik", tuple(cell.inputs), output, function, netlists[cell.full_name]))
+    return found
+
+
+def run_testbed(gates, corner, folder, fanouts, timeout, first_stop=FIRST_STOP):
+    """The step cap follows the stop time, so a rebuild that must repeat a batch's figures starts from its stop."""
+    study = Study(gates, corner, folder, timeout, fanouts=fanouts)
+    try:
+        leakage = study.leakage()
+        records = study.measure(study.transient(first_stop))
+        stats = study.stats()
+    finally:
+        study.close()
+    return records, leakage, stats
+
+
+def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout=1800, first_stop=FIRST_STOP):
+    """Figures of every candidate, with one ngspice session per corner for the whole batch, side by side."""
+    folder = Path(folder)
+    fanouts = tuple(fanouts or (workload.fanout,))
+    main = corners[workload.corner]
+    gates = gates_of(candidates, netlists)
+    with ThreadPoolExecutor(len(corners) + 1) as pool:
+        bench = pool.submit(run_testbed, gates, main, folder / f"testbed_{main.name}", fanouts, timeout, first_stop)
+        sweeps = {name: pool.submit(sweep_corner, corner, candidates, netlists, folder / f"margins_{name}", timeout)
+                  for name, corner in corners.items()}
+        records, leakage, stats = bench.result()
+        swept = {name: job.result() for name, job in sweeps.items()}
+
+    found = {}
+    for cell in candidates:
+        name = cell.full_name
+        margins = {}
+        for corner, result in swept.items():
+            key, figure, value = least(result.margins[name])
+            margins[corner] = {"least_mv": value * 1e3, "pin": key.pin, "side": dict(key.side), "figure": figure}
+        netlist = netlists[name]
+        found[name] = Figures(str(netlist), digest(netlist), total_capacitance(netlist, name) * 1e15,
+                              input_figures(records[name], workload.fanout, name), leakage[name], margins)
+    return found, records, stats

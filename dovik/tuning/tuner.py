@@ -1,0 +1,368 @@
+"""Post-layout width tuning of one cell against the study's energy per operation."""
+
+import itertools
+import json
+import math
+import multiprocessing
+import resource
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from ..build import build_cell
+from ..cell import DescriptionError, load_all, start_widths, with_widths
+from ..layout.generator import generate
+from ..layout.template import HEIGHT, SITE, SITE_WIDTH
+from ..spice.session import corners as limit_corners
+from ..study.testbed import fo4
+from ..views.lef import write_site_lef
+from . import judge
+from .score import extract_all, score
+
+GENERATOR = "dovik.tuning"
+BATCH = 8
+EXHAUSTIVE_LIMIT = 64
+REFERENCE = "inv_1"
+TAP = "tap_1"
+FO4_FANOUT = 4
+
+# differential evolution: population per width group, and a bound on generations besides the count
+POPULATION = 8
+GENERATIONS = 200
+PENALTY = 10.0
+
+
+class TuneError(RuntimeError):
+    pass
+
+
+class LimitReached(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    cells: str
+    candidates: tuple      # (index, widths) pairs
+    batch: int
+    root: str
+    workload: object
+    sites_cap: int
+    reference: bool = False
+
+
+# workers
+
+_worker = None
+
+
+def _start_worker(counter):
+    global _worker
+    with counter.get_lock():
+        _worker = counter.value
+        counter.value += 1
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def candidate_name(cell, index):
+    return f"{cell.name}__t{index}"
+
+
+def draw(cell, views, source):
+    return build_cell(cell, views, source).width // SITE_WIDTH
+
+
+def run_batch(job):
+    """Draw, judge, extract and score one batch; returns one entry per candidate."""
+    worker = _worker if _worker is not None else 0
+    folder = Path(job.root) / f"w{worker}" / f"b{job.batch}"
+    shutil.rmtree(folder, ignore_errors=True)
+    views = folder / "views"
+    for view in ("gds", "mag", "lef", "cdl"):
+        (views / view).mkdir(parents=True, exist_ok=True)
+    write_site_lef(views / "lef" / f"{SITE}.lef")
+    descriptions = {cell.name: cell for cell in load_all(job.cells)}
+    cell = descriptions[job.cell]
+    started = _children_cpu()
+
+    # drawing and the area cap
+    entries, drawn = {}, {}
+    for index, widths in job.candidates:
+        candidate = with_widths(cell, dict(widths), candidate_name(cell, index))
+        sites = draw(candidate, views, f"{Path(job.cells).name}/{cell.name}.py")
+        entry = {"index": index, "widths": dict(widths), "batch": job.batch, "worker": worker, "sites": sites,
+                 "area_um2": round(sites * SITE_WIDTH * HEIGHT / 1e6, 4), "verdicts": {}}
+        if sites > job.sites_cap:
+            entry["verdicts"]["area"] = f"over: {sites} sites against {job.sites_cap}"
+            entry["status"] = "over area"
+        else:
+            entry["verdicts"]["area"] = "pass"
+            drawn[candidate.full_name] = candidate
+        entries[candidate.full_name] = entry
+    reference = None
+    if job.reference:
+        reference = with_widths(descriptions[REFERENCE], start_widths(descriptions[REFERENCE]), f"{REFERENCE}__fo4")
+        draw(reference, views, f"{Path(job.cells).name}/{REFERENCE}.py")
+    draw(descriptions[TAP], views, f"{Path(job.cells).name}/{TAP}.py")
+
+    # DRC and LVS by signoff
+    judged = [*drawn.values(), *([reference] if reference else [])]
+    found = {}
+    if judged:
+        name = judge.configuration_name(cell.name, worker, job.batch)
+        configuration = judge.write_configuration(folder / "signoff.toml", name, [c.full_name for c in judged], views,
+                                                  descriptions[TAP].full_name)
+        found = judge.verdicts(judge.run_signoff(configuration, name), [c.full_name for c in judged],
+                               str(configuration))
+    if reference and any(verdict != "pass" for verdict in found[reference.full_name].values()):
+        raise TuneError(f"the starting {REFERENCE}, drawn for FO4, fails {found[reference.full_name]}")
+    clean = []
+    for full_name, candidate in drawn.items():
+        entries[full_name]["verdicts"] |= found[full_name]
+        if all(found[full_name][check] == "pass" for check in judge.CHECKS):
+            clean.append(candidate)
+        else:
+            entries[full_name]["status"] = "rejected"
+    judged_cpu = _children_cpu()
+
+    # extraction and scoring
+    scored = [*clean, *([reference] if reference else [])]
+    fo4_ns = None
+    if scored:
+        netlists = extract_all(scored, views, folder / "extracted")
+        fanouts = sorted({job.workload.fanout, FO4_FANOUT}) if reference else None
+        figures, records, stats = score(scored, netlists, job.workload, limit_corners(), folder / "score", fanouts)
+        if reference:
+            fo4_ns = fo4(records[reference.full_name])
+        for candidate in clean:
+            entries[candidate.full_name]["figures"] = figures[candidate.full_name]
+            entries[candidate.full_name]["stop_s"] = stats["stop_s"]
+    finished = _children_cpu()
+    for entry in entries.values():
+        entry["cpu_s"] = {"judge": round((judged_cpu - started) / max(len(judged), 1), 2),
+                          "score": round((finished - judged_cpu) / max(len(scored), 1), 2) if "figures" in entry else 0.0}
+    return list(entries.values()), fo4_ns
+
+
+# the search
+
+def lattice(cell):
+    return [(group.name, group.steps) for group in cell.lattice]
+
+
+def widths_at(cell, indices):
+    return tuple((name, steps[index]) for (name, steps), index in zip(lattice(cell), indices))
+
+
+def start_indices(cell):
+    start = start_widths(cell)
+    return tuple(steps.index(next(step for step in steps if math.isclose(step, start[name], abs_tol=1e-9)))
+                 for name, steps in lattice(cell))
+
+
+class Tuner:
+    def __init__(self, cell_name, workload, cells="cells", root="build/runs/tune", workers=1, limit=None, seed=1,
+                 sites_cap=None, progress=print, runner=None):
+        cells_found = {cell.name: cell for cell in load_all(cells)}
+        if cell_name not in cells_found:
+            raise TuneError(f"no cell {cell_name} in {cells}")
+        self.cell = cells_found[cell_name]
+        if not self.cell.lattice:
+            raise TuneError(f"{cell_name}: the description states no lattice")
+        self.workload = workload
+        self.cells = cells
+        self.root = Path(root) / cell_name
+        self.workers = workers
+        self.seed = seed
+        self.sites_cap = sites_cap
+        self.points = math.prod(len(steps) for _, steps in lattice(self.cell))
+        self.limit = min(limit or self.points, self.points)
+        self.progress = progress
+        self.runner = runner or run_batch
+        self.entries = {}           # widths -> entry
+        self.batches = 0
+        self.start = None
+        self.fo4_ns = None
+        self.system_pw = None
+
+    # bookkeeping
+
+    def best(self):
+        feasible = [entry for entry in self.entries.values() if entry.get("status") == "feasible"]
+        return min(feasible, key=lambda entry: (entry["e_op_fj"], entry["index"])) if feasible else None
+
+    def judge_entry(self, entry):
+        """E_op and feasibility of a scored entry, against the start."""
+        figures = entry.pop("figures")
+        entry |= {"netlist": {"path": figures.netlist, "sha256": figures.netlist_sha256,
+                              "capacitance_ff": round(figures.capacitance_ff, 5)},
+                  "inputs": figures.inputs, "delay_ns": figures.delay_ns, "switching_fj": figures.switching_fj,
+                  "leakage": figures.leakage, "leakage_pw": figures.leakage_pw, "margins": figures.margins,
+                  "least_margin_mv": figures.least_margin_mv}
+        entry["e_op_fj"] = self.workload.energy_fj(figures.delay_ns, figures.switching_fj, figures.leakage_pw,
+                                                   self.fo4_ns, self.system_pw)
+        floor = self.workload.margin_floor_mv
+        entry["verdicts"]["margin"] = ("pass" if entry["least_margin_mv"] > floor else
+                                       f"least margin {entry['least_margin_mv']:.2f} mV, not above {floor:g} mV")
+        cap = self.workload.delay_cap
+        if cap is None:
+            entry["verdicts"]["delay"] = "no cap"
+        elif entry["delay_ns"] <= cap * self.start["delay_ns"]:
+            entry["verdicts"]["delay"] = "pass"
+        else:
+            entry["verdicts"]["delay"] = f"{entry['delay_ns']:.3f} ns over the cap of {cap * self.start['delay_ns']:.3f} ns"
+        passed = all(verdict in ("pass", "no cap") for verdict in entry["verdicts"].values())
+        entry["status"] = "feasible" if passed else "infeasible"
+
+    def run(self, batches, pool, reference=False):
+        """Run batches of (index, widths) through the workers; the entries land in self.entries."""
+        jobs = [pool.submit(self.runner, Job(self.cell.name, self.cells, tuple(batch), self.batches + number,
+                                             str(self.root), self.workload, self.sites_cap, reference))
+                for number, batch in enumerate(batches)]
+        self.batches += len(jobs)
+        for number, job in enumerate(jobs):
+            entries, fo4_ns = job.result()
+            if reference:
+                self.begin(entries, fo4_ns)
+            for entry in entries:
+                if "figures" in entry:
+                    self.judge_entry(entry)
+                if entry["index"] == 0:
+                    self.start["e_op_fj"] = entry["e_op_fj"]
+                self.entries[tuple(entry["widths"].items())] = entry
+            self.progress(self.line(self.batches - len(jobs) + number))
+
+    def begin(self, entries, fo4_ns):
+        """Figures of the start, which every later candidate is held to: the delay cap, P_sys and the area cap."""
+        entry = next((entry for entry in entries if entry["index"] == 0), None)
+        if entry is None or "figures" not in entry:
+            raise TuneError(f"{self.cell.name}: the starting point was not scored "
+                            f"({entry['verdicts'] if entry else 'it is missing from its batch'})")
+        if fo4_ns is None:
+            raise TuneError(f"{self.cell.name}: no FO4 came back with the starting point")
+        self.fo4_ns = fo4_ns
+        self.system_pw = self.workload.system_leakage_pw(entry["figures"].leakage_pw)
+        self.start = {"delay_ns": entry["figures"].delay_ns}
+
+    def line(self, batch):
+        best = self.best()
+        return (f"batch {batch}: {len(self.entries)} of {self.limit} candidates done, best E_op "
+                + (f"{best['e_op_fj']:.4f} fJ (candidate {best['index']})" if best else "none feasible yet"))
+
+    def indices_of(self, point):
+        return tuple(steps.index(value) for (_, steps), (_, value) in zip(lattice(self.cell), point))
+
+    def neighbours(self, centre, taken):
+        """Untried lattice points nearest to centre, in a fixed order."""
+        sizes = [len(steps) for _, steps in lattice(self.cell)]
+        middle = self.indices_of(centre)
+        found = []
+        for indices in itertools.product(*map(range, sizes)):
+            point = widths_at(self.cell, indices)
+            if point in self.entries or point in taken:
+                continue
+            offsets = [abs(a - b) for a, b in zip(indices, middle)]
+            found.append((max(offsets), sum(offsets), indices, point))
+        return [point for *_, point in sorted(found)]
+
+    def score_points(self, points, pool, reference=False):
+        """Points not tried yet, in batches of BATCH. A short last batch is filled with untried lattice points
+        nearest the best feasible point so far, because a batch costs its model loads whatever its size."""
+        fresh = []
+        for point in points:
+            if point not in self.entries and point not in fresh:
+                fresh.append(point)
+        room = self.limit - len(self.entries)
+        fresh = fresh[:room]
+        short = -len(fresh) % BATCH
+        if fresh and short:
+            best = self.best()
+            centre = tuple(best["widths"].items()) if best else fresh[0]
+            fresh += self.neighbours(centre, fresh)[:min(short, room - len(fresh))]
+        indexed = [(len(self.entries) + number, point) for number, point in enumerate(fresh)]
+        batches = [indexed[start:start + BATCH] for start in range(0, len(indexed), BATCH)]
+        self.run(batches, pool, reference)
+
+    def first(self, pool):
+        """Candidate 0 is the start, scored with the starting inv_1 beside it for FO4, and with the untried
+        points nearest to it in the rest of its batch."""
+        start = widths_at(self.cell, start_indices(self.cell))
+        if self.sites_cap is None:
+            self.sites_cap = generate(self.cell).width // SITE_WIDTH
+        self.score_points([start], pool, reference=True)
+
+    def objective(self, entry):
+        start_energy = self.start["e_op_fj"]
+        if entry.get("e_op_fj") is None:
+            return 100 * PENALTY * start_energy
+        if entry["status"] == "feasible":
+            return entry["e_op_fj"]
+        return entry["e_op_fj"] + PENALTY * start_energy
+
+    def search(self, pool):
+        sizes = [len(steps) for _, steps in lattice(self.cell)]
+        if self.points <= EXHAUSTIVE_LIMIT:
+            self.method = "exhaustive"
+            points = [widths_at(self.cell, indices) for indices in itertools.product(*map(range, sizes))]
+            self.score_points(points, pool)
+            return
+
+        self.method = "differential evolution"
+
+        def evaluate(population):
+            columns = np.atleast_2d(population).T if population.ndim == 1 else population.T
+            points = [widths_at(self.cell, tuple(int(round(value)) for value in column)) for column in columns]
+            self.score_points(points, pool)
+            values = [self.objective(self.entries[point]) if point in self.entries else math.inf for point in points]
+            if len(self.entries) >= self.limit:
+                raise LimitReached
+            return np.array(values)
+
+        bounds = [(0, size - 1) for size in sizes]
+        try:
+            differential_evolution(evaluate, bounds, integrality=[True] * len(sizes), seed=self.seed,
+                                   popsize=POPULATION, maxiter=GENERATIONS, polish=False, tol=0, atol=0,
+                                   x0=np.array(start_indices(self.cell), float), vectorized=True,
+                                   updating="deferred", init="latinhypercube")
+        except LimitReached:
+            pass
+
+    def tune(self):
+        counter = multiprocessing.Value("i", 0)
+        with ProcessPoolExecutor(self.workers, initializer=_start_worker, initargs=(counter,)) as pool:
+            self.first(pool)
+            self.search(pool)
+        entries = sorted(self.entries.values(), key=lambda entry: entry["index"])
+        mark_pareto(entries)
+        return entries
+
+
+def dominated(entry, other):
+    keys = ("delay_ns", "e_op_fj", "area_um2")
+    return all(other[key] <= entry[key] for key in keys) and any(other[key] < entry[key] for key in keys)
+
+
+def mark_pareto(entries):
+    """Scored entries that pass the margin floor and that no other such entry dominates in d, E_op and area."""
+    legal = [entry for entry in entries if entry.get("verdicts", {}).get("margin") == "pass"]
+    for entry in entries:
+        entry["pareto"] = entry in legal and not any(dominated(entry, other) for other in legal if other is not entry)
+    return entries
+
+
+def chosen(entries):
+    feasible = [entry for entry in entries if entry.get("status") == "feasible"]
+    if not feasible:
+        return None
+    return min(feasible, key=lambda entry: (entry["e_op_fj"], entry["index"]))

@@ -1,0 +1,70 @@
+import json
+
+import pytest
+
+from dovik.tuning.report import ReportError, change_pct, document, read_log
+
+WORKLOAD = {"stages": 6, "fanout": 4, "fo4_per_cycle": 10, "system_multiple": 100, "corner": "tt", "delay_cap": 1.0,
+            "margin_floor_mv": 1.0}
+
+
+def entry(index, energy, status="feasible", delay=120.0, pareto=False):
+    found = {"index": index, "widths": {"nfet": 0.42 + 0.055 * index, "pfet": 0.96}, "status": status,
+             "verdicts": {"area": "pass", "drc": "pass", "lvs": "pass", "margin": "pass",
+                          "delay": "pass" if status == "feasible" else "over the cap"},
+             "area_um2": 5.6304, "cpu_s": {"judge": 2.0, "score": 10.0}, "pareto": pareto}
+    if status in ("feasible", "infeasible"):
+        found |= {"delay_ns": delay, "switching_fj": 1.0, "leakage_pw": 2.0, "least_margin_mv": 30.0,
+                  "e_op_fj": energy}
+    return found
+
+
+def write(path, entries, chosen):
+    header = {"generator": "dovik.tuning", "cell": "inv_1", "command": "python -m dovik.tuning inv_1",
+              "workload": WORKLOAD, "method": "differential evolution", "seed": 1, "limit": len(entries),
+              "lattice_points": 132, "fo4_ns": 126.0, "system_leakage_pw": 1290.0, "start_delay_ns": 126.0,
+              "sites_cap": 3, "candidates": len(entries), "chosen": chosen, "wall_s": 10}
+    path.write_text("\n".join(json.dumps(line) for line in [header, *entries]) + "\n")
+    return path
+
+
+def test_change_by_hand():
+    assert change_pct(10.0, 9.0) == pytest.approx(-10.0)
+    assert change_pct(8.0, 10.0) == pytest.approx(25.0)
+
+
+def test_document_gives_the_change_and_the_pareto_set(tmp_path):
+    path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 9.0, pareto=True), entry(2, 8.0, "infeasible"),
+                                            entry(3, None, "rejected")], 1)
+    text = document({"inv_1": read_log(path)}, "a test")
+    assert "| inv_1 | 10.0000 | 9.0000 | -10.00% | 4 | 1 |" in text
+    assert "Every tuned cell found a better point than its start." in text
+    assert "1 were feasible" not in text and "2 were feasible, 1 were scored and infeasible, 1 were rejected" in text
+    assert "| Pareto, chosen | 1 |" in text
+    assert "Not tuned yet: nand2_1, nor2_1, aoi21_1, oai21_1." in text
+
+
+@pytest.mark.parametrize("chosen, miss", [(0, "inv_1: no candidate beat the starting point"),
+                                          (None, "inv_1: no candidate was feasible")])
+def test_cells_without_a_better_point_are_misses(tmp_path, chosen, miss):
+    entries = [entry(0, 10.0, "feasible" if chosen == 0 else "infeasible"), entry(1, 11.0, "infeasible")]
+    text = document({"inv_1": read_log(write(tmp_path / "inv_1.jsonl", entries, chosen))}, "a test")
+    assert f"- {miss}" in text
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines[:2] + ["{ not json"], "Expecting"),
+    (lambda lines: lines[:-1], "1 candidates, where the header counts 2"),
+    (lambda lines: [lines[0], lines[2], lines[1]], "not numbered"),
+    (lambda lines: [lines[0].replace("dovik.tuning", "other"), *lines[1:]], "does not name the tuner"),
+    (lambda lines: [*lines[:2], lines[2].replace('"e_op_fj": 11.0', '"e_op_fj": "low"')], "e_op_fj 'low' is not"),
+    (lambda lines: [*lines[:2], lines[2].replace('"infeasible"', '"maybe"')], "status 'maybe'"),
+    (lambda lines: [], "the log is empty"),
+], ids=["garbled", "short", "order", "generator", "word", "status", "empty"])
+def test_garbled_log_fails(tmp_path, garble, message):
+    path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 11.0, "infeasible")], 0)
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    with pytest.raises(ReportError, match=message):
+        read_log(path)
+    with pytest.raises(ReportError, match="no tuning log"):
+        read_log(tmp_path / "none.jsonl")

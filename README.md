@@ -53,7 +53,7 @@ The starting widths keep one finger width per band in every cell, because a step
 
 ## Characterisation
 
-Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only changes parameters with `alterparam` and `reset`. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
+Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterisation.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only changes parameters with `alterparam` and `reset`. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
 
 One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The run starts from the DC operating point, so the inner nodes start fully settled.
 
@@ -66,13 +66,13 @@ One circuit holds a fixture for every arc of every cell: the cell with a supply 
 
 The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 130 ns, so the indices run from 10 ns to 670 ns and from 0.9 fF to 58 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (126 ns in the datasheet), which is the figure to quote.
 
-The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state.
+The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state.
 
 ## Study figures and noise margins
 
-`python -m dovik.study` runs the reference study's gate testbed (section II-A, Fig. 1) on our five central cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1 and o21ai_1), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
+`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our five central cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1 and o21ai_1), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
 
-`python -m dovik.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
+`python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
 `make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
 
@@ -80,7 +80,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 `make block` builds the specification's block, an 8-bit valency-2 Sklansky adder with carry in and carry out, after the reference study's section III. Each prefix operator is a module of its own in `block/rtl/`, and the top level `dovik_block` adds one instance of every logic cell and two constant outputs, so the routed block holds every row cell. Yosys (`block/synth.ys`) maps each module onto the tt Liberty with ABC before it flattens the design, so ABC cannot turn the tree into a ripple chain, and `hilomap` ties the constants to `dovik__tie_1`. ABC's default mapper crashes on a library with no buffer cell, so the script runs its default sequence with `amap` as the mapper.
 
-OpenROAD places and routes the netlist with our own scripts in `block/pnr/`. They read the kit's technology LEF and our site and cell LEF files, make rows of `dovik_12t` with the tracks of the row template, place taps 14 um apart in a checkerboard and at both ends of every row (the logic cells' n-well stops at their side edges), build met1 rails under a met4 and met5 grid, place, fill with the fill cells and route from met1 to met5. `block/gds.py` writes `build/block/6_final.gds` with our cell GDS merged in, and signoff's `routed` check runs DRC and LVS on it. OpenSTA (`block/sta.tcl`) times the adder at tt and ss with the parasitics that OpenRCX extracts, and `python -m dovik.block_timing` adds up the Liberty delays along the reported path as a cross-check.
+OpenROAD places and routes the netlist with our own scripts in `block/pnr/`. They read the kit's technology LEF and our site and cell LEF files, make rows of `dovik_12t` with the tracks of the row template, place taps 14 um apart in a checkerboard and at both ends of every row (the logic cells' n-well stops at their side edges), build met1 rails under a met4 and met5 grid, place, fill with the fill cells and route from met1 to met5. `block/gds.py` writes `build/block/6_final.gds` with our cell GDS merged in, and signoff's `routed` check runs DRC and LVS on it. OpenSTA (`block/sta.tcl`) times the adder at tt and ss with the parasitics that OpenRCX extracts, and `python -m dovik.block.timing` adds up the Liberty delays along the reported path as a cross-check.
 
 ## Tools
 
@@ -105,14 +105,21 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 
 | Folder | Contents |
 |---|---|
-| `dovik/` | The Python package: cell descriptions and build (`cell.py`, `build.py`), characterisation (`characterise.py`), selection (`select.py`) and its report, the study testbed (`study.py`), noise margins (`margins.py`) and the datasheet |
+| `dovik/` | The Python package: cell descriptions and their width lattices (`cell.py`), the build (`build.py`) and the kit's files (`kit.py`) |
 | `dovik/layout/` | Row template, rule table, geometry core, primitives, generator, and the regions that the LEF and .mag writers share |
 | `dovik/views/` | Writers for CDL, Verilog, LEF, .mag and Liberty |
 | `dovik/spice/` | The ngspice session, the fixtures, the waveform measures and the cross-checks of leakage, energy and pin capacitance |
+| `dovik/characterisation/` | Characterisation (`characterise.py`), selection and the Liberty files (`select.py`) and the characterisation report (`report.py`) |
+| `dovik/study/` | The study testbed (`testbed.py`), the noise margins (`margins.py`) and the datasheet (`datasheet.py`) |
+| `dovik/block/` | Checks of the mapped block (`check.py`), the Liberty path sum (`timing.py`) and the block page (`report.py`) |
+| `dovik/magic/` | The Magic batch extraction driver (`extract.py` with `extract.tcl`) |
+| `dovik/tuning/` | The workload model (`workload.py`), signoff's judgement of a batch (`judge.py`), scoring (`score.py`), the search (`tuner.py`), the chosen widths (`chosen.py`) and the tuning report (`report.py`) |
+| `workloads/` | `study.toml`, the reference study's system model |
+| `tuning/` | Tuning logs and chosen widths, written by `make tune` and committed |
 | `cells/` | One Python description per cell |
 | `block/` | The adder RTL, the Yosys script, the OpenROAD and OpenSTA scripts and the GDS merge |
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |
-| `doc/` | The design review table, the characterisation report, the datasheet and the block page |
+| `doc/` | The design review table, the characterisation report, the datasheet, the tuning report and the block page |
 | `build/` | Everything the build and signoff write (not committed) |
