@@ -40,15 +40,25 @@ def stub_runner(job):
     return entries, (126.0 if job.reference else None)
 
 
+def cells_folder(tmp_path):
+    """The case descriptions beside the library's inv_1, which gives FO4, and its tap."""
+    folder = tmp_path / "cells"
+    shutil.copytree(CASES, folder)
+    for name in ("inv_1", "tap_1"):
+        shutil.copy(ROOT / "cells" / f"{name}.py", folder)
+    return folder
+
+
 @pytest.fixture
-def stubbed(monkeypatch):
+def stubbed(monkeypatch, tmp_path):
     monkeypatch.setattr(tuner, "run_batch", stub_runner)
+    MODE["cells"] = cells_folder(tmp_path)
     return MODE
 
 
 def tune(name, limit=None, **settings):
     lines = []
-    found = Tuner(name, read_workload(**settings), CASES, "unused", workers=1, limit=limit,
+    found = Tuner(name, read_workload(**settings), MODE["cells"], "unused", workers=1, limit=limit,
                   progress=lines.append).tune()
     return found, lines
 
@@ -65,7 +75,7 @@ def test_run_with_nothing_feasible_writes_no_widths(stubbed, tmp_path, monkeypat
     stubbed["floor"] = "all fail"
     monkeypatch.chdir(ROOT)
     log = tmp_path / "inv_small.jsonl"
-    assert command.main(["inv_small", "--cells", str(CASES), "--log", str(log), "--widths", str(tmp_path),
+    assert command.main(["inv_small", "--cells", str(stubbed["cells"]), "--log", str(log), "--widths", str(tmp_path),
                          "--workers", "1"]) == 1
     assert "no candidate is feasible" in capsys.readouterr().err
     assert not (tmp_path / "inv_small.toml").exists()
@@ -149,12 +159,6 @@ def test_least_energy_among_the_feasible_in_either_order(order):
 
 
 # the real candidate path, short of signoff
-
-def cells_folder(tmp_path):
-    folder = tmp_path / "cells"
-    shutil.copytree(CASES, folder)
-    return folder
-
 
 def test_width_step_is_over_area_before_any_check(tmp_path, monkeypatch):
     def refuse(*arguments, **settings):

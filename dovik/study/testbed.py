@@ -533,10 +533,10 @@ def nor2_states(gates, leakage):
 
 # one corner
 
-def simulate(gate, corner, folder, first_stop, timeout):
-    """The testbeds and leakage states of one cell in a session of its own."""
+def run(gates, corner, folder, first_stop=FIRST_STOP, timeout=1800, fanouts=FANOUTS):
+    """Leakage states and testbeds of the gates in one session: records and leakage by gate, and its figures."""
     started = time.monotonic()
-    study = Study([gate], corner, folder, timeout)
+    study = Study(gates, corner, folder, timeout, fanouts=fanouts)
     try:
         leakage = study.leakage()
         records = study.measure(study.transient(first_stop))
@@ -544,6 +544,12 @@ def simulate(gate, corner, folder, first_stop, timeout):
     finally:
         study.close()
     stats["wall_s"] = round(time.monotonic() - started, 1)
+    return records, leakage, stats
+
+
+def simulate(gate, corner, folder, first_stop, timeout):
+    """The testbeds and leakage states of one cell in a session of its own."""
+    records, leakage, stats = run([gate], corner, folder, first_stop, timeout)
     return records[gate.name], leakage[gate.name], stats
 
 

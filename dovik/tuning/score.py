@@ -7,7 +7,7 @@ from pathlib import Path
 from ..magic.extract import digest, extract, total_capacitance
 from ..study import testbed
 from ..study.margins import least, sweep_corner
-from ..study.testbed import FIRST_STOP, Gate, Study, StudyError, average, edges, slowest_sides
+from ..study.testbed import FIRST_STOP, Gate, StudyError, average, edges, slowest_sides
 
 
 @dataclass(frozen=True)
@@ -74,14 +74,7 @@ def gates_of(candidates, netlists):
 
 def run_testbed(gates, corner, folder, fanouts, timeout, first_stop=FIRST_STOP):
     """The step cap follows the stop time, so a rebuild that must repeat a batch's figures starts from its stop."""
-    study = Study(gates, corner, folder, timeout, fanouts=fanouts)
-    try:
-        leakage = study.leakage()
-        records = study.measure(study.transient(first_stop))
-        stats = study.stats()
-    finally:
-        study.close()
-    return records, leakage, stats
+    return testbed.run(gates, corner, folder, first_stop, timeout, fanouts)
 
 
 def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout=1800, first_stop=FIRST_STOP):

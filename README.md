@@ -76,6 +76,35 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 `make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
 
+## Width tuning
+
+`make tune CELL=inv_1` tunes one cell's finger widths on its extracted layout, against the reference study's energy per operation (section III). It is not part of `make test`. A path of D stages of the cell, each driving h copies of itself, runs at a cycle T = D·d + 10·FO4, and the rest of the system leaks P_sys = m·D·P_leak of the starting point, held for the whole run, so that
+
+E_op = D·E_sw + T·(D·P_leak + P_sys)
+
+FO4 is measured on the starting inv_1 in the first batch of every run. `workloads/study.toml` holds the settings.
+
+| Setting | Value |
+|---|---|
+| D, h, m | 6, 4, 100 |
+| Corner of d, E_sw and P_leak | tt, 0.5 V |
+| Delay cap | d at most 1.0 times the starting d |
+| Area cap | no more sites than the start |
+| Margin floor | least noise margin above 1 mV at tt, ss, ff, sf and fs |
+
+Each tuned cell's description states its lattice as width groups: the devices that share one finger width (a series pair, or the parallel devices of one network) and the widths they may take. inv_1 and nand2_1 have one group per band, with steps of 0.055 um for the nfet and 0.135 um for the pfet from 0.42 um to just inside each band, which keeps their starting widths on the lattice. That gives 12 by 11 points.
+
+Every candidate takes one path, in batches of eight:
+
+1. The generator draws it as `dovik__<cell>__t<index>` in its worker's run folder under `build/runs/tune/`. A cell wider than the area cap is logged as over area and goes no further.
+2. `signoff run --only drc,lvs` judges the batch on a configuration named for the cell, the worker and the batch (signoff empties its report folder by that name). A failed item rejects its candidate. A report without its verdict or without an item for a listed candidate stops the run.
+3. Our Magic driver extracts it (`dovik/magic/extract.tcl`, with the settings that `signoff extract` uses). A test holds every net's capacitance within 1% of `signoff extract` for every library cell.
+4. The study testbed runs every input at fanout h at tt, in one ngspice session for the batch. d is the largest of the inputs' average delays, each in its slowest side state, E_sw the mean over the inputs, and P_leak the mean over the input states. The transfer curves give the noise margins at the five corners, in one session per corner.
+
+Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 16 points a generation, stopped after 96 candidates. A batch that a generation leaves short is filled with the untried points nearest the best feasible one so far, because a batch costs six model loads whatever its size. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
+
+A tuned cell's description says `tuned=True`, and the build then draws it at the widths of its toml. A tuned cell without a readable toml stops the build. In CI, `tests/test_chosen_point.py` rebuilds each chosen point from scratch and holds d, E_sw, P_leak and area within 0.5% of its log entry, and the widths in `lib/cdl` to the toml. `make tuning-report` writes `doc/tuning.md` from the logs, with a plot of E_op against d for each cell under `build/tuning/`.
+
 ## The block
 
 `make block` builds the specification's block, an 8-bit valency-2 Sklansky adder with carry in and carry out, after the reference study's section III. Each prefix operator is a module of its own in `block/rtl/`, and the top level `dovik_block` adds one instance of every logic cell and two constant outputs, so the routed block holds every row cell. Yosys (`block/synth.ys`) maps each module onto the tt Liberty with ABC before it flattens the design, so ABC cannot turn the tree into a ripple chain, and `hilomap` ties the constants to `dovik__tie_1`. ABC's default mapper crashes on a library with no buffer cell, so the script runs its default sequence with `amap` as the mapper.
