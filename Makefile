@@ -109,7 +109,7 @@ tuning-report: $(INSTALLED)
 report: $(INSTALLED)
 	$(PYTHON) -m dovik.characterisation.report
 
-lib: build datasheet block-report
+lib: build datasheet block-report tuning-report
 	for view in $(VIEWS); do \
 	    rm -rf lib/$$view && mkdir -p lib/$$view && cp build/$$view/* lib/$$view/ || exit 1; \
 	done

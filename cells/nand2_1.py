@@ -8,6 +8,7 @@ nand2_1 = Cell(
     outputs={"Y": "!(A & B)"},
     pulldown=series(nfet("A", w=0.64), nfet("B", w=0.64)),
     pullup=parallel(pfet("A", w=0.96), pfet("B", w=0.96)),
+    tuned=True,
     lattice=[width("nfet", "n", ["A", "B"], 0.42, 1.07, 0.055),
              width("pfet", "p", ["A", "B"], 0.42, 1.78, 0.135)],
 )

@@ -10,7 +10,8 @@ from dovik.layout.template import HEIGHT, SITE_WIDTH
 from dovik.magic.extract import extract
 from dovik.spice.session import corners
 from dovik.tuning.chosen import apply_chosen, read_chosen
-from dovik.tuning.score import gates_of, input_figures, run_testbed
+from dovik.study import testbed
+from dovik.tuning.score import gates_of, input_figures
 from dovik.tuning.workload import Workload
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,8 +86,8 @@ def test_chosen_points_rebuilt_from_scratch(tmp_path):
     workload, first = next(iter(logged.values()))
     assert all(Workload(**header["workload"]) == workload for header in [log(cell.name)[0] for cell in TUNED])
     stop = max(entry["stop_s"] for _, entry in logged.values())
-    records, leakage, _ = run_testbed(gates_of(cells, netlists), corners()[workload.corner], tmp_path / "testbed",
-                                      (workload.fanout,), 1800, stop)
+    records, leakage, _ = testbed.run(gates_of(cells, netlists), corners()[workload.corner], tmp_path / "testbed",
+                                      stop, fanouts=(workload.fanout,))
     for name, (_, entry) in logged.items():
         inputs = input_figures(records[name], workload.fanout, name)
         delay = max(figures["delay_ns"] for figures in inputs.values())

@@ -82,7 +82,8 @@ def test_chosen_widths_round_trip(tmp_path):
     assert read_chosen(cell, tmp_path) == (7, {"nfet": 0.53, "pfet": 1.095})
     chosen = apply_chosen(cell, tmp_path)
     assert sorted({(t.kind, t.w) for t in transistors(chosen)}) == [("n", 0.53), ("p", 1.095)]
-    assert apply_chosen(nand2(), tmp_path) == nand2()
+    untuned = replace(nand2(), tuned=False)
+    assert apply_chosen(untuned, tmp_path) == untuned
 
 
 @pytest.mark.parametrize("text, message", [
@@ -116,8 +117,10 @@ def test_build_stops_when_a_tuned_cell_has_no_widths(tmp_path, capsys):
         assert "is missing; run make tune CELL=" in capsys.readouterr().err
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "nand2_1.py").write_text((CELLS / "nand2_1.py").read_text().replace(
-        "    lattice=", "    tuned=True,\n    lattice="))
+    text = (CELLS / "nand2_1.py").read_text()
+    if "tuned=True" not in text:
+        text = text.replace("    lattice=", "    tuned=True,\n    lattice=")
+    (cells / "nand2_1.py").write_text(text)
     assert build.main(["--cells", str(cells), "--tuning", str(folder), "--out", str(tmp_path / "out")]) == 1
     assert "nand2_1: the cell is tuned, and" in capsys.readouterr().err
     assert not (tmp_path / "out" / "cdl" / "dovik__nand2_1.cdl").exists()

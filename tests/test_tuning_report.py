@@ -21,7 +21,7 @@ def entry(index, energy, status="feasible", delay=120.0, pareto=False):
 
 def write(path, entries, chosen):
     header = {"generator": "dovik.tuning", "cell": "inv_1", "command": "python -m dovik.tuning inv_1",
-              "workload": WORKLOAD, "method": "differential evolution", "seed": 1, "limit": len(entries),
+              "workload": WORKLOAD, "method": "differential evolution", "stopped": "the count limit", "seed": 1, "limit": len(entries),
               "lattice_points": 132, "fo4_ns": 126.0, "system_leakage_pw": 1290.0, "start_delay_ns": 126.0,
               "sites_cap": 3, "candidates": len(entries), "chosen": chosen, "wall_s": 10}
     path.write_text("\n".join(json.dumps(line) for line in [header, *entries]) + "\n")

@@ -62,7 +62,7 @@ def main(argv=None):
         return 1
     best = chosen(entries)
     header = {"generator": GENERATOR, "cell": args.cell, "command": command, "workload": workload.describe(),
-              "method": tuner.method, "seed": args.seed, "limit": tuner.limit, "lattice_points": tuner.points,
+              "method": tuner.method, "stopped": tuner.stopped, "seed": args.seed, "limit": tuner.limit, "lattice_points": tuner.points,
               "lattice": dict(lattice(tuner.cell)), "fo4_ns": tuner.fo4_ns, "system_leakage_pw": tuner.system_pw,
               "start_delay_ns": tuner.start["delay_ns"], "sites_cap": tuner.sites_cap,
               "candidates": len(entries), "chosen": best["index"] if best else None,

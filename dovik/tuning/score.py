@@ -72,11 +72,6 @@ def gates_of(candidates, netlists):
     return found
 
 
-def run_testbed(gates, corner, folder, fanouts, timeout, first_stop=FIRST_STOP):
-    """The step cap follows the stop time, so a rebuild that must repeat a batch's figures starts from its stop."""
-    return testbed.run(gates, corner, folder, first_stop, timeout, fanouts)
-
-
 def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout=1800, first_stop=FIRST_STOP):
     """Figures of every candidate, with one ngspice session per corner for the whole batch, side by side."""
     folder = Path(folder)
@@ -84,7 +79,8 @@ def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout
     main = corners[workload.corner]
     gates = gates_of(candidates, netlists)
     with ThreadPoolExecutor(len(corners) + 1) as pool:
-        bench = pool.submit(run_testbed, gates, main, folder / f"testbed_{main.name}", fanouts, timeout, first_stop)
+        # The step cap follows the stop time, so a rebuild that must repeat these figures starts from this stop.
+        bench = pool.submit(testbed.run, gates, main, folder / f"testbed_{main.name}", first_stop, timeout, fanouts)
         sweeps = {name: pool.submit(sweep_corner, corner, candidates, netlists, folder / f"margins_{name}", timeout)
                   for name, corner in corners.items()}
         records, leakage, stats = bench.result()

@@ -1,12 +1,10 @@
 """Post-layout width tuning of one cell against the study's energy per operation."""
 
 import itertools
-import json
 import math
 import multiprocessing
 import resource
 import shutil
-import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +13,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from ..build import build_cell
-from ..cell import DescriptionError, load_all, start_widths, with_widths
+from ..cell import load_all, start_widths, with_widths
 from ..layout.generator import generate
 from ..layout.template import HEIGHT, SITE, SITE_WIDTH
 from ..spice.session import corners as limit_corners
@@ -69,7 +67,7 @@ def _start_worker(counter):
         counter.value += 1
 
 
-def _children_cpu():
+def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
@@ -94,7 +92,7 @@ def run_batch(job):
     write_site_lef(views / "lef" / f"{SITE}.lef")
     descriptions = {cell.name: cell for cell in load_all(job.cells)}
     cell = descriptions[job.cell]
-    started = _children_cpu()
+    started = _cpu_seconds()
 
     # drawing and the area cap
     entries, drawn = {}, {}
@@ -134,7 +132,7 @@ def run_batch(job):
             clean.append(candidate)
         else:
             entries[full_name]["status"] = "rejected"
-    judged_cpu = _children_cpu()
+    judged_cpu = _cpu_seconds()
 
     # extraction and scoring
     scored = [*clean, *([reference] if reference else [])]
@@ -148,7 +146,7 @@ def run_batch(job):
         for candidate in clean:
             entries[candidate.full_name]["figures"] = figures[candidate.full_name]
             entries[candidate.full_name]["stop_s"] = stats["stop_s"]
-    finished = _children_cpu()
+    finished = _cpu_seconds()
     for entry in entries.values():
         entry["cpu_s"] = {"judge": round((judged_cpu - started) / max(len(judged), 1), 2),
                           "score": round((finished - judged_cpu) / max(len(scored), 1), 2) if "figures" in entry else 0.0}
@@ -173,7 +171,7 @@ def start_indices(cell):
 
 class Tuner:
     def __init__(self, cell_name, workload, cells="cells", root="build/runs/tune", workers=1, limit=None, seed=1,
-                 sites_cap=None, progress=print, runner=None):
+                 sites_cap=None, progress=print):
         cells_found = {cell.name: cell for cell in load_all(cells)}
         if cell_name not in cells_found:
             raise TuneError(f"no cell {cell_name} in {cells}")
@@ -189,10 +187,10 @@ class Tuner:
         self.points = math.prod(len(steps) for _, steps in lattice(self.cell))
         self.limit = min(limit or self.points, self.points)
         self.progress = progress
-        self.runner = runner or run_batch
         self.entries = {}           # widths -> entry
         self.batches = 0
         self.start = None
+        self.stopped = None
         self.fo4_ns = None
         self.system_pw = None
 
@@ -227,7 +225,7 @@ class Tuner:
 
     def run(self, batches, pool, reference=False):
         """Run batches of (index, widths) through the workers; the entries land in self.entries."""
-        jobs = [pool.submit(self.runner, Job(self.cell.name, self.cells, tuple(batch), self.batches + number,
+        jobs = [pool.submit(run_batch, Job(self.cell.name, self.cells, tuple(batch), self.batches + number,
                                              str(self.root), self.workload, self.sites_cap, reference))
                 for number, batch in enumerate(batches)]
         self.batches += len(jobs)
@@ -303,9 +301,14 @@ class Tuner:
         self.score_points([start], pool, reference=True)
 
     def objective(self, entry):
+        """E_op for a feasible point, worse for a scored infeasible one, and worst for one that was never scored.
+        The last grows with the distance from the start, so that a population stuck on such points still differs
+        and is not taken as converged."""
         start_energy = self.start["e_op_fj"]
         if entry.get("e_op_fj") is None:
-            return 100 * PENALTY * start_energy
+            point = tuple(entry["widths"].items())
+            distance = sum(abs(a - b) for a, b in zip(self.indices_of(point), start_indices(self.cell)))
+            return 100 * PENALTY * start_energy * (1 + distance / 100)
         if entry["status"] == "feasible":
             return entry["e_op_fj"]
         return entry["e_op_fj"] + PENALTY * start_energy
@@ -316,6 +319,7 @@ class Tuner:
             self.method = "exhaustive"
             points = [widths_at(self.cell, indices) for indices in itertools.product(*map(range, sizes))]
             self.score_points(points, pool)
+            self.stopped = "every point was tried"
             return
 
         self.method = "differential evolution"
@@ -331,12 +335,15 @@ class Tuner:
 
         bounds = [(0, size - 1) for size in sizes]
         try:
-            differential_evolution(evaluate, bounds, integrality=[True] * len(sizes), seed=self.seed,
-                                   popsize=POPULATION, maxiter=GENERATIONS, polish=False, tol=0, atol=0,
-                                   x0=np.array(start_indices(self.cell), float), vectorized=True,
-                                   updating="deferred", init="latinhypercube")
+            result = differential_evolution(evaluate, bounds, integrality=[True] * len(sizes), seed=self.seed,
+                                            popsize=POPULATION, maxiter=GENERATIONS, polish=False, tol=0, atol=0,
+                                            x0=np.array(start_indices(self.cell), float), vectorized=True,
+                                            updating="deferred", init="latinhypercube")
         except LimitReached:
-            pass
+            self.stopped = f"the count limit of {self.limit} candidates"
+        else:
+            self.stopped = (f"convergence after {result.nit} generations, with every member of the population on "
+                            f"one point" if result.success else f"{result.nit} generations: {result.message}")
 
     def tune(self):
         counter = multiprocessing.Value("i", 0)

@@ -1,14 +1,14 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1452303652
+timestamp 681114126
 << nwell >>
 rect 0 366 276 854
 << pwell >>
 rect 29 -17 63 32
 rect 1 32 189 168
 << scpmos >>
-rect 80 566 110 758
+rect 80 647 110 758
 << nmoslvt >>
 rect 80 58 110 142
 << ndiff >>
@@ -21,27 +21,19 @@ rect 69 83 80 117
 rect 110 104 163 142
 rect 27 117 80 142
 << pdiff >>
-rect 27 566 80 644
-rect 110 566 163 611
-rect 110 611 121 645
-rect 155 611 163 645
-rect 27 644 35 678
-rect 69 644 80 678
-rect 110 645 163 679
-rect 27 678 80 712
-rect 110 679 121 713
-rect 155 679 163 713
+rect 27 647 80 712
+rect 110 647 163 685
+rect 110 685 121 719
+rect 155 685 163 719
 rect 27 712 35 746
 rect 69 712 80 746
-rect 110 713 163 758
+rect 110 719 163 758
 rect 27 746 80 758
 << ndiffc >>
 rect 121 70 155 104
 rect 35 83 69 117
 << pdiffc >>
-rect 121 611 155 645
-rect 35 644 69 678
-rect 121 679 155 713
+rect 121 685 155 719
 rect 35 712 69 746
 << poly >>
 rect 80 32 110 58
@@ -50,7 +42,7 @@ rect 80 294 147 310
 rect 80 310 103 344
 rect 137 310 147 344
 rect 80 344 147 360
-rect 80 360 110 566
+rect 80 360 110 647
 rect 80 758 110 784
 << polycont >>
 rect 103 310 137 344
@@ -67,11 +59,9 @@ rect 103 289 155 310
 rect 137 310 155 344
 rect 103 344 155 360
 rect 35 394 155 428
-rect 121 428 155 611
-rect 35 628 69 644
-rect 121 645 155 679
-rect 35 678 69 712
-rect 121 713 155 729
+rect 121 428 155 685
+rect 35 696 69 712
+rect 121 719 155 735
 rect 35 746 69 799
 rect 0 799 29 833
 rect 63 799 121 833

@@ -1,73 +1,53 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 589654599
+timestamp 1491706305
 << nwell >>
 rect 0 366 276 854
 << pwell >>
 rect 29 -17 63 32
-rect 1 32 275 212
+rect 1 32 275 201
 << scpmos >>
-rect 80 566 110 758
-rect 166 566 196 758
+rect 80 647 110 758
+rect 166 647 196 758
 << nmoslvt >>
-rect 80 58 110 186
-rect 166 58 196 186
+rect 80 58 110 175
+rect 166 58 196 175
 << ndiff >>
-rect 27 58 80 71
-rect 110 58 166 186
+rect 27 58 80 99
+rect 110 58 166 175
 rect 196 58 249 70
 rect 196 70 207 104
 rect 241 70 249 104
-rect 27 71 35 105
-rect 69 71 80 105
-rect 196 104 249 138
-rect 27 105 80 139
-rect 196 138 207 172
-rect 241 138 249 172
-rect 27 139 35 173
-rect 69 139 80 173
-rect 196 172 249 186
-rect 27 173 80 186
+rect 27 99 35 133
+rect 69 99 80 133
+rect 196 104 249 175
+rect 27 133 80 175
 << pdiff >>
-rect 27 566 80 644
-rect 110 566 166 611
-rect 196 566 249 644
-rect 110 611 121 645
-rect 155 611 166 645
-rect 27 644 35 678
-rect 69 644 80 678
-rect 196 644 207 678
-rect 241 644 249 678
-rect 110 645 166 679
-rect 27 678 80 712
-rect 196 678 249 712
-rect 110 679 121 713
-rect 155 679 166 713
+rect 27 647 80 712
+rect 110 647 166 685
+rect 196 647 249 712
+rect 110 685 121 719
+rect 155 685 166 719
 rect 27 712 35 746
 rect 69 712 80 746
 rect 196 712 207 746
 rect 241 712 249 746
-rect 110 713 166 758
+rect 110 719 166 758
 rect 27 746 80 758
 rect 196 746 249 758
 << ndiffc >>
 rect 207 70 241 104
-rect 35 71 69 105
-rect 207 138 241 172
-rect 35 139 69 173
+rect 35 99 69 133
 << pdiffc >>
-rect 121 611 155 645
-rect 35 644 69 678
-rect 207 644 241 678
-rect 121 679 155 713
+rect 121 685 155 719
 rect 35 712 69 746
 rect 207 712 241 746
 << poly >>
 rect 80 32 110 58
 rect 166 32 196 58
-rect 80 186 110 294
-rect 166 186 196 294
+rect 80 175 110 294
+rect 166 175 196 294
 rect 21 294 110 310
 rect 166 294 233 310
 rect 21 310 31 344
@@ -76,8 +56,8 @@ rect 166 310 189 344
 rect 223 310 233 344
 rect 21 344 110 360
 rect 166 344 233 360
-rect 80 360 110 566
-rect 166 360 196 566
+rect 80 360 110 647
+rect 166 360 196 647
 rect 80 758 110 784
 rect 166 758 196 784
 << polycont >>
@@ -89,25 +69,20 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 207 17 241 70
-rect 35 55 69 71
-rect 207 104 241 138
-rect 35 105 69 139
-rect 207 172 241 188
-rect 35 173 69 221
+rect 35 83 69 99
+rect 207 104 241 120
+rect 35 133 69 221
 rect 35 221 155 255
-rect 121 255 155 611
+rect 121 255 155 685
 rect 29 289 65 310
 rect 189 289 247 310
 rect 29 310 31 344
 rect 223 310 247 344
 rect 29 344 65 360
 rect 189 344 247 360
-rect 35 628 69 644
-rect 207 628 241 644
-rect 121 645 155 679
-rect 35 678 69 712
-rect 207 678 241 712
-rect 121 713 155 729
+rect 35 696 69 712
+rect 207 696 241 712
+rect 121 719 155 735
 rect 35 746 69 799
 rect 207 746 241 799
 rect 0 799 29 833

@@ -15,7 +15,7 @@ module dovik__inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (62.3914, 62.2677);
+        (A => Y) = (68.8852, 55.9248);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (65.7625, 79.3036);
-        (B => Y) = (69.0007, 86.7459);
+        (A => Y) = (72.0482, 73.8436);
+        (B => Y) = (76.3431, 81.1934);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A => Y) = (102.149, 64.6981);
-        (B => Y) = (119.375, 68.7098);
+        (A => Y) = (93.53, 60.1202);
+        (B => Y) = (110.504, 64.0545);
     endspecify
 
 endmodule

@@ -51,6 +51,8 @@ The tie cell is one nfet that pulls LO down with its gate on HI and one pfet tha
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
+inv_1 and nand2_1 are drawn at the widths that their tuning chose (see Width tuning below), which `tuning/inv_1.toml` and `tuning/nand2_1.toml` hold. inv_1 has a 0.42 um nfet and a 0.555 um pfet, against 0.42 and 0.96 um at its start, and nand2_1 has 0.585 um nfets and 0.555 um pfets, against 0.64 and 0.96 um.
+
 ## Characterisation
 
 Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterisation.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only changes parameters with `alterparam` and `reset`. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.

@@ -4,30 +4,30 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision b1cd32f.
+The figures come from `make lib` on revision 7b7f343-dirty.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 130.1 | 53 | 30 | 82.6 | 88.6 |
-| ss | 530.6 | 55 | 30 | 72.9 | 77.8 |
+| tt | 127.7 | 52 | 30 | 145.5 | 189.1 |
+| ss | 518.8 | 55 | 30 | 150.4 | 192.5 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 27.5 |
-| dovik__inv_1 | tt | 2 | 5.5 |
-| dovik__nand2_1 | tt | 4 | 11.0 |
-| dovik__nor2_1 | tt | 4 | 11.0 |
-| dovik__oai21_1 | tt | 10 | 27.5 |
+| dovik__aoi21_1 | tt | 10 | 48.5 |
+| dovik__inv_1 | tt | 2 | 9.7 |
+| dovik__nand2_1 | tt | 4 | 19.4 |
+| dovik__nor2_1 | tt | 4 | 19.4 |
+| dovik__oai21_1 | tt | 10 | 48.5 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 24.3 |
-| dovik__inv_1 | ss | 2 | 4.9 |
-| dovik__nand2_1 | ss | 4 | 9.7 |
-| dovik__nor2_1 | ss | 4 | 9.7 |
-| dovik__oai21_1 | ss | 10 | 24.3 |
+| dovik__aoi21_1 | ss | 10 | 50.1 |
+| dovik__inv_1 | ss | 2 | 10.0 |
+| dovik__nand2_1 | ss | 4 | 20.1 |
+| dovik__nor2_1 | ss | 4 | 20.1 |
+| dovik__oai21_1 | ss | 10 | 50.1 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -36,50 +36,50 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 
 | Cell | Corner | Input | Output edge | Side states | Slowest | Entries | Delay (ns) | Spread (%) |
 |---|---|---|---|---|---|---|---|---|
-| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 142.7 | 0.0 |
-| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 181.2 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 152.3 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 188.3 | 0.0 |
-| dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 98.8 | 1.5 |
-| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 225.0 | 17.0 |
-| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 113.4 | 0.0 |
-| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 112.5 | 0.0 |
-| dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 137.4 | 0.0 |
-| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 115.8 | 0.0 |
-| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 147.7 | 0.0 |
-| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 119.3 | 0.0 |
-| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 115.8 | 0.0 |
-| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 173.1 | 0.0 |
-| dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 120.3 | 0.0 |
-| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 195.6 | 0.0 |
-| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 148.2 | 0.0 |
-| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 181.6 | 0.0 |
-| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 155.4 | 0.0 |
-| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 203.0 | 0.0 |
-| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 172.2 | 18.5 |
-| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 118.4 | 1.4 |
-| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 673.2 | 0.0 |
-| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 525.2 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 719.0 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 539.1 | 0.0 |
-| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 463.6 | 1.3 |
-| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 643.1 | 13.6 |
-| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 608.1 | 0.0 |
-| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 390.1 | 0.0 |
-| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 647.2 | 0.0 |
-| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 399.1 | 0.0 |
-| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 696.5 | 0.0 |
-| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 406.8 | 0.0 |
-| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 623.2 | 0.0 |
-| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 504.8 | 0.0 |
-| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 656.3 | 0.0 |
-| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 569.8 | 0.0 |
-| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 717.5 | 0.0 |
-| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 525.4 | 0.0 |
-| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 758.1 | 0.0 |
-| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 588.1 | 0.0 |
-| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 840.3 | 19.9 |
-| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 404.0 | 0.9 |
+| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 130.7 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 164.0 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 140.1 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 171.0 | 0.0 |
+| dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 92.4 | 1.6 |
+| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 207.1 | 16.9 |
+| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.5 | 0.0 |
+| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.7 | 0.0 |
+| dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.0 | 0.0 |
+| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.9 | 0.0 |
+| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.2 | 0.0 |
+| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.5 | 0.0 |
+| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 106.7 | 0.0 |
+| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 155.9 | 0.0 |
+| dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 111.1 | 0.0 |
+| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 178.0 | 0.0 |
+| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 135.4 | 0.0 |
+| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 164.4 | 0.0 |
+| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 142.5 | 0.0 |
+| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 185.4 | 0.0 |
+| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 159.1 | 18.3 |
+| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 109.5 | 1.5 |
+| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 605.1 | 0.0 |
+| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 471.8 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 648.7 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 485.4 | 0.0 |
+| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 419.7 | 1.5 |
+| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 585.9 | 13.7 |
+| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.5 | 0.0 |
+| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 417.3 | 0.0 |
+| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.5 | 0.0 |
+| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.6 | 0.0 |
+| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.8 | 0.0 |
+| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.8 | 0.0 |
+| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 557.5 | 0.0 |
+| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 451.4 | 0.0 |
+| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 590.1 | 0.0 |
+| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 513.7 | 0.0 |
+| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 643.9 | 0.0 |
+| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 472.0 | 0.0 |
+| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 683.9 | 0.0 |
+| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 531.9 | 0.0 |
+| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 763.4 | 20.2 |
+| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 364.9 | 1.0 |
 
 ## Leakage
 
@@ -94,11 +94,11 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | tt | A1&A2&!B1 | 8.29 |
 | dovik__aoi21_1 | tt | A1&A2&B1 | 0.883 |
 | dovik__inv_1 | tt | !A | 0.1139 |
-| dovik__inv_1 | tt | A | 4.196 |
-| dovik__nand2_1 | tt | !A&!B | 0.05758 |
-| dovik__nand2_1 | tt | !A&B | 0.1708 |
-| dovik__nand2_1 | tt | A&!B | 0.1504 |
-| dovik__nand2_1 | tt | A&B | 8.391 |
+| dovik__inv_1 | tt | A | 2.981 |
+| dovik__nand2_1 | tt | !A&!B | 0.0533 |
+| dovik__nand2_1 | tt | !A&B | 0.1567 |
+| dovik__nand2_1 | tt | A&!B | 0.1383 |
+| dovik__nand2_1 | tt | A&B | 5.961 |
 | dovik__nor2_1 | tt | !A&!B | 0.2275 |
 | dovik__nor2_1 | tt | !A&B | 2.74 |
 | dovik__nor2_1 | tt | A&!B | 4.147 |
@@ -120,12 +120,12 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3541 |
 | dovik__aoi21_1 | ss | A1&A2&!B1 | 0.9744 |
 | dovik__aoi21_1 | ss | A1&A2&B1 | 0.1342 |
-| dovik__inv_1 | ss | !A | 0.0107 |
-| dovik__inv_1 | ss | A | 0.5623 |
-| dovik__nand2_1 | ss | !A&!B | 0.00902 |
-| dovik__nand2_1 | ss | !A&B | 0.02561 |
-| dovik__nand2_1 | ss | A&!B | 0.02277 |
-| dovik__nand2_1 | ss | A&B | 1.124 |
+| dovik__inv_1 | ss | !A | 0.01069 |
+| dovik__inv_1 | ss | A | 0.4687 |
+| dovik__nand2_1 | ss | !A&!B | 0.007638 |
+| dovik__nand2_1 | ss | !A&B | 0.02162 |
+| dovik__nand2_1 | ss | A&!B | 0.01925 |
+| dovik__nand2_1 | ss | A&B | 0.937 |
 | dovik__nor2_1 | ss | !A&!B | 0.0211 |
 | dovik__nor2_1 | ss | !A&B | 0.354 |
 | dovik__nor2_1 | ss | A&!B | 0.4876 |

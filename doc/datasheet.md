@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision b1cd32f.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 7b7f343-dirty.
 
 ## How the figures are taken
 
@@ -16,7 +16,7 @@ This FO4 comes from the study testbed. The characterisation measures its own FO4
 
 | Library | FO4 (ns) | tau (ns) | inv_1 energy per switch (fJ) | inv_1 leakage (pW) |
 |---|---|---|---|---|
-| dovik | 126.3 | 25.25 | 1.113 | 4.196 |
+| dovik | 123.9 | 24.77 | 0.939 | 2.981 |
 | sky130_fd_sc_hd | 1904.2 | 380.84 | 1.110 | 0.01254 |
 
 ## Gate figures
@@ -25,18 +25,18 @@ g and p are in each library's own tau, and the delay is the average of rise and 
 
 | Cell | Sites | Area (um2) | Worst input | g | p | Delay (ns) | Energy | Leakage |
 |---|---|---|---|---|---|---|---|---|
-| dovik__inv_1 | 3 | 5.630 | A | 1.02 | 0.91 | 126.3 | 1.00 | 1.00 |
+| dovik__inv_1 | 3 | 5.630 | A | 1.02 | 0.92 | 123.9 | 1.00 | 1.00 |
 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | A | 1.00 | 0.99 | 1904.2 | 1.00 | 1.00 |
-| dovik__nand2_1 | 3 | 5.630 | B (A=1) | 1.27 | 1.55 | 167.1 | 1.18 | 2.00 |
+| dovik__nand2_1 | 3 | 5.630 | B (A=1) | 1.29 | 1.55 | 166.2 | 1.16 | 2.00 |
 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | B (A=1) | 1.15 | 1.64 | 2384.1 | 1.09 | 1.00 |
-| dovik__nor2_1 | 3 | 5.630 | B (A=0) | 1.58 | 2.05 | 211.7 | 1.17 | 0.99 |
+| dovik__nor2_1 | 3 | 5.630 | B (A=0) | 1.61 | 2.09 | 211.7 | 1.39 | 1.39 |
 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | A (B=0) | 2.01 | 2.83 | 4135.7 | 1.09 | 1.97 |
-| dovik__aoi21_1 | 4 | 7.507 | A2 (A1=1 B1=0) | 1.76 | 2.56 | 242.8 | 1.28 | 1.98 |
+| dovik__aoi21_1 | 4 | 7.507 | A2 (A1=1 B1=0) | 1.80 | 2.61 | 242.8 | 1.52 | 2.78 |
 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | A2 (A1=1 B1=0) | 2.12 | 3.94 | 4731.6 | 1.13 | 1.97 |
-| dovik__oai21_1 | 4 | 7.507 | A2 (A1=0 B1=1) | 1.76 | 2.71 | 245.8 | 1.27 | 1.98 |
+| dovik__oai21_1 | 4 | 7.507 | A2 (A1=0 B1=1) | 1.79 | 2.76 | 245.8 | 1.51 | 2.78 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | A2 (A1=0 B1=1) | 2.45 | 3.54 | 5087.3 | 1.25 | 1.58 |
 
-In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at 0.5 V has an FO4 of 1904 ns against our 126 ns, 15.1 times slower, while its inv_1 leaks 335 times less, because our nfets are nfet_01v8_lvt and the kit's are nfet_01v8 with pfet_01v8_hvt.
+In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at 0.5 V has an FO4 of 1904 ns against our 124 ns, 15.4 times slower, while its inv_1 leaks 238 times less, because our nfets are nfet_01v8_lvt and the kit's are nfet_01v8 with pfet_01v8_hvt.
 
 ## Noise margins
 
@@ -44,9 +44,9 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 
 | Cell | tt | ss | ff | sf | fs | Binding corner | Binding input |
 |---|---|---|---|---|---|---|---|
-| dovik__inv_1 | 140.9 | 129.2 | 152.5 | 140.2 | 31.9 | fs | A NMH |
+| dovik__inv_1 | 148.9 | 135.5 | 161.8 | 127.9 | 28.2 | fs | A NMH |
 | sky130_fd_sc_hd__inv_1 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
-| dovik__nand2_1 | 150.1 | 145.9 | 157.3 | 141.3 | 46.7 | fs | A NMH (B=1) |
+| dovik__nand2_1 | 156.1 | 149.1 | 165.3 | 129.3 | 36.6 | fs | A NMH (B=1) |
 | sky130_fd_sc_hd__nand2_1 | 164.1 | 149.0 | 175.3 | 73.2 | 144.7 | sf | A NML (B=1) |
 | dovik__nor2_1 | 139.8 | 130.6 | 149.5 | 142.7 | 34.1 | fs | A NMH (B=0) |
 | sky130_fd_sc_hd__nor2_1 | 163.9 | 148.7 | 175.1 | 70.6 | 145.0 | sf | B NML (A=0) |
@@ -55,7 +55,7 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | dovik__oai21_1 | 147.4 | 144.7 | 153.1 | 144.0 | 45.7 | fs | A1 NMH (A2=0 B1=1) |
 | sky130_fd_sc_hd__o21ai_1 | 171.7 | 149.5 | 184.9 | 74.5 | 130.1 | sf | B1 NML (A1=1 A2=0) |
 
-Below the 60 mV goal: dovik__inv_1 (31.9 mV at fs), dovik__nand2_1 (46.7 mV at fs), dovik__nor2_1 (34.1 mV at fs), dovik__aoi21_1 (49.3 mV at fs), dovik__oai21_1 (45.7 mV at fs).
+Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (34.1 mV at fs), dovik__aoi21_1 (49.3 mV at fs), dovik__oai21_1 (45.7 mV at fs).
 
 Our cells bind in fs, on NMH.
 
