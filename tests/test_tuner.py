@@ -137,6 +137,33 @@ def test_energy_per_operation_of_a_stub_candidate(stubbed):
     assert start["delay_ns"] == pytest.approx(100 + 25 * 0.96 - 4.2)
 
 
+def stub_any_cell(job):
+    entries = []
+    for index, widths in job.candidates:
+        figures = Figures("stub.spice", "0" * 64, 1.0,
+                          {"A1": {"side": {}, "rise_ns": 100.0, "fall_ns": 100.0, "delay_ns": 100.0 - index,
+                                  "energy_fj": 1.0}},
+                          [{"when": "A1", "power_pw": 1.0}],
+                          {corner: {"least_mv": 20.0, "pin": "A1", "side": {}, "figure": "NMH"}
+                           for corner in ("tt", "ss", "ff", "sf", "fs")})
+        entries.append({"index": index, "widths": dict(widths), "batch": job.batch, "worker": 0, "sites": 4,
+                        "area_um2": 7.5072, "verdicts": {"area": "pass", "drc": "pass", "lvs": "pass"},
+                        "figures": figures, "stop_s": 2e-6, "cpu_s": {"judge": 0, "score": 0}})
+    return entries, (126.0 if job.reference else None)
+
+
+def test_points_over_the_area_cap_never_reach_a_worker(stubbed, monkeypatch):
+    monkeypatch.setattr(tuner, "run_batch", stub_any_cell)
+    entries, _ = tune("aoi21_1")
+    by_widths = {(entry["widths"]["nfet_a"], entry["widths"]["nfet_b"]): entry for entry in entries}
+    assert sorted(by_widths) == [(0.42, 0.42), (0.42, 0.64), (0.64, 0.42), (0.64, 0.64)]
+    for stepped in ((0.42, 0.64), (0.64, 0.42)):
+        found = by_widths[stepped]
+        assert found["status"] == "over area" and found["batch"] is None and found["sites"] == 5
+        assert "e_op_fj" not in found
+    assert by_widths[0.64, 0.64]["index"] == 0 and by_widths[0.42, 0.42]["batch"] == 0
+
+
 # Pareto set and choice
 
 def entry(index, delay, energy, area=5.6, status="feasible", margin="pass"):

@@ -188,6 +188,7 @@ class Tuner:
         self.limit = min(limit or self.points, self.points)
         self.progress = progress
         self.entries = {}           # widths -> entry
+        self.drawn = {}             # widths -> sites
         self.batches = 0
         self.start = None
         self.stopped = None
@@ -274,21 +275,45 @@ class Tuner:
             found.append((max(offsets), sum(offsets), indices, point))
         return [point for *_, point in sorted(found)]
 
+    def sites(self, point):
+        """Sites of the cell drawn at point; drawing takes a fraction of a second and needs no tool."""
+        if point not in self.drawn:
+            self.drawn[point] = generate(with_widths(self.cell, dict(point))).width // SITE_WIDTH
+        return self.drawn[point]
+
+    def over_area(self, point):
+        sites = self.sites(point)
+        return {"index": len(self.entries), "widths": dict(point), "batch": None, "worker": None, "sites": sites,
+                "area_um2": round(sites * SITE_WIDTH * HEIGHT / 1e6, 4),
+                "verdicts": {"area": f"over: {sites} sites against {self.sites_cap}"}, "status": "over area",
+                "cpu_s": {"judge": 0.0, "score": 0.0}}
+
     def score_points(self, points, pool, reference=False):
-        """Points not tried yet, in batches of BATCH. A short last batch is filled with untried lattice points
-        nearest the best feasible point so far, because a batch costs its model loads whatever its size."""
+        """Untried points. Those over the area cap are logged at once, and the rest go to the workers in batches
+        of BATCH. A short last batch is filled with untried points within the cap nearest the best feasible point
+        so far, because a batch costs its model loads whatever its size."""
         fresh = []
         for point in points:
             if point not in self.entries and point not in fresh:
                 fresh.append(point)
+        fresh = fresh[:self.limit - len(self.entries)]
+        fitting = []
+        for point in fresh:
+            if self.sites(point) > self.sites_cap:
+                self.entries[point] = self.over_area(point)
+            else:
+                fitting.append(point)
         room = self.limit - len(self.entries)
-        fresh = fresh[:room]
-        short = -len(fresh) % BATCH
-        if fresh and short:
+        short = min(-len(fitting) % BATCH, room - len(fitting))
+        if fitting and short:
             best = self.best()
-            centre = tuple(best["widths"].items()) if best else fresh[0]
-            fresh += self.neighbours(centre, fresh)[:min(short, room - len(fresh))]
-        indexed = [(len(self.entries) + number, point) for number, point in enumerate(fresh)]
+            centre = tuple(best["widths"].items()) if best else fitting[0]
+            for point in self.neighbours(centre, fitting):
+                if len(fitting) % BATCH == 0 or len(fitting) >= room:
+                    break
+                if self.sites(point) <= self.sites_cap:
+                    fitting.append(point)
+        indexed = [(len(self.entries) + number, point) for number, point in enumerate(fitting)]
         batches = [indexed[start:start + BATCH] for start in range(0, len(indexed), BATCH)]
         self.run(batches, pool, reference)
 
