@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from dovik.tuning.report import ReportError, change_pct, document, read_log
+from dovik.tuning.report import ReportError, change_pct, choice_at, document, read_log, rescored
 
 WORKLOAD = {"stages": 6, "fanout": 4, "fo4_per_cycle": 10, "system_multiple": 100, "corner": "tt", "delay_cap": 1.0,
             "margin_floor_mv": 1.0}
@@ -68,3 +68,34 @@ def test_garbled_log_fails(tmp_path, garble, message):
         read_log(path)
     with pytest.raises(ReportError, match="no tuning log"):
         read_log(tmp_path / "none.jsonl")
+
+
+# the choice against m
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("multiple", [1, 1000])
+def test_logged_candidate_scored_again_at_another_m_by_hand(multiple):
+    header, entries = read_log(ROOT / "tuning" / "inv_1.jsonl")
+    entry = entries[header["chosen"]]
+    start = entries[0]
+    # E_op = D·E_sw + (D·d + 10·FO4)·(D·P_leak + m·D·P_leak,start), with ns times pW in 1e-6 fJ
+    cycle = 6 * entry["delay_ns"] + 10 * header["fo4_ns"]
+    expected = 6 * entry["switching_fj"] + cycle * (6 * entry["leakage_pw"] + multiple * 6 * start["leakage_pw"]) * 1e-6
+    assert rescored(header, entries, multiple)[entry["index"]] == pytest.approx(expected, rel=1e-12)
+    assert rescored(header, entries, 100)[entry["index"]] == pytest.approx(entry["e_op_fj"], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_moves_with_m_in_either_order(tmp_path, order):
+    # a fast point against a slower one that switches and leaks less
+    fast, frugal = entry(1, 0.0, delay=100.0), entry(2, 0.0, delay=119.0)
+    fast |= {"switching_fj": 0.9, "leakage_pw": 2.0}
+    frugal |= {"switching_fj": 0.8, "leakage_pw": 1.0}
+    entries = [entry(0, 10.0, delay=120.0), *[fast, frugal][::order]]
+    for index, found in enumerate(entries):
+        found["index"] = index
+    header, found = read_log(write(tmp_path / "inv_1.jsonl", entries, 1))
+    assert choice_at(header, found, 1)[0]["delay_ns"] == 119.0
+    assert choice_at(header, found, 1000)[0]["delay_ns"] == 100.0

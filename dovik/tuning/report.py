@@ -6,11 +6,16 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ..cell import DescriptionError, load_all
 from .chosen import FOLDER
+from .workload import Workload
 
 GENERATOR = "dovik.tuning.report"
 CENTRAL = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1")
+MULTIPLES = (1, 10, 100, 1000)
+MARGIN_RUN = "margin60"
 
 
 class ReportError(ValueError):
@@ -118,7 +123,85 @@ def cell_section(name, header, entries):
     return lines
 
 
-def document(logs, run):
+# the choice against m, from the logged d, E_sw and P_leak
+
+def rescored(header, entries, multiple):
+    """E_op of every scored entry at another m, with P_sys taken from the start at that m."""
+    workload = Workload(**header["workload"]).with_multiple(multiple)
+    system = workload.system_leakage_pw(entries[0]["leakage_pw"])
+    return {entry["index"]: workload.energy_fj(entry["delay_ns"], entry["switching_fj"], entry["leakage_pw"],
+                                               header["fo4_ns"], system)
+            for entry in entries if entry["status"] in ("feasible", "infeasible")}
+
+
+def choice_at(header, entries, multiple):
+    """The feasible entry with the least E_op at m, its E_op and the start's; feasibility does not depend on m."""
+    energies = rescored(header, entries, multiple)
+    feasible = [entry for entry in entries if entry["status"] == "feasible"]
+    if not feasible or 0 not in energies:
+        return None, None, energies.get(0)
+    best = min(feasible, key=lambda entry: (energies[entry["index"]], entry["index"]))
+    return best, energies[best["index"]], energies[0]
+
+
+def multiple_section(logs, tuned):
+    lines = ["## The choice against m", "",
+             "The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other "
+             "values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D "
+             "times the start's P_leak at each m, and the caps and the margin floor are those of the run.", "",
+             "| Cell | m | Chosen | Widths (um) | d (ns) | Start E_op (fJ) | Chosen E_op (fJ) | Change |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name in tuned:
+        header, entries = logs[name]
+        for multiple in MULTIPLES:
+            best, energy, start = choice_at(header, entries, multiple)
+            if best is None:
+                lines.append(f"| {name} | {multiple:g} | none | - | - | - | - | - |")
+                continue
+            lines.append(f"| {name} | {multiple:g} | {best['index']} | {widths_text(best['widths'])} | "
+                         f"{best['delay_ns']:.2f} | {start:.4f} | {energy:.4f} | {change_pct(start, energy):+.2f}% |")
+    return lines
+
+
+def margin_section(logs, extra):
+    runs = [(name, extra[name, MARGIN_RUN]) for name in [*CENTRAL, *sorted(logs)] if (name, MARGIN_RUN) in extra]
+    runs = list(dict(runs).items())
+    lines = ["## The cost of a 60 mV margin", ""]
+    if not runs:
+        return lines + ["No run with a 60 mV margin floor is logged yet."]
+    lines += ["These runs hold the least noise margin above 60 mV at all five corners, the library's stretch goal, "
+              "and set the delay cap aside, because no starting point meets 60 mV at fs. The area cap stays. Each is "
+              f"logged in `tuning/<cell>.{MARGIN_RUN}.jsonl` and writes no widths. The library keeps the 1 mV choice.",
+              "", "| Cell | 1 mV choice E_op (fJ) | Its d (ns) | Its least margin (mV) | 60 mV choice E_op (fJ) | "
+              "Its d (ns) | Its least margin (mV) | Widths (um) | E_op change | d change |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, (header, entries) in runs:
+        base = logs.get(name)
+        ordinary = base[1][base[0]["chosen"]] if base and base[0]["chosen"] is not None else None
+        if header["chosen"] is None:
+            lines.append(f"| {name} | " + (f"{ordinary['e_op_fj']:.4f} | {ordinary['delay_ns']:.2f} | "
+                                            f"{ordinary['least_margin_mv']:.1f}" if ordinary else "- | - | -")
+                         + " | none feasible | - | - | - | - | - |")
+            continue
+        best = entries[header["chosen"]]
+        if ordinary is None:
+            lines.append(f"| {name} | - | - | - | {best['e_op_fj']:.4f} | {best['delay_ns']:.2f} | "
+                         f"{best['least_margin_mv']:.1f} | {widths_text(best['widths'])} | - | - |")
+            continue
+        lines.append(f"| {name} | {ordinary['e_op_fj']:.4f} | {ordinary['delay_ns']:.2f} | "
+                     f"{ordinary['least_margin_mv']:.1f} | {best['e_op_fj']:.4f} | {best['delay_ns']:.2f} | "
+                     f"{best['least_margin_mv']:.1f} | {widths_text(best['widths'])} | "
+                     f"{change_pct(ordinary['e_op_fj'], best['e_op_fj']):+.2f}% | "
+                     f"{change_pct(ordinary['delay_ns'], best['delay_ns']):+.2f}% |")
+    lines += ["", "Both runs score E_op with P_sys from their own start, which is the same starting point as the 1 mV "
+              "run, so the two E_op figures of a cell compare directly."]
+    for name, (header, entries) in runs:
+        lines += ["", *cell_section(f"{name}, 60 mV floor", header, entries)]
+    return lines
+
+
+def document(logs, run, extra=None):
+    extra = extra or {}
     tuned = [name for name in CENTRAL if name in logs] + sorted(set(logs) - set(CENTRAL))
     lines = [f"<!-- Generated by {GENERATOR} from tuning/*.jsonl -->", "", "# Width tuning", "",
              "Each tuned cell's finger widths are chosen on its extracted layout, against the reference study's energy "
@@ -165,9 +248,38 @@ def document(logs, run):
         lines += [f"Not tuned yet: {', '.join(untuned)}. These cells are built from their starting widths."]
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every tuned cell found a better point than its start."]
+    lines += ["", *multiple_section(logs, tuned), "", *margin_section(logs, extra)]
     for name in tuned:
         lines += ["", *cell_section(name, *logs[name])]
     return "\n".join(lines) + "\n"
+
+
+def plot_multiples(logs, out):
+    """E_op against m for the start and the point chosen at m = 100 of every tuned cell, with the choice at each m."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sweep = np.logspace(0, 3, 31)
+    figure, axes = plt.subplots(figsize=(6.5, 4.5))
+    for name, (header, entries) in logs.items():
+        if header["chosen"] is None:
+            continue
+        chosen = header["chosen"]
+        start_curve = [rescored(header, entries, multiple)[0] for multiple in sweep]
+        chosen_curve = [rescored(header, entries, multiple)[chosen] for multiple in sweep]
+        line, = axes.plot(sweep, start_curve, linestyle="--", label=f"{name} start")
+        axes.plot(sweep, chosen_curve, color=line.get_color(), label=f"{name} chosen at m = 100")
+        marks = [choice_at(header, entries, multiple)[1] for multiple in MULTIPLES]
+        axes.scatter(MULTIPLES, marks, color=line.get_color(), s=20)
+    axes.set(xscale="log", yscale="log", xlabel="m", ylabel="E_op (fJ)", title="E_op against the system's leakage")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    path = Path(out) / "energy_multiple.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
 
 
 def plot(name, header, entries, out):
@@ -210,13 +322,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         described = {cell.name: cell for cell in load_all(args.cells)}
-        logs = {}
+        logs, extra = {}, {}
         for name, cell in described.items():
             path = Path(args.tuning) / f"{name}.jsonl"
             if cell.tuned or path.is_file():
                 logs[name] = read_log(path)
-        text = document(logs, args.run)
+            for other in sorted(Path(args.tuning).glob(f"{name}.*.jsonl")):
+                extra[name, other.name[len(name) + 1:-len(".jsonl")]] = read_log(other)
+        text = document(logs, args.run, extra)
         written = [plot(name, header, entries, args.plots) for name, (header, entries) in logs.items()]
+        written.append(plot_multiples(logs, args.plots))
     except (ReportError, DescriptionError, KeyError) as error:
         print(f"tuning report: {error}", file=sys.stderr)
         return 1

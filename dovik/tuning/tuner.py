@@ -326,14 +326,21 @@ class Tuner:
         self.score_points([start], pool, reference=True)
 
     def objective(self, entry):
-        """E_op for a feasible point, worse for a scored infeasible one, and worst for one that was never scored.
-        The last grows with the distance from the start, so that a population stuck on such points still differs
-        and is not taken as converged."""
+        """E_op for a feasible point, more for a scored infeasible one, and most for one that was never scored.
+
+        An unscored point's figure grows with its sites over the cap, the width steps between groups of one band
+        (each step costs a wider gate pitch) and its distance from the start, so that the search is drawn back
+        towards cells that fit, and a population stuck on such points still differs and is not taken as converged.
+        """
         start_energy = self.start["e_op_fj"]
         if entry.get("e_op_fj") is None:
             point = tuple(entry["widths"].items())
             distance = sum(abs(a - b) for a, b in zip(self.indices_of(point), start_indices(self.cell)))
-            return 100 * PENALTY * start_energy * (1 + distance / 100)
+            kinds = {group.name: group.kind for group in self.cell.lattice}
+            steps = sum(abs(entry["widths"][a] - entry["widths"][b])
+                        for a, b in itertools.combinations(kinds, 2) if kinds[a] == kinds[b])
+            excess = max(entry["sites"] - self.sites_cap, 0)
+            return 100 * PENALTY * start_energy * (1 + excess + steps + distance / 100)
         if entry["status"] == "feasible":
             return entry["e_op_fj"]
         return entry["e_op_fj"] + PENALTY * start_energy
