@@ -127,7 +127,7 @@ def test_verilog(name, expected, tmp_path):
 def test_fingers_and_widths_in_cdl(tmp_path):
     cell = load_cell(ROOT / "cells" / "inv_1.py")
     cell.pulldown = nfet("A", 1.0, fingers=3)
-    cell.lattice = ()
+    cell.lattice, cell.tuned = (), False
     lines = write_cdl(cell, tmp_path / "inv.cdl", "cells/inv_1.py").read_text().splitlines()
     assert "XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=3" in lines
 

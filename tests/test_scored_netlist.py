@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from dovik.cell import load_cell, start_widths
-from dovik.magic.extract import extract, total_capacitance
+from dovik.magic.extract import elements, extract, total_capacitance
 from dovik.spice.benches import digest
 from dovik.tuning.tuner import Job, run_batch
 from dovik.tuning.workload import read_workload
@@ -25,10 +25,17 @@ def test_scored_netlist_is_the_magic_extraction(tmp_path, monkeypatch):
     figures = entry["figures"]
 
     folder = root / "w0" / f"b{BATCH}"
-    fresh = extract(folder / "views" / "gds" / "dovik__inv_1__t0.gds", "dovik__inv_1__t0", tmp_path / "fresh")
-    assert figures.netlist_sha256 == digest(fresh), "the scored netlist is not the Magic extraction"
     assert figures.netlist_sha256 == digest(figures.netlist)
-    capacitance = total_capacitance(fresh, "dovik__inv_1__t0") * 1e15
+
+    # Magic writes the same capacitors in another order from one run to the next, so the scored netlist is
+    # compared with a fresh extraction element by element, not by digest.
+    name = "dovik__inv_1__t0"
+    fresh = extract(folder / "views" / "gds" / f"{name}.gds", name, tmp_path / "fresh")
+    scored = elements(figures.netlist, name)
+    again = elements(fresh, name)
+    for part in range(3):
+        assert sorted(scored[part]) == sorted(again[part]), "the scored netlist is not the Magic extraction"
+    capacitance = total_capacitance(fresh, name) * 1e15
     assert capacitance > 1.0
     assert figures.capacitance_ff == pytest.approx(capacitance, rel=1e-9), "the scored netlist is not the Magic extraction"
     for session in ("testbed_tt", "margins_tt", "margins_fs"):

@@ -420,19 +420,30 @@ def within(first, second, tolerance=FIT_TOLERANCE):
     return abs(first / second - 1) <= tolerance
 
 
-def test_g_and_p_against_a_two_point_fit_of_separate_runs(tmp_path):
+FIT_CELLS = ("dovik__inv_1", "dovik__nand2_1")
+
+# The tuned inv_1 has rise and fall parasitic delays 1.3% apart (0.914 and 0.926 tau), so a swap of its edges
+# lies inside the 5% that the hand fit is held to, and that case cannot fail.
+INV_P_MISS = ("miss:g-p-swap-inv_1: the tuned inv_1's rise and fall p differ by less than the 5% tolerance, "
+              "so a swapped edge is not seen on it; nand2_1 catches the swap")
+
+
+@pytest.fixture(scope="module")
+def two_point_fits(tmp_path_factory):
+    """For each cell, the study's g and p by edge and the same from separate runs at H = 1 and 6."""
+    folder = tmp_path_factory.mktemp("fits")
     jobs, results = [], {}
-    for cell in ("dovik__inv_1", "dovik__nand2_1"):
+    for cell in FIT_CELLS:
         result = results[cell] = study_result(cell)
         gate, = study.our_gates(ROOT / "cells", EXTRACTED, [cell])
         worst = result["worst"]
-        side = worst["side"]
         for input_edge, output_edge in (("fall", "rise"), ("rise", "fall")):
-            jobs.append({"gate": gate, "ports": study.instance_ports(gate), "pin": worst["pin"], "side": side,
+            jobs.append({"gate": gate, "ports": study.instance_ports(gate), "pin": worst["pin"], "side": worst["side"],
                          "input_edge": input_edge, "output_edge": output_edge})
-    low = hand_delays(jobs, 1, tmp_path / "h1")
-    high = hand_delays(jobs, 6, tmp_path / "h6")
+    low = hand_delays(jobs, 1, folder / "h1")
+    high = hand_delays(jobs, 6, folder / "h6")
 
+    fits = {}
     for index, cell in enumerate(results):
         worst, tau = results[cell]["worst"], results[cell]["tau_ns"]
         hand = {}
@@ -444,22 +455,36 @@ def test_g_and_p_against_a_two_point_fit_of_separate_runs(tmp_path):
         found = {edge: {"g": worst["fit"][edge]["slope_ns"] / tau, "p": worst["fit"][edge]["intercept_ns"] / tau}
                  for edge in ("rise", "fall")}
         found["average"] = {"g": worst["g"], "p": worst["p"]}
-        print(cell, "study", found, "hand", hand)
+        fits[cell] = (found, hand, results[cell])
+    return fits
 
-        for edge in ("rise", "fall", "average"):
-            for key in ("g", "p"):
-                assert within(found[edge][key], hand[edge][key]), (cell, edge, key)
-                assert not within(2 * found[edge][key], hand[edge][key])
-                assert not within(found[edge][key] / 2, hand[edge][key])
-        for edge, other in (("rise", "fall"), ("fall", "rise")):
-            for key in ("g", "p"):
-                assert not within(found[edge][key], hand[other][key]), (cell, "swapped", edge, key)
 
-        if cell == "dovik__inv_1":
-            # the hand line at H = 4 against the study's FO4
-            hand_fo4 = tau * (4 * hand["average"]["g"] + hand["average"]["p"])
-            assert within(results[cell]["fo4_ns"], hand_fo4)
-            assert not within(2 * results[cell]["fo4_ns"], hand_fo4)
+@pytest.mark.parametrize("cell", FIT_CELLS)
+def test_g_and_p_against_a_two_point_fit_of_separate_runs(two_point_fits, cell):
+    found, hand, result = two_point_fits[cell]
+    for edge in ("rise", "fall", "average"):
+        for key in ("g", "p"):
+            assert within(found[edge][key], hand[edge][key]), (cell, edge, key)
+            assert not within(2 * found[edge][key], hand[edge][key])
+            assert not within(found[edge][key] / 2, hand[edge][key])
+    if cell == "dovik__inv_1":
+        # the hand line at H = 4 against the study's FO4
+        tau = result["tau_ns"]
+        hand_fo4 = tau * (4 * hand["average"]["g"] + hand["average"]["p"])
+        assert within(result["fo4_ns"], hand_fo4)
+        assert not within(2 * result["fo4_ns"], hand_fo4)
+
+
+@pytest.mark.parametrize("cell, key", [
+    ("dovik__inv_1", "g"),
+    pytest.param("dovik__inv_1", "p", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=INV_P_MISS)),
+    ("dovik__nand2_1", "g"),
+    ("dovik__nand2_1", "p"),
+])
+def test_swapped_edges_of_g_and_p_would_be_seen(two_point_fits, cell, key):
+    found, hand, _ = two_point_fits[cell]
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert not within(found[edge][key], hand[other][key]), (cell, "swapped", edge, key)
 
 
 # switching energy against C*V^2

@@ -98,7 +98,7 @@ def test_exhaustive_search_tries_each_point_once(stubbed):
         {tuple(entry["widths"].items()) for entry in entries})
     assert len(entries) == 16 and entries[0]["widths"] == {"nfet": 0.42, "pfet": 0.96}
     assert [entry["index"] for entry in entries] == list(range(16))
-    assert lines[0] == f"batch 0: 8 of 16 candidates done, best E_op {chosen(entries[:8])['e_op_fj']:.4f} fJ " \
+    assert lines[0] == f"batch 0: 8 of 16 candidates judged, 0 over area, best E_op {chosen(entries[:8])['e_op_fj']:.4f} fJ " \
                        f"(candidate {chosen(entries[:8])['index']})"
 
 

@@ -93,7 +93,7 @@ def cell_section(name, header, entries):
     cap = "set aside" if workload["delay_cap"] is None else f"{workload['delay_cap']:g} times the start's d"
     lines = [f"## {name}", "",
              f"The run was `{header['command']}`, by {header['method']} over the {header['lattice_points']} points "
-             f"of the lattice with seed {header['seed']}, limited to {header['limit']} candidates, and it stopped at "
+             f"of the lattice with seed {header['seed']}, limited to {header['limit']} candidates judged, and it stopped at "
              f"{header['stopped']}. It took "
              f"{header['wall_s']} s. FO4 was {header['fo4_ns']:.2f} ns and P_sys {header['system_leakage_pw']:.1f} pW. "
              f"The delay cap was {cap}, the area cap {header['sites_cap']} sites and the margin floor "

@@ -34,6 +34,9 @@ POPULATION = 8
 GENERATIONS = 200
 PENALTY = 10.0
 
+# neighbours drawn at most to fill a short batch, since most of them may be over the area cap
+FILL_DRAWS = 64
+
 
 class TuneError(RuntimeError):
     pass
@@ -256,7 +259,8 @@ class Tuner:
 
     def line(self, batch):
         best = self.best()
-        return (f"batch {batch}: {len(self.entries)} of {self.limit} candidates done, best E_op "
+        over = len(self.entries) - self.judged()
+        return (f"batch {batch}: {self.judged()} of {self.limit} candidates judged, {over} over area, best E_op "
                 + (f"{best['e_op_fj']:.4f} fJ (candidate {best['index']})" if best else "none feasible yet"))
 
     def indices_of(self, point):
@@ -274,6 +278,11 @@ class Tuner:
             offsets = [abs(a - b) for a, b in zip(indices, middle)]
             found.append((max(offsets), sum(offsets), indices, point))
         return [point for *_, point in sorted(found)]
+
+    def judged(self):
+        """Candidates that went to a worker; the count limit applies to these, as a cell drawn over the area cap
+        costs a fraction of a second and no tool."""
+        return sum(entry["status"] != "over area" for entry in self.entries.values())
 
     def sites(self, point):
         """Sites of the cell drawn at point; drawing takes a fraction of a second and needs no tool."""
@@ -296,19 +305,19 @@ class Tuner:
         for point in points:
             if point not in self.entries and point not in fresh:
                 fresh.append(point)
-        fresh = fresh[:self.limit - len(self.entries)]
         fitting = []
         for point in fresh:
             if self.sites(point) > self.sites_cap:
                 self.entries[point] = self.over_area(point)
             else:
                 fitting.append(point)
-        room = self.limit - len(self.entries)
+        room = self.limit - self.judged()
+        fitting = fitting[:room]
         short = min(-len(fitting) % BATCH, room - len(fitting))
         if fitting and short:
             best = self.best()
             centre = tuple(best["widths"].items()) if best else fitting[0]
-            for point in self.neighbours(centre, fitting):
+            for point in self.neighbours(centre, fitting)[:FILL_DRAWS]:
                 if len(fitting) % BATCH == 0 or len(fitting) >= room:
                     break
                 if self.sites(point) <= self.sites_cap:
@@ -361,7 +370,7 @@ class Tuner:
             points = [widths_at(self.cell, tuple(int(round(value)) for value in column)) for column in columns]
             self.score_points(points, pool)
             values = [self.objective(self.entries[point]) if point in self.entries else math.inf for point in points]
-            if len(self.entries) >= self.limit:
+            if self.judged() >= self.limit:
                 raise LimitReached
             return np.array(values)
 
@@ -372,7 +381,7 @@ class Tuner:
                                             x0=np.array(start_indices(self.cell), float), vectorized=True,
                                             updating="deferred", init="latinhypercube")
         except LimitReached:
-            self.stopped = f"the count limit of {self.limit} candidates"
+            self.stopped = f"the count limit of {self.limit} candidates judged"
         else:
             self.stopped = (f"convergence after {result.nit} generations, with every member of the population on "
                             f"one point" if result.success else f"{result.nit} generations: {result.message}")
