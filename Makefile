@@ -11,7 +11,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet \
-        synth pnr gds sta block block-kit block-report lib tune tuning-report test clean
+        synth pnr gds sta block block-kit block-report lib tune tune-margin tuning-report test clean
 
 all: lib
 
@@ -102,6 +102,13 @@ TUNE_WORKERS := 2
 tune: $(INSTALLED)
 	@test -n "$(CELL)" || { echo "name the cell: make tune CELL=inv_1"; exit 1; }
 	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS)
+
+# the same search held to the 60 mV stretch goal at every corner, with the delay cap set aside; its log
+# is kept beside the cell's own and no widths are written
+tune-margin: $(INSTALLED)
+	@test -n "$(CELL)" || { echo "name the cell: make tune-margin CELL=inv_1"; exit 1; }
+	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS) \
+	    --margin-floor 60 --no-delay-cap --log tuning/$(CELL).margin60.jsonl --widths ''
 
 tuning-report: $(INSTALLED)
 	$(PYTHON) -m dovik.tuning.report

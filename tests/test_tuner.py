@@ -231,3 +231,21 @@ def test_input_without_both_edges_fails():
     records = bench_records("A", {}, 100, 120)[:1]
     with pytest.raises(score.StudyError, match="only the rise edge"):
         score.input_figures(records, 4, "case")
+
+
+def test_count_limit_applies_to_candidates_judged(stubbed, monkeypatch):
+    # a stand-in for the generator: each width step inside a band costs one site
+    def sites(self, point):
+        widths = dict(point)
+        return 4 + (widths["nfet_a"] != widths["nfet_b"]) + (widths["pfet_a"] != widths["pfet_b"])
+
+    monkeypatch.setattr(tuner, "run_batch", stub_any_cell)
+    monkeypatch.setattr(Tuner, "sites", sites)
+    found = Tuner("aoi21_1", read_workload(), ROOT / "cells", "unused", workers=1, limit=24, progress=lambda line: None)
+    entries = found.tune()
+    judged = [entry for entry in entries if entry["status"] != "over area"]
+    assert len(judged) == 24 and len(entries) > 24
+    assert found.stopped == "the count limit of 24 candidates judged"
+    assert all(entry["widths"]["nfet_a"] == entry["widths"]["nfet_b"] and
+               entry["widths"]["pfet_a"] == entry["widths"]["pfet_b"] for entry in judged)
+    assert [entry["index"] for entry in entries] == list(range(len(entries)))

@@ -94,7 +94,16 @@ FO4 is measured on the starting inv_1 in the first batch of every run. `workload
 | Area cap | no more sites than the start |
 | Margin floor | least noise margin above 1 mV at tt, ss, ff, sf and fs |
 
-Each tuned cell's description states its lattice as width groups: the devices that share one finger width (a series pair, or the parallel devices of one network) and the widths they may take. inv_1 and nand2_1 have one group per band, with steps of 0.055 um for the nfet and 0.135 um for the pfet from 0.42 um to just inside each band, which keeps their starting widths on the lattice. That gives 12 by 11 points.
+Each tuned cell's description states its lattice as width groups: the devices that share one finger width (a series pair, or the parallel devices of one network) and the widths they may take, from 0.42 um to just inside the band. The steps are chosen so that the starting widths lie on the lattice.
+
+| Cell | Width groups | nfet step (um) | pfet step (um) | Points |
+|---|---|---|---|---|
+| inv_1, nand2_1 | nfet, pfet | 0.055 | 0.135 | 12 × 11 |
+| nor2_1 | nfet, pfet | 0.055 | 0.12 | 12 × 12 |
+| aoi21_1 | A1/A2 pair and B1, in each network | 0.055 | 0.12 | 12⁴ |
+| oai21_1 | A1/A2 pair and B1, in each network | 0.06 | 0.12 | 11² × 12² |
+
+In aoi21_1 and oai21_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and a fifth site, so only the points with one width per band fit the area cap.
 
 Every candidate takes one path, in batches of eight:
 
@@ -103,9 +112,11 @@ Every candidate takes one path, in batches of eight:
 3. Our Magic driver extracts it (`dovik/magic/extract.tcl`, with the settings that `signoff extract` uses). A test holds every net's capacitance within 1% of `signoff extract` for every library cell.
 4. The study testbed runs every input at fanout h at tt, in one ngspice session for the batch. d is the largest of the inputs' average delays, each in its slowest side state, E_sw the mean over the inputs, and P_leak the mean over the input states. The transfer curves give the noise margins at the five corners, in one session per corner.
 
-Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 16 points a generation, stopped after 96 candidates. A batch that a generation leaves short is filled with the untried points nearest the best feasible one so far, because a batch costs six model loads whatever its size. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
+Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A batch that a generation leaves short is filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these), because a batch costs six model loads whatever its size. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
 
-A tuned cell's description says `tuned=True`, and the build then draws it at the widths of its toml. A tuned cell without a readable toml stops the build. In CI, `tests/test_chosen_point.py` rebuilds each chosen point from scratch and holds d, E_sw, P_leak and area within 0.5% of its log entry, and the widths in `lib/cdl` to the toml. `make tuning-report` writes `doc/tuning.md` from the logs, with a plot of E_op against d for each cell under `build/tuning/`.
+A tuned cell's description says `tuned=True`, and the build then draws it at the widths of its toml. A tuned cell without a readable toml stops the build. In CI, `tests/test_chosen_point.py` rebuilds each chosen point from scratch and holds d, E_sw, P_leak and area within 0.5% of its log entry, and the widths in `lib/cdl` to the toml. `tests/test_tuning_second.py` computes d, E_sw and P_leak of nand2_1's chosen point once more from a deck that it writes out itself, with ngspice's own measures, and holds them within 0.5% of the log.
+
+The log keeps d, E_sw and P_leak of every candidate, so `doc/tuning.md` scores each log again at m = 1, 10, 100 and 1000 with no new simulation, as the study's Fig. 11 sweeps the system's leakage. `make tune-margin CELL=inv_1` runs the same search with a margin floor of 60 mV, the library's stretch goal, and with the delay cap set aside, and logs it in `tuning/inv_1.margin60.jsonl` without writing widths. `make tuning-report` writes `doc/tuning.md` from the logs, with plots of E_op against d for each cell and of E_op against m under `build/tuning/`.
 
 ## The block
 
