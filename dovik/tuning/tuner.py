@@ -266,8 +266,15 @@ class Tuner:
     def indices_of(self, point):
         return tuple(steps.index(value) for (_, steps), (_, value) in zip(lattice(self.cell), point))
 
+    def steps_in_band(self, indices):
+        """Width steps between groups of one band, in um; each costs a wider gate pitch."""
+        groups = self.cell.lattice
+        return sum(abs(groups[a].steps[indices[a]] - groups[b].steps[indices[b]])
+                   for a, b in itertools.combinations(range(len(groups)), 2) if groups[a].kind == groups[b].kind)
+
     def neighbours(self, centre, taken):
-        """Untried lattice points nearest to centre, in a fixed order."""
+        """Untried lattice points in a fixed order: fewest width steps inside a band first, as those are the points
+        that can fit the area cap, then nearest to centre."""
         sizes = [len(steps) for _, steps in lattice(self.cell)]
         middle = self.indices_of(centre)
         found = []
@@ -276,7 +283,7 @@ class Tuner:
             if point in self.entries or point in taken:
                 continue
             offsets = [abs(a - b) for a, b in zip(indices, middle)]
-            found.append((max(offsets), sum(offsets), indices, point))
+            found.append((round(self.steps_in_band(indices), 6), max(offsets), sum(offsets), indices, point))
         return [point for *_, point in sorted(found)]
 
     def judged(self):
@@ -345,9 +352,7 @@ class Tuner:
         if entry.get("e_op_fj") is None:
             point = tuple(entry["widths"].items())
             distance = sum(abs(a - b) for a, b in zip(self.indices_of(point), start_indices(self.cell)))
-            kinds = {group.name: group.kind for group in self.cell.lattice}
-            steps = sum(abs(entry["widths"][a] - entry["widths"][b])
-                        for a, b in itertools.combinations(kinds, 2) if kinds[a] == kinds[b])
+            steps = self.steps_in_band(self.indices_of(point))
             excess = max(entry["sites"] - self.sites_cap, 0)
             return 100 * PENALTY * start_energy * (1 + excess + steps + distance / 100)
         if entry["status"] == "feasible":
