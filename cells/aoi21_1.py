@@ -9,6 +9,7 @@ aoi21_1 = Cell(
     outputs={"Y": "!((A1 & A2) | B1)"},
     pulldown=parallel(series(nfet("A1", w=0.64), nfet("A2", w=0.64)), nfet("B1", w=0.64)),
     pullup=series(parallel(pfet("A1", w=1.26), pfet("A2", w=1.26)), pfet("B1", w=1.26)),
+    tuned=True,
     lattice=[width("nfet_a", "n", ["A1", "A2"], 0.42, 1.07, 0.055),
              width("nfet_b", "n", ["B1"], 0.42, 1.07, 0.055),
              width("pfet_a", "p", ["A1", "A2"], 0.42, 1.78, 0.12),

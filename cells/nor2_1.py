@@ -8,6 +8,7 @@ nor2_1 = Cell(
     outputs={"Y": "!(A | B)"},
     pulldown=parallel(nfet("A", w=0.42), nfet("B", w=0.42)),
     pullup=series(pfet("A", w=1.26), pfet("B", w=1.26)),
+    tuned=True,
     lattice=[width("nfet", "n", ["A", "B"], 0.42, 1.07, 0.055),
              width("pfet", "p", ["A", "B"], 0.42, 1.78, 0.12)],
 )

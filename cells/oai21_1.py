@@ -8,6 +8,7 @@ oai21_1 = Cell(
     outputs={"Y": "!((A1 | A2) & B1)"},
     pulldown=series(parallel(nfet("A1", w=0.60), nfet("A2", w=0.60)), nfet("B1", w=0.60)),
     pullup=parallel(series(pfet("A1", w=1.26), pfet("A2", w=1.26)), pfet("B1", w=1.26)),
+    tuned=True,
     lattice=[width("nfet_a", "n", ["A1", "A2"], 0.42, 1.07, 0.06),
              width("nfet_b", "n", ["B1"], 0.42, 1.07, 0.06),
              width("pfet_a", "p", ["A1", "A2"], 0.42, 1.78, 0.12),

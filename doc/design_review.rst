@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -139,3 +139,9 @@ The last column names what covers each finding in this project, either a signoff
      - The block study's switching energy, leakage and crossover m had no second computation. Integrating the supply over both transitions of the study's vector pair doubles E_sw per operation, and every planned test still passed. For the kit's library P_ripple·ΔT is about 0.01 fJ, so a few fJ of ΔE_sw puts m* in the hundreds to thousands, at or past the end of the sweep, and with T_ripple ≤ T_tree there is no crossover at all.
      - E_sw is compared with Σ C·V² over the nets that toggle, each adder's leakage with the sum of its cells' state leakage, and m* comes from the closed form, printed as "none in range" or "always" where the denominator is not positive or m* lies outside 0.1 to 10,000.
      - Unit cases for m* in both orders, with T_ripple < T_tree, m* < 0.1 and m* > 10,000, and the E_sw check on one adder. Not built yet (block energy study).
+   * - DR-26
+     - wrong result
+     - The test of the schematic-scored fault compared the digest of the netlist that the tuner scored with the digest of a fresh Magic extraction of the same GDS. Magic writes the same capacitors in another order from one run to the next, so on a clean clone the two digests differed with nothing wrong, and the test failed. Found by CI on a fresh clone, after the tuner was built.
+     - The scored netlist is compared with a fresh extraction element by element (ports, transistors and capacitors, each sorted), and its total capacitance with the extraction's. The digest in the tuning log names the file that was scored and is not compared across runs.
+     - ``test_scored_netlist_is_the_magic_extraction``, and the fault ``schematic_scored``, which it catches.
+

@@ -34,7 +34,7 @@ def chosen_entry(cell):
 
 
 def test_the_central_cells_that_are_tuned():
-    assert {"inv_1", "nand2_1"} <= {cell.name for cell in TUNED}
+    assert {cell.name for cell in TUNED} >= {"inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1"}
 
 
 @pytest.mark.parametrize("cell", TUNED, ids=lambda cell: cell.name)

@@ -37,7 +37,7 @@ def test_document_gives_the_change_and_the_pareto_set(tmp_path):
     path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 9.0, pareto=True), entry(2, 8.0, "infeasible"),
                                             entry(3, None, "rejected")], 1)
     text = document({"inv_1": read_log(path)}, "a test")
-    assert "| inv_1 | 10.0000 | 9.0000 | -10.00% | 4 | 1 |" in text
+    assert "| inv_1 | 10.0000 | 9.0000 | -10.00% | 4 | 0 | 1 |" in text
     assert "Every tuned cell found a better point than its start." in text
     assert "1 were feasible" not in text and "2 were feasible, 1 were scored and infeasible, 1 were rejected" in text
     assert "| Pareto, chosen | 1 |" in text

@@ -228,24 +228,27 @@ def document(logs, run, extra=None):
               "the least E_op, and the library is built from it.", "",
               f"The figures below come from the committed logs, and this page was written by `{run}`.", "",
               "## Results", "",
-              "| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Candidates | Chosen |", "|---|---|---|---|---|---|"]
+              "| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Judged | Over area | Chosen |",
+              "|---|---|---|---|---|---|---|"]
     misses = []
     for name in tuned:
         header, entries = logs[name]
         start = entries[0]
+        over = sum(entry["status"] == "over area" for entry in entries)
         if header["chosen"] is None:
-            lines.append(f"| {name} | {start['e_op_fj']:.4f} | none | - | {len(entries)} | nothing feasible |")
+            lines.append(f"| {name} | {start['e_op_fj']:.4f} | none | - | {len(entries) - over} | {over} | "
+                         f"nothing feasible |")
             misses.append(f"{name}: no candidate was feasible")
             continue
         best = entries[header["chosen"]]
         lines.append(f"| {name} | {start['e_op_fj']:.4f} | {best['e_op_fj']:.4f} | "
-                     f"{change_pct(start['e_op_fj'], best['e_op_fj']):+.2f}% | {len(entries)} | {best['index']} |")
+                     f"{change_pct(start['e_op_fj'], best['e_op_fj']):+.2f}% | {len(entries) - over} | {over} | "
+                     f"{best['index']} |")
         if best["index"] == 0:
             misses.append(f"{name}: no candidate beat the starting point")
     untuned = [name for name in CENTRAL if name not in logs]
-    lines += [""]
     if untuned:
-        lines += [f"Not tuned yet: {', '.join(untuned)}. These cells are built from their starting widths."]
+        lines += ["", f"Not tuned yet: {', '.join(untuned)}. These cells are built from their starting widths."]
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every tuned cell found a better point than its start."]
     lines += ["", *multiple_section(logs, tuned), "", *margin_section(logs, extra)]

@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 779453253
+timestamp 2116013826
 << nwell >>
 rect 0 366 276 854
 << pwell >>
 rect 29 -17 63 32
 rect 1 32 275 168
 << scpmos >>
-rect 80 506 110 758
-rect 166 506 196 758
+rect 80 650 110 758
+rect 166 650 196 758
 << nmoslvt >>
 rect 80 58 110 142
 rect 166 58 196 142
@@ -27,37 +27,21 @@ rect 27 104 80 142
 rect 196 104 249 142
 rect 110 117 166 142
 << pdiff >>
-rect 27 506 80 547
-rect 110 506 166 758
-rect 196 506 249 576
-rect 27 547 35 581
-rect 69 547 80 581
-rect 196 576 207 610
-rect 241 576 249 610
-rect 27 581 80 615
-rect 196 610 249 644
-rect 27 615 35 649
-rect 69 615 80 649
-rect 196 644 207 678
-rect 241 644 249 678
-rect 27 649 80 683
-rect 196 678 249 712
-rect 27 683 35 717
-rect 69 683 80 717
+rect 27 650 80 687
+rect 110 650 166 758
+rect 196 650 249 712
+rect 27 687 35 721
+rect 69 687 80 721
 rect 196 712 207 746
 rect 241 712 249 746
-rect 27 717 80 758
+rect 27 721 80 758
 rect 196 746 249 758
 << ndiffc >>
 rect 35 70 69 104
 rect 207 70 241 104
 rect 121 83 155 117
 << pdiffc >>
-rect 35 547 69 581
-rect 207 576 241 610
-rect 35 615 69 649
-rect 207 644 241 678
-rect 35 683 69 717
+rect 35 687 69 721
 rect 207 712 241 746
 << poly >>
 rect 80 32 110 58
@@ -72,8 +56,8 @@ rect 166 310 189 344
 rect 223 310 233 344
 rect 21 344 110 360
 rect 166 344 233 360
-rect 80 360 110 506
-rect 166 360 196 506
+rect 80 360 110 650
+rect 166 360 196 650
 rect 80 758 110 784
 rect 166 758 196 784
 << polycont >>
@@ -97,13 +81,9 @@ rect 223 310 247 344
 rect 29 344 65 360
 rect 189 344 247 360
 rect 35 394 155 428
-rect 35 428 69 547
-rect 207 560 241 576
-rect 35 581 69 615
-rect 207 610 241 644
-rect 35 649 69 683
-rect 207 678 241 712
-rect 35 717 69 733
+rect 35 428 69 687
+rect 207 696 241 712
+rect 35 721 69 737
 rect 207 746 241 799
 rect 0 799 29 833
 rect 63 799 121 833

@@ -1,91 +1,67 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 329625040
+timestamp 1068807213
 << nwell >>
 rect 0 366 368 854
 << pwell >>
-rect 29 -17 63 79
-rect 1 79 361 251
+rect 29 -17 63 97
+rect 1 97 361 233
 << scpmos >>
-rect 80 506 110 758
-rect 166 506 196 758
-rect 252 506 282 758
+rect 80 650 110 758
+rect 166 650 196 758
+rect 252 650 282 758
 << nmoslvt >>
-rect 80 105 110 225
-rect 166 105 196 225
-rect 252 105 282 225
+rect 80 123 110 207
+rect 166 123 196 207
+rect 252 123 282 207
 << ndiff >>
-rect 27 105 80 148
-rect 110 105 166 157
-rect 196 105 252 127
-rect 282 105 335 117
-rect 282 117 293 151
-rect 327 117 335 151
-rect 196 127 207 161
-rect 241 127 252 161
+rect 27 123 80 148
+rect 110 123 166 148
+rect 196 123 252 136
+rect 282 123 335 135
+rect 282 135 293 169
+rect 327 135 335 169
+rect 196 136 207 170
+rect 241 136 252 170
 rect 27 148 35 182
 rect 69 148 80 182
-rect 282 151 335 225
-rect 110 157 121 191
-rect 155 157 166 191
-rect 196 161 252 225
-rect 27 182 80 225
-rect 110 191 166 225
+rect 110 148 121 182
+rect 155 148 166 182
+rect 282 169 335 207
+rect 196 170 252 207
+rect 27 182 80 207
+rect 110 182 166 207
 << pdiff >>
-rect 27 506 80 576
-rect 110 506 166 758
-rect 196 506 252 547
-rect 282 506 335 576
-rect 196 547 207 581
-rect 241 547 252 581
-rect 27 576 35 610
-rect 69 576 80 610
-rect 282 576 293 610
-rect 327 576 335 610
-rect 196 581 252 615
-rect 27 610 80 644
-rect 282 610 335 644
-rect 196 615 207 649
-rect 241 615 252 649
-rect 27 644 35 678
-rect 69 644 80 678
-rect 282 644 293 678
-rect 327 644 335 678
-rect 196 649 252 683
-rect 27 678 80 712
-rect 282 678 335 712
-rect 196 683 207 717
-rect 241 683 252 717
+rect 27 650 80 712
+rect 110 650 166 758
+rect 196 650 252 687
+rect 282 650 335 712
+rect 196 687 207 721
+rect 241 687 252 721
 rect 27 712 35 746
 rect 69 712 80 746
 rect 282 712 293 746
 rect 327 712 335 746
-rect 196 717 252 758
+rect 196 721 252 758
 rect 27 746 80 758
 rect 282 746 335 758
 << ndiffc >>
-rect 293 117 327 151
-rect 207 127 241 161
+rect 293 135 327 169
+rect 207 136 241 170
 rect 35 148 69 182
-rect 121 157 155 191
+rect 121 148 155 182
 << pdiffc >>
-rect 207 547 241 581
-rect 35 576 69 610
-rect 293 576 327 610
-rect 207 615 241 649
-rect 35 644 69 678
-rect 293 644 327 678
-rect 207 683 241 717
+rect 207 687 241 721
 rect 35 712 69 746
 rect 293 712 327 746
 << poly >>
-rect 80 79 110 105
-rect 166 79 196 105
-rect 252 79 282 105
-rect 80 225 110 294
-rect 166 225 196 294
-rect 252 225 282 294
+rect 80 97 110 123
+rect 166 97 196 123
+rect 252 97 282 123
+rect 80 207 110 294
+rect 166 207 196 294
+rect 252 207 282 294
 rect 21 294 110 310
 rect 152 294 206 310
 rect 252 294 342 310
@@ -98,9 +74,9 @@ rect 332 310 342 344
 rect 21 344 110 360
 rect 152 344 206 360
 rect 252 344 342 360
-rect 80 360 110 506
-rect 166 360 196 506
-rect 252 360 282 506
+rect 80 360 110 650
+rect 166 360 196 650
+rect 252 360 282 650
 rect 80 758 110 784
 rect 166 758 196 784
 rect 252 758 282 784
@@ -114,15 +90,15 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
-rect 293 17 327 117
+rect 293 17 327 135
 rect 35 51 241 85
 rect 35 85 69 148
-rect 207 85 241 127
-rect 121 141 155 157
-rect 293 151 327 167
-rect 207 161 241 177
+rect 207 85 241 136
+rect 121 132 155 148
+rect 293 169 327 185
+rect 207 170 241 186
 rect 35 182 69 198
-rect 121 191 155 221
+rect 121 182 155 221
 rect 121 221 264 255
 rect 230 255 264 394
 rect 29 289 65 310
@@ -135,16 +111,10 @@ rect 29 344 65 360
 rect 121 344 196 360
 rect 298 344 339 360
 rect 207 394 264 428
-rect 207 428 241 547
-rect 35 560 69 576
-rect 293 560 327 576
-rect 207 581 241 615
-rect 35 610 69 644
-rect 293 610 327 644
-rect 207 649 241 683
-rect 35 678 69 712
-rect 293 678 327 712
-rect 207 717 241 733
+rect 207 428 241 687
+rect 35 696 69 712
+rect 293 696 327 712
+rect 207 721 241 737
 rect 35 746 69 799
 rect 293 746 327 799
 rect 0 799 29 833

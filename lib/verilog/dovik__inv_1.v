@@ -15,7 +15,7 @@ module dovik__inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (68.8852, 55.9248);
+        (A => Y) = (68.8706, 55.9311);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (72.0482, 73.8436);
-        (B => Y) = (76.3431, 81.1934);
+        (A => Y) = (72.0339, 73.8772);
+        (B => Y) = (76.3241, 81.205);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A => Y) = (93.53, 60.1202);
-        (B => Y) = (110.504, 64.0545);
+        (A => Y) = (115.312, 56.9522);
+        (B => Y) = (126.929, 58.8486);
     endspecify
 
 endmodule

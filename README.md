@@ -51,7 +51,15 @@ The tie cell is one nfet that pulls LO down with its gate on HI and one pfet tha
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
-inv_1 and nand2_1 are drawn at the widths that their tuning chose (see Width tuning below), which `tuning/inv_1.toml` and `tuning/nand2_1.toml` hold. inv_1 has a 0.42 um nfet and a 0.555 um pfet, against 0.42 and 0.96 um at its start, and nand2_1 has 0.585 um nfets and 0.555 um pfets, against 0.64 and 0.96 um.
+The five central cells are drawn at the widths that their tuning chose (see Width tuning below), which `tuning/<cell>.toml` holds. Each ended with one finger width per band, so no cell changed its site count.
+
+| Cell | Starting nfet and pfet (um) | Chosen nfet and pfet (um) |
+|---|---|---|
+| `dovik__inv_1` | 0.42, 0.96 | 0.42, 0.555 |
+| `dovik__nand2_1` | 0.64, 0.96 | 0.585, 0.555 |
+| `dovik__nor2_1` | 0.42, 1.26 | 0.42, 0.54 |
+| `dovik__aoi21_1` | 0.64, 1.26 | 0.42, 0.54 |
+| `dovik__oai21_1` | 0.60, 1.26 | 0.42, 0.54 |
 
 ## Characterisation
 

@@ -16,7 +16,7 @@ Logic cells are the cells with a signal pin, tie cells included. Tap and fill ce
 | Logic cells | 91 | 41 |
 | Logic cells of the adder | 84 | 41 |
 | Tap cells | 26 | 5 |
-| Fill cells | 96 | 64 |
+| Fill cells | 92 | 64 |
 | Logic cell area (um2) | 553.656 | 325.312 |
 | Adder cell area (um2) | 510.490 | 325.312 |
 | Adder cell width, end to end (um) | 125.12 | 119.60 |
@@ -46,11 +46,11 @@ OpenSTA times our routed adder at 0.5 V and 25 C from our tt and ss Liberty file
 
 | Corner | Worst path | Delay (ns) |
 |---|---|---|
-| tt | `b[0]` to `sum[6]` | 1749.5 |
-| ss | `b[0]` to `sum[7]` | 5745.0 |
+| tt | `b[0]` to `sum[6]` | 1703.3 |
+| ss | `b[0]` to `sum[6]` | 6493.8 |
 
 The kit has no Liberty at 0.5 V, so its delay is not compared here. The block energy study will compare the two adders by simulation.
 
 ## Runs
 
-Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD, and the delays from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `7b7f343-dirty`.
+Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD, and the delays from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `54caa35-dirty`.

@@ -4,30 +4,30 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 7b7f343-dirty.
+The figures come from `make lib` on revision 54caa35-dirty.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 52 | 30 | 145.5 | 189.1 |
-| ss | 518.8 | 55 | 30 | 150.4 | 192.5 |
+| tt | 127.7 | 53 | 30 | 119.3 | 131.8 |
+| ss | 518.8 | 56 | 30 | 130.4 | 142.9 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 48.5 |
-| dovik__inv_1 | tt | 2 | 9.7 |
-| dovik__nand2_1 | tt | 4 | 19.4 |
-| dovik__nor2_1 | tt | 4 | 19.4 |
-| dovik__oai21_1 | tt | 10 | 48.5 |
+| dovik__aoi21_1 | tt | 10 | 39.8 |
+| dovik__inv_1 | tt | 2 | 8.0 |
+| dovik__nand2_1 | tt | 4 | 15.9 |
+| dovik__nor2_1 | tt | 4 | 15.9 |
+| dovik__oai21_1 | tt | 10 | 39.8 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 50.1 |
-| dovik__inv_1 | ss | 2 | 10.0 |
-| dovik__nand2_1 | ss | 4 | 20.1 |
-| dovik__nor2_1 | ss | 4 | 20.1 |
-| dovik__oai21_1 | ss | 10 | 50.1 |
+| dovik__aoi21_1 | ss | 10 | 43.5 |
+| dovik__inv_1 | ss | 2 | 8.7 |
+| dovik__nand2_1 | ss | 4 | 17.4 |
+| dovik__nor2_1 | ss | 4 | 17.4 |
+| dovik__oai21_1 | ss | 10 | 43.5 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -36,63 +36,63 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 
 | Cell | Corner | Input | Output edge | Side states | Slowest | Entries | Delay (ns) | Spread (%) |
 |---|---|---|---|---|---|---|---|---|
-| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 130.7 | 0.0 |
-| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 164.0 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 140.1 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 171.0 | 0.0 |
-| dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 92.4 | 1.6 |
-| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 207.1 | 16.9 |
-| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.5 | 0.0 |
-| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.7 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 168.0 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 197.0 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 176.9 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.5 | 0.0 |
+| dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 109.3 | 1.3 |
+| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.0 | 19.7 |
+| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.4 | 0.0 |
+| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.6 | 0.0 |
 | dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.0 | 0.0 |
-| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.9 | 0.0 |
-| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.2 | 0.0 |
-| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.5 | 0.0 |
-| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 106.7 | 0.0 |
-| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 155.9 | 0.0 |
-| dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 111.1 | 0.0 |
-| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 178.0 | 0.0 |
-| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 135.4 | 0.0 |
-| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 164.4 | 0.0 |
-| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 142.5 | 0.0 |
-| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 185.4 | 0.0 |
-| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 159.1 | 18.3 |
-| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 109.5 | 1.5 |
-| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 605.1 | 0.0 |
-| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 471.8 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 648.7 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 485.4 | 0.0 |
-| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 419.7 | 1.5 |
-| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 585.9 | 13.7 |
-| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.5 | 0.0 |
-| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 417.3 | 0.0 |
-| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.5 | 0.0 |
-| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.6 | 0.0 |
-| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.8 | 0.0 |
-| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.8 | 0.0 |
-| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 557.5 | 0.0 |
-| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 451.4 | 0.0 |
-| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 590.1 | 0.0 |
-| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 513.7 | 0.0 |
-| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 643.9 | 0.0 |
-| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 472.0 | 0.0 |
-| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 683.9 | 0.0 |
-| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 531.9 | 0.0 |
-| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 763.4 | 20.2 |
-| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 364.9 | 1.0 |
+| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.7 | 0.0 |
+| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.1 | 0.0 |
+| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.4 | 0.0 |
+| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 103.5 | 0.0 |
+| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 195.9 | 0.0 |
+| dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 105.7 | 0.0 |
+| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 210.8 | 0.0 |
+| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 167.8 | 0.0 |
+| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 199.0 | 0.0 |
+| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 172.7 | 0.0 |
+| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.2 | 0.0 |
+| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 191.1 | 18.6 |
+| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.0 | 1.5 |
+| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 980.9 | 0.0 |
+| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 598.0 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1027.9 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 608.2 | 0.0 |
+| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 577.4 | 1.2 |
+| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 697.9 | 16.7 |
+| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.2 | 0.0 |
+| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 416.9 | 0.0 |
+| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.2 | 0.0 |
+| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.2 | 0.0 |
+| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.6 | 0.0 |
+| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.3 | 0.0 |
+| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 537.8 | 0.0 |
+| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 594.5 | 0.0 |
+| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 553.0 | 0.0 |
+| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 639.8 | 0.0 |
+| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 979.6 | 0.0 |
+| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 603.2 | 0.0 |
+| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 1015.3 | 0.0 |
+| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 643.7 | 0.0 |
+| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.2 | 21.3 |
+| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 447.1 | 1.0 |
 
 ## Leakage
 
 | Cell | Corner | State | Leakage (pW) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | !A1&!A2&!B1 | 0.228 |
-| dovik__aoi21_1 | tt | !A1&!A2&B1 | 2.903 |
-| dovik__aoi21_1 | tt | !A1&A2&!B1 | 0.3412 |
-| dovik__aoi21_1 | tt | !A1&A2&B1 | 2.74 |
-| dovik__aoi21_1 | tt | A1&!A2&!B1 | 0.3207 |
-| dovik__aoi21_1 | tt | A1&!A2&B1 | 2.74 |
-| dovik__aoi21_1 | tt | A1&A2&!B1 | 8.29 |
-| dovik__aoi21_1 | tt | A1&A2&B1 | 0.883 |
+| dovik__aoi21_1 | tt | !A1&!A2&!B1 | 0.1541 |
+| dovik__aoi21_1 | tt | !A1&!A2&B1 | 2.373 |
+| dovik__aoi21_1 | tt | !A1&A2&!B1 | 0.2275 |
+| dovik__aoi21_1 | tt | !A1&A2&B1 | 2.284 |
+| dovik__aoi21_1 | tt | A1&!A2&!B1 | 0.2154 |
+| dovik__aoi21_1 | tt | A1&!A2&B1 | 2.284 |
+| dovik__aoi21_1 | tt | A1&A2&!B1 | 5.682 |
+| dovik__aoi21_1 | tt | A1&A2&B1 | 1.03 |
 | dovik__inv_1 | tt | !A | 0.1139 |
 | dovik__inv_1 | tt | A | 2.981 |
 | dovik__nand2_1 | tt | !A&!B | 0.0533 |
@@ -100,44 +100,44 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__nand2_1 | tt | A&!B | 0.1383 |
 | dovik__nand2_1 | tt | A&B | 5.961 |
 | dovik__nor2_1 | tt | !A&!B | 0.2275 |
-| dovik__nor2_1 | tt | !A&B | 2.74 |
-| dovik__nor2_1 | tt | A&!B | 4.147 |
-| dovik__nor2_1 | tt | A&B | 0.7801 |
-| dovik__oai21_1 | tt | !A1&!A2&!B1 | 0.06633 |
-| dovik__oai21_1 | tt | !A1&!A2&B1 | 0.3206 |
-| dovik__oai21_1 | tt | !A1&A2&!B1 | 0.1418 |
-| dovik__oai21_1 | tt | !A1&A2&B1 | 6.888 |
-| dovik__oai21_1 | tt | A1&!A2&!B1 | 0.1418 |
-| dovik__oai21_1 | tt | A1&!A2&B1 | 8.295 |
-| dovik__oai21_1 | tt | A1&A2&!B1 | 0.1457 |
-| dovik__oai21_1 | tt | A1&A2&B1 | 4.929 |
+| dovik__nor2_1 | tt | !A&B | 2.284 |
+| dovik__nor2_1 | tt | A&!B | 2.842 |
+| dovik__nor2_1 | tt | A&B | 0.8723 |
+| dovik__oai21_1 | tt | !A1&!A2&!B1 | 0.04967 |
+| dovik__oai21_1 | tt | !A1&!A2&B1 | 0.2275 |
+| dovik__oai21_1 | tt | !A1&A2&!B1 | 0.102 |
+| dovik__oai21_1 | tt | !A1&A2&B1 | 5.127 |
+| dovik__oai21_1 | tt | A1&!A2&!B1 | 0.102 |
+| dovik__oai21_1 | tt | A1&!A2&B1 | 5.685 |
+| dovik__oai21_1 | tt | A1&A2&!B1 | 0.1045 |
+| dovik__oai21_1 | tt | A1&A2&B1 | 3.715 |
 | dovik__tie_1 | tt |  | 0 |
-| dovik__aoi21_1 | ss | !A1&!A2&!B1 | 0.03421 |
-| dovik__aoi21_1 | ss | !A1&!A2&B1 | 0.3702 |
-| dovik__aoi21_1 | ss | !A1&A2&!B1 | 0.0508 |
-| dovik__aoi21_1 | ss | !A1&A2&B1 | 0.3541 |
-| dovik__aoi21_1 | ss | A1&!A2&!B1 | 0.04796 |
-| dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3541 |
-| dovik__aoi21_1 | ss | A1&A2&!B1 | 0.9744 |
-| dovik__aoi21_1 | ss | A1&A2&B1 | 0.1342 |
+| dovik__aoi21_1 | ss | !A1&!A2&!B1 | 0.01429 |
+| dovik__aoi21_1 | ss | !A1&!A2&B1 | 0.3432 |
+| dovik__aoi21_1 | ss | !A1&A2&!B1 | 0.0211 |
+| dovik__aoi21_1 | ss | !A1&A2&B1 | 0.3329 |
+| dovik__aoi21_1 | ss | A1&!A2&!B1 | 0.02004 |
+| dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3329 |
+| dovik__aoi21_1 | ss | A1&A2&!B1 | 0.7999 |
+| dovik__aoi21_1 | ss | A1&A2&B1 | 0.1615 |
 | dovik__inv_1 | ss | !A | 0.01069 |
 | dovik__inv_1 | ss | A | 0.4687 |
-| dovik__nand2_1 | ss | !A&!B | 0.007638 |
+| dovik__nand2_1 | ss | !A&!B | 0.007641 |
 | dovik__nand2_1 | ss | !A&B | 0.02162 |
 | dovik__nand2_1 | ss | A&!B | 0.01925 |
 | dovik__nand2_1 | ss | A&B | 0.937 |
 | dovik__nor2_1 | ss | !A&!B | 0.0211 |
-| dovik__nor2_1 | ss | !A&B | 0.354 |
-| dovik__nor2_1 | ss | A&!B | 0.4876 |
-| dovik__nor2_1 | ss | A&B | 0.1162 |
-| dovik__oai21_1 | ss | !A1&!A2&!B1 | 0.009845 |
-| dovik__oai21_1 | ss | !A1&!A2&B1 | 0.045 |
-| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.02042 |
-| dovik__oai21_1 | ss | !A1&A2&B1 | 0.841 |
-| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.02043 |
-| dovik__oai21_1 | ss | A1&!A2&B1 | 0.9746 |
-| dovik__oai21_1 | ss | A1&A2&!B1 | 0.02094 |
-| dovik__oai21_1 | ss | A1&A2&B1 | 0.6032 |
+| dovik__nor2_1 | ss | !A&B | 0.3328 |
+| dovik__nor2_1 | ss | A&!B | 0.4002 |
+| dovik__nor2_1 | ss | A&B | 0.134 |
+| dovik__oai21_1 | ss | !A1&!A2&!B1 | 0.004806 |
+| dovik__oai21_1 | ss | !A1&!A2&B1 | 0.0211 |
+| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.009826 |
+| dovik__oai21_1 | ss | !A1&A2&B1 | 0.7327 |
+| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.009826 |
+| dovik__oai21_1 | ss | A1&!A2&B1 | 0.8001 |
+| dovik__oai21_1 | ss | A1&A2&!B1 | 0.01006 |
+| dovik__oai21_1 | ss | A1&A2&B1 | 0.5339 |
 | dovik__tie_1 | ss |  | 0 |
 
 ## NOR2 leakage by state
@@ -146,5 +146,5 @@ The reference study (section II-B) found the leakage of a 2-input NOR gate at ab
 
 | Corner | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |
 |---|---|---|---|---|
-| tt | 0.2275 | 0.7801 | 0.292 | about 10 |
-| ss | 0.0211 | 0.1162 | 0.182 | about 10 |
+| tt | 0.2275 | 0.8723 | 0.261 | about 10 |
+| ss | 0.0211 | 0.134 | 0.158 | about 10 |

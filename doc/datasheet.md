@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 7b7f343-dirty.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 54caa35-dirty.
 
 ## How the figures are taken
 
@@ -29,11 +29,11 @@ g and p are in each library's own tau, and the delay is the average of rise and 
 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | A | 1.00 | 0.99 | 1904.2 | 1.00 | 1.00 |
 | dovik__nand2_1 | 3 | 5.630 | B (A=1) | 1.29 | 1.55 | 166.2 | 1.16 | 2.00 |
 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | B (A=1) | 1.15 | 1.64 | 2384.1 | 1.09 | 1.00 |
-| dovik__nor2_1 | 3 | 5.630 | B (A=0) | 1.61 | 2.09 | 211.7 | 1.39 | 1.39 |
+| dovik__nor2_1 | 3 | 5.630 | B (A=0) | 1.53 | 1.88 | 197.9 | 1.04 | 0.95 |
 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | A (B=0) | 2.01 | 2.83 | 4135.7 | 1.09 | 1.97 |
-| dovik__aoi21_1 | 4 | 7.507 | A2 (A1=1 B1=0) | 1.80 | 2.61 | 242.8 | 1.52 | 2.78 |
+| dovik__aoi21_1 | 4 | 7.507 | A2 (A1=1 B1=0) | 1.71 | 2.39 | 228.5 | 0.97 | 1.91 |
 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | A2 (A1=1 B1=0) | 2.12 | 3.94 | 4731.6 | 1.13 | 1.97 |
-| dovik__oai21_1 | 4 | 7.507 | A2 (A1=0 B1=1) | 1.79 | 2.76 | 245.8 | 1.51 | 2.78 |
+| dovik__oai21_1 | 4 | 7.507 | A1 (A2=0 B1=1) | 1.86 | 2.12 | 236.5 | 1.06 | 1.91 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | A2 (A1=0 B1=1) | 2.45 | 3.54 | 5087.3 | 1.25 | 1.58 |
 
 In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at 0.5 V has an FO4 of 1904 ns against our 124 ns, 15.4 times slower, while its inv_1 leaks 238 times less, because our nfets are nfet_01v8_lvt and the kit's are nfet_01v8 with pfet_01v8_hvt.
@@ -48,14 +48,14 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | sky130_fd_sc_hd__inv_1 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
 | dovik__nand2_1 | 156.1 | 149.1 | 165.3 | 129.3 | 36.6 | fs | A NMH (B=1) |
 | sky130_fd_sc_hd__nand2_1 | 164.1 | 149.0 | 175.3 | 73.2 | 144.7 | sf | A NML (B=1) |
-| dovik__nor2_1 | 139.8 | 130.6 | 149.5 | 142.7 | 34.1 | fs | A NMH (B=0) |
+| dovik__nor2_1 | 149.8 | 137.7 | 163.9 | 124.4 | 28.2 | fs | A NMH (B=0) |
 | sky130_fd_sc_hd__nor2_1 | 163.9 | 148.7 | 175.1 | 70.6 | 145.0 | sf | B NML (A=0) |
-| dovik__aoi21_1 | 149.0 | 147.1 | 154.3 | 143.9 | 49.3 | fs | A1 NMH (A2=1 B1=0) |
+| dovik__aoi21_1 | 149.0 | 137.0 | 162.9 | 124.4 | 12.4 | fs | A1 NMH (A2=1 B1=0) |
 | sky130_fd_sc_hd__a21oi_1 | 163.9 | 148.7 | 175.1 | 70.6 | 145.0 | sf | B1 NML (A1=0 A2=1) |
-| dovik__oai21_1 | 147.4 | 144.7 | 153.1 | 144.0 | 45.7 | fs | A1 NMH (A2=0 B1=1) |
+| dovik__oai21_1 | 149.0 | 137.0 | 162.7 | 124.4 | 12.3 | fs | A1 NMH (A2=0 B1=1) |
 | sky130_fd_sc_hd__o21ai_1 | 171.7 | 149.5 | 184.9 | 74.5 | 130.1 | sf | B1 NML (A1=1 A2=0) |
 
-Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (34.1 mV at fs), dovik__aoi21_1 (49.3 mV at fs), dovik__oai21_1 (45.7 mV at fs).
+Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs).
 
 Our cells bind in fs, on NMH.
 
@@ -67,7 +67,7 @@ The study (section II-B) found a 2-input NOR gate's leakage at ab = 00 almost 10
 
 | Cell | AB = 00 (pW) | AB = 11 (pW) | Ratio | Study's ratio |
 |---|---|---|---|---|
-| dovik__nor2_1 | 0.2275 | 0.7801 | 0.292 | about 10 |
+| dovik__nor2_1 | 0.2275 | 0.8723 | 0.261 | about 10 |
 | sky130_fd_sc_hd__nor2_1 | 0.02467 | 0.0005464 | 45.1 | about 10 |
 
 dovik__nor2_1 leaks most at AB = 11, against the study.

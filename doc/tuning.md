@@ -17,20 +17,103 @@ The figures below come from the committed logs, and this page was written by `py
 
 ## Results
 
-| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Candidates | Chosen |
-|---|---|---|---|---|---|
-| inv_1 | 9.3130 | 8.2462 | -11.46% | 96 | 14 |
-| nand2_1 | 10.8433 | 9.4989 | -12.40% | 88 | 42 |
-
-Not tuned yet: nor2_1, aoi21_1, oai21_1. These cells are built from their starting widths.
+| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Judged | Over area | Chosen |
+|---|---|---|---|---|---|---|
+| inv_1 | 9.3130 | 8.2462 | -11.46% | 96 | 0 | 14 |
+| nand2_1 | 10.8433 | 9.4989 | -12.40% | 88 | 0 | 42 |
+| nor2_1 | 10.7259 | 8.7772 | -18.17% | 96 | 0 | 13 |
+| aoi21_1 | 12.7722 | 9.4838 | -25.75% | 96 | 679 | 321 |
+| oai21_1 | 13.1380 | 10.2282 | -22.15% | 80 | 1031 | 332 |
 
 ## Misses
 
 Every tuned cell found a better point than its start.
 
+## The choice against m
+
+The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D times the start's P_leak at each m, and the caps and the margin floor are those of the run.
+
+| Cell | m | Chosen | Widths (um) | d (ns) | Start E_op (fJ) | Chosen E_op (fJ) | Change |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 1 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 6.7274 | 5.6788 | -15.59% |
+| inv_1 | 10 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 6.9625 | 5.9122 | -15.08% |
+| inv_1 | 100 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 9.3130 | 8.2462 | -11.46% |
+| inv_1 | 1000 | 21 | nfet 0.475, pfet 0.555 | 121.24 | 32.8184 | 31.5857 | -3.76% |
+| nand2_1 | 1 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 7.8935 | 6.5563 | -16.94% |
+| nand2_1 | 10 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 8.1617 | 6.8238 | -16.39% |
+| nand2_1 | 100 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 10.8433 | 9.4989 | -12.40% |
+| nand2_1 | 1000 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 37.6592 | 36.2497 | -3.74% |
+| nor2_1 | 1 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 7.7563 | 5.9051 | -23.87% |
+| nor2_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 8.0263 | 6.1662 | -23.18% |
+| nor2_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 10.7259 | 8.7772 | -18.17% |
+| nor2_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 192.34 | 37.7216 | 34.8516 | -7.61% |
+| aoi21_1 | 1 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 9.0476 | 5.8763 | -35.05% |
+| aoi21_1 | 10 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 9.3862 | 6.2043 | -33.90% |
+| aoi21_1 | 100 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 12.7722 | 9.4838 | -25.75% |
+| aoi21_1 | 1000 | 318 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 46.6327 | 42.2568 | -9.38% |
+| oai21_1 | 1 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 8.8840 | 6.0615 | -31.77% |
+| oai21_1 | 10 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 9.2708 | 6.4403 | -30.53% |
+| oai21_1 | 100 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 13.1380 | 10.2282 | -22.15% |
+| oai21_1 | 1000 | 233 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 51.8108 | 47.7010 | -7.93% |
+
+## The cost of a 60 mV margin
+
+These runs hold the least noise margin above 60 mV at all five corners, the library's stretch goal, and set the delay cap aside, because no starting point meets 60 mV at fs. The area cap stays. Each is logged in `tuning/<cell>.margin60.jsonl` and writes no widths. The library keeps the 1 mV choice.
+
+| Cell | 1 mV choice E_op (fJ) | Its d (ns) | Its least margin (mV) | 60 mV choice E_op (fJ) | Its d (ns) | Its least margin (mV) | Widths (um) | E_op change | d change |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 8.2462 | 123.87 | 28.2 | 9.3189 | 149.86 | 60.5 | nfet 0.75, pfet 0.42 | +13.01% | +20.98% |
+| nor2_1 | 8.7772 | 197.85 | 28.2 | 10.1676 | 253.51 | 60.6 | nfet 0.75, pfet 0.42 | +15.84% | +28.13% |
+
+Both runs score E_op with P_sys from their own start, which is the same starting point as the 1 mV run, so the two E_op figures of a cell compare directly.
+
+## inv_1, 60 mV floor
+
+The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 2 --margin-floor 60 --no-delay-cap --log tuning/inv_1.margin60.jsonl --widths `, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 390 s. FO4 was 126.25 ns and P_sys 1293.0 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
+
+Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 12.0 CPU s per scored candidate on average and 13.7 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 0.96 | 126.25 | 1.1125 | 2.1549 | 5.630 | 31.9 | 9.3130 |
+| Chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3189 |
+
+E_op changes by +0.06% from the start, with d +18.71%, E_sw -2.42% and P_leak -62.05%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 61 | nfet 0.75, pfet 0.825 | 114.79 | 1.2649 | 2.1532 | 5.630 | 60.6 | 10.1373 |
+| Pareto | 52 | nfet 0.805, pfet 0.69 | 115.90 | 1.2436 | 2.0117 | 5.630 | 62.3 | 10.0167 |
+| Pareto | 31 | nfet 0.805, pfet 0.555 | 123.08 | 1.1793 | 1.5970 | 5.630 | 62.1 | 9.6822 |
+| Pareto, chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3189 |
+
+## nor2_1, 60 mV floor
+
+The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 2 --margin-floor 60 --no-delay-cap --log tuning/nor2_1.margin60.jsonl --widths `, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 502 s. FO4 was 126.26 ns and P_sys 1184.3 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
+
+Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 13.9 CPU s per scored candidate on average and 16.2 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2827 | 1.9738 | 5.630 | 34.1 | 10.7259 |
+| Chosen | 51 | nfet 0.75, pfet 0.42 | 253.51 | 1.1426 | 0.9094 | 5.630 | 60.6 | 10.1676 |
+
+E_op changes by -5.21% from the start, with d +19.75%, E_sw -10.92% and P_leak -53.92%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 69 | nfet 0.75, pfet 0.78 | 200.46 | 1.3100 | 2.0556 | 5.630 | 60.2 | 10.8101 |
+| Pareto | 55 | nfet 0.805, pfet 0.66 | 203.28 | 1.2943 | 1.9546 | 5.630 | 62.2 | 10.7347 |
+| Pareto | 45 | nfet 0.805, pfet 0.54 | 214.23 | 1.2355 | 1.6061 | 5.630 | 62.1 | 10.4551 |
+| Pareto, chosen | 51 | nfet 0.75, pfet 0.42 | 253.51 | 1.1426 | 0.9094 | 5.630 | 60.6 | 10.1676 |
+
 ## inv_1
 
-The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates, and it stopped at the count limit of 96 candidates. It took 296 s. FO4 was 126.25 ns and P_sys 1293.0 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates. It took 296 s. FO4 was 126.25 ns and P_sys 1293.0 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
 
 Of 96 candidates, 73 were feasible, 23 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 23 times. Judging and scoring took 11.3 CPU s per scored candidate on average and 12.8 CPU s at most.
 
@@ -58,7 +141,7 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 
 ## nand2_1
 
-The run was `python -m dovik.tuning nand2_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates, and it stopped at convergence after 15 generations, with every member of the population on one point. It took 411 s. FO4 was 126.26 ns and P_sys 1315.5 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning nand2_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 15 generations, with every member of the population on one point. It took 411 s. FO4 was 126.26 ns and P_sys 1315.5 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
 
 Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 14.8 CPU s per scored candidate on average and 15.6 CPU s at most.
 
@@ -86,3 +169,76 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 | Pareto | 14 | nfet 0.42, pfet 0.555 | 183.46 | 0.9765 | 1.5544 | 5.630 | 12.4 | 8.9900 |
 | Pareto | 60 | nfet 0.475, pfet 0.42 | 195.11 | 0.9520 | 0.7901 | 5.630 | 24.4 | 8.9246 |
 | Pareto | 62 | nfet 0.42, pfet 0.42 | 201.30 | 0.9162 | 0.7823 | 5.630 | 14.5 | 8.7587 |
+
+## nor2_1
+
+The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 495 s. FO4 was 126.26 ns and P_sys 1184.3 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+
+Of 96 candidates, 69 were feasible, 27 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 27 times. Judging and scoring took 15.6 CPU s per scored candidate on average and 17.9 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2827 | 1.9738 | 5.630 | 34.1 | 10.7259 |
+| Chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9755 | 1.5566 | 5.630 | 28.2 | 8.7772 |
+
+E_op changes by -18.17% from the start, with d -6.54%, E_sw -23.95% and P_leak -21.14%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 5 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 38 | nfet 0.475, pfet 0.66 | 191.06 | 1.0700 | 1.9122 | 5.630 | 36.0 | 9.3005 |
+| Pareto | 36 | nfet 0.42, pfet 0.66 | 192.34 | 1.0341 | 1.9050 | 5.630 | 28.6 | 9.0942 |
+| Pareto | 20 | nfet 0.475, pfet 0.54 | 197.55 | 1.0114 | 1.5637 | 5.630 | 35.8 | 8.9903 |
+| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9755 | 1.5566 | 5.630 | 28.2 | 8.7772 |
+| Pareto | 35 | nfet 0.42, pfet 0.42 | 230.41 | 0.9189 | 0.8669 | 5.630 | 29.9 | 8.6595 |
+
+## aoi21_1
+
+The run was `python -m dovik.tuning aoi21_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1971 s. FO4 was 126.25 ns and P_sys 1383.5 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+
+Of 775 candidates, 52 were feasible, 44 were scored and infeasible, 0 were rejected by DRC or LVS and 679 were over the area cap. The infeasible ones failed the delay check 44 times. Judging and scoring took 32.3 CPU s per scored candidate on average and 38.3 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 242.80 | 1.4954 | 2.3059 | 7.507 | 49.3 | 12.7722 |
+| Chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 0.9686 | 1.7813 | 7.507 | 12.4 | 9.4838 |
+
+E_op changes by -25.75% from the start, with d -5.87%, E_sw -35.23% and P_leak -22.75%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 261 | nfet_a 0.585, nfet_b 0.585, pfet_a 0.66, pfet_b 0.66 | 219.73 | 1.1538 | 2.2114 | 7.507 | 37.2 | 10.5278 |
+| Pareto | 288 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.66, pfet_b 0.66 | 220.05 | 1.1148 | 2.2023 | 7.507 | 30.9 | 10.2963 |
+| Pareto | 293 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.66, pfet_b 0.66 | 222.09 | 1.0759 | 2.1931 | 7.507 | 23.2 | 10.0799 |
+| Pareto | 291 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.54, pfet_b 0.54 | 224.75 | 1.0464 | 1.7997 | 7.507 | 30.2 | 9.9194 |
+| Pareto | 318 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 1.0076 | 1.7905 | 7.507 | 22.3 | 9.6921 |
+| Pareto, chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 0.9686 | 1.7813 | 7.507 | 12.4 | 9.4838 |
+| Pareto | 322 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 255.87 | 0.9023 | 0.9939 | 7.507 | 14.6 | 9.3012 |
+
+## oai21_1
+
+The run was `python -m dovik.tuning oai21_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 63 generations, with every member of the population on one point. It took 1746 s. FO4 was 126.26 ns and P_sys 1569.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+
+Of 1111 candidates, 53 were feasible, 27 were scored and infeasible, 0 were rejected by DRC or LVS and 1031 were over the area cap. The infeasible ones failed the delay check 27 times. Judging and scoring took 36.5 CPU s per scored candidate on average and 45.7 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 245.83 | 1.4664 | 2.6161 | 7.507 | 45.7 | 13.1380 |
+| Chosen | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 0.9982 | 1.8891 | 7.507 | 12.3 | 10.2282 |
+
+E_op changes by -22.15% from the start, with d -3.81%, E_sw -31.93% and P_leak -27.79%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 236 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 220.45 | 1.1971 | 2.4085 | 7.507 | 38.7 | 11.2777 |
+| Pareto | 233 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 1.1524 | 2.3989 | 7.507 | 32.1 | 11.0267 |
+| Pareto | 235 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 226.17 | 1.1074 | 2.3893 | 7.507 | 23.9 | 10.7939 |
+| Pareto | 238 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 228.58 | 1.0881 | 1.9084 | 7.507 | 31.4 | 10.6930 |
+| Pareto | 327 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0432 | 1.8988 | 7.507 | 23.1 | 10.4460 |
+| Pareto, chosen | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 0.9982 | 1.8891 | 7.507 | 12.3 | 10.2282 |
+| Pareto | 593 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9378 | 1.0169 | 7.507 | 14.5 | 10.1497 |
