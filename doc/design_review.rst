@@ -48,7 +48,7 @@ The last column names what covers each finding in this project, either a signoff
      - wrong result
      - ngspice's default gmin of 1e-12 S carries 0.5 pA across each reverse-biased junction at 0.5 V. inv_1 at A = 0 read 0.737 pA against 0.238 pA at gmin 1e-15, and the nor2_1 ratio of AB = 00 to AB = 11 read 3.8 against 0.21 at ss, so the two states swap. A cross-check at the same gmin agrees and catches nothing.
      - Every ngspice session, and signoff through the locked simulator options, run at gmin 1e-15, and the characterisation takes its leakage operating points at 1e-18 (DR-16). The DC cross-check of each Liberty leakage state runs at 1e-15 and at 1e-18, each within 1%.
-     - ``test_every_leakage_state_matches_its_own_dc_run``, which runs every Liberty leakage state of both corners in a fresh ngspice process at gmin 1e-15 and 1e-18. At ss the comparison at 1e-15 is a listed miss (see DR-16).
+     - ``test_every_leakage_state_matches_its_own_dc_run``, which runs every Liberty leakage state of both corners in a fresh ngspice process at gmin 1e-15 and 1e-18. At 1e-15 the comparison is a listed miss at ss, and at tt since tuning shrank oai21_1 (see DR-16).
    * - DR-8
      - costly
      - A 0.46 um poly pitch made every multi-gate cell one site wider than the rules need (nand2_1 4 sites against the kit's 3, aoi21_1 5 against 4). Its 0.27 um poly contact pads were also only 0.19 um apart, under the 0.21 um poly spacing.
@@ -92,8 +92,8 @@ The last column names what covers each finding in this project, either a signoff
    * - DR-16
      - wrong result
      - At ss the least leaky states draw 9 to 91 fA, and gmin 1e-15 still adds 0.5 to 1.1 fA across the junctions. Leakage taken at the configured gmin lay up to 5.7% above the figure at 1e-18 (oai21_1 at A1 = A2 = B1 = 0), and 1e-21 agreed with 1e-18 within 0.05%. Found by the leakage cross-check, after the design review.
-     - The characterisation takes each leakage operating point at gmin 1e-18 and sets the configured 1e-15 again afterwards. Every transient, and signoff, keep 1e-15. The comparison at 1e-15 cannot reach 1% at ss, so it stays in as a listed miss.
-     - ``test_every_leakage_state_matches_its_own_dc_run`` at both gmin values. The ss case at 1e-15 is an expected failure listed in ``signoff/pending``.
+     - The characterisation takes each leakage operating point at gmin 1e-18 and sets the configured 1e-15 again afterwards. Every transient, and signoff, keep 1e-15. The comparison at 1e-15 cannot reach 1% at ss, so it stays in as a listed miss. Since tuning, oai21_1's four states with B1 = 0 draw 50 to 105 fA at tt and lie 1.06 to 1.11% high at 1e-15, so the tt case at 1e-15 is a listed miss too.
+     - ``test_every_leakage_state_matches_its_own_dc_run`` at both gmin values. The cases at 1e-15 are expected failures listed in ``signoff/pending``.
    * - DR-17
      - wrong result
      - A transient whose step is capped at a thousandth of its length takes 5 ns steps over a 5 us run at tt, while the fastest input ramp lasts 17 ns. aoi21_1's B1 delay at the first slew and load index read 23.0 ns against 24.5 ns with a 0.09 ns step, which is 6% short. Found by the second computation of energy, after the design review.

@@ -48,8 +48,13 @@ SS_MISS = ("miss: at ss the DC run at gmin 1e-15 lies up to 5.7% above the Liber
            "in the states that fail")
 
 
+TT_MISS = ("miss: at tt the DC run at gmin 1e-15 lies 1.06 to 1.11% above the Liberty leakage in the four states of "
+           "the tuned oai21_1 with B1 = 0, which draw 50 to 105 fA, because gmin adds about 0.5 fA; at 1e-18 they "
+           "agree within 0.002%")
+
+
 @pytest.mark.parametrize("name, gmin", [
-    ("dovik_tt_025C_0v50", GMINS[0]),
+    pytest.param("dovik_tt_025C_0v50", GMINS[0], marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TT_MISS)),
     ("dovik_tt_025C_0v50", GMINS[1]),
     pytest.param("dovik_ss_025C_0v50", GMINS[0], marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SS_MISS)),
     ("dovik_ss_025C_0v50", GMINS[1]),
