@@ -226,7 +226,7 @@ def document(logs, run, extra=None):
               "tt, ss, ff, sf and fs. A candidate is feasible when d is within the delay cap, the cell fits the area "
               "cap and the least margin at every corner is above the floor. The chosen point is the feasible one with "
               "the least E_op, and the library is built from it.", "",
-              f"The figures below come from the committed logs, and this page was written by `{run}`.", "",
+              f"The figures below come from the committed logs, and this page was written by {run}.", "",
               "## Results", "",
               "| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Judged | Over area | Chosen |",
               "|---|---|---|---|---|---|---|"]
@@ -321,7 +321,7 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--out", default="doc/tuning.md")
     parser.add_argument("--plots", default="build/tuning")
-    parser.add_argument("--run", default="python -m dovik.tuning.report")
+    parser.add_argument("--run", default="`python -m dovik.tuning.report`")
     args = parser.parse_args(argv)
     try:
         described = {cell.name: cell for cell in load_all(args.cells)}

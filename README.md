@@ -74,7 +74,7 @@ One circuit holds a fixture for every arc of every cell: the cell with a supply 
 | Pin capacitance | Charge delivered by the input source over the swing, at the first slew and load index |
 | Leakage | Supply current times VDD at the DC operating point of each input state |
 
-The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 130 ns, so the indices run from 10 ns to 670 ns and from 0.9 fF to 58 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (126 ns in the datasheet), which is the figure to quote.
+The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 128 ns, so the indices run from 10 ns to 640 ns and from 0.8 fF to 49 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (124 ns in the datasheet), which is the figure to quote.
 
 The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state.
 

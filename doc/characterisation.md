@@ -4,30 +4,30 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 54caa35-dirty.
+The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 61a2d49.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 53 | 30 | 119.3 | 131.8 |
-| ss | 518.8 | 56 | 30 | 130.4 | 142.9 |
+| tt | 127.7 | 53 | 30 | 169.5 | 183.7 |
+| ss | 518.8 | 56 | 30 | 180.2 | 195.3 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 39.8 |
-| dovik__inv_1 | tt | 2 | 8.0 |
-| dovik__nand2_1 | tt | 4 | 15.9 |
-| dovik__nor2_1 | tt | 4 | 15.9 |
-| dovik__oai21_1 | tt | 10 | 39.8 |
+| dovik__aoi21_1 | tt | 10 | 56.5 |
+| dovik__inv_1 | tt | 2 | 11.3 |
+| dovik__nand2_1 | tt | 4 | 22.6 |
+| dovik__nor2_1 | tt | 4 | 22.6 |
+| dovik__oai21_1 | tt | 10 | 56.5 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 43.5 |
-| dovik__inv_1 | ss | 2 | 8.7 |
-| dovik__nand2_1 | ss | 4 | 17.4 |
-| dovik__nor2_1 | ss | 4 | 17.4 |
-| dovik__oai21_1 | ss | 10 | 43.5 |
+| dovik__aoi21_1 | ss | 10 | 60.1 |
+| dovik__inv_1 | ss | 2 | 12.0 |
+| dovik__nand2_1 | ss | 4 | 24.0 |
+| dovik__nor2_1 | ss | 4 | 24.0 |
+| dovik__oai21_1 | ss | 10 | 60.1 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
