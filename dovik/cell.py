@@ -387,6 +387,8 @@ def _check_lattice(cell, problem):
             if index in owner:
                 raise problem(f"{devices[index].label} is in width groups {owner[index].name} and {group.name}")
             owner[index] = group
+        if not isinstance(group.steps, (list, tuple)) or any(_picometres(step) is None for step in group.steps):
+            raise problem(f"width group {group.name}: steps {group.steps!r} are not a list of widths")
         if not group.steps or list(group.steps) != sorted(set(group.steps)):
             raise problem(f"width group {group.name}: the steps must rise, each once")
         first = devices[members[0]]

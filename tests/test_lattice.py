@@ -58,8 +58,10 @@ def test_widths_off_the_lattice_fail(widths, message):
      "the steps must rise"),
     ([width("nfet", "n", ["A", "B"], 0.42, 1.07, 0.055), width("nfet", "p", ["A", "B"], 0.42, 1.78, 0.135)],
      "named twice"),
+    ([Width("nfet", "n", ("A", "B"), (0.64, "wide")), width("pfet", "p", ["A", "B"], 0.42, 1.78, 0.135)],
+     "are not a list of widths"),
 ], ids=["device left out", "device twice", "start off the steps", "past the band", "no such gate", "falling steps",
-        "name twice"])
+        "name twice", "word"])
 def test_bad_lattice_fails(lattice, message):
     with pytest.raises(DescriptionError, match=message):
         validate(replace(nand2(), lattice=lattice))

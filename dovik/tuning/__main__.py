@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
@@ -49,7 +50,7 @@ def main(argv=None):
         overrides["margin_floor_mv"] = args.margin_floor
     if args.no_delay_cap:
         overrides["delay_cap"] = None
-    command = " ".join(["python -m dovik.tuning", *(argv if argv is not None else sys.argv[1:])])
+    command = " ".join(["python -m dovik.tuning", shlex.join(argv if argv is not None else sys.argv[1:])])
     log = Path(args.log or Path(FOLDER) / f"{args.cell}.jsonl")
     started = time.monotonic()
     try:
