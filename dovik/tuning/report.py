@@ -148,7 +148,9 @@ def multiple_section(logs, tuned):
     lines = ["## The choice against m", "",
              "The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other "
              "values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D "
-             "times the start's P_leak at each m, and the caps and the margin floor are those of the run.", "",
+             "times the start's P_leak at each m, and the caps and the margin floor are those of the run. The choice "
+             "at each m is made among the candidates that the run at its own m tried, so a point that only a search "
+             "at another m would have reached is missing here.", "",
              "| Cell | m | Chosen | Widths (um) | d (ns) | Start E_op (fJ) | Chosen E_op (fJ) | Change |",
              "|---|---|---|---|---|---|---|---|"]
     for name in tuned:

@@ -13,7 +13,7 @@ Each tuned cell's finger widths are chosen on its extracted layout, against the 
 
 Every candidate is a width vector on the lattice of its cell description, and candidate 0 is the starting point. Each is drawn by the generator, and a drawn cell wider than the start is logged as over area before anything else runs. signoff then judges DRC and LVS for its batch of eight, and a failed item rejects the candidate. The Magic driver extracts the rest, and the study testbed runs once per input at fanout h (d is the largest of the inputs' average delays, each in its slowest side state, and E_sw the mean over the inputs). P_leak is the mean over input states. The noise margins are taken at tt, ss, ff, sf and fs. A candidate is feasible when d is within the delay cap, the cell fits the area cap and the least margin at every corner is above the floor. The chosen point is the feasible one with the least E_op, and the library is built from it.
 
-The figures below come from the committed logs, and this page was written by `python -m dovik.tuning.report` in a fresh clone at 61a2d49.
+The figures below come from the committed logs, and this page was written by `python -m dovik.tuning.report`.
 
 ## Results
 
@@ -31,7 +31,7 @@ Every tuned cell found a better point than its start.
 
 ## The choice against m
 
-The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D times the start's P_leak at each m, and the caps and the margin floor are those of the run.
+The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D times the start's P_leak at each m, and the caps and the margin floor are those of the run. The choice at each m is made among the candidates that the run at its own m tried, so a point that only a search at another m would have reached is missing here.
 
 | Cell | m | Chosen | Widths (um) | d (ns) | Start E_op (fJ) | Chosen E_op (fJ) | Change |
 |---|---|---|---|---|---|---|---|
