@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from ..kit import KitError, magicrc
-from ..spice.benches import digest
 from ..spice.second import SecondError, spice_number, subcircuit
 
 SCRIPT = Path(__file__).with_name("extract.tcl")

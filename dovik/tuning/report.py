@@ -270,9 +270,9 @@ def plot_multiples(logs, out):
     for name, (header, entries) in logs.items():
         if header["chosen"] is None:
             continue
-        chosen = header["chosen"]
-        start_curve = [rescored(header, entries, multiple)[0] for multiple in sweep]
-        chosen_curve = [rescored(header, entries, multiple)[chosen] for multiple in sweep]
+        energies = [rescored(header, entries, multiple) for multiple in sweep]
+        start_curve = [found[0] for found in energies]
+        chosen_curve = [found[header["chosen"]] for found in energies]
         line, = axes.plot(sweep, start_curve, linestyle="--", label=f"{name} start")
         axes.plot(sweep, chosen_curve, color=line.get_color(), label=f"{name} chosen at m = 100")
         marks = [choice_at(header, entries, multiple)[1] for multiple in MULTIPLES]

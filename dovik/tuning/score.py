@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..magic.extract import digest, extract, total_capacitance
+from ..magic.extract import extract, total_capacitance
+from ..spice.benches import digest
 from ..study import testbed
 from ..study.margins import least, sweep_corner
 from ..study.testbed import FIRST_STOP, Gate, StudyError, average, edges, slowest_sides
