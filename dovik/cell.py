@@ -36,6 +36,8 @@ BAND_PM = {
 
 PORT_NAME = re.compile(r"[A-Z][A-Z0-9_]*")
 CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
+# internal nets are lower case; n1, p1 and so on are left to the nodes inside series stacks
+STAGE_NET = re.compile(r"(?![np]\d+$)[a-z][a-z0-9_]*")
 
 
 class DescriptionError(Exception):
@@ -106,6 +108,18 @@ def parallel(*parts):
     return Parallel(tuple(parts))
 
 
+@dataclass(frozen=True)
+class Stage:
+    """An inverting stage inside a cell, driving an internal net that later stages take as a gate."""
+    net: str
+    pulldown: object
+    pullup: object
+
+
+def stage(net, pulldown, pullup):
+    return Stage(net, pulldown, pullup)
+
+
 @dataclass
 class Cell:
     name: str
@@ -117,6 +131,7 @@ class Cell:
     tuned: bool = False
     lattice: tuple = ()
     sites: int = None
+    stages: tuple = ()
 
     @property
     def full_name(self):
@@ -274,6 +289,23 @@ def conducts(network, values):
     raise DescriptionError(f"{network!r} is not a device, series or parallel group")
 
 
+def stage_networks(cell):
+    """Each stage as (net, pull-down, pull-up), the internal stages first and the output stage last."""
+    stages = [(item.net, item.pulldown, item.pullup) for item in cell.stages]
+    return stages + [(next(iter(cell.outputs)), cell.pulldown, cell.pullup)]
+
+
+def gate_names(cell):
+    """Inputs and internal nets, the names a gate may take."""
+    return [*cell.inputs, *(item.net for item in cell.stages)]
+
+
+def all_devices(cell):
+    """Every device, stage by stage, pull-down before pull-up."""
+    return [device for _, pulldown, pullup in stage_networks(cell)
+            for device in (*_devices(pulldown, "pull-down"), *_devices(pullup, "pull-up"))]
+
+
 # checks
 
 def _picometres(value):
@@ -369,7 +401,7 @@ def _check_lattice(cell, problem):
         raise problem("a tuned cell needs a lattice")
     if not cell.lattice:
         return
-    devices = [*_devices(cell.pulldown, "pull-down"), *_devices(cell.pullup, "pull-up")]
+    devices = all_devices(cell)
     owner = {}
     for group in cell.lattice:
         if not isinstance(group, Width):
@@ -393,7 +425,7 @@ def _check_lattice(cell, problem):
             raise problem(f"width group {group.name}: the steps must rise, each once")
         first = devices[members[0]]
         for step in group.steps:
-            reason = _device_problem(replace(first, w=step), group.kind, "lattice", cell.inputs)
+            reason = _device_problem(replace(first, w=step), group.kind, "lattice", gate_names(cell))
             if reason:
                 raise problem(f"width group {group.name}: {reason}")
         starts = {_picometres(devices[index].w) for index in members}
@@ -424,6 +456,8 @@ def validate(cell):
 
     if cell.kind != "logic" and (cell.tuned or cell.lattice):
         raise problem(f"a {cell.kind} cell has no widths to tune")
+    if cell.kind != "logic" and cell.stages:
+        raise problem(f"a {cell.kind} cell has no internal stages")
     if cell.kind in ("tap", "fill"):
         if cell.inputs or cell.outputs or cell.pulldown is not None or cell.pullup is not None:
             raise problem(f"a {cell.kind} cell has no inputs, outputs or networks")
@@ -441,21 +475,31 @@ def validate(cell):
         raise problem(f"a logic cell drives exactly one output from its networks, not {len(cell.outputs)}")
     if cell.pulldown is None or cell.pullup is None:
         raise problem("a logic cell needs a pull-down and a pull-up")
-    networks = (("n", "pull-down", cell.pulldown), ("p", "pull-up", cell.pullup))
+    if not isinstance(cell.stages, (list, tuple)) or not all(isinstance(item, Stage) for item in cell.stages):
+        raise problem(f"stages {cell.stages!r} is not a list of stages")
+    gates = list(cell.inputs)
     used = set()
-    for kind, where, network in networks:
-        try:
-            devices = _devices(network, where)
-        except DescriptionError as error:
-            raise problem(str(error)) from None
-        for device in devices:
-            reason = _device_problem(device, kind, where, cell.inputs)
-            if reason:
-                raise problem(reason)
-            used.add(device.gate)
-    for port in cell.inputs:
+    for net, pulldown, pullup in stage_networks(cell):
+        if net != next(iter(cell.outputs)):
+            if not isinstance(net, str) or not STAGE_NET.fullmatch(net):
+                raise problem(f"{net!r} is not an internal net name (lower case, and not n1, p1 and so on)")
+            if net in gates:
+                raise problem(f"internal net {net} is named twice")
+        label = "" if net in cell.outputs else f"stage {net}: "
+        for kind, where, network in (("n", "pull-down", pulldown), ("p", "pull-up", pullup)):
+            try:
+                devices = _devices(network, where)
+            except DescriptionError as error:
+                raise problem(label + str(error)) from None
+            for device in devices:
+                reason = _device_problem(device, kind, where, gates)
+                if reason:
+                    raise problem(label + reason)
+                used.add(device.gate)
+        gates.append(net)
+    for port in gate_names(cell):
         if port not in used:
-            raise problem(f"input {port} drives no gate")
+            raise problem(f"{'input' if port in cell.inputs else 'internal net'} {port} drives no gate")
 
     # stated function
     (output, expression), = cell.outputs.items()
@@ -467,16 +511,23 @@ def validate(cell):
     if strangers:
         raise problem(f"output {output}: the expression names {', '.join(strangers)}, which is not an input")
 
-    # every input vector at switch level
+    # every input vector at switch level, each stage driven by the ones before it
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
         values = dict(zip(cell.inputs, bits))
-        level = _value(tree, values)
         vector = " ".join(f"{port}={bit}" for port, bit in values.items())
-        for _, where, network in networks:
-            wanted = level if where == "pull-up" else not level
-            if conducts(network, values) != wanted:
-                state = "conducts" if not wanted else "is open"
-                raise problem(f"the {where} {state} at {vector}, where {output} = {expression} is {int(level)}")
+        for net, pulldown, pullup in stage_networks(cell):
+            high = conducts(pullup, values)
+            if net in cell.outputs:
+                level = _value(tree, values)
+                for where, network in (("pull-down", pulldown), ("pull-up", pullup)):
+                    wanted = level if where == "pull-up" else not level
+                    if conducts(network, values) != wanted:
+                        state = "conducts" if not wanted else "is open"
+                        raise problem(f"the {where} {state} at {vector}, where {output} = {expression} is {int(level)}")
+            elif conducts(pulldown, values) == high:
+                state = "both conduct" if high else "neither conducts"
+                raise problem(f"stage {net}: its pull-down and pull-up {state} at {vector}")
+            values[net] = int(high)
 
     _check_lattice(cell, problem)
 
@@ -486,7 +537,7 @@ def validate(cell):
 def start_widths(cell):
     """The starting width of every width group."""
     validate(cell)
-    devices = [*_devices(cell.pulldown, "pull-down"), *_devices(cell.pullup, "pull-up")]
+    devices = all_devices(cell)
     return {group.name: next(device.w for device in devices if device.kind == group.kind and device.gate in group.gates)
             for group in cell.lattice}
 
@@ -508,7 +559,9 @@ def with_widths(cell, widths, name=None):
             return replace(network, w=_picometres(widths[group.name]) / PICO)
         return type(network)(tuple(resized(part) for part in network.parts))
 
-    changed = replace(cell, name=name or cell.name, pulldown=resized(cell.pulldown), pullup=resized(cell.pullup))
+    stages = tuple(Stage(item.net, resized(item.pulldown), resized(item.pullup)) for item in cell.stages)
+    changed = replace(cell, name=name or cell.name, pulldown=resized(cell.pulldown), pullup=resized(cell.pullup),
+                      stages=stages)
     validate(changed)
     return changed
 
@@ -516,7 +569,7 @@ def with_widths(cell, widths, name=None):
 # flat transistor list
 
 def transistors(cell):
-    """Pull-down then pull-up, depth first. In a series group the first part sits at the output.
+    """Stage by stage, pull-down then pull-up, depth first. In a series group the first part sits at the output.
 
     Internal nodes are numbered in the order the list first names them, drain before source.
     """
@@ -528,7 +581,6 @@ def transistors(cell):
                            cell.pulldown.model),
                 Transistor("M1", "p", "LO", "HI", template.POWER, BULKS["p"], cell.pullup.w, 1, cell.pullup.l,
                            cell.pullup.model)]
-    output = next(iter(cell.outputs))
     found = []
 
     def place(part, upper, lower, nodes):
@@ -544,13 +596,14 @@ def transistors(cell):
                 upper = below
 
     names = {}
-    for network, supply, prefix in ((cell.pulldown, template.GROUND, "n"), (cell.pullup, template.POWER, "p")):
-        start = len(found)
-        place(network, output, supply, ((prefix, index) for index in itertools.count()))
-        for _, upper, lower in found[start:]:
-            for node in (upper, lower):
-                if isinstance(node, tuple) and node not in names:
-                    names[node] = f"{prefix}{sum(key[0] == prefix for key in names) + 1}"
+    for number, (net, pulldown, pullup) in enumerate(stage_networks(cell)):
+        for network, supply, prefix in ((pulldown, template.GROUND, "n"), (pullup, template.POWER, "p")):
+            start = len(found)
+            place(network, net, supply, ((prefix, number, index) for index in itertools.count()))
+            for _, upper, lower in found[start:]:
+                for node in (upper, lower):
+                    if isinstance(node, tuple) and node not in names:
+                        names[node] = f"{prefix}{sum(key[0] == prefix for key in names) + 1}"
 
     return [Transistor(f"M{index}", device.kind, device.gate, names.get(upper, upper), names.get(lower, lower),
                        BULKS[device.kind], device.w, device.fingers, device.l, device.model)

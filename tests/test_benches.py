@@ -22,8 +22,8 @@ def sides(found, pin, input_edge="rise"):
 
 def test_arc_count_of_every_cell():
     counts = {item.name: len(arcs(item)) for item in load_all(CELLS)}
-    assert counts == {"inv_1": 2, "nand2_1": 4, "nor2_1": 4, "aoi21_1": 10, "oai21_1": 10, "tap_1": 0, "tie_1": 0,
-                      "fill_1": 0, "fill_2": 0, "fill_4": 0}
+    assert counts == {"inv_1": 2, "nand2_1": 4, "nor2_1": 4, "aoi21_1": 10, "oai21_1": 10, "nand3_1": 6, "nor3_1": 6,
+                      "inv_4": 2, "buf_2": 2, "tap_1": 0, "tie_1": 0, "fill_1": 0, "fill_2": 0, "fill_4": 0}
 
 
 def test_inverter_arcs():
@@ -38,6 +38,18 @@ def test_two_input_side_states():
     assert sides(arcs(cell("nand2_1")), "B") == [{"A": 1}]
     assert sides(arcs(cell("nor2_1")), "A") == [{"B": 0}]
     assert sides(arcs(cell("nor2_1")), "B") == [{"A": 0}]
+
+
+def test_three_input_side_states():
+    assert sides(arcs(cell("nand3_1")), "B") == [{"A": 1, "C": 1}]
+    assert sides(arcs(cell("nor3_1")), "C", "fall") == [{"A": 0, "B": 0}]
+
+
+def test_buffer_arcs_are_positive_unate():
+    rise, fall = arcs(cell("buf_2"))
+    assert (rise.pin, rise.output, rise.input_edge, rise.output_edge) == ("A", "X", "rise", "rise")
+    assert (fall.input_edge, fall.output_edge) == ("fall", "fall")
+    assert {rise.sense, fall.sense} == {"positive_unate"}
 
 
 def test_aoi21_side_states():

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from dovik.cell import (NFET_MODEL, PFET_MODEL, Cell, DescriptionError, conducts, evaluate, load_all, load_cell,
-                        nfet, parallel, pfet, series, transistors, validate)
+                        nfet, parallel, pfet, series, stage, transistors, validate, width, with_widths)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
@@ -128,12 +128,79 @@ def test_nested_series_nodes_numbered_down_the_stack():
     assert found == [("A", "Y", "n1", 1), ("B", "n1", "n2", 1), ("C", "n2", "n3", 2), ("D", "n3", "VGND", 1)]
 
 
+# internal stages
+
+def buffer(first=None, function="A", net="a_n", output_gate="a_n", **changes):
+    first = first or stage(net, pulldown=nfet("A", 0.42), pullup=pfet("A", 0.96))
+    values = dict(name="buf_2", inputs=["A"], outputs={"X": function}, stages=[first],
+                  pulldown=nfet(output_gate, 0.42, fingers=2), pullup=pfet(output_gate, 0.96, fingers=2))
+    return Cell(**(values | changes))
+
+
+def test_buffer_stage_nodes():
+    found = [(t.kind, t.gate, t.drain, t.source, t.fingers) for t in transistors(buffer())]
+    assert found == [("n", "A", "a_n", "VGND", 1), ("p", "A", "a_n", "VPWR", 1),
+                     ("n", "a_n", "X", "VGND", 2), ("p", "a_n", "X", "VPWR", 2)]
+
+
+def test_series_nodes_of_two_stages_stay_apart():
+    first = stage("ab_n", pulldown=series(nfet("A", 0.64), nfet("B", 0.64)), pullup=parallel(pfet("A", 0.96), pfet("B", 0.96)))
+    cell = Cell("and2_1", ["A", "B"], {"X": "A & B"}, stages=[first],
+                pulldown=series(nfet("ab_n", 0.42), nfet("ab_n", 0.42)), pullup=pfet("ab_n", 0.96))
+    found = [(t.gate, t.drain, t.source) for t in transistors(cell) if t.kind == "n"]
+    assert found == [("A", "ab_n", "n1"), ("B", "n1", "VGND"), ("ab_n", "X", "n2"), ("ab_n", "n2", "VGND")]
+
+
+@pytest.mark.parametrize("cell, message", [
+    (buffer(function="!A"), "the pull-down conducts at A=0, where X = !A is 1"),
+    (buffer(stage("a_n", pulldown=nfet("A", 0.42), pullup=pfet("A", 0.96, fingers=1))), None),
+    (buffer(stage("a_n", pulldown=series(nfet("A", 0.42), nfet("A", 0.42)), pullup=nfet("A", 0.42))),
+     "stage a_n: nfet A is in the pull-up"),
+    (buffer(stage("a_n", pulldown=nfet("A", 0.42), pullup=pfet("B", 0.96))), "stage a_n: pfet B: gate 'B' is not an input"),
+    (buffer(stage("a_n", pulldown=nfet("A", 0.42), pullup=pfet("a_n", 0.96))), "stage a_n: pfet a_n: gate 'a_n' is not an input"),
+    (buffer(net="A_N", output_gate="A_N"), "'A_N' is not an internal net name"),
+    (buffer(net="n1", output_gate="n1"), "'n1' is not an internal net name"),
+    (buffer(output_gate="A", function="!A"), "internal net a_n drives no gate"),
+    (buffer(stages=["a_n"]), "is not a list of stages"),
+], ids=["function", "fine", "wrong kind", "stranger", "own output", "upper case", "series node name", "unused", "garbled"])
+def test_stage_checks(cell, message):
+    if message is None:
+        validate(cell)
+        return
+    with pytest.raises(DescriptionError, match=message):
+        validate(cell)
+
+
+def test_stage_that_both_conducts_and_floats():
+    both = Cell("buf_2", ["A", "B"], {"X": "A"},
+                stages=[stage("a_n", pulldown=nfet("A", 0.42), pullup=parallel(pfet("A", 0.96), pfet("B", 0.96)))],
+                pulldown=nfet("a_n", 0.42), pullup=pfet("a_n", 0.96))
+    with pytest.raises(DescriptionError, match="stage a_n: its pull-down and pull-up both conduct at A=1 B=0"):
+        validate(both)
+    neither = Cell("buf_2", ["A", "B"], {"X": "A"}, stages=[stage("a_n", pulldown=nfet("A", 0.42), pullup=pfet("B", 0.96))],
+                   pulldown=nfet("a_n", 0.42), pullup=pfet("a_n", 0.96))
+    with pytest.raises(DescriptionError, match="stage a_n: its pull-down and pull-up neither conducts at A=0 B=1"):
+        validate(neither)
+
+
+def test_stage_widths_follow_their_groups():
+    cell = buffer(lattice=[width("nfet", "n", ["A", "a_n"], 0.42, 1.07, 0.055),
+                           width("pfet", "p", ["A", "a_n"], 0.42, 1.78, 0.135)], tuned=True)
+    changed = with_widths(cell, {"nfet": 0.53, "pfet": 0.555})
+    assert [(t.gate, t.w) for t in transistors(changed)] == [("A", 0.53), ("A", 0.555), ("a_n", 0.53), ("a_n", 0.555)]
+
+
+def test_only_logic_cells_have_stages():
+    with pytest.raises(DescriptionError, match="a fill cell has no internal stages"):
+        validate(Cell("fill_1", [], {}, kind="fill", sites=1, stages=[stage("a_n", nfet("A", 0.42), pfet("A", 0.96))]))
+
+
 # description files
 
 def test_every_cell_loads():
     cells = load_all(ROOT / "cells")
-    assert [cell.name for cell in cells] == ["aoi21_1", "fill_1", "fill_2", "fill_4", "inv_1", "nand2_1", "nor2_1",
-                                             "oai21_1", "tap_1", "tie_1"]
+    assert [cell.name for cell in cells] == ["aoi21_1", "buf_2", "fill_1", "fill_2", "fill_4", "inv_1", "inv_4",
+                                             "nand2_1", "nand3_1", "nor2_1", "nor3_1", "oai21_1", "tap_1", "tie_1"]
 
 
 @pytest.mark.parametrize("name, message", [

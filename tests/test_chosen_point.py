@@ -83,13 +83,15 @@ def test_chosen_points_rebuilt_from_scratch(tmp_path):
                                            tmp_path / "extracted" / cell.full_name)
         cells.append(cell)
         logged[cell.full_name] = (Workload(**header["workload"]), entry)
+    # every run shares one workload but for the fanout of the cells that set their own
     workload, first = next(iter(logged.values()))
-    assert all(Workload(**header["workload"]) == workload for header in [log(cell.name)[0] for cell in TUNED])
+    assert all(other.describe() | {"fanout": 0} == workload.describe() | {"fanout": 0} for other, _ in logged.values())
+    fanouts = sorted({other.fanout for other, _ in logged.values()})
     stop = max(entry["stop_s"] for _, entry in logged.values())
     records, leakage, _ = testbed.run(gates_of(cells, netlists), corners()[workload.corner], tmp_path / "testbed",
-                                      stop, fanouts=(workload.fanout,))
-    for name, (_, entry) in logged.items():
-        inputs = input_figures(records[name], workload.fanout, name)
+                                      stop, fanouts=tuple(fanouts))
+    for name, (own, entry) in logged.items():
+        inputs = input_figures(records[name], own.fanout, name)
         delay = max(figures["delay_ns"] for figures in inputs.values())
         switching = sum(figures["energy_fj"] for figures in inputs.values()) / len(inputs)
         power = sum(state["power_pw"] for state in leakage[name]) / len(leakage[name])

@@ -102,7 +102,8 @@ def test_size_and_height(name, tmp_path):
 
 
 @pytest.mark.parametrize("name, sites", [
-    ("inv_1", 3), ("nand2_1", 3), ("nor2_1", 3), ("aoi21_1", 4), ("oai21_1", 4), ("tap_1", 1), ("tie_1", 3),
+    ("inv_1", 3), ("nand2_1", 3), ("nor2_1", 3), ("aoi21_1", 4), ("oai21_1", 4), ("nand3_1", 4), ("nor3_1", 4),
+    ("inv_4", 5), ("buf_2", 4), ("tap_1", 1), ("tie_1", 3),
     ("fill_1", 1), ("fill_2", 2), ("fill_4", 4),
 ])
 def test_sites(name, sites):
@@ -262,6 +263,16 @@ def test_folded_inverter():
         nets = [owners.pop() for owners in nets]
         assert len(nets) == 3 and nets[0] == nets[2] != nets[1]
         assert set(nets) == {rail, "Y"}
+
+
+def test_buffer_joins_its_first_stage_to_its_second():
+    layout = generated("buf_2")
+    assert sorted((net, kind) for net, kind, _ in gates(layout)) == [
+        ("A", "n"), ("A", "p"), ("a_n", "n"), ("a_n", "n"), ("a_n", "p"), ("a_n", "p")]
+    drains = {band(contact) for contact in diff_contacts(layout) if nets_over(layout, contact) == {"a_n"}}
+    assert drains == {"n", "p"}
+    assert len(poly_contacts(layout)) == 2
+    assert {pin.net for pin in layout.pins} == {"A", "X", "VGND", "VPWR", "VNB", "VPB"}
 
 
 # cells that need more room or cannot fit

@@ -12,6 +12,13 @@ def test_the_study_workload():
     assert read_workload().describe() == STUDY
 
 
+def test_fanout_of_one_cell():
+    workload = read_workload()
+    assert workload.for_cell("buf_2").fanout == 8
+    assert workload.for_cell("inv_4").describe() == STUDY
+    assert workload.for_cell("buf_2").describe() == STUDY | {"fanout": 8}
+
+
 def test_energy_per_operation_by_hand():
     workload = Workload(**STUDY)
     # d = 120 ns, E_sw = 1.2 fJ, P_leak = 2.0 pW, FO4 = 126 ns, and a start that leaks 2.2 pW
@@ -65,8 +72,13 @@ def test_other_multiple_and_no_delay_cap():
      'margin_floor_mv = 1\nseed = 3\n', "unknown key seed"),
     ('stages = 6\nfanout = 4\nfo4_per_cycle = "ten"\nsystem_multiple = 1\ncorner = "tt"\ndelay_cap = 1\n'
      'margin_floor_mv = 1\n', "fo4_per_cycle = 'ten' is not a number"),
+    ('stages = 6\nfanout = 4\nfo4_per_cycle = 10\nsystem_multiple = 1\ncorner = "tt"\ndelay_cap = 1\n'
+     'margin_floor_mv = 1\n[fanout_by_cell]\nbuf_2 = 0\n', "buf_2 = 0 is not positive"),
+    ('stages = 6\nfanout = 4\nfo4_per_cycle = 10\nsystem_multiple = 1\ncorner = "tt"\ndelay_cap = 1\n'
+     'margin_floor_mv = 1\nfanout_by_cell = 8\n', "fanout_by_cell is not a table"),
     ("stages = [6\n", "Unclosed array"),
-], ids=["missing key", "fraction", "zero", "negative", "zero cap", "stray key", "word", "garbled"])
+], ids=["missing key", "fraction", "zero", "negative", "zero cap", "stray key", "word", "zero fanout", "not a table",
+        "garbled"])
 def test_bad_workload_fails(tmp_path, text, message):
     path = tmp_path / "workload.toml"
     path.write_text(text)

@@ -1,8 +1,10 @@
 """Layout generator for the dovik_12t row."""
 
+import functools
 import itertools
 import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 from . import template as T
 from ..cell import transistors
@@ -39,6 +41,16 @@ NPC_STRIP = (PAD_LICON[0] - R["npc.enclosure"], PAD_LICON[1] + R["npc.enclosure"
 
 class LayoutError(Exception):
     pass
+
+
+class GapItem(NamedTuple):
+    """A pad, bar or link in the gap row: its net, the x of its pad or bar, its li and poly spans."""
+    kind: str
+    net: str
+    x: int
+    li: tuple
+    poly: tuple = None
+    pad: int = None
 
 
 @dataclass
@@ -124,6 +136,9 @@ class Attempt:
         self.offset = offset
         self.width = T.cell_width(sites)
         self.outputs = list(cell.outputs)
+        # nets that run across the gap on an li bar: the output and every internal stage net
+        self.internal = [item.net for item in cell.stages]
+        self.bars = self.outputs + self.internal
         self.layout = Layout(cell.full_name, self.width, T.HEIGHT)
         self.row_y = {}
 
@@ -152,7 +167,7 @@ class Attempt:
 
     def needs_contact(self, row, i):
         net = row.nets[i]
-        if net in T.SUPPLIES or net in self.outputs:
+        if net in T.SUPPLIES or net in self.bars:
             return True
         return row.nets.count(net) > 1 or i in (0, len(row.nets) - 1)
 
@@ -184,7 +199,7 @@ class Attempt:
             spans.setdefault(net, []).append(self.node_x[i])
         result = {}
         for net, xs in spans.items():
-            if net in self.outputs:
+            if net in self.bars:
                 xs = xs + [self.bar_x[net]]
             if max(xs) - min(xs) > LI_HALF or len(self.node_columns(row, net)) > 1:
                 result[net] = (min(xs), max(xs))
@@ -194,7 +209,7 @@ class Attempt:
         return [i for i, n in enumerate(row.nets) if n == net and row.contacted[i]]
 
     def strap_side(self, row, net):
-        if net in self.outputs:
+        if net in self.bars:
             return "gap"
         return "gap" if row.align == "rail" else "rail"
 
@@ -212,25 +227,30 @@ class Attempt:
     # gap row
 
     def place_gap(self):
-        """Pads and output bars along the gap row, left to right, nearest their gates first."""
+        """Pads, output bars and internal links along the gap row, left to right, nearest their gates first.
+
+        An internal net takes a link: its pad's li runs sideways to its own bar, so the gates it drives
+        and the drains that drive it meet in the gap.
+        """
         pads = []
         for net in self.cell.inputs:
             lines = [self.gate_x[i] for i, g in enumerate(self.plan.gates) if g == net]
             pads.append((net, lines))
         pads.sort(key=lambda pad: min(pad[1]))
         bars = []
-        for net in self.outputs:
+        for net in self.bars:
             cols = [self.node_x[i] for row in (self.plan.nrow, self.plan.prow)
                     for i in self.node_columns(row, net)]
-            bars.append((net, cols))
+            lines = [self.gate_x[i] for i, g in enumerate(self.plan.gates) if g == net]
+            bars.append(("link" if net in self.internal else "bar", net, cols, lines))
         tracks = T.v_tracks(self.width)
         lines_all = list(zip(self.gate_x, self.plan.gates))
         li_edge = (half_space("li.3"), self.width - half_space("li.3"))
         poly_edge = (half_space("poly.2"), self.width - half_space("poly.2"))
 
-        def pad_candidates(net, anchors):
+        def pad_positions(net, anchors):
+            """Pad centres within reach of the gates, with the poly that joins them to the gates."""
             low, high = min(anchors), max(anchors)
-            found = []
             for shift in range(-PAD_REACH, PAD_REACH + 5, 5):
                 xp = (low + high) // 2 + shift
                 poly = (min(xp - PAD_HALF, low - GATE // 2), max(xp + PAD_HALF, high + GATE // 2))
@@ -239,63 +259,99 @@ class Attempt:
                 if any(g != net and gap_between(poly, (x - GATE // 2, x + GATE // 2)) < R["poly.2"]
                        for x, g in lines_all):
                     continue
+                yield abs(shift), xp, poly
+
+        def pad_candidates(net, anchors):
+            found = []
+            for cost, xp, poly in pad_positions(net, anchors):
                 for t in tracks:
                     if abs(t - xp) > PAD_REACH:
                         continue
                     li = (min(xp, t) - LI_HALF, max(xp, t) + LI_HALF)
                     if li[0] < li_edge[0] or li[1] > li_edge[1]:
                         continue
-                    found.append((abs(shift) + abs(t - xp), ("pad", net, xp, li, poly)))
-            found.sort(key=lambda c: (c[0], c[1][2]))
+                    found.append((cost + abs(t - xp), GapItem("pad", net, xp, li, poly)))
+            found.sort(key=lambda c: (c[0], c[1].x))
             return [c[1] for c in found]
+
+        @functools.cache
+        def clear(net, x):
+            """A bar at x whose gap-side straps pass no contact of another bar's net."""
+            for row in (self.plan.nrow, self.plan.prow):
+                xs = [self.node_x[i] for i in self.node_columns(row, net)] + [x]
+                span = (min(xs) - LI_HALF, max(xs) + LI_HALF)
+                for other in self.bars:
+                    if other != net and any(gap_between(span, (self.node_x[i] - LI_HALF, self.node_x[i] + LI_HALF))
+                                            < R["li.3"] for i in self.node_columns(row, other)):
+                        return False
+            return True
 
         def bar_candidates(net, anchors):
             found = []
             for x in range(li_edge[0] + LI_HALF, li_edge[1] - LI_HALF + 5, 5):
-                found.append((min(abs(x - a) for a in anchors), ("bar", net, x, (x - LI_HALF, x + LI_HALF), None)))
-            found.sort(key=lambda c: (c[0], c[1][2]))
+                if not clear(net, x):
+                    continue
+                found.append((min(abs(x - a) for a in anchors), GapItem("bar", net, x, (x - LI_HALF, x + LI_HALF))))
+            found.sort(key=lambda c: (c[0], c[1].x))
+            return [c[1] for c in found]
+
+        def link_candidates(net, anchors, lines):
+            found = []
+            bars = [x for x in range(li_edge[0] + LI_HALF, li_edge[1] - LI_HALF + 5, 5) if clear(net, x)]
+            for cost, xp, poly in pad_positions(net, lines):
+                for x in bars:
+                    li = (min(xp, x) - LI_HALF, max(xp, x) + LI_HALF)
+                    found.append((cost + min(abs(x - a) for a in anchors) + abs(x - xp),
+                                  GapItem("link", net, x, li, poly, xp)))
+            found.sort(key=lambda c: (c[0], c[1].x, c[1].pad))
             return [c[1] for c in found]
 
         solutions = []
         for order in self.gap_orders(pads, bars):
-            lists = [pad_candidates(*item[1:]) if item[0] == "pad" else bar_candidates(*item[1:])
-                     for item in order]
-            failed = set()
+            lists = []
+            for item in order:
+                if item[0] == "pad":
+                    lists.append(pad_candidates(*item[1:]))
+                elif item[0] == "bar":
+                    lists.append(bar_candidates(*item[1:3]))
+                else:
+                    lists.append(link_candidates(*item[1:]))
+            # A rest of the row that failed from some left edges fails from any edges further right.
+            failed = [[] for _ in lists]
 
             def search(index, li_right, poly_right):
                 if index == len(lists):
                     return []
-                key = (index, li_right, poly_right)
-                if key in failed:
+                if any(li <= li_right and poly <= poly_right for li, poly in failed[index]):
                     return None
                 for cand in lists[index]:
-                    _, net, x, li, poly = cand
-                    if li[0] - li_right < R["li.3"]:
+                    if cand.li[0] - li_right < R["li.3"]:
                         continue
-                    if poly and poly[0] - poly_right < R["poly.2"]:
+                    if cand.poly and cand.poly[0] - poly_right < R["poly.2"]:
                         continue
-                    rest = search(index + 1, li[1], poly[1] if poly else poly_right)
+                    rest = search(index + 1, cand.li[1], cand.poly[1] if cand.poly else poly_right)
                     if rest is not None:
                         return [cand] + rest
-                failed.add(key)
+                failed[index] = [(li, poly) for li, poly in failed[index] if li < li_right or poly < poly_right]
+                failed[index].append((li_right, poly_right))
                 return None
 
             placed = search(0, -10**6, -10**6)
             if placed:
-                cost = sum(abs(c[2] - (sum(o[2]) / len(o[2]))) for c, o in zip(placed, order))
+                cost = sum(abs(c.x - (sum(o[2]) / len(o[2]))) for c, o in zip(placed, order))
                 solutions.append((cost, len(solutions), placed))
         if not solutions:
             raise LayoutError("gap row does not fit")
         return [placed for _, _, placed in sorted(solutions)]
 
     def gap_orders(self, pads, bars):
-        """Pads keep their gate order; each output bar may sit in any slot between them."""
+        """Pads keep their gate order; each bar or link may sit in any slot between them."""
         orders = [[("pad",) + pad for pad in pads]]
-        for net, cols in bars:
+        for bar in bars:
             grown = []
             for order in orders:
                 for slot in range(len(order) + 1):
-                    grown.append(order[:slot] + [("bar", net, cols)] + order[slot:])
+                    grown.append(order[:slot] + [bar] + order[slot:])
             orders = grown
         return orders
 
@@ -310,7 +366,7 @@ class Attempt:
                 self.plan.nrow.align, self.plan.prow.align = nalign, palign
                 self.layout = Layout(self.cell.full_name, self.width, T.HEIGHT)
                 self.gap_items = placed
-                self.bar_x = {c[1]: c[2] for c in placed if c[0] == "bar"}
+                self.bar_x = {c.net: c.x for c in placed if c.kind in ("bar", "link")}
                 try:
                     return self.draw()
                 except LayoutError as error:
@@ -343,7 +399,7 @@ class Attempt:
                     continue
                 if side == "rail" and other == rail_net:
                     raise LayoutError("supply blocked by a strap")
-                if side == "gap" and other in self.outputs:
+                if side == "gap" and other in self.bars:
                     raise LayoutError("output blocked by a strap")
             for other, (o0, o1) in straps.items():
                 if other != net and self.strap_side(row, other) == side and \
@@ -437,7 +493,11 @@ class Attempt:
 
     def draw_gap(self, attach):
         layout = self.layout
-        for kind, net, xp, li, poly in self.gap_items:
+        for kind, net, xp, li, poly, pad in self.gap_items:
+            if kind == "link":
+                lines = [x for x, g in zip(self.gate_x, self.plan.gates) if g == net]
+                poly_contact(layout, pad, PAD_LICON, (min(lines) - GATE // 2, max(lines) + GATE // 2), net)
+                layout.add("li", li[0], PAD_LI[0], li[1], PAD_LI[1], net=net)
             if kind == "pad":
                 lines = [x for x, g in zip(self.gate_x, self.plan.gates) if g == net]
                 poly_contact(layout, xp, PAD_LICON, (min(lines) - GATE // 2, max(lines) + GATE // 2), net)

@@ -54,7 +54,7 @@ def main(argv=None):
     log = Path(args.log or Path(FOLDER) / f"{args.cell}.jsonl")
     started = time.monotonic()
     try:
-        workload = read_workload(args.workload, **overrides)
+        workload = read_workload(args.workload, **overrides).for_cell(args.cell)
         tuner = Tuner(args.cell, workload, args.cells, args.runs, args.workers, args.limit, args.seed,
                       progress=lambda line: print(f"tune {args.cell}: {line}", flush=True))
         entries = tuner.tune()

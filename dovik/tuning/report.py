@@ -215,7 +215,10 @@ def document(logs, run, extra=None):
     any_header = logs[tuned[0]][0] if tuned else None
     if any_header:
         workload = any_header["workload"]
-        lines += [f"| D (stages) | {workload['stages']} |", f"| h (fanout) | {workload['fanout']} |",
+        others = [f"{name} at {logs[name][0]['workload']['fanout']}" for name in tuned
+                  if logs[name][0]["workload"]["fanout"] != workload["fanout"]]
+        fanout = f"{workload['fanout']}" + (f" ({', '.join(others)})" if others else "")
+        lines += [f"| D (stages) | {workload['stages']} |", f"| h (fanout) | {fanout} |",
                   f"| m (system leakage multiple) | {workload['system_multiple']:g} |",
                   f"| Corner | {workload['corner']}, 0.5 V |"]
     lines += ["",

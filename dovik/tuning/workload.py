@@ -22,6 +22,7 @@ class Workload:
     corner: str
     delay_cap: float | None
     margin_floor_mv: float
+    fanout_by_cell: tuple = ()
 
     def cycle_ns(self, delay_ns, fo4_ns):
         return self.stages * delay_ns + self.fo4_per_cycle * fo4_ns
@@ -38,8 +39,13 @@ class Workload:
     def with_multiple(self, multiple):
         return Workload(**{**vars(self), "system_multiple": multiple})
 
+    def for_cell(self, name):
+        """The workload of one cell's run, with the cell's own fanout where the file gives one."""
+        fanout = dict(self.fanout_by_cell).get(name, self.fanout)
+        return Workload(**{**vars(self), "fanout": fanout, "fanout_by_cell": ()})
+
     def describe(self):
-        return {field.name: getattr(self, field.name) for field in fields(self)}
+        return {field.name: getattr(self, field.name) for field in fields(self) if field.name != "fanout_by_cell"}
 
 
 def _number(table, key, where, whole=False, positive=True):
@@ -79,6 +85,11 @@ def read_workload(path="workloads/study.toml", **overrides):
     for key in ("fo4_per_cycle", "system_multiple"):
         if values[key] < 0:
             raise WorkloadError(f"{path}: {key} = {values[key]!r} is negative")
+    by_cell = table.get("fanout_by_cell", {})
+    if not isinstance(by_cell, dict):
+        raise WorkloadError(f"{path}: fanout_by_cell is not a table of cell names")
+    values["fanout_by_cell"] = tuple(sorted((name, _number(by_cell, name, f"{path} fanout_by_cell", whole=True))
+                                            for name in by_cell))
     stray = sorted(set(overrides) - known)
     if stray:
         raise WorkloadError(f"unknown workload setting {', '.join(stray)}")
