@@ -5,14 +5,18 @@ from pathlib import Path
 
 import pytest
 
-from dovik.block.report import (BlockReportError, area_ratio, document, figures, main, measure,
-                                parse_measure, revision, worst_delays)
+from dovik.block.check import read_netlist
+from dovik.block.report import (BlockReportError, area_ratio, check_netlist, document, figures, main, measure,
+                                netlist_faults, parse_measure, revision, worst_delays)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block_report"
 OURS = CASES / "ours.txt"
 KIT = CASES / "kit.txt"
+NETLIST = CASES / "ours.v"
 STA = str(CASES / "sta_{corner}.rpt")
+BUILT_ODB = ROOT / "build" / "block" / "6_final.odb"
+BUILT_NETLIST = ROOT / "build" / "block" / "dovik_block.v"
 
 # Worked out from ours.txt and kit.txt: cell width times height in um.
 OURS_ADDER_AREA = 2 * 1.38 * 4.08 + 1.84 * 4.08
@@ -142,6 +146,81 @@ def test_measurement_of_a_hand_made_database(tmp_path):
     assert tiny.logic_area == pytest.approx(2 * 1.38 * 2.72)
 
 
+# placed cells against the mapped netlist
+
+def netlist_file(tmp_path, old, new):
+    path = tmp_path / "ours.v"
+    path.write_text(edited(NETLIST, old, new))
+    return path
+
+
+def test_placed_cells_are_those_of_the_netlist():
+    instances = check_netlist(ours_figures(), NETLIST)
+    assert sorted(instance.name for instance in instances) == [
+        "adder.u1", "adder.u2", "adder.u3", "extra_inv", "high_dovik__tie_1_HI"]
+
+
+def test_cell_left_out_of_the_database_fails():
+    text = edited(OURS, "block_report: instance extra_inv dovik__inv_1 CORE PLACED 1380 4080 2\n", "")
+    text = text.replace("instances 7", "instances 6")
+    with pytest.raises(BlockReportError, match=r"extra_inv \(dovik__inv_1\) is in the netlist but not placed"):
+        check_netlist(ours_figures(text), NETLIST)
+
+
+def test_cell_left_out_of_the_netlist_fails(tmp_path):
+    netlist = netlist_file(tmp_path, "  dovik__inv_1 extra_inv (\n    .A(c),\n    .Y(z)\n  );\n", "")
+    with pytest.raises(BlockReportError, match=r"extra_inv \(dovik__inv_1\) is placed but not in the netlist"):
+        check_netlist(ours_figures(), netlist)
+
+
+def test_cell_of_another_type_fails_both_ways(tmp_path):
+    netlist = netlist_file(tmp_path, "dovik__nand2_1 \\adder.u2", "dovik__nor2_1 \\adder.u2")
+    with pytest.raises(BlockReportError, match="adder.u2 is a dovik__nand2_1 in the database but a dovik__nor2_1"):
+        check_netlist(ours_figures(), netlist)
+    placed = ours_figures(edited(OURS, "adder.u2 dovik__nand2_1", "adder.u2 dovik__nor2_1"))
+    with pytest.raises(BlockReportError, match="adder.u2 is a dovik__nor2_1 in the database but a dovik__nand2_1"):
+        check_netlist(placed, NETLIST)
+
+
+def test_every_difference_is_listed():
+    instances = read_netlist(NETLIST, "small_block")
+    placed = ours_figures(edited(OURS, "adder.u3 dovik__aoi21_1", "adder.u4 dovik__aoi21_1"))
+    assert netlist_faults(placed, instances) == [
+        "adder.u3 (dovik__aoi21_1) is in the netlist but not placed",
+        "adder.u4 (dovik__aoi21_1) is placed but not in the netlist"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockReportError, match="no such netlist"):
+        check_netlist(ours_figures(), tmp_path / "dovik_block.v")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist = netlist_file(tmp_path, "    .B1(c),\n", "    .B1(c) c,\n")
+    with pytest.raises(BlockReportError, match="unparsed connection"):
+        check_netlist(ours_figures(), netlist)
+
+
+def test_netlist_of_another_top_level_fails(tmp_path):
+    netlist = netlist_file(tmp_path, "module small_block(", "module other_block(")
+    with pytest.raises(BlockReportError, match="no module small_block"):
+        check_netlist(ours_figures(), netlist)
+
+
+def test_routed_block_counts_are_the_netlists(tmp_path):
+    # the block that make block built, measured as the report measures it
+    ours = figures(measure(BUILT_ODB, tmp_path / "run", "ours"), "ours", "adder.")
+    instances = check_netlist(ours, BUILT_NETLIST)
+    counts = {}
+    for instance in instances:
+        counts[instance.cell] = counts.get(instance.cell, 0) + 1
+    text = document(ours, kit_figures(), worst_delays(STA), "abc1234")
+    for cell, count in counts.items():
+        adder = sum(instance.cell == cell and instance.name.startswith("adder.") for instance in instances)
+        assert f"| ours | `{cell}` | {adder} | {count - adder} |" in text
+    assert f"| ours | all | {len(ours.adder)} | {len(instances) - len(ours.adder)} |" in text
+
+
 # timing
 
 def test_worst_path_at_each_corner_in_both_orders():
@@ -183,8 +262,23 @@ def test_document_names_its_generator_and_figures():
     assert "| Logic cells | 5 | 2 |" in text
     assert "| Tap cells | 1 | 1 |" in text
     assert "| Fill cells | 1 | 2 |" in text
+    assert "| ours | `dovik__inv_1` | 1 | 1 | 5.630 |" in text
+    assert "| ours | `dovik__tie_1` | 0 | 1 | 0.000 |" in text
+    assert "| ours | all | 3 | 2 | 18.768 |" in text
+    assert "| kit | `sky130_fd_sc_hd__xor2_1` | 1 | 0 | 8.758 |" in text
+    assert "Our adder uses none of `dovik__tie_1`, which stand only beside it." in text
     assert "no Liberty at 0.5 V" in text
     assert "`abc1234-dirty`" in text
+
+
+def test_cells_beside_the_adder_alone_are_named():
+    ours = ours_figures(edited(OURS, "instance extra_inv dovik__inv_1", "instance extra_inv dovik__inv_4"))
+    text = document(ours, kit_figures(), worst_delays(STA), "abc1234")
+    assert "Our adder uses none of `dovik__inv_4` and `dovik__tie_1`, which stand only beside it." in text
+    assert "| ours | `dovik__inv_1` | 1 | 0 | 5.630 |" in text
+    assert "| ours | `dovik__inv_4` | 0 | 1 | 0.000 |" in text
+    text = document(kit_figures(), ours, worst_delays(STA), "abc1234")
+    assert "uses none of" not in text
 
 
 def test_revision_outside_a_work_tree_fails(tmp_path, monkeypatch):

@@ -14,7 +14,7 @@ LEF = ROOT / "build" / "lef"
 MODELS = ROOT / "build" / "verilog"
 TESTBENCH = CASES / "block_tb.v"
 
-VECTORS = {"adder": 1 << 17, "cells": 1 << 11, "ties": 1}
+VECTORS = {"adder": 1 << 17, "cells": 1 << 19, "ties": 1}
 
 # columns of every operator in the 8-bit tree, written out in full
 TREE = {
@@ -29,6 +29,10 @@ EXTRA = {
     "extra_nor2": ("dovik__nor2_1", {"A": "nor2_a", "B": "nor2_b", "Y": "nor2_y"}),
     "extra_aoi21": ("dovik__aoi21_1", {"A1": "aoi21_a1", "A2": "aoi21_a2", "B1": "aoi21_b1", "Y": "aoi21_y"}),
     "extra_oai21": ("dovik__oai21_1", {"A1": "oai21_a1", "A2": "oai21_a2", "B1": "oai21_b1", "Y": "oai21_y"}),
+    "extra_nand3": ("dovik__nand3_1", {"A": "nand3_a", "B": "nand3_b", "C": "nand3_c", "Y": "nand3_y"}),
+    "extra_nor3": ("dovik__nor3_1", {"A": "nor3_a", "B": "nor3_b", "C": "nor3_c", "Y": "nor3_y"}),
+    "extra_inv4": ("dovik__inv_4", {"A": "inv4_a", "Y": "inv4_y"}),
+    "extra_buf2": ("dovik__buf_2", {"A": "buf2_a", "X": "buf2_x"}),
 }
 
 
@@ -70,7 +74,7 @@ def test_mapped_cells_have_liberty_and_lef():
     counts = check_views(mapped(), LIBERTY, LEF)
     assert all(cell.startswith("dovik__") for cell in counts)
     assert {"dovik__inv_1", "dovik__nand2_1", "dovik__nor2_1", "dovik__aoi21_1", "dovik__oai21_1",
-            "dovik__tie_1"} <= set(counts)
+            "dovik__nand3_1", "dovik__nor3_1", "dovik__inv_4", "dovik__buf_2", "dovik__tie_1"} <= set(counts)
 
 
 def test_extra_cells_present():
@@ -239,7 +243,7 @@ def test_planted_fault_fails_vectors(tmp_path):
     netlist = edited(tmp_path, NETLIST, f"dovik__nand2_1 {name}", f"dovik__nor2_1 {name}")
     results = read_results(simulate(netlist, models_for(instances), TESTBENCH, tmp_path / "run"), VECTORS, TESTBENCH)
     assert results["adder"][1] > 0
-    assert results["cells"] == (1 << 11, 0)
+    assert results["cells"] == (1 << 19, 0)
     assert vector_faults(results) == [f"adder: {results['adder'][1]} of {1 << 17} vectors failed"]
 
 
@@ -262,15 +266,15 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("adder: 131072 passed, 0 failed\ncells: 2048 passed, 0 failed\n", "no result for ties"),
-    ("adder: 131071 passed, 0 failed\ncells: 2048 passed, 0 failed\nties: 1 passed, 0 failed\n",
+    ("adder: 131072 passed, 0 failed\ncells: 524288 passed, 0 failed\n", "no result for ties"),
+    ("adder: 131071 passed, 0 failed\ncells: 524288 passed, 0 failed\nties: 1 passed, 0 failed\n",
      "adder ran 131071 vectors, expected 131072"),
-    ("adder: 131072 passed, 1 failed\ncells: 2048 passed, 0 failed\nties: 1 passed, 0 failed\n",
+    ("adder: 131072 passed, 1 failed\ncells: 524288 passed, 0 failed\nties: 1 passed, 0 failed\n",
      "adder ran 131073 vectors"),
     ("adder: 131072 passed, 0 failed\nadder: 131072 passed, 0 failed\n", "adder reported twice"),
-    ("adder: 131072 passed, no failed\ncells: 2048 passed, 0 failed\nties: 1 passed, 0 failed\n",
+    ("adder: 131072 passed, no failed\ncells: 524288 passed, 0 failed\nties: 1 passed, 0 failed\n",
      "no result for adder"),
-    ("adder: 131072 passed, 0 failed\ncells: 2048 passed, 0 failed\nties: 1 passed, 0 failed\n"
+    ("adder: 131072 passed, 0 failed\ncells: 524288 passed, 0 failed\nties: 1 passed, 0 failed\n"
      "carry: 1 passed, 0 failed\n", "unexpected results for carry"),
     ("", "no result for adder"),
 ])

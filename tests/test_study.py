@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dovik.study import margins
 from dovik.study import testbed as study
 from dovik.cell import evaluate
 from dovik.layout import template
@@ -288,6 +289,85 @@ def test_kit_functions_match_ours():
         assert sorted(mine.inputs) == sorted(kit.inputs), kit.name
         for state in study.benches.states(mine):
             assert evaluate(mine.function, state) == evaluate(kit.function, state), (kit.name, state)
+
+
+# buf_2, the one non-inverting cell
+
+def test_new_cells_and_their_kit_cells_are_paired():
+    assert study.PAIRS[5:] == (("dovik__nand3_1", "sky130_fd_sc_hd__nand3_1"), ("dovik__nor3_1", "sky130_fd_sc_hd__nor3_1"),
+                               ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"), ("dovik__buf_2", "sky130_fd_sc_hd__buf_2"))
+    assert study.INVERTERS == {study.OURS: "dovik__inv_1", study.KIT_LIBRARY: "sky130_fd_sc_hd__inv_1"}
+
+
+@pytest.mark.parametrize("name", ["dovik__buf_2", "sky130_fd_sc_hd__buf_2"])
+def test_buffer_cases_carry_one_edge_through_every_stage(name):
+    gates = study.our_gates(ROOT / "cells", EXTRACTED, [name]) if name.startswith("dovik__") else \
+        study.kit_gates(EXTRACTED, names=[name])
+    cases = study.cases_of(gates)
+    assert len(cases) == 2 * len(FANOUTS)
+    assert sorted({(case.input_edge, case.output_edge) for case in cases}) == [("fall", "fall"), ("rise", "rise")]
+    for case in cases:
+        assert {case.stage_edge(stage) for stage in range(len(study.STAGES) + 1)} == {case.input_edge}
+        assert [edge for _, edge in case.watched()] == [case.input_edge, case.input_edge]
+    inverter, = study.our_gates(ROOT / "cells", EXTRACTED, ["dovik__inv_1"])
+    flipped = study.cases_of([inverter])[0]
+    assert flipped.stage_edge(3) != flipped.stage_edge(2)
+
+
+@pytest.mark.parametrize("name", ["dovik__buf_2", "sky130_fd_sc_hd__buf_2"])
+def test_built_buffer_records_rise_on_rise(name):
+    result = study_result(name)
+    assert {(entry["input_edge"], entry["output_edge"]) for entry in result["measurements"]} == {("rise", "rise"),
+                                                                                                 ("fall", "fall")}
+    worst = result["worst"]
+    assert worst["pin"] == "A" and worst["side"] == {}
+    assert all(entry["delay_ns"] > 0 for entry in result["measurements"])
+    assert worst["g"] > 0 and worst["p"] > 0
+
+
+@pytest.mark.parametrize("name", ["dovik__buf_2", "sky130_fd_sc_hd__buf_2"])
+def test_built_buffer_margins_pair_by_a_positive_slope(name):
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        path = ROOT / "build" / "margins" / corner / f"{name}.json"
+        assert path.is_file(), f"{path}: run python -m dovik.study.margins sweep first"
+        record = json.loads(path.read_text())
+        curve, = record["curves"]
+        vdd = record["corner"]["vdd"]
+        assert curve["sense"] == "positive_unate"
+        assert curve["vol_v"] < curve["vil_v"] < curve["vih_v"] < curve["voh_v"], corner
+        output = np.array(curve["output_v"])
+        assert output[0] < 0.1 * vdd and output[-1] > 0.9 * vdd, corner
+        # VOL is read at VIL and VOH at VIH, from the rising curve
+        assert curve["vol_v"] == pytest.approx(np.interp(curve["vil_v"], curve["input_v"], output), abs=1e-6)
+        assert curve["voh_v"] == pytest.approx(np.interp(curve["vih_v"], curve["input_v"], output), abs=1e-6)
+
+
+# The kit's buf_2 swings from VIL to VIH in 10 mV at tt, so its gain changes by about 10% within one 1 mV step
+# of the sweep and the gain at its reported VIL is 0.89. A 0.02 mV sweep moves that VIL by 0.12 mV and its
+# least margin by 0.09 mV, so the margin stands and only the gain check misses.
+KIT_BUFFER_MISS = ("miss:margin-gain-kit-buf_2: at tt the small-signal gain at the kit's buf_2 reported VIL is 0.89, "
+                   "outside the 5% that the margin cross-check allows, because its curve is too steep for the 1 mV sweep")
+
+
+@pytest.fixture(scope="module")
+def buffer_checks(tmp_path_factory):
+    """Operating point and gain at every VIL and VIH of both buffers at tt, from one sweep."""
+    folder = tmp_path_factory.mktemp("buffers")
+    names = ["dovik__buf_2", "sky130_fd_sc_hd__buf_2"]
+    targets = margins.find_targets(names, ROOT / "cells")
+    netlists = {name: EXTRACTED / f"{name}.spice" for name in names}
+    result = margins.sweep_corner(corners()["tt"], targets, netlists, folder / "sweep")
+    return margins.cross_check(corners()["tt"], targets, netlists, result.margins, folder / "points")
+
+
+@pytest.mark.parametrize("name", ["dovik__buf_2", pytest.param(
+    "sky130_fd_sc_hd__buf_2", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=KIT_BUFFER_MISS))])
+def test_buffer_margins_hold_at_each_vil_and_vih(buffer_checks, name):
+    checks = [check for check in buffer_checks if check.cell == name]
+    assert sorted(check.point for check in checks) == ["VIH", "VIL"]
+    assert all(check.key.sense == margins.NON_INVERTING for check in checks)
+    failures = [str(check) for check in checks if not check.passed]
+    assert not failures, "\n".join(failures)
 
 
 def test_liberty_cell_is_cut_out_past_braces_in_comments_and_strings():

@@ -9,10 +9,12 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .check import BlockError, read_netlist
 from .timing import TimingError, read_report, worst
 
 GENERATOR = "dovik.block.report"
 OURS_ODB = "build/block/6_final.odb"
+OURS_NETLIST = "build/block/dovik_block.v"
 KIT_WORK = "build/runs/block_kit"
 KIT_ODB = f"{KIT_WORK}/results/sky130hd/dovik_block_kit/base/6_final.odb"
 STA_REPORT = "build/block/sta_{corner}.rpt"
@@ -240,6 +242,33 @@ def figures(layout, label, adder_prefix=""):
                    layout.of_kind("fill"), layout.core_area)
 
 
+def netlist_faults(block, instances):
+    """Where the placed logic cells differ from the mapped netlist, instance by instance."""
+    placed = {instance.name: instance.master for instance in block.logic}
+    mapped = {instance.name: instance.cell for instance in instances}
+    faults = []
+    for name in sorted(set(placed) | set(mapped)):
+        if name not in placed:
+            faults.append(f"{name} ({mapped[name]}) is in the netlist but not placed")
+        elif name not in mapped:
+            faults.append(f"{name} ({placed[name]}) is placed but not in the netlist")
+        elif placed[name] != mapped[name]:
+            faults.append(f"{name} is a {placed[name]} in the database but a {mapped[name]} in the netlist")
+    return faults
+
+
+def check_netlist(block, netlist):
+    """The block's logic cells must be exactly the mapped netlist's instances."""
+    try:
+        instances = read_netlist(netlist, block.top)
+    except BlockError as error:
+        raise BlockReportError(str(error)) from None
+    faults = netlist_faults(block, instances)
+    if faults:
+        raise BlockReportError(f"{block.label} block differs from {netlist}:\n" + "\n".join(faults))
+    return instances
+
+
 def area_ratio(ours, kit):
     """Our area over the kit's."""
     if ours <= 0 or kit <= 0:
@@ -281,6 +310,16 @@ def _cells(instances):
     return Counter(instance.master for instance in instances)
 
 
+def _unused(block):
+    """A sentence naming the logic cells that only stand beside the adder, or nothing."""
+    unused = sorted(set(_cells(block.logic)) - set(_cells(block.adder)))
+    if not unused:
+        return ""
+    names = [f"`{name}`" for name in unused]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f" Our adder uses none of {listed}, which stand only beside it."
+
+
 def document(ours, kit, paths, tree):
     cell_ratio = area_ratio(ours.adder_area, kit.adder_area)
     core_ratio = area_ratio(ours.core_area, kit.core_area)
@@ -293,9 +332,9 @@ def document(ours, kit, paths, tree):
         "The block is the 8-bit valency-2 Sklansky adder with carry in and carry out of the reference "
         "study (section III). Yosys maps it onto our cells, each prefix operator on its own so that ABC "
         "keeps the three prefix levels, and our OpenROAD scripts place and route it on the "
-        f"{ours.row_height:.2f} um row `dovik_12t`. The top level `{ours.top}` also holds one of every "
-        f"other row cell and both tie levels, {extra} cells in all, so that the routed check sees every "
-        "cell of the library.",
+        f"{ours.row_height:.2f} um row `dovik_12t`. Beside the adder, the top level `{ours.top}` holds "
+        f"one of every row logic cell and both tie levels, {extra} cells in all, so that the routed check "
+        "sees every cell of the library.",
         "",
         "For comparison, the same adder RTL goes through the OpenROAD flow scripts on the kit's sky130hd "
         f"platform (sky130_fd_sc_hd, {kit.row_height:.2f} um rows), with `{kit.top}` as its top level. "
@@ -331,18 +370,25 @@ def document(ours, kit, paths, tree):
         f"includes the {extra} extra cells. "
         "Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at "
         f"their side edges. The kit's library has cells that ours lacks, so its adder has "
-        f"{len(kit.adder)} cells against our {len(ours.adder)}. The logic cells of both blocks are listed below by type.",
+        f"{len(kit.adder)} cells against our {len(ours.adder)}.{_unused(ours)}",
         "",
-        "| Block | Cell | Count | Area (um2) |",
-        "|---|---|---|---|",
+        "The logic cells of both blocks are listed below by type, with the cells of the adder apart from "
+        "those beside it. The area is that of the adder's cells of each type.",
+        "",
+        "| Block | Cell | In the adder | Beside the adder | Adder area (um2) |",
+        "|---|---|---|---|---|",
     ]
     for block in (ours, kit):
-        counts = _cells(block.logic)
+        adder = _cells(block.adder)
+        beside = _cells(block.logic) - adder
         areas = Counter()
-        for instance in block.logic:
+        for instance in block.adder:
             areas[instance.master] += instance.area
-        for master in sorted(counts):
-            lines.append(f"| {block.label} | `{master}` | {counts[master]} | {areas[master]:.3f} |")
+        for master in sorted(adder | beside):
+            lines.append(f"| {block.label} | `{master}` | {adder[master]} | {beside[master]} | "
+                         f"{areas[master]:.3f} |")
+        lines.append(f"| {block.label} | all | {len(block.adder)} | {len(block.logic) - len(block.adder)} | "
+                     f"{block.adder_area:.3f} |")
 
     lines += [
         "",
@@ -366,7 +412,9 @@ def document(ours, kit, paths, tree):
         "",
         f"Our block comes from `{OURS_COMMAND}` (synthesis, placement, routing, GDS and timing), and the "
         f"kit's from `make block-kit`, which runs `{KIT_COMMAND}`. The cell counts and areas are read "
-        f"from each block's final database by OpenROAD, and the delays from our OpenSTA reports. "
+        f"from each block's final database by OpenROAD. Our placed logic cells are first held to the "
+        f"mapped netlist `{OURS_NETLIST}`, instance by instance and cell by cell, so the counts are "
+        f"those of the netlist. The delays come from our OpenSTA reports. "
         f"This page was written by `{REPORT_COMMAND}` on the tree at `{tree}`.",
     ]
     return "\n".join(lines) + "\n"
@@ -376,12 +424,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ours", default=OURS_ODB, help="our final database")
     parser.add_argument("--kit", default=KIT_ODB, help="the kit's final database")
+    parser.add_argument("--netlist", default=OURS_NETLIST, help="our mapped netlist")
     parser.add_argument("--sta", default=STA_REPORT, help="our OpenSTA report, with {corner}")
     parser.add_argument("--run-dir", default=RUN_DIR)
     parser.add_argument("--out", default=OUTPUT)
     args = parser.parse_args(argv)
     try:
         ours = figures(measure(args.ours, args.run_dir, "ours"), "ours", OURS_ADDER_PREFIX)
+        check_netlist(ours, args.netlist)
         kit = figures(measure(args.kit, args.run_dir, "kit"), "kit")
         text = document(ours, kit, worst_delays(args.sta), revision())
     except BlockReportError as error:

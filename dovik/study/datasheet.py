@@ -2,10 +2,13 @@
 
 import argparse
 import json
+import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from ..cell import DescriptionError, load_all
 from ..kit import KIT, KIT_LIBRARY, KitError, kit_root
 from ..characterisation.report import STUDY_NOR2_RATIO, revision
 from .testbed import StudyError, delays_by_fanout
@@ -14,6 +17,32 @@ GENERATOR = "dovik.study.datasheet"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SITE_WIDTH = 0.46
 STRETCH_V = 0.06
+
+
+@dataclass(frozen=True)
+class StudyRow:
+    p: float
+    g: float
+    energy: float
+    leakage: float
+    margin_v: float
+
+
+# The reference study, Table I (section II-B5), at 0.3 V in 180 nm: p and g in tau, energy per switch and
+# leakage relative to inv, least static noise margin in V. Our text copy of the table has lost the name of
+# the row after oai21, and we take it to be aoi21 from its place among the gates, ahead of the full adders.
+STUDY_VDD = 0.3
+STUDY_TABLE = {
+    "inv": StudyRow(1.134, 0.961, 1.000, 1.000, 0.090),
+    "nor2": StudyRow(2.327, 1.734, 1.860, 1.999, 0.087),
+    "nand2": StudyRow(1.526, 1.337, 1.785, 0.999, 0.091),
+    "nand3": StudyRow(2.825, 1.322, 2.122, 1.217, 0.091),
+    "nor3": StudyRow(4.191, 2.137, 2.024, 2.997, 0.084),
+    "oai21": StudyRow(3.409, 1.913, 2.101, 1.856, 0.090),
+    "aoi21": StudyRow(3.311, 1.906, 2.182, 1.998, 0.087),
+}
+STUDY_GATES = {"dovik__inv_1": "inv", "dovik__nand2_1": "nand2", "dovik__nor2_1": "nor2", "dovik__nand3_1": "nand3",
+               "dovik__nor3_1": "nor3", "dovik__aoi21_1": "aoi21", "dovik__oai21_1": "oai21"}
 
 
 class DatasheetError(ValueError):
@@ -57,6 +86,14 @@ def cell_sizes(pairs, lef_folder, kit=KIT):
     return ours | theirs
 
 
+def number(row, key, name):
+    """A figure of a row, which must be a finite number."""
+    value = row.get(key) if isinstance(row, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{name}: {key} {value!r} is not a finite number")
+    return float(value)
+
+
 def margin_row(summary, name):
     entry = summary["cells"].get(name)
     if entry is None:
@@ -64,12 +101,109 @@ def margin_row(summary, name):
     values = entry["min_margin_v"]
     if any(values.get(corner) is None for corner in CORNERS):
         raise DatasheetError(f"{name}: a corner has no noise margin")
+    values = {corner: number(values, corner, f"{name} noise margin") for corner in CORNERS}
     if "binding" not in entry or not entry.get("binding_corner"):
         raise DatasheetError(f"{name}: the noise margins name no binding corner and input")
     return values, entry["binding_corner"], entry["binding"]
 
 
-def datasheet(study, margins, sizes, run):
+def study_row(cells, name):
+    if name not in cells:
+        raise DatasheetError(f"no study figures for {name}")
+    return cells[name]
+
+
+def state_leakage(entries, name):
+    """Leakage in pW of each input state, by its Liberty condition."""
+    if not isinstance(entries, list) or not entries:
+        raise DatasheetError(f"{name}: no leakage states")
+    found = {}
+    for entry in entries:
+        when = entry.get("when") if isinstance(entry, dict) else None
+        if not isinstance(when, str) or not when:
+            raise DatasheetError(f"{name}: a leakage state has no condition")
+        if when in found:
+            raise DatasheetError(f"{name}: state {when} is given twice")
+        found[when] = number(entry, "power_pw", f"{name} {when}")
+        if found[when] <= 0:
+            raise DatasheetError(f"{name} {when}: leakage {found[when]:g} pW is not positive")
+    return found
+
+
+def study_lines(cells, margins, pairs):
+    """Our cells beside the reference study's Table I. A cell the table lacks gets no row."""
+    lines = ["| Cell | Study's gate | g | Study's g | p | Study's p | Energy | Study's energy | Leakage | "
+             "Study's leakage | Margin at tt (mV) | Study's margin (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, _ in pairs:
+        gate = STUDY_GATES.get(name)
+        if gate is None:
+            continue
+        row, theirs = study_row(cells, name), STUDY_TABLE[gate]
+        values, _, _ = margin_row(margins, name)
+        ours = [number(row, key, name) for key in ("g", "p", "energy_relative", "leakage_relative")]
+        columns = zip(ours, (theirs.g, theirs.p, theirs.energy, theirs.leakage))
+        lines.append(f"| {name} | {gate} | " + " | ".join(f"{mine:.2f} | {study:.3f}" for mine, study in columns)
+                     + f" | {values['tt'] * 1e3:.1f} | {theirs.margin_v * 1e3:.0f} |")
+    return lines
+
+
+def leakage_lines(cells, leakage, vdd):
+    """Where our nand2_1 and nor2_1 leakage, relative to inv_1, departs from the study's, and why."""
+    nand2 = number(study_row(cells, "dovik__nand2_1"), "leakage_relative", "dovik__nand2_1")
+    nor2 = number(study_row(cells, "dovik__nor2_1"), "leakage_relative", "dovik__nor2_1")
+    theirs = STUDY_TABLE["nand2"].leakage, STUDY_TABLE["nor2"].leakage
+    inverter = state_leakage(leakage.get("dovik__inv_1"), "dovik__inv_1")
+    if set(inverter) != {"A", "!A"}:
+        raise DatasheetError(f"dovik__inv_1: leakage states {', '.join(sorted(inverter))}, where A and !A are expected")
+    pfet, nfet = inverter["A"], inverter["!A"]
+    states = []
+    for name in ("dovik__nand2_1", "dovik__nor2_1"):
+        state = cells[name].get("leakage_state")
+        if not isinstance(state, str) or not state:
+            raise DatasheetError(f"{name}: no leakiest state")
+        states.append(state)
+    order = "in the same order as" if (nand2 > nor2) == (theirs[0] > theirs[1]) else "the reverse of"
+    carrier, paths = (("pfet_01v8", "nand2_1 has two pfets side by side to leak through, where nor2_1 has its two in series")
+                      if pfet > nfet else
+                      ("nfet_01v8_lvt", "nor2_1 has two nfets side by side to leak through, where nand2_1 has its two in series"))
+    return [f"Leakage is one place where SKY130 at {vdd:g} V departs from the study. Our nand2_1 leaks {nand2:.2f} times as "
+            f"much as inv_1 and our nor2_1 {nor2:.2f} times, {order} the study's {theirs[0]:.1f} and {theirs[1]:.1f}, "
+            f"because the off current of {carrier} carries our leakage. Our inv_1 leaks {pfet:.3g} pW with A high, "
+            f"where its pfet is off, and {nfet:.3g} pW with A low, where its nfet is off. Our {paths}, and nand2_1 "
+            f"leaks most in state {states[0]} and nor2_1 in state {states[1]}."]
+
+
+def fanin_lines(cells):
+    """g of nand3 beside nand2, ours, the kit's and the study's."""
+    lines = ["| Library | nand2 g | nand3 g | nand3 / nand2 |", "|---|---|---|---|"]
+    ratios = {}
+    for library, prefix in (("dovik", "dovik__"), (KIT_LIBRARY, f"{KIT_LIBRARY}__")):
+        values = []
+        for gate in ("nand2", "nand3"):
+            name = f"{prefix}{gate}_1"
+            values.append(number(study_row(cells, name), "g", name))
+        ratios[library] = values[1] / values[0]
+        lines.append(f"| {library} | {values[0]:.2f} | {values[1]:.2f} | {ratios[library]:.2f} |")
+    study = STUDY_TABLE["nand2"].g, STUDY_TABLE["nand3"].g
+    lines.append(f"| reference study, {STUDY_VDD:g} V | {study[0]:.3f} | {study[1]:.3f} | {study[1] / study[0]:.2f} |")
+    return lines, ratios
+
+
+def widths_line(tuned, pairs):
+    ours = [name for name, _ in pairs]
+    missing = [name for name in ours if name not in tuned]
+    if missing:
+        raise DatasheetError(f"no cell description for {', '.join(missing)}")
+    starting = [name.removeprefix("dovik__") for name in ours if not tuned[name]]
+    if not starting:
+        return "Every one of our cells is drawn at its tuned widths."
+    listed = ", ".join(starting[:-1]) + " and " + starting[-1] if len(starting) > 1 else starting[0]
+    verb = "is" if len(starting) == 1 else "are"
+    return f"{listed} {verb} drawn at starting widths, and our other cells at their tuned widths."
+
+
+def datasheet(study, margins, sizes, run, leakage, tuned):
     libraries = study["libraries"]
     cells = {row["cell"]: row for row in study["cells"]}
     pairs = study["pairs"]
@@ -91,7 +225,8 @@ def datasheet(study, margins, sizes, run):
              "the cell's own supply at H = 4, less leakage. Leakage is that of the leakiest input state, on an unloaded "
              "instance at its DC operating point. Both are given relative to the library's own inv_1.", "",
              "The noise margin is the least over every input and side state of NML = VIL − VOL and NMH = VOH − VIH, with "
-             "VIL and VIH at the unity-gain points of the DC transfer curve.", "",
+             "VIL and VIH at the unity-gain points of the DC transfer curve, where the slope is −1, or +1 for a "
+             "non-inverting cell such as buf_2.", "",
              "This FO4 comes from the study testbed. The characterisation measures its own FO4 on a simpler chain "
              "to scale the Liberty table indices, and the two differ by a few per cent.", "",
              "## Reference gates", "",
@@ -112,11 +247,13 @@ def datasheet(study, margins, sizes, run):
             row, (width, height) = cells[name], sizes[name]
             side = " ".join(f"{pin}={level}" for pin, level in row["side"].items())
             worst = row["worst_input"] + (f" ({side})" if side else "")
-            lines.append(f"| {name} | {round(width / SITE_WIDTH)} | {width * height:.3f} | {worst} | {row['g']:.2f} | "
-                         f"{row['p']:.2f} | {row['delay_ns']:.1f} | {row['energy_relative']:.2f} | "
-                         f"{row['leakage_relative']:.2f} |")
+            g, p, delay, energy, leaks = (number(row, key, name) for key in
+                                          ("g", "p", "delay_ns", "energy_relative", "leakage_relative"))
+            lines.append(f"| {name} | {round(width / SITE_WIDTH)} | {width * height:.3f} | {worst} | {g:.2f} | "
+                         f"{p:.2f} | {delay:.1f} | {energy:.2f} | {leaks:.2f} |")
 
-    lines += ["", "In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at "
+    lines += ["", widths_line(tuned, pairs), "",
+              "In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at "
               f"{vdd:g} V has an FO4 of {theirs['fo4_ns']:.0f} ns against our {ours['fo4_ns']:.0f} ns, "
               f"{theirs['fo4_ns'] / ours['fo4_ns']:.1f} times slower, while its inv_1 leaks "
               f"{ours['leakage_pw'] / theirs['leakage_pw']:.0f} times less, because our nfets are nfet_01v8_lvt and the kit's are "
@@ -142,6 +279,23 @@ def datasheet(study, margins, sizes, run):
         corners = sorted({margin_row(margins, name)[1] for name in names})
         figures = sorted({margin_row(margins, name)[2]["figure"] for name in names})
         lines += ["", f"{library} cells bind in {' and '.join(corners)}, on {' and '.join(figures)}."]
+
+    absent = [name.removeprefix("dovik__") for name, _ in pairs if name not in STUDY_GATES]
+    lines += ["", "## Against the reference study", "",
+              f"The reference study's Table I (section II-B5) gives the same figures for its gates at {STUDY_VDD:g} V in "
+              f"180 nm, and they are printed beside ours at {vdd:g} V as a comparison, not a limit. The row after oai21 has "
+              "lost its name in our text copy, and we take it to be aoi21 from its place in the table, among the gates "
+              "and ahead of the full adders. The study takes the energy on the input that switches the most energy, "
+              f"where we take it on the slowest input. Each margin is at its own supply, {vdd:g} V for ours and "
+              f"{STUDY_VDD:g} V for the study's."
+              + (f" The table has no row for {' or '.join(absent)}." if absent else ""), ""]
+    lines += study_lines(cells, margins, pairs)
+    lines += [""] + leakage_lines(cells, leakage, vdd)
+    fanin, ratios = fanin_lines(cells)
+    starting = " Our nand3_1 is still at its starting widths." if not tuned.get("dovik__nand3_1", True) else ""
+    lines += ["", f"The study found the logical effort of nand3 about equal to that of nand2 at {STUDY_VDD:g} V "
+              f"(section II-B2). Our nand3_1 has {ratios['dovik']:.2f} times the g of our nand2_1, and the kit's "
+              f"{ratios[KIT_LIBRARY]:.2f} times.{starting}", ""] + fanin
 
     nor2 = study["nor2_leakage"]
     lines += ["", "## NOR2 leakage by input state", "",
@@ -209,15 +363,18 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="build/datasheet")
+    parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     parser.add_argument("--run", default="`make datasheet`", help="the run that made the figures, for the text")
     args = parser.parse_args(argv)
     try:
         study = read_json(Path(args.study) / "summary.json")
         margins = read_json(Path(args.margins) / "summary.json")
         sizes = cell_sizes(study["pairs"], args.lef)
-        text = datasheet(study, margins, sizes, args.run)
+        leakage = {name: read_json(Path(args.study) / f"{name}.json").get("leakage") for name, _ in study["pairs"]}
+        tuned = {cell.full_name: cell.tuned for cell in load_all(args.cells)}
+        text = datasheet(study, margins, sizes, args.run, leakage, tuned)
         written = plots(args.study, args.margins, args.plots, study["pairs"])
-    except (DatasheetError, KitError, KeyError) as error:
+    except (DatasheetError, KitError, KeyError, DescriptionError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

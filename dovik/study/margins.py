@@ -30,7 +30,7 @@ INVERTING = "negative_unate"
 NON_INVERTING = "positive_unate"
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
-KIT_CELLS = ("inv_1", "nand2_1", "nor2_1", "a21oi_1", "o21ai_1")
+KIT_CELLS = ("inv_1", "nand2_1", "nor2_1", "a21oi_1", "o21ai_1", "nand3_1", "nor3_1", "inv_4", "buf_2")
 
 BENCH_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 BENCH_TIMEOUT = 600

@@ -30,7 +30,11 @@ PAIRS = (("dovik__inv_1", "sky130_fd_sc_hd__inv_1"),
          ("dovik__nand2_1", "sky130_fd_sc_hd__nand2_1"),
          ("dovik__nor2_1", "sky130_fd_sc_hd__nor2_1"),
          ("dovik__aoi21_1", "sky130_fd_sc_hd__a21oi_1"),
-         ("dovik__oai21_1", "sky130_fd_sc_hd__o21ai_1"))
+         ("dovik__oai21_1", "sky130_fd_sc_hd__o21ai_1"),
+         ("dovik__nand3_1", "sky130_fd_sc_hd__nand3_1"),
+         ("dovik__nor3_1", "sky130_fd_sc_hd__nor3_1"),
+         ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"),
+         ("dovik__buf_2", "sky130_fd_sc_hd__buf_2"))
 INVERTERS = {OURS: PAIRS[0][0], KIT_LIBRARY: PAIRS[0][1]}
 
 FANOUTS = (1, 2, 4, 6)

@@ -7,8 +7,8 @@ module block_tb;
     reg        cin;
     wire [7:0] sum;
     wire       cout;
-    reg  [10:0] inputs;
-    wire       inv_y, nand2_y, nor2_y, aoi21_y, oai21_y;
+    reg  [18:0] inputs;
+    wire       inv_y, nand2_y, nor2_y, aoi21_y, oai21_y, nand3_y, nor3_y, inv4_y, buf2_x;
     wire       high, low;
 
     integer vector, passed, failed, shown;
@@ -21,6 +21,10 @@ module block_tb;
         .nor2_a(inputs[3]), .nor2_b(inputs[4]), .nor2_y(nor2_y),
         .aoi21_a1(inputs[5]), .aoi21_a2(inputs[6]), .aoi21_b1(inputs[7]), .aoi21_y(aoi21_y),
         .oai21_a1(inputs[8]), .oai21_a2(inputs[9]), .oai21_b1(inputs[10]), .oai21_y(oai21_y),
+        .nand3_a(inputs[11]), .nand3_b(inputs[12]), .nand3_c(inputs[13]), .nand3_y(nand3_y),
+        .nor3_a(inputs[14]), .nor3_b(inputs[15]), .nor3_c(inputs[16]), .nor3_y(nor3_y),
+        .inv4_a(inputs[17]), .inv4_y(inv4_y),
+        .buf2_a(inputs[18]), .buf2_x(buf2_x),
         .high(high), .low(low)
     );
 
@@ -55,14 +59,18 @@ module block_tb;
         // the other cells
         passed = 0;
         failed = 0;
-        for (vector = 0; vector < (1 << 11); vector = vector + 1) begin
+        for (vector = 0; vector < (1 << 19); vector = vector + 1) begin
             inputs = vector;
             #1;
             count(inv_y === ~inputs[0]
                   && nand2_y === ~(inputs[1] & inputs[2])
                   && nor2_y === ~(inputs[3] | inputs[4])
                   && aoi21_y === ~((inputs[5] & inputs[6]) | inputs[7])
-                  && oai21_y === ~((inputs[8] | inputs[9]) & inputs[10]));
+                  && oai21_y === ~((inputs[8] | inputs[9]) & inputs[10])
+                  && nand3_y === ~(inputs[11] & inputs[12] & inputs[13])
+                  && nor3_y === ~(inputs[14] | inputs[15] | inputs[16])
+                  && inv4_y === ~inputs[17]
+                  && buf2_x === inputs[18]);
         end
         $display("cells: %0d passed, %0d failed", passed, failed);
 

@@ -30,7 +30,7 @@ Every cell sits on one template, held in `dovik/layout/template.py`. The rule va
 | pfet band | diffusion from y = 2.01 to 3.79 um |
 | Taps | none in logic cells; `dovik__tap_1` ties the n-well to VPWR and the substrate to VGND |
 
-The generator (`dovik/layout/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. Everything is searched in a fixed order, so the same description always gives the same layout.
+The generator (`dovik/layout/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. A cell with more than one stage, such as buf_2, describes each inner stage with `stage(net, pulldown, pullup)`. The inner net crosses the gap on an li1 bar like the output, and the li1 of its poly pad runs along the pad row to that bar, so the drains that drive it and the gates it drives meet in the gap. Everything is searched in a fixed order, so the same description always gives the same layout.
 
 The rails and their mcons are centred on the cell edges, as in the kit's cells, so that a row and the flipped row above or below it share them. For that reason signoff measures each cell's drawn height as 4.56 um, and the rows `height_*` of the specification stay open under a `tool:` row in `signoff/pending`. The boundary, areaid.standardc and LEF SIZE are 4.08 um.
 
@@ -43,6 +43,10 @@ The widths below are those `python -m dovik.build` prints, and the areas are the
 | `dovik__nor2_1` | Y = !(A \| B) | 3 | 5.630 | nor2_1 | 3 | 3.754 |
 | `dovik__aoi21_1` | Y = !((A1 & A2) \| B1) | 4 | 7.507 | a21oi_1 | 4 | 5.005 |
 | `dovik__oai21_1` | Y = !((A1 \| A2) & B1) | 4 | 7.507 | o21ai_1 | 4 | 5.005 |
+| `dovik__nand3_1` | Y = !(A & B & C) | 4 | 7.507 | nand3_1 | 4 | 5.005 |
+| `dovik__nor3_1` | Y = !(A \| B \| C) | 4 | 7.507 | nor3_1 | 4 | 5.005 |
+| `dovik__inv_4` | Y = !A | 5 | 9.384 | inv_4 | 5 | 6.256 |
+| `dovik__buf_2` | X = A | 4 | 7.507 | buf_2 | 4 | 5.005 |
 | `dovik__tap_1` | well and substrate tap | 1 | 1.877 | tapvpwrvgnd_1 | 1 | 1.251 |
 | `dovik__tie_1` | HI = 1, LO = 0 | 3 | 5.630 | conb_1 | 3 | 3.754 |
 | `dovik__fill_1`, `_2`, `_4` | rails, wells and implants | 1, 2, 4 | 1.877, 3.754, 7.507 | fill_1, fill_2, fill_4 | 1, 2, 4 | 1.251, 2.502, 5.005 |
@@ -80,7 +84,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 ## Study figures and noise margins
 
-`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our five central cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1 and o21ai_1), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
+`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our nine logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
 
 `python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
@@ -128,7 +132,7 @@ The log keeps d, E_sw and P_leak of every candidate, so `doc/tuning.md` scores e
 
 ## The block
 
-`make block` builds the specification's block, an 8-bit valency-2 Sklansky adder with carry in and carry out, after the reference study's section III. Each prefix operator is a module of its own in `block/rtl/`, and the top level `dovik_block` adds one instance of every logic cell and two constant outputs, so the routed block holds every row cell. Yosys (`block/synth.ys`) maps each module onto the tt Liberty with ABC before it flattens the design, so ABC cannot turn the tree into a ripple chain, and `hilomap` ties the constants to `dovik__tie_1`. ABC's default mapper crashes on a library with no buffer cell, so the script runs its default sequence with `amap` as the mapper.
+`make block` builds the specification's block, an 8-bit valency-2 Sklansky adder with carry in and carry out, after the reference study's section III. Each prefix operator is a module of its own in `block/rtl/`, and the top level `dovik_block` adds one instance of every logic cell and two constant outputs, so the routed block holds every row cell. Yosys (`block/synth.ys`) maps each module onto the tt Liberty with ABC before it flattens the design, so ABC cannot turn the tree into a ripple chain, and `hilomap` ties the constants to `dovik__tie_1`. The script runs ABC's default sequence with the area mapper `amap` in place of `&nf`, which on this adder takes a fifth more cell area for a worst path 7 to 8% shorter.
 
 OpenROAD places and routes the netlist with our own scripts in `block/pnr/`. They read the kit's technology LEF and our site and cell LEF files, make rows of `dovik_12t` with the tracks of the row template, place taps 14 um apart in a checkerboard and at both ends of every row (the logic cells' n-well stops at their side edges), build met1 rails under a met4 and met5 grid, place, fill with the fill cells and route from met1 to met5. `block/gds.py` writes `build/block/6_final.gds` with our cell GDS merged in, and signoff's `routed` check runs DRC and LVS on it. OpenSTA (`block/sta.tcl`) times the adder at tt and ss with the parasitics that OpenRCX extracts, and `python -m dovik.block.timing` adds up the Liberty delays along the reported path as a cross-check.
 
