@@ -10,7 +10,7 @@ buf_2 = Cell(
     stages=[stage("a_n", pulldown=nfet("A", w=0.42), pullup=pfet("A", w=0.96))],
     pulldown=nfet("a_n", w=0.42, fingers=2),
     pullup=pfet("a_n", w=0.96, fingers=2),
-    tuned=False,
+    tuned=True,
     lattice=[width("nfet", "n", ["A", "a_n"], 0.42, 1.07, 0.055),
              width("pfet", "p", ["A", "a_n"], 0.42, 1.78, 0.135)],
 )

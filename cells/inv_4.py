@@ -7,7 +7,7 @@ inv_4 = Cell(
     outputs={"Y": "!A"},
     pulldown=nfet("A", w=0.42, fingers=4),
     pullup=pfet("A", w=0.96, fingers=4),
-    tuned=False,
+    tuned=True,
     lattice=[width("nfet", "n", ["A"], 0.42, 1.07, 0.055),
              width("pfet", "p", ["A"], 0.42, 1.78, 0.135)],
 )

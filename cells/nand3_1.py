@@ -8,7 +8,7 @@ nand3_1 = Cell(
     outputs={"Y": "!(A & B & C)"},
     pulldown=series(nfet("A", w=0.75), nfet("B", w=0.75), nfet("C", w=0.75)),
     pullup=parallel(pfet("A", w=0.96), pfet("B", w=0.96), pfet("C", w=0.96)),
-    tuned=False,
+    tuned=True,
     lattice=[width("nfet", "n", ["A", "B", "C"], 0.53, 1.07, 0.055),
              width("pfet", "p", ["A", "B", "C"], 0.42, 1.78, 0.135)],
 )

@@ -86,10 +86,14 @@ def test_chosen_points_rebuilt_from_scratch(tmp_path):
     # every run shares one workload but for the fanout of the cells that set their own
     workload, first = next(iter(logged.values()))
     assert all(other.describe() | {"fanout": 0} == workload.describe() | {"fanout": 0} for other, _ in logged.values())
-    fanouts = sorted({other.fanout for other, _ in logged.values()})
     stop = max(entry["stop_s"] for _, entry in logged.values())
-    records, leakage, _ = testbed.run(gates_of(cells, netlists), corners()[workload.corner], tmp_path / "testbed",
-                                      stop, fanouts=tuple(fanouts))
+    records, leakage = {}, {}
+    for fanout in sorted({own.fanout for own, _ in logged.values()}):
+        group = [cell for cell in cells if logged[cell.full_name][0].fanout == fanout]
+        found, leaking, _ = testbed.run(gates_of(group, netlists), corners()[workload.corner],
+                                        tmp_path / f"testbed_{fanout}", stop, fanouts=(fanout,))
+        records |= found
+        leakage |= leaking
     for name, (own, entry) in logged.items():
         inputs = input_figures(records[name], own.fanout, name)
         delay = max(figures["delay_ns"] for figures in inputs.values())

@@ -15,6 +15,7 @@ from dovik.spice.session import corners, header
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margins"
 STORED = CASES / "nand2_1_sf_a.txt"
+BUFFER_CURVE = CASES / "buf_2_tt_a.txt"
 EXTRACTED = ROOT / "build" / "extracted"
 
 VDD = 0.5
@@ -247,6 +248,26 @@ def test_stored_case_moved_just_past_zero(rows, positive):
     found = find_margins(stored.inputs, outputs, key.sense)
     assert (found.nml > 0) is positive
     assert abs(found.nml) < 1e-3
+
+
+# the stored buf_2 curve, a real tt run: the low unity-gain point pairs with VOL and the high one with VOH
+
+def test_stored_buffer_curve_pairs_by_its_sense():
+    stored = read_curve(BUFFER_CURVE)
+    target, = find_targets([stored.cell])
+    key = find_key(target, stored.pin, stored.side)
+    assert (stored.cell, stored.corner, key.sense) == ("dovik__buf_2", "tt", NON_INVERTING)
+    found = find_margins(stored.inputs, stored.outputs, key.sense, str(BUFFER_CURVE))
+    # the figures the curve command printed when it stored the curve
+    assert (found.vil, found.vih, found.vol, found.voh) == pytest.approx((0.28874, 0.30101, 0.00161, 0.49832), abs=1e-5)
+    assert found.nml == pytest.approx(found.vil - found.vol) and found.nmh == pytest.approx(found.voh - found.vih)
+    assert found.vol < found.vil < found.vih < found.voh
+
+
+def test_stored_buffer_curve_read_as_inverting_fails():
+    stored = read_curve(BUFFER_CURVE)
+    with pytest.raises(MarginError, match="no unity-gain point"):
+        find_margins(stored.inputs, stored.outputs, INVERTING, str(BUFFER_CURVE))
 
 
 @pytest.mark.parametrize("text, message", [

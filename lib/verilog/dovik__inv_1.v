@@ -15,7 +15,7 @@ module dovik__inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (68.8706, 55.9311);
+        (A => Y) = (68.9323, 55.9659);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (72.0339, 73.8772);
-        (B => Y) = (76.3241, 81.205);
+        (A => Y) = (72.0934, 73.9354);
+        (B => Y) = (76.3979, 81.2424);
     endspecify
 
 endmodule

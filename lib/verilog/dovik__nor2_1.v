@@ -16,8 +16,8 @@ module dovik__nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A => Y) = (115.312, 56.9522);
-        (B => Y) = (126.929, 58.8486);
+        (A => Y) = (115.422, 56.9858);
+        (B => Y) = (127.004, 58.8925);
     endspecify
 
 endmodule

@@ -55,7 +55,7 @@ The tie cell is one nfet that pulls LO down with its gate on HI and one pfet tha
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
-The five central cells are drawn at the widths that their tuning chose (see Width tuning below), which `tuning/<cell>.toml` holds. Each ended with one finger width per band, so no cell changed its site count.
+Every logic cell is drawn at the widths that its tuning chose (see Width tuning below), which `tuning/<cell>.toml` holds. Each ended with one finger width per band, so no cell changed its site count.
 
 | Cell | Starting nfet and pfet (um) | Chosen nfet and pfet (um) |
 |---|---|---|
@@ -64,6 +64,10 @@ The five central cells are drawn at the widths that their tuning chose (see Widt
 | `dovik__nor2_1` | 0.42, 1.26 | 0.42, 0.54 |
 | `dovik__aoi21_1` | 0.64, 1.26 | 0.42, 0.54 |
 | `dovik__oai21_1` | 0.60, 1.26 | 0.42, 0.54 |
+| `dovik__nand3_1` | 0.75, 0.96 | 0.695, 0.555 |
+| `dovik__nor3_1` | 0.42, 1.26 | 0.42, 0.54 |
+| `dovik__inv_4` | 0.42, 0.96 (four fingers each) | 0.42, 0.555 |
+| `dovik__buf_2` | 0.42, 0.96 (one finger, then two) | 0.42, 0.555 |
 
 ## Characterisation
 
@@ -100,7 +104,7 @@ FO4 is measured on the starting inv_1 in the first batch of every run. `workload
 
 | Setting | Value |
 |---|---|
-| D, h, m | 6, 4, 100 |
+| D, h, m | 6, 4 (8 for buf_2), 100 |
 | Corner of d, E_sw and P_leak | tt, 0.5 V |
 | Delay cap | d at most 1.0 times the starting d |
 | Area cap | no more sites than the start |
@@ -114,6 +118,12 @@ Each tuned cell's description states its lattice as width groups: the devices th
 | nor2_1 | nfet, pfet | 0.055 | 0.12 | 12 × 12 |
 | aoi21_1 | A1/A2 pair and B1, in each network | 0.055 | 0.12 | 12⁴ |
 | oai21_1 | A1/A2 pair and B1, in each network | 0.06 | 0.12 | 11² × 12² |
+| nand3_1 | nfet, pfet | 0.055 from 0.53 | 0.135 | 10 × 11 |
+| nor3_1 | nfet, pfet | 0.055 | 0.12 | 12 × 12 |
+| inv_4 | nfet, pfet (every finger) | 0.055 | 0.135 | 12 × 11 |
+| buf_2 | nfet, pfet (both stages) | 0.055 | 0.135 | 12 × 11 |
+
+nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42 um leave a negative NMH at fs. buf_2's two stages share one width per band for the same reason as the groups below. The testbed loads each cell with copies of itself, so h = 4 gives inv_4 the load of sixteen inv_1 inputs, the fanout of four that suits a drive-4 cell. buf_2's input is a single inv_1-sized stage, so it is judged at h = 8, which gives its two-finger output stage the load that h = 4 gives inv_1.
 
 In aoi21_1 and oai21_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and a fifth site, so only the points with one width per band fit the area cap.
 

@@ -4,30 +4,38 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 61a2d49.
+The figures come from `make lib` on revision 3101905-dirty.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 53 | 30 | 169.5 | 183.7 |
-| ss | 518.8 | 56 | 30 | 180.2 | 195.3 |
+| tt | 127.7 | 53 | 46 | 232.7 | 254.2 |
+| ss | 518.8 | 56 | 46 | 238.0 | 259.4 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 56.5 |
-| dovik__inv_1 | tt | 2 | 11.3 |
-| dovik__nand2_1 | tt | 4 | 22.6 |
-| dovik__nor2_1 | tt | 4 | 22.6 |
-| dovik__oai21_1 | tt | 10 | 56.5 |
+| dovik__aoi21_1 | tt | 10 | 50.6 |
+| dovik__buf_2 | tt | 2 | 10.1 |
+| dovik__inv_1 | tt | 2 | 10.1 |
+| dovik__inv_4 | tt | 2 | 10.1 |
+| dovik__nand2_1 | tt | 4 | 20.2 |
+| dovik__nand3_1 | tt | 6 | 30.3 |
+| dovik__nor2_1 | tt | 4 | 20.2 |
+| dovik__nor3_1 | tt | 6 | 30.3 |
+| dovik__oai21_1 | tt | 10 | 50.6 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 60.1 |
-| dovik__inv_1 | ss | 2 | 12.0 |
-| dovik__nand2_1 | ss | 4 | 24.0 |
-| dovik__nor2_1 | ss | 4 | 24.0 |
-| dovik__oai21_1 | ss | 10 | 60.1 |
+| dovik__aoi21_1 | ss | 10 | 51.7 |
+| dovik__buf_2 | ss | 2 | 10.3 |
+| dovik__inv_1 | ss | 2 | 10.3 |
+| dovik__inv_4 | ss | 2 | 10.3 |
+| dovik__nand2_1 | ss | 4 | 20.7 |
+| dovik__nand3_1 | ss | 6 | 31.0 |
+| dovik__nor2_1 | ss | 4 | 20.7 |
+| dovik__nor3_1 | ss | 6 | 31.0 |
+| dovik__oai21_1 | ss | 10 | 51.7 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -36,50 +44,82 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 
 | Cell | Corner | Input | Output edge | Side states | Slowest | Entries | Delay (ns) | Spread (%) |
 |---|---|---|---|---|---|---|---|---|
-| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 168.0 | 0.0 |
-| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 197.0 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 176.9 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.5 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 168.1 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 197.2 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 177.0 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.7 | 0.0 |
 | dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 109.3 | 1.3 |
-| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.0 | 19.7 |
-| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.4 | 0.0 |
-| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.6 | 0.0 |
-| dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.0 | 0.0 |
-| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.7 | 0.0 |
-| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.1 | 0.0 |
-| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.4 | 0.0 |
+| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.1 | 19.7 |
+| dovik__buf_2 | tt | A | fall | 1 | none | 49 of 49 | 158.7 | 0.0 |
+| dovik__buf_2 | tt | A | rise | 1 | none | 49 of 49 | 146.3 | 0.0 |
+| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.5 | 0.0 |
+| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.7 | 0.0 |
+| dovik__inv_4 | tt | A | fall | 1 | none | 49 of 49 | 70.8 | 0.0 |
+| dovik__inv_4 | tt | A | rise | 1 | none | 49 of 49 | 72.8 | 0.0 |
+| dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.1 | 0.0 |
+| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.8 | 0.0 |
+| dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.2 | 0.0 |
+| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.5 | 0.0 |
+| dovik__nand3_1 | tt | A | fall | 1 | B=1 C=1 | 49 of 49 | 160.2 | 0.0 |
+| dovik__nand3_1 | tt | A | rise | 1 | B=1 C=1 | 49 of 49 | 133.0 | 0.0 |
+| dovik__nand3_1 | tt | B | fall | 1 | A=1 C=1 | 49 of 49 | 176.0 | 0.0 |
+| dovik__nand3_1 | tt | B | rise | 1 | A=1 C=1 | 49 of 49 | 138.9 | 0.0 |
+| dovik__nand3_1 | tt | C | fall | 1 | A=1 B=1 | 49 of 49 | 183.0 | 0.0 |
+| dovik__nand3_1 | tt | C | rise | 1 | A=1 B=1 | 49 of 49 | 141.8 | 0.0 |
 | dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 103.5 | 0.0 |
-| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 195.9 | 0.0 |
+| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 196.0 | 0.0 |
 | dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 105.7 | 0.0 |
-| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 210.8 | 0.0 |
-| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 167.8 | 0.0 |
-| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 199.0 | 0.0 |
-| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 172.7 | 0.0 |
-| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.2 | 0.0 |
-| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 191.1 | 18.6 |
-| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.0 | 1.5 |
-| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 980.9 | 0.0 |
-| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 598.0 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1027.9 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 608.2 | 0.0 |
-| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 577.4 | 1.2 |
-| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 697.9 | 16.7 |
-| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.2 | 0.0 |
-| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 416.9 | 0.0 |
-| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.2 | 0.0 |
-| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.2 | 0.0 |
-| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.6 | 0.0 |
-| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.3 | 0.0 |
-| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 537.8 | 0.0 |
-| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 594.5 | 0.0 |
-| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 553.0 | 0.0 |
-| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 639.8 | 0.0 |
-| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 979.6 | 0.0 |
-| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 603.2 | 0.0 |
-| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 1015.3 | 0.0 |
-| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 643.7 | 0.0 |
-| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.2 | 21.3 |
-| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 447.1 | 1.0 |
+| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 210.9 | 0.0 |
+| dovik__nor3_1 | tt | A | fall | 1 | B=0 C=0 | 49 of 49 | 106.7 | 0.0 |
+| dovik__nor3_1 | tt | A | rise | 1 | B=0 C=0 | 49 of 49 | 276.0 | 0.0 |
+| dovik__nor3_1 | tt | B | fall | 1 | A=0 C=0 | 49 of 49 | 109.0 | 0.0 |
+| dovik__nor3_1 | tt | B | rise | 1 | A=0 C=0 | 49 of 49 | 296.9 | 0.0 |
+| dovik__nor3_1 | tt | C | fall | 1 | A=0 B=0 | 49 of 49 | 109.8 | 0.0 |
+| dovik__nor3_1 | tt | C | rise | 1 | A=0 B=0 | 49 of 49 | 306.4 | 0.0 |
+| dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 168.0 | 0.0 |
+| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 199.2 | 0.0 |
+| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 172.9 | 0.0 |
+| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.3 | 0.0 |
+| dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 191.2 | 18.6 |
+| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.1 | 1.5 |
+| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 981.4 | 0.0 |
+| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 598.6 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1028.2 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 608.7 | 0.0 |
+| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 577.7 | 1.2 |
+| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 698.4 | 16.7 |
+| dovik__buf_2 | ss | A | fall | 1 | none | 49 of 49 | 605.3 | 0.0 |
+| dovik__buf_2 | ss | A | rise | 1 | none | 49 of 49 | 667.6 | 0.0 |
+| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.7 | 0.0 |
+| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 417.3 | 0.0 |
+| dovik__inv_4 | ss | A | fall | 1 | none | 49 of 49 | 335.9 | 0.0 |
+| dovik__inv_4 | ss | A | rise | 1 | none | 49 of 49 | 276.3 | 0.0 |
+| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.6 | 0.0 |
+| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.6 | 0.0 |
+| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.8 | 0.0 |
+| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.8 | 0.0 |
+| dovik__nand3_1 | ss | A | fall | 1 | B=1 C=1 | 49 of 49 | 726.5 | 0.0 |
+| dovik__nand3_1 | ss | A | rise | 1 | B=1 C=1 | 49 of 49 | 447.7 | 0.0 |
+| dovik__nand3_1 | ss | B | fall | 1 | A=1 C=1 | 49 of 49 | 799.6 | 0.0 |
+| dovik__nand3_1 | ss | B | rise | 1 | A=1 C=1 | 49 of 49 | 462.7 | 0.0 |
+| dovik__nand3_1 | ss | C | fall | 1 | A=1 B=1 | 49 of 49 | 831.3 | 0.0 |
+| dovik__nand3_1 | ss | C | rise | 1 | A=1 B=1 | 49 of 49 | 469.1 | 0.0 |
+| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 538.1 | 0.0 |
+| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 595.1 | 0.0 |
+| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 553.3 | 0.0 |
+| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 640.3 | 0.0 |
+| dovik__nor3_1 | ss | A | fall | 1 | B=0 C=0 | 49 of 49 | 558.8 | 0.0 |
+| dovik__nor3_1 | ss | A | rise | 1 | B=0 C=0 | 49 of 49 | 799.8 | 0.0 |
+| dovik__nor3_1 | ss | B | fall | 1 | A=0 C=0 | 49 of 49 | 574.6 | 0.0 |
+| dovik__nor3_1 | ss | B | rise | 1 | A=0 C=0 | 49 of 49 | 861.5 | 0.0 |
+| dovik__nor3_1 | ss | C | fall | 1 | A=0 B=0 | 49 of 49 | 582.9 | 0.0 |
+| dovik__nor3_1 | ss | C | rise | 1 | A=0 B=0 | 49 of 49 | 889.4 | 0.0 |
+| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 980.0 | 0.0 |
+| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 603.8 | 0.0 |
+| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 1015.8 | 0.0 |
+| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 644.2 | 0.0 |
+| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.6 | 21.3 |
+| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 447.5 | 1.0 |
 
 ## Leakage
 
@@ -93,16 +133,36 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | tt | A1&!A2&B1 | 2.284 |
 | dovik__aoi21_1 | tt | A1&A2&!B1 | 5.682 |
 | dovik__aoi21_1 | tt | A1&A2&B1 | 1.03 |
+| dovik__buf_2 | tt | !A | 6.075 |
+| dovik__buf_2 | tt | A | 3.208 |
 | dovik__inv_1 | tt | !A | 0.1139 |
 | dovik__inv_1 | tt | A | 2.981 |
+| dovik__inv_4 | tt | !A | 0.455 |
+| dovik__inv_4 | tt | A | 11.92 |
 | dovik__nand2_1 | tt | !A&!B | 0.0533 |
 | dovik__nand2_1 | tt | !A&B | 0.1567 |
 | dovik__nand2_1 | tt | A&!B | 0.1383 |
 | dovik__nand2_1 | tt | A&B | 5.961 |
+| dovik__nand3_1 | tt | !A&!B&!C | 0.03703 |
+| dovik__nand3_1 | tt | !A&!B&C | 0.06186 |
+| dovik__nand3_1 | tt | !A&B&!C | 0.06197 |
+| dovik__nand3_1 | tt | !A&B&C | 0.1849 |
+| dovik__nand3_1 | tt | A&!B&!C | 0.06009 |
+| dovik__nand3_1 | tt | A&!B&C | 0.1624 |
+| dovik__nand3_1 | tt | A&B&!C | 0.1577 |
+| dovik__nand3_1 | tt | A&B&C | 8.942 |
 | dovik__nor2_1 | tt | !A&!B | 0.2275 |
 | dovik__nor2_1 | tt | !A&B | 2.284 |
 | dovik__nor2_1 | tt | A&!B | 2.842 |
 | dovik__nor2_1 | tt | A&B | 0.8723 |
+| dovik__nor3_1 | tt | !A&!B&!C | 0.3414 |
+| dovik__nor3_1 | tt | !A&!B&C | 2.189 |
+| dovik__nor3_1 | tt | !A&B&!C | 2.283 |
+| dovik__nor3_1 | tt | !A&B&C | 0.8255 |
+| dovik__nor3_1 | tt | A&!B&!C | 2.841 |
+| dovik__nor3_1 | tt | A&!B&C | 0.8723 |
+| dovik__nor3_1 | tt | A&B&!C | 0.8722 |
+| dovik__nor3_1 | tt | A&B&C | 0.5115 |
 | dovik__oai21_1 | tt | !A1&!A2&!B1 | 0.04967 |
 | dovik__oai21_1 | tt | !A1&!A2&B1 | 0.2275 |
 | dovik__oai21_1 | tt | !A1&A2&!B1 | 0.102 |
@@ -120,21 +180,41 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3329 |
 | dovik__aoi21_1 | ss | A1&A2&!B1 | 0.7999 |
 | dovik__aoi21_1 | ss | A1&A2&B1 | 0.1615 |
+| dovik__buf_2 | ss | !A | 0.9477 |
+| dovik__buf_2 | ss | A | 0.4898 |
 | dovik__inv_1 | ss | !A | 0.01069 |
 | dovik__inv_1 | ss | A | 0.4687 |
-| dovik__nand2_1 | ss | !A&!B | 0.007641 |
+| dovik__inv_4 | ss | !A | 0.0422 |
+| dovik__inv_4 | ss | A | 1.874 |
+| dovik__nand2_1 | ss | !A&!B | 0.007642 |
 | dovik__nand2_1 | ss | !A&B | 0.02162 |
-| dovik__nand2_1 | ss | A&!B | 0.01925 |
+| dovik__nand2_1 | ss | A&!B | 0.01926 |
 | dovik__nand2_1 | ss | A&B | 0.937 |
+| dovik__nand3_1 | ss | !A&!B&!C | 0.006478 |
+| dovik__nand3_1 | ss | !A&!B&C | 0.01044 |
+| dovik__nand3_1 | ss | !A&B&!C | 0.01053 |
+| dovik__nand3_1 | ss | !A&B&C | 0.0297 |
+| dovik__nand3_1 | ss | A&!B&!C | 0.01033 |
+| dovik__nand3_1 | ss | A&!B&C | 0.02638 |
+| dovik__nand3_1 | ss | A&B&!C | 0.02588 |
+| dovik__nand3_1 | ss | A&B&C | 1.406 |
 | dovik__nor2_1 | ss | !A&!B | 0.0211 |
 | dovik__nor2_1 | ss | !A&B | 0.3328 |
 | dovik__nor2_1 | ss | A&!B | 0.4002 |
 | dovik__nor2_1 | ss | A&B | 0.134 |
+| dovik__nor3_1 | ss | !A&!B&!C | 0.03179 |
+| dovik__nor3_1 | ss | !A&!B&C | 0.3218 |
+| dovik__nor3_1 | ss | !A&B&!C | 0.3328 |
+| dovik__nor3_1 | ss | !A&B&C | 0.1272 |
+| dovik__nor3_1 | ss | A&!B&!C | 0.4001 |
+| dovik__nor3_1 | ss | A&!B&C | 0.134 |
+| dovik__nor3_1 | ss | A&B&!C | 0.1339 |
+| dovik__nor3_1 | ss | A&B&C | 0.07986 |
 | dovik__oai21_1 | ss | !A1&!A2&!B1 | 0.004806 |
 | dovik__oai21_1 | ss | !A1&!A2&B1 | 0.0211 |
-| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.009826 |
+| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.009829 |
 | dovik__oai21_1 | ss | !A1&A2&B1 | 0.7327 |
-| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.009826 |
+| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.009827 |
 | dovik__oai21_1 | ss | A1&!A2&B1 | 0.8001 |
 | dovik__oai21_1 | ss | A1&A2&!B1 | 0.01006 |
 | dovik__oai21_1 | ss | A1&A2&B1 | 0.5339 |

@@ -2,13 +2,13 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone on 2 cores (`taskset -c 0,1`) on revision 61a2d49.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 3101905-dirty.
 
 ## How the figures are taken
 
 Each cell is driven through one input by two shaping stages of the same cell and drives H copies of itself, which drive a second load stage, as in the study's Fig. 1. The cell under test has a supply of its own. The side inputs are held at the non-controlling state that gives the largest delay. FO4 is the average of inv_1's rise and fall delay at H = 4, and tau is FO4/5, each library in its own. The worst input is the one with the largest average delay at H = 4. g and p are the slope and intercept of its average delay against H over H = 1, 2, 4 and 6, in tau. Energy per switch is the mean of the rising and falling transition's energy from the cell's own supply at H = 4, less leakage. Leakage is that of the leakiest input state, on an unloaded instance at its DC operating point. Both are given relative to the library's own inv_1.
 
-The noise margin is the least over every input and side state of NML = VIL − VOL and NMH = VOH − VIH, with VIL and VIH at the unity-gain points of the DC transfer curve.
+The noise margin is the least over every input and side state of NML = VIL − VOL and NMH = VOH − VIH, with VIL and VIH at the unity-gain points of the DC transfer curve, where the slope is −1, or +1 for a non-inverting cell such as buf_2.
 
 This FO4 comes from the study testbed. The characterisation measures its own FO4 on a simpler chain to scale the Liberty table indices, and the two differ by a few per cent.
 
@@ -35,6 +35,16 @@ g and p are in each library's own tau, and the delay is the average of rise and 
 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | A2 (A1=1 B1=0) | 2.12 | 3.94 | 4731.6 | 1.13 | 1.97 |
 | dovik__oai21_1 | 4 | 7.507 | A1 (A2=0 B1=1) | 1.86 | 2.12 | 236.5 | 1.06 | 1.91 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | A2 (A1=0 B1=1) | 2.45 | 3.54 | 5087.3 | 1.25 | 1.58 |
+| dovik__nand3_1 | 4 | 7.507 | B (A=1 C=1) | 1.61 | 2.47 | 220.7 | 1.39 | 3.00 |
+| sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | B (A=1 C=1) | 1.36 | 2.66 | 3077.0 | 1.29 | 1.00 |
+| dovik__nor3_1 | 4 | 7.507 | B (A=0 C=0) | 2.14 | 3.22 | 292.0 | 1.17 | 0.95 |
+| sky130_fd_sc_hd__nor3_1 | 4 | 5.005 | B (A=0 C=0) | 3.34 | 6.17 | 7431.0 | 1.33 | 2.97 |
+| dovik__inv_4 | 5 | 9.384 | A | 0.86 | 0.60 | 99.9 | 3.24 | 4.00 |
+| sky130_fd_sc_hd__inv_4 | 5 | 6.256 | A | 0.99 | 0.75 | 1796.3 | 3.78 | 3.93 |
+| dovik__buf_2 | 4 | 7.507 | A | 0.59 | 3.49 | 145.5 | 1.79 | 2.04 |
+| sky130_fd_sc_hd__buf_2 | 4 | 5.005 | A | 0.45 | 3.32 | 1947.7 | 1.53 | 2.06 |
+
+Every one of our cells is drawn at its tuned widths.
 
 In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at 0.5 V has an FO4 of 1904 ns against our 124 ns, 15.4 times slower, while its inv_1 leaks 238 times less, because our nfets are nfet_01v8_lvt and the kit's are nfet_01v8 with pfet_01v8_hvt.
 
@@ -54,12 +64,44 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | sky130_fd_sc_hd__a21oi_1 | 163.9 | 148.7 | 175.1 | 70.6 | 145.0 | sf | B1 NML (A1=0 A2=1) |
 | dovik__oai21_1 | 149.0 | 137.0 | 162.7 | 124.4 | 12.3 | fs | A1 NMH (A2=0 B1=1) |
 | sky130_fd_sc_hd__o21ai_1 | 171.7 | 149.5 | 184.9 | 74.5 | 130.1 | sf | B1 NML (A1=1 A2=0) |
+| dovik__nand3_1 | 159.5 | 155.2 | 166.6 | 128.9 | 36.7 | fs | A NMH (B=1 C=1) |
+| sky130_fd_sc_hd__nand3_1 | 164.1 | 149.0 | 175.3 | 73.2 | 144.4 | sf | A NML (B=1 C=1) |
+| dovik__nor3_1 | 149.9 | 137.8 | 164.1 | 122.1 | 28.3 | fs | A NMH (B=0 C=0) |
+| sky130_fd_sc_hd__nor3_1 | 163.6 | 148.3 | 174.8 | 67.9 | 145.0 | sf | C NML (A=0 B=0) |
+| dovik__inv_4 | 148.9 | 135.5 | 161.8 | 127.9 | 28.2 | fs | A NMH |
+| sky130_fd_sc_hd__inv_4 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
+| dovik__buf_2 | 197.3 | 182.6 | 210.8 | 174.8 | 85.4 | fs | A NMH |
+| sky130_fd_sc_hd__buf_2 | 233.6 | 244.6 | 238.9 | 124.0 | 135.1 | sf | A NML |
 
-Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs).
+Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__inv_4 (28.2 mV at fs).
 
 Our cells bind in fs, on NMH.
 
 The kit's cells bind in sf, on NML.
+
+## Against the reference study
+
+The reference study's Table I (section II-B5) gives the same figures for its gates at 0.3 V in 180 nm, and they are printed beside ours at 0.5 V as a comparison, not a limit. The row after oai21 has lost its name in our text copy, and we take it to be aoi21 from its place in the table, among the gates and ahead of the full adders. The study takes the energy on the input that switches the most energy, where we take it on the slowest input. Each margin is at its own supply, 0.5 V for ours and 0.3 V for the study's. The table has no row for inv_4 or buf_2.
+
+| Cell | Study's gate | g | Study's g | p | Study's p | Energy | Study's energy | Leakage | Study's leakage | Margin at tt (mV) | Study's margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dovik__inv_1 | inv | 1.02 | 0.961 | 0.92 | 1.134 | 1.00 | 1.000 | 1.00 | 1.000 | 148.9 | 90 |
+| dovik__nand2_1 | nand2 | 1.29 | 1.337 | 1.55 | 1.526 | 1.16 | 1.785 | 2.00 | 0.999 | 156.1 | 91 |
+| dovik__nor2_1 | nor2 | 1.53 | 1.734 | 1.88 | 2.327 | 1.04 | 1.860 | 0.95 | 1.999 | 149.8 | 87 |
+| dovik__aoi21_1 | aoi21 | 1.71 | 1.906 | 2.39 | 3.311 | 0.97 | 2.182 | 1.91 | 1.998 | 149.0 | 87 |
+| dovik__oai21_1 | oai21 | 1.86 | 1.913 | 2.12 | 3.409 | 1.06 | 2.101 | 1.91 | 1.856 | 149.0 | 90 |
+| dovik__nand3_1 | nand3 | 1.61 | 1.322 | 2.47 | 2.825 | 1.39 | 2.122 | 3.00 | 1.217 | 159.5 | 91 |
+| dovik__nor3_1 | nor3 | 2.14 | 2.137 | 3.22 | 4.191 | 1.17 | 2.024 | 0.95 | 2.997 | 149.9 | 84 |
+
+Leakage is one place where SKY130 at 0.5 V departs from the study. Our nand2_1 leaks 2.00 times as much as inv_1 and our nor2_1 0.95 times, the reverse of the study's 1.0 and 2.0, because the off current of pfet_01v8 carries our leakage. Our inv_1 leaks 2.98 pW with A high, where its pfet is off, and 0.114 pW with A low, where its nfet is off. Our nand2_1 has two pfets side by side to leak through, where nor2_1 has its two in series, and nand2_1 leaks most in state A&B and nor2_1 in state A&!B.
+
+The study found the logical effort of nand3 about equal to that of nand2 at 0.3 V (section II-B2). Our nand3_1 has 1.25 times the g of our nand2_1, and the kit's 1.18 times.
+
+| Library | nand2 g | nand3 g | nand3 / nand2 |
+|---|---|---|---|
+| dovik | 1.29 | 1.61 | 1.25 |
+| sky130_fd_sc_hd | 1.15 | 1.36 | 1.18 |
+| reference study, 0.3 V | 1.337 | 1.322 | 0.99 |
 
 ## NOR2 leakage by input state
 

@@ -7,7 +7,7 @@ Each tuned cell's finger widths are chosen on its extracted layout, against the 
 | Setting | Value |
 |---|---|
 | D (stages) | 6 |
-| h (fanout) | 4 |
+| h (fanout) | 4 (buf_2 at 8) |
 | m (system leakage multiple) | 100 |
 | Corner | tt, 0.5 V |
 
@@ -24,6 +24,10 @@ The figures below come from the committed logs, and this page was written by `py
 | nor2_1 | 10.7259 | 8.7772 | -18.17% | 96 | 0 | 13 |
 | aoi21_1 | 12.7722 | 9.4838 | -25.75% | 96 | 679 | 321 |
 | oai21_1 | 13.1380 | 10.2282 | -22.15% | 80 | 1031 | 332 |
+| nand3_1 | 11.7432 | 10.2524 | -12.70% | 80 | 0 | 39 |
+| nor3_1 | 11.2375 | 9.2568 | -17.63% | 88 | 0 | 13 |
+| inv_4 | 32.3698 | 27.9322 | -13.71% | 96 | 0 | 14 |
+| buf_2 | 27.6684 | 25.2278 | -8.82% | 96 | 0 | 14 |
 
 ## Misses
 
@@ -55,6 +59,22 @@ The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored ag
 | oai21_1 | 10 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 9.2708 | 6.4403 | -30.53% |
 | oai21_1 | 100 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 13.1380 | 10.2282 | -22.15% |
 | oai21_1 | 1000 | 233 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 51.8108 | 47.7010 | -7.93% |
+| nand3_1 | 1 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 9.1614 | 7.6857 | -16.11% |
+| nand3_1 | 10 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 9.3961 | 7.9190 | -15.72% |
+| nand3_1 | 100 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 11.7432 | 10.2524 | -12.70% |
+| nand3_1 | 1000 | 47 | nfet 0.75, pfet 0.555 | 216.85 | 35.2134 | 33.5826 | -4.63% |
+| nor3_1 | 1 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 8.3970 | 6.4655 | -23.00% |
+| nor3_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 8.6553 | 6.7192 | -22.37% |
+| nor3_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 11.2375 | 9.2568 | -17.63% |
+| nor3_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 281.49 | 37.0597 | 34.4139 | -7.14% |
+| inv_4 | 1 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 22.6522 | 18.4017 | -18.76% |
+| inv_4 | 10 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 23.5356 | 19.2681 | -18.13% |
+| inv_4 | 100 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 32.3698 | 27.9322 | -13.71% |
+| inv_4 | 1000 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 120.7114 | 114.5729 | -5.09% |
+| buf_2 | 1 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 18.1131 | 15.6862 | -13.40% |
+| buf_2 | 10 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 18.9818 | 16.5536 | -12.79% |
+| buf_2 | 100 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 27.6684 | 25.2278 | -8.82% |
+| buf_2 | 1000 | 51 | nfet 0.53, pfet 0.69 | 187.74 | 114.5344 | 110.1260 | -3.85% |
 
 ## The cost of a 60 mV margin
 
@@ -242,3 +262,113 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 | Pareto | 327 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0432 | 1.8988 | 7.507 | 23.1 | 10.4460 |
 | Pareto, chosen | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 0.9982 | 1.8891 | 7.507 | 12.3 | 10.2282 |
 | Pareto | 593 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9378 | 1.0169 | 7.507 | 14.5 | 10.1497 |
+
+## nand3_1
+
+The run was `python -m dovik.tuning nand3_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 110 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 18 generations, with every member of the population on one point. It took 1171 s. FO4 was 126.26 ns and P_sys 1002.4 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+
+Of 80 candidates, 27 were feasible, 53 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 53 times. Judging and scoring took 25.3 CPU s per scored candidate on average and 28.1 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.75, pfet 0.96 | 223.18 | 1.5182 | 1.6706 | 7.507 | 47.5 | 11.7432 |
+| Chosen | 39 | nfet 0.695, pfet 0.555 | 220.65 | 1.2735 | 1.2085 | 7.507 | 36.7 | 10.2524 |
+
+E_op changes by -12.70% from the start, with d -1.13%, E_sw -16.12% and P_leak -27.66%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 16 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 54 | nfet 1.025, pfet 0.69 | 203.22 | 1.5802 | 1.5625 | 7.507 | 59.9 | 11.9919 |
+| Pareto | 13 | nfet 0.97, pfet 0.69 | 204.60 | 1.5409 | 1.5526 | 7.507 | 56.8 | 11.7644 |
+| Pareto | 33 | nfet 0.915, pfet 0.69 | 205.58 | 1.5033 | 1.5459 | 7.507 | 53.8 | 11.5452 |
+| Pareto | 68 | nfet 0.86, pfet 0.69 | 207.77 | 1.4658 | 1.5393 | 7.507 | 50.5 | 11.3334 |
+| Pareto | 43 | nfet 0.97, pfet 0.555 | 210.30 | 1.4610 | 1.2417 | 7.507 | 55.8 | 11.3152 |
+| Pareto | 48 | nfet 0.805, pfet 0.69 | 210.65 | 1.4283 | 1.5326 | 7.507 | 46.9 | 11.1258 |
+| Pareto | 52 | nfet 0.915, pfet 0.555 | 210.66 | 1.4236 | 1.2350 | 7.507 | 52.8 | 11.0926 |
+| Pareto | 31 | nfet 0.86, pfet 0.555 | 212.04 | 1.3861 | 1.2284 | 7.507 | 49.4 | 10.8763 |
+| Pareto | 61 | nfet 0.805, pfet 0.555 | 214.07 | 1.3487 | 1.2218 | 7.507 | 45.7 | 10.6641 |
+| Pareto | 47 | nfet 0.75, pfet 0.555 | 216.85 | 1.3111 | 1.2151 | 7.507 | 41.5 | 10.4550 |
+| Pareto, chosen | 39 | nfet 0.695, pfet 0.555 | 220.65 | 1.2735 | 1.2085 | 7.507 | 36.7 | 10.2524 |
+| Pareto | 30 | nfet 0.64, pfet 0.555 | 225.75 | 1.2359 | 1.2018 | 7.507 | 31.1 | 10.0576 |
+| Pareto | 21 | nfet 0.585, pfet 0.555 | 231.81 | 1.1936 | 1.1952 | 7.507 | 24.5 | 9.8404 |
+| Pareto | 14 | nfet 0.53, pfet 0.555 | 240.97 | 1.1558 | 1.1886 | 7.507 | 16.3 | 9.6689 |
+| Pareto | 57 | nfet 0.585, pfet 0.42 | 254.39 | 1.1260 | 0.6162 | 7.507 | 26.7 | 9.5619 |
+| Pareto | 62 | nfet 0.53, pfet 0.42 | 261.43 | 1.0884 | 0.6096 | 7.507 | 18.7 | 9.3785 |
+
+## nor3_1
+
+The run was `python -m dovik.tuning nor3_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 9 generations, with every member of the population on one point. It took 981 s. FO4 was 126.25 ns and P_sys 935.3 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+
+Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 24.9 CPU s per scored candidate on average and 26.5 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 1.26 | 300.83 | 1.3899 | 1.5589 | 7.507 | 34.2 | 11.2375 |
+| Chosen | 13 | nfet 0.42, pfet 0.54 | 291.98 | 1.0688 | 1.3421 | 7.507 | 28.3 | 9.2568 |
+
+E_op changes by -17.63% from the start, with d -2.94%, E_sw -23.10% and P_leak -13.91%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 36 | nfet 0.42, pfet 0.66 | 281.49 | 1.1300 | 1.5897 | 7.507 | 28.6 | 9.5686 |
+| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 291.98 | 1.0688 | 1.3421 | 7.507 | 28.3 | 9.2568 |
+| Pareto | 35 | nfet 0.42, pfet 0.42 | 344.90 | 1.0080 | 0.7757 | 7.507 | 29.9 | 9.1798 |
+
+## inv_4
+
+The run was `python -m dovik.tuning inv_4 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 487 s. FO4 was 126.26 ns and P_sys 5171.4 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+
+Of 96 candidates, 53 were feasible, 43 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 43 times. Judging and scoring took 13.5 CPU s per scored candidate on average and 14.9 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 0.96 | 105.92 | 3.7426 | 8.6190 | 9.384 | 31.9 | 32.3698 |
+| Chosen | 14 | nfet 0.42, pfet 0.555 | 99.83 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9322 |
+
+E_op changes by -13.71% from the start, with d -5.75%, E_sw -18.79% and P_leak -28.19%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 95.79 | 3.7083 | 7.9329 | 9.384 | 47.6 | 31.8386 |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 95.94 | 3.5697 | 7.9046 | 9.384 | 42.4 | 31.0114 |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 96.85 | 3.4314 | 7.8762 | 9.384 | 36.3 | 30.2096 |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 98.38 | 3.3161 | 6.2462 | 9.384 | 41.9 | 29.5476 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 98.59 | 3.1780 | 6.2178 | 9.384 | 35.8 | 28.7256 |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 99.83 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9322 |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 114.23 | 2.7971 | 3.1006 | 9.384 | 29.9 | 26.8925 |
+
+## buf_2
+
+The run was `python -m dovik.tuning buf_2 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 774 s. FO4 was 126.25 ns and P_sys 3878.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+
+Of 96 candidates, 76 were feasible, 20 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 20 times. Judging and scoring took 13.9 CPU s per scored candidate on average and 15.4 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 0.96 | 204.32 | 2.9867 | 6.4645 | 7.507 | 93.0 | 27.6684 |
+| Chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.4 | 25.2278 |
+
+E_op changes by -8.82% from the start, with d -0.29%, E_sw -13.39% and P_leak -28.19%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 12 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 69 | nfet 0.695, pfet 0.825 | 184.46 | 3.2827 | 6.4380 | 7.507 | 116.1 | 28.9773 |
+| Pareto | 60 | nfet 0.64, pfet 0.825 | 185.09 | 3.2008 | 6.4168 | 7.507 | 112.5 | 28.5004 |
+| Pareto | 68 | nfet 0.695, pfet 0.69 | 185.39 | 3.1547 | 5.9923 | 7.507 | 113.9 | 28.2247 |
+| Pareto | 55 | nfet 0.64, pfet 0.69 | 185.57 | 3.0729 | 5.9712 | 7.507 | 110.2 | 27.7379 |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 185.72 | 2.9796 | 5.9500 | 7.507 | 106.0 | 27.1815 |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 187.74 | 2.8973 | 5.9287 | 7.507 | 101.0 | 26.7343 |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 191.37 | 2.8151 | 5.9074 | 7.507 | 95.2 | 26.3265 |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 196.25 | 2.7509 | 4.6849 | 7.507 | 98.7 | 26.0382 |
+| Pareto | 6 | nfet 0.42, pfet 0.69 | 197.54 | 2.7325 | 5.8858 | 7.507 | 87.9 | 25.9752 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 198.82 | 2.6690 | 4.6635 | 7.507 | 92.7 | 25.6065 |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.4 | 25.2278 |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 238.93 | 2.4487 | 2.3257 | 7.507 | 84.1 | 25.1872 |
