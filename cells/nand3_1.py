@@ -1,6 +1,7 @@
 from dovik.cell import Cell, nfet, parallel, pfet, series, width
 
-# Three series nfets at 0.42 um leave a negative NMH at fs, so the nfet lattice starts at 0.53 um.
+# Three series nfets at 0.42 um leave a negative NMH at fs with pfets up to about 0.84 um, so the nfet lattice
+# starts at 0.53 um.
 # The pfets step as in nand2_1.
 nand3_1 = Cell(
     name="nand3_1",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -144,4 +144,28 @@ The last column names what covers each finding in this project, either a signoff
      - The test of the schematic-scored fault compared the digest of the netlist that the tuner scored with the digest of a fresh Magic extraction of the same GDS. Magic writes the same capacitors in another order from one run to the next, so on a clean clone the two digests differed with nothing wrong, and the test failed. Found by CI on a fresh clone, after the tuner was built.
      - The scored netlist is compared with a fresh extraction element by element (ports, transistors and capacitors, each sorted), and its total capacitance with the extraction's. The digest in the tuning log names the file that was scored and is not compared across runs.
      - ``test_scored_netlist_is_the_magic_extraction``, and the fault ``schematic_scored``, which it catches.
-
+   * - DR-27
+     - blocks a requirement
+     - The chosen-point rebuild ran every tuned cell in one session at fanouts 4 and 8. The h = 8 cases of nor3_1 and oai21_1 did not settle in 2 us, so the session doubled its stop to 4 us, and aoi21_1's E_sw then read 0.97398 fJ against its logged 0.968624 (+0.55%, over the 0.5% tolerance) with no change to the cell. The run also took 285 CPU s and 1.9 GB.
+     - One session for each fanout, holding only the cells tuned at it, at the longest stop of their logs. A session that has to run past that stop fails the test.
+     - ``test_chosen_points_rebuilt_from_scratch``
+   * - DR-28
+     - wrong result
+     - The testbed takes leakage out of E_sw as the supply current at the stop times the time after the output's 50% point, and the supply current of a slow cell is still falling at 2 us (start nor3_1, input C rising: 48.5 pA at 2 us, 19.1 pA at 4 us, 5.08 pA at DC). nor3_1's E_sw read at a 4 us stop is 0.45% higher, and one slow candidate in a tuning batch moves the other seven's E_sw by up to about 0.8%. The gap between the best and next-best points of every committed log is 2.1 to 2.7% of E_op, so no choice has flipped.
+     - None yet. The fix is to subtract the end state's DC leakage, which the session already computes, and to integrate over a fixed window, then tune every cell again. Every committed log and our cells' datasheet figures were taken at a 2 us stop, and the rebuild holds each cell to its own log's stop (DR-27).
+     - ``test_switching_energy_does_not_follow_the_stop``, a strict xfail listed as ``miss:energy-window-nor3_1``.
+   * - DR-29
+     - costly
+     - Internal net names were checked with case, and SPICE and netgen fold it. A buf_2 with its inner net named ``a`` on input ``A`` passed the description checks and the generator, and only signoff's LVS failed it.
+     - An internal net whose name equals a port, another net, ``0`` or ``gnd`` in any case stops the build.
+     - ``test_stage_checks`` (input, supply, output and ground names in lower case).
+   * - DR-30
+     - wrong result
+     - The reasons of the two listed leakage misses named only oai21_1. After tuning, nand3_1 A&!B&!C reads 1.17% high at gmin 1e-15 at tt, and 24 states of eight cells read 1.2 to 11.4% high at ss, past the stated 1.11% and 5.7%.
+     - The misses were measured again and restated in ``tests/test_leakage_check.py`` and ``signoff/pending``.
+     - ``test_every_leakage_state_matches_its_own_dc_run`` at gmin 1e-15, the two strict xfails.
+   * - DR-31
+     - wrong result
+     - The plan said that 0.42 um nfets give nand3_1 a negative NMH at fs. That holds only with pfets up to about 0.84 um (NMH -5.1 mV with 0.42 um pfets, +3.1 mV with 0.96 um). The plan also gave the kit's buf_2 as 5 sites, where its LEF gives 1.84 um, 4 sites.
+     - The README and nand3_1's description say so. The lattice keeps its 0.53 um floor, which costs nothing at the 1.0 delay cap, because the 0.53 and 0.585 um points already miss that cap.
+     - signoff ``spec`` rows ``margin_nand3_1`` at five corners, and the tuner's margin floor.

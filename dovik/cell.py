@@ -483,8 +483,10 @@ def validate(cell):
         if net != next(iter(cell.outputs)):
             if not isinstance(net, str) or not STAGE_NET.fullmatch(net):
                 raise problem(f"{net!r} is not an internal net name (lower case, and not n1, p1 and so on)")
-            if net in gates:
-                raise problem(f"internal net {net} is named twice")
+            # SPICE and netgen fold case, so a net that differs from a port only in case is the port
+            taken = {name.lower() for name in [*gates, *SUPPLY_PORTS, *cell.outputs, "0", "gnd"]}
+            if net.lower() in taken:
+                raise problem(f"internal net {net} is already the name of a port or net, in some case")
         label = "" if net in cell.outputs else f"stage {net}: "
         for kind, where, network in (("n", "pull-down", pulldown), ("p", "pull-up", pullup)):
             try:

@@ -161,8 +161,13 @@ def test_series_nodes_of_two_stages_stay_apart():
     (buffer(net="A_N", output_gate="A_N"), "'A_N' is not an internal net name"),
     (buffer(net="n1", output_gate="n1"), "'n1' is not an internal net name"),
     (buffer(output_gate="A", function="!A"), "internal net a_n drives no gate"),
+    (buffer(net="a", output_gate="a"), "internal net a is already the name of a port or net"),
+    (buffer(net="vgnd", output_gate="vgnd"), "internal net vgnd is already the name"),
+    (buffer(net="x", output_gate="x"), "internal net x is already the name"),
+    (buffer(net="gnd", output_gate="gnd"), "internal net gnd is already the name"),
     (buffer(stages=["a_n"]), "is not a list of stages"),
-], ids=["function", "fine", "wrong kind", "stranger", "own output", "upper case", "series node name", "unused", "garbled"])
+], ids=["function", "fine", "wrong kind", "stranger", "own output", "upper case", "series node name", "unused",
+        "input in lower case", "supply in lower case", "output in lower case", "spice ground", "garbled"])
 def test_stage_checks(cell, message):
     if message is None:
         validate(cell)

@@ -86,12 +86,15 @@ def test_chosen_points_rebuilt_from_scratch(tmp_path):
     # every run shares one workload but for the fanout of the cells that set their own
     workload, first = next(iter(logged.values()))
     assert all(other.describe() | {"fanout": 0} == workload.describe() | {"fanout": 0} for other, _ in logged.values())
-    stop = max(entry["stop_s"] for _, entry in logged.values())
+    # One session for each fanout, at the longest stop that its logs give. A session that had to run
+    # longer than that would read E_sw over another window, so it fails here.
     records, leakage = {}, {}
     for fanout in sorted({own.fanout for own, _ in logged.values()}):
         group = [cell for cell in cells if logged[cell.full_name][0].fanout == fanout]
-        found, leaking, _ = testbed.run(gates_of(group, netlists), corners()[workload.corner],
-                                        tmp_path / f"testbed_{fanout}", stop, fanouts=(fanout,))
+        stop = max(logged[cell.full_name][1]["stop_s"] for cell in group)
+        found, leaking, stats = testbed.run(gates_of(group, netlists), corners()[workload.corner],
+                                            tmp_path / f"testbed_{fanout}", stop, fanouts=(fanout,))
+        assert stats["stop_s"] == stop, f"fanout {fanout}: the session ran to {stats['stop_s']} s, past the logs' {stop} s"
         records |= found
         leakage |= leaking
     for name, (own, entry) in logged.items():

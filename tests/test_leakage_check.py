@@ -43,14 +43,14 @@ def checked(tmp_path_factory):
     return run
 
 
-SS_MISS = ("miss: at ss the DC run at gmin 1e-15 lies up to 5.7% above the Liberty leakage, which is taken at "
-           "gmin 1e-18 (oai21_1 !A1&!A2&!B1), because gmin adds 0.5 to 1.1 fA to supply currents of 9 to 91 fA "
-           "in the states that fail")
+SS_MISS = ("miss: at ss the DC run at gmin 1e-15 lies 1.2 to 11.4% above the Liberty leakage, which is taken at "
+           "gmin 1e-18, in 24 states of eight cells (oai21_1 !A1&!A2&!B1 the most, at 4.8 fW), because gmin adds "
+           "0.5 to 1.1 fA to supply currents of 10 to 65 fA; at 1e-18 every state agrees within 0.11%")
 
 
-TT_MISS = ("miss: at tt the DC run at gmin 1e-15 lies 1.06 to 1.11% above the Liberty leakage in the four states of "
-           "the tuned oai21_1 with B1 = 0, which draw 50 to 105 fA, because gmin adds about 0.5 fA; at 1e-18 they "
-           "agree within 0.002%")
+TT_MISS = ("miss: at tt the DC run at gmin 1e-15 lies 1.06 to 1.17% above the Liberty leakage in five states, the "
+           "four of oai21_1 with B1 = 0 and nand3_1 A&!B&!C, which leak 50 to 105 fW, because gmin adds 1.1 to "
+           "1.4 fA to their supply current; at 1e-18 they agree within 0.005%")
 
 
 @pytest.mark.parametrize("name, gmin", [

@@ -123,7 +123,7 @@ Each tuned cell's description states its lattice as width groups: the devices th
 | inv_4 | nfet, pfet (every finger) | 0.055 | 0.135 | 12 × 11 |
 | buf_2 | nfet, pfet (both stages) | 0.055 | 0.135 | 12 × 11 |
 
-nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42 um leave a negative NMH at fs. buf_2's two stages share one width per band for the same reason as the groups below. The testbed loads each cell with copies of itself, so h = 4 gives inv_4 the load of sixteen inv_1 inputs, the fanout of four that suits a drive-4 cell. buf_2's input is a single inv_1-sized stage, so it is judged at h = 8, which gives its two-finger output stage the load that h = 4 gives inv_1.
+nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42 um leave a negative NMH at fs unless the pfets are wider than about 0.84 um. buf_2's two stages share one width per band for the same reason as the groups below. The testbed loads each cell with copies of itself, so h = 4 gives inv_4 the load of sixteen inv_1 inputs, the fanout of four that suits a drive-4 cell. buf_2's input is a single inv_1-sized stage, so it is judged at h = 8, which gives its two-finger output stage the load that h = 4 gives inv_1.
 
 In aoi21_1 and oai21_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and a fifth site, so only the points with one width per band fit the area cap.
 
