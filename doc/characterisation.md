@@ -4,38 +4,38 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 3101905-dirty.
+The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5e91cb8.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 53 | 46 | 232.7 | 254.2 |
-| ss | 518.8 | 56 | 46 | 238.0 | 259.4 |
+| tt | 127.7 | 53 | 46 | 197.0 | 259.6 |
+| ss | 518.8 | 56 | 46 | 209.6 | 274.4 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 50.6 |
-| dovik__buf_2 | tt | 2 | 10.1 |
-| dovik__inv_1 | tt | 2 | 10.1 |
-| dovik__inv_4 | tt | 2 | 10.1 |
-| dovik__nand2_1 | tt | 4 | 20.2 |
-| dovik__nand3_1 | tt | 6 | 30.3 |
-| dovik__nor2_1 | tt | 4 | 20.2 |
-| dovik__nor3_1 | tt | 6 | 30.3 |
-| dovik__oai21_1 | tt | 10 | 50.6 |
+| dovik__aoi21_1 | tt | 10 | 42.8 |
+| dovik__buf_2 | tt | 2 | 8.6 |
+| dovik__inv_1 | tt | 2 | 8.6 |
+| dovik__inv_4 | tt | 2 | 8.6 |
+| dovik__nand2_1 | tt | 4 | 17.1 |
+| dovik__nand3_1 | tt | 6 | 25.7 |
+| dovik__nor2_1 | tt | 4 | 17.1 |
+| dovik__nor3_1 | tt | 6 | 25.7 |
+| dovik__oai21_1 | tt | 10 | 42.8 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 51.7 |
-| dovik__buf_2 | ss | 2 | 10.3 |
-| dovik__inv_1 | ss | 2 | 10.3 |
-| dovik__inv_4 | ss | 2 | 10.3 |
-| dovik__nand2_1 | ss | 4 | 20.7 |
-| dovik__nand3_1 | ss | 6 | 31.0 |
-| dovik__nor2_1 | ss | 4 | 20.7 |
-| dovik__nor3_1 | ss | 6 | 31.0 |
-| dovik__oai21_1 | ss | 10 | 51.7 |
+| dovik__aoi21_1 | ss | 10 | 45.6 |
+| dovik__buf_2 | ss | 2 | 9.1 |
+| dovik__inv_1 | ss | 2 | 9.1 |
+| dovik__inv_4 | ss | 2 | 9.1 |
+| dovik__nand2_1 | ss | 4 | 18.2 |
+| dovik__nand3_1 | ss | 6 | 27.3 |
+| dovik__nor2_1 | ss | 4 | 18.2 |
+| dovik__nor3_1 | ss | 6 | 27.3 |
+| dovik__oai21_1 | ss | 10 | 45.6 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
