@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned. DR-33 was found by the margin cross-check on the tuned buf_2.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -169,3 +169,8 @@ The last column names what covers each finding in this project, either a signoff
      - The plan said that 0.42 um nfets give nand3_1 a negative NMH at fs. That holds only with pfets up to about 0.84 um (NMH -5.1 mV with 0.42 um pfets, +3.1 mV with 0.96 um). The plan also gave the kit's buf_2 as 5 sites, where its LEF gives 1.84 um, 4 sites.
      - The README and nand3_1's description say so. The lattice keeps its 0.53 um floor, which costs nothing at the 1.0 delay cap, because the 0.53 and 0.585 um points already miss that cap.
      - signoff ``spec`` rows ``margin_nand3_1`` at five corners, and the tuner's margin floor.
+   * - DR-33
+     - wrong result
+     - The unity-gain points were placed on a straight line between the gains of two 1 mV steps of the transfer curve. Below threshold the gain near 1 grows about exponentially with the input (buf_2 at tt: 0.821 at 0.2885 V, 1.564 at 0.2895 V), so the tuned buf_2's VIL and VIH sat where the small-signal gain is 0.94, and the kit's buf_2's where it is 0.89, outside the 5% of the cross-check.
+     - The crossing is placed on the logarithm of the gain wherever both gains are positive. VIL moves by 0.07 mV and every margin by less than 0.1 mV. The planted sf case still reads NML -0.68 mV.
+     - ``test_buffer_margins_hold_at_each_vil_and_vih`` (both buffers), ``test_stored_buffer_curve_pairs_by_its_sense`` (a hand calculation on the stored tt curve), and the fault ``noise_margin_sf_case``.

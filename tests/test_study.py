@@ -342,16 +342,6 @@ def test_built_buffer_margins_pair_by_a_positive_slope(name):
         assert curve["voh_v"] == pytest.approx(np.interp(curve["vih_v"], curve["input_v"], output), abs=1e-6)
 
 
-# The kit's buf_2 swings from VIL to VIH in 10 mV at tt, so its gain changes by about 10% within one 1 mV step
-# of the sweep and the gain at its reported VIL is 0.89. A 0.02 mV sweep moves that VIL by 0.12 mV and its
-# least margin by 0.09 mV, so the margin stands and only the gain check misses.
-KIT_BUFFER_MISS = ("miss:margin-gain-kit-buf_2: at tt the small-signal gain at the kit's buf_2 reported VIL is 0.89, "
-                   "outside the 5% that the margin cross-check allows, because its curve is too steep for the 1 mV sweep")
-OUR_BUFFER_MISS = ("miss:margin-gain-buf_2: at tt the small-signal gain at the tuned buf_2's reported VIL and VIH is "
-                   "0.94, just outside the 5% that the margin cross-check allows, because the margins are read from "
-                   "slopes between points of the 1 mV sweep, and the curve of two stages bends too fast for that")
-
-
 @pytest.fixture(scope="module")
 def buffer_checks(tmp_path_factory):
     """Operating point and gain at every VIL and VIH of both buffers at tt, from one sweep."""
@@ -363,9 +353,7 @@ def buffer_checks(tmp_path_factory):
     return margins.cross_check(corners()["tt"], targets, netlists, result.margins, folder / "points")
 
 
-@pytest.mark.parametrize("name", [pytest.param(
-    "dovik__buf_2", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=OUR_BUFFER_MISS)), pytest.param(
-    "sky130_fd_sc_hd__buf_2", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=KIT_BUFFER_MISS))])
+@pytest.mark.parametrize("name", ["dovik__buf_2", "sky130_fd_sc_hd__buf_2"])
 def test_buffer_margins_hold_at_each_vil_and_vih(buffer_checks, name):
     checks = [check for check in buffer_checks if check.cell == name]
     assert sorted(check.point for check in checks) == ["VIH", "VIL"]

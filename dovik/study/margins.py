@@ -119,7 +119,13 @@ def unity_points(inputs, outputs, sense, where="curve"):
     last = len(steep) - 1 - int(np.argmax(steep[::-1]))
     points = []
     for before, after in ((first - 1, first), (last, last + 1)):
-        share = (1 - slopes[before]) / (slopes[after] - slopes[before])
+        # Below threshold the gain near 1 grows about exponentially with the input, so the crossing is
+        # placed on the logarithm of the gain where both gains are positive; a straight line between
+        # the two gains put buf_2's VIL where the small-signal gain is 0.94.
+        if slopes[before] > 0:
+            share = -math.log(slopes[before]) / math.log(slopes[after] / slopes[before])
+        else:
+            share = (1 - slopes[before]) / (slopes[after] - slopes[before])
         crossing = middles[before] + share * (middles[after] - middles[before])
         points.append((float(crossing), float(np.interp(crossing, x, y))))
     return points

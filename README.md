@@ -90,7 +90,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 `python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our nine logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
 
-`python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
+`python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), placed between two steps on the logarithm of the gain, which grows about exponentially there, NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
 `make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
 
