@@ -4,38 +4,38 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5e91cb8.
+The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5d1fb39.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 53 | 46 | 197.0 | 259.6 |
-| ss | 518.8 | 56 | 46 | 209.6 | 274.4 |
+| tt | 127.7 | 53 | 46 | 350.7 | 647.1 |
+| ss | 518.8 | 56 | 46 | 356.6 | 728.5 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 42.8 |
-| dovik__buf_2 | tt | 2 | 8.6 |
-| dovik__inv_1 | tt | 2 | 8.6 |
-| dovik__inv_4 | tt | 2 | 8.6 |
-| dovik__nand2_1 | tt | 4 | 17.1 |
-| dovik__nand3_1 | tt | 6 | 25.7 |
-| dovik__nor2_1 | tt | 4 | 17.1 |
-| dovik__nor3_1 | tt | 6 | 25.7 |
-| dovik__oai21_1 | tt | 10 | 42.8 |
+| dovik__aoi21_1 | tt | 10 | 76.2 |
+| dovik__buf_2 | tt | 2 | 15.2 |
+| dovik__inv_1 | tt | 2 | 15.2 |
+| dovik__inv_4 | tt | 2 | 15.2 |
+| dovik__nand2_1 | tt | 4 | 30.5 |
+| dovik__nand3_1 | tt | 6 | 45.7 |
+| dovik__nor2_1 | tt | 4 | 30.5 |
+| dovik__nor3_1 | tt | 6 | 45.7 |
+| dovik__oai21_1 | tt | 10 | 76.2 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 45.6 |
-| dovik__buf_2 | ss | 2 | 9.1 |
-| dovik__inv_1 | ss | 2 | 9.1 |
-| dovik__inv_4 | ss | 2 | 9.1 |
-| dovik__nand2_1 | ss | 4 | 18.2 |
-| dovik__nand3_1 | ss | 6 | 27.3 |
-| dovik__nor2_1 | ss | 4 | 18.2 |
-| dovik__nor3_1 | ss | 6 | 27.3 |
-| dovik__oai21_1 | ss | 10 | 45.6 |
+| dovik__aoi21_1 | ss | 10 | 77.5 |
+| dovik__buf_2 | ss | 2 | 15.5 |
+| dovik__inv_1 | ss | 2 | 15.5 |
+| dovik__inv_4 | ss | 2 | 15.5 |
+| dovik__nand2_1 | ss | 4 | 31.0 |
+| dovik__nand3_1 | ss | 6 | 46.5 |
+| dovik__nor2_1 | ss | 4 | 31.0 |
+| dovik__nor3_1 | ss | 6 | 46.5 |
+| dovik__oai21_1 | ss | 10 | 77.5 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state

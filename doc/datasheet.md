@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5e91cb8-dirty.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5d1fb39-dirty.
 
 ## How the figures are taken
 
@@ -70,7 +70,7 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | sky130_fd_sc_hd__nor3_1 | 163.6 | 148.3 | 174.8 | 67.9 | 145.0 | sf | C NML (A=0 B=0) |
 | dovik__inv_4 | 148.9 | 135.5 | 161.8 | 127.9 | 28.2 | fs | A NMH |
 | sky130_fd_sc_hd__inv_4 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
-| dovik__buf_2 | 197.3 | 182.6 | 210.8 | 174.8 | 85.4 | fs | A NMH |
+| dovik__buf_2 | 197.3 | 182.6 | 210.8 | 174.8 | 85.3 | fs | A NMH |
 | sky130_fd_sc_hd__buf_2 | 233.6 | 244.6 | 238.9 | 124.0 | 135.1 | sf | A NML |
 
 Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__inv_4 (28.2 mV at fs).
