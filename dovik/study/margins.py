@@ -19,6 +19,7 @@ from ..layout import template
 from ..spice import benches
 from ..spice.benches import BenchError, digest
 from ..spice.session import ERROR, STEPPING, Session, SpiceError, corners, read_table, spinit
+from .testbed import PAIRS
 
 STEP = 1e-3
 MIN_POINTS = 10
@@ -30,7 +31,8 @@ INVERTING = "negative_unate"
 NON_INVERTING = "positive_unate"
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
-KIT_CELLS = ("inv_1", "nand2_1", "nor2_1", "a21oi_1", "o21ai_1", "nand3_1", "nor3_1", "inv_4", "buf_2")
+# the kit's cells paired with ours in the study testbed
+KIT_CELLS = tuple(theirs.removeprefix(KIT_PREFIX) for _, theirs in PAIRS)
 
 BENCH_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 BENCH_TIMEOUT = 600
