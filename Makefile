@@ -30,7 +30,8 @@ extract: views
 	signoff extract signoff/dovik.toml
 
 # the kit's nearest cells, extracted from the kit's own layout for the datasheet
-KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 nand2_1 nor2_1 a21oi_1 o21ai_1 nand3_1 nor3_1 inv_4 buf_2)
+KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 nand2_1 nor2_1 a21oi_1 o21ai_1 nand3_1 nor3_1 a22oi_1 o22ai_1 inv_4 \
+             buf_2)
 
 extract-kit: $(INSTALLED)
 	signoff extract signoff/dovik.toml $(KIT_CELLS)

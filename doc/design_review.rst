@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned. DR-33 was found by the margin cross-check on the tuned buf_2.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned. DR-32 was found when aoi22_1 and oai22_1 were first drawn, and the choice it records was compared with the kit's cells. DR-33 was found by the margin cross-check on the tuned buf_2. DR-42 came from a review of the generator change of DR-32, given with the specification and the plan to a reviewer who had no part in it, which drew 6,216 width points of the earlier cells with the old and the new generator and found every layout the same.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -169,8 +169,18 @@ The last column names what covers each finding in this project, either a signoff
      - The plan said that 0.42 um nfets give nand3_1 a negative NMH at fs. That holds only with pfets up to about 0.84 um (NMH -5.1 mV with 0.42 um pfets, +3.1 mV with 0.96 um). The plan also gave the kit's buf_2 as 5 sites, where its LEF gives 1.84 um, 4 sites.
      - The README and nand3_1's description say so. The lattice keeps its 0.53 um floor, which costs nothing at the 1.0 delay cap, because the 0.53 and 0.585 um points already miss that cap.
      - signoff ``spec`` rows ``margin_nand3_1`` at five corners, and the tuner's margin floor.
+   * - DR-32
+     - costly
+     - aoi22_1 and oai22_1 have a diffusion contact at every node of both rows in every gate order, so their four gates sit 0.43 um apart and span 1.29 um. A pad must keep 0.48 um from the next pad and 0.42 um (pad half-width, poly spacing and gate half-length) from another input's gate line, so the two inner pads need 1.32 um between the outer gate lines and the generator found no layout. With the pads placed, four pad li shapes at 0.48 um pitch leave 0.31 um between them, where an li bar for the output needs 0.51 um, and in aoi22_1 the output's drains lie between the ends of another net's strap in one row or the other, so no li-only layout exists at 5 sites.
+     - One gate pitch grows by the pads' shortfall, rounded up to 10 nm (0.43 to 0.46 um), which costs no site. Where no li bar fits, the output crosses the contact row on a met1 bridge from an mcon on its nfet-row li to one on its pfet-row li, with a jog along the pfet band where its contact sits elsewhere. The bridge keeps 0.40 um from every input pin's track, so the router's li-to-met1 via lands on each pin with met1 spacing in either orientation. Both cells take 5 sites (2.30 um), where the kit's a22oi_1 takes 6 (2.76 um) and o22ai_1 takes 5 (2.30 um). A gate order cannot help, since both rows are contacted at every node, and one more site would still need the wider pitch. The nand4 generator case takes 6 sites, because at 5 its bridge cannot keep clear of four pins.
+     - ``test_four_pads_keep_their_pitch``, ``test_output_crosses_the_gap_on_met1``, ``test_every_input_pin_has_an_access_point``, ``test_access_check_sees_met1_beside_a_pin`` and ``test_nand4_draws_clean``; signoff ``drc``, ``lvs``, ``lef``, ``abutment`` and ``routed``.
    * - DR-33
      - wrong result
      - The unity-gain points were placed on a straight line between the gains of two 1 mV steps of the transfer curve. Below threshold the gain near 1 grows about exponentially with the input (buf_2 at tt: 0.821 at 0.2885 V, 1.564 at 0.2895 V), so the tuned buf_2's VIL and VIH sat where the small-signal gain is 0.94, and the kit's buf_2's where it is 0.89, outside the 5% of the cross-check.
      - The crossing is placed on the logarithm of the gain wherever both gains are positive. VIL moves by 0.07 mV and every margin by less than 0.1 mV. The planted sf case still reads NML -0.68 mV.
      - ``test_buffer_margins_hold_at_each_vil_and_vih`` (both buffers), ``test_stored_buffer_curve_pairs_by_its_sense`` (a hand calculation on the stored tt curve), and the fault ``noise_margin_sf_case``.
+   * - DR-42
+     - costly
+     - oai22_1 with a width step between its A and B groups (nfet_a 0.42, nfet_b 0.48, pfets 0.42 um) takes 7 sites and took 9.9 s to draw. At 6 sites the bridge fits, but neither of the output's two contact columns sits on a vertical track and the output has no nfet-row strap, so every attempt failed only when its pin was placed. The tuner draws each point over the area cap in its main process, and differential evolution on oai22_1's lattice, where 17,292 of 17,424 points have a step, draws about 500 of them, some 80 minutes of drawing.
+     - Before its gap row is placed, a bridged attempt is refused unless an output contact column lies on a vertical track or the output's nfet-row strap spans one. The layouts of 50 points drawn from both lattices with seed 2 did not change, and the case above takes 3 s.
+     - ``test_bridged_output_without_a_track_is_refused_early``

@@ -23,7 +23,7 @@ def sides(found, pin, input_edge="rise"):
 def test_arc_count_of_every_cell():
     counts = {item.name: len(arcs(item)) for item in load_all(CELLS)}
     assert counts == {"inv_1": 2, "nand2_1": 4, "nor2_1": 4, "aoi21_1": 10, "oai21_1": 10, "nand3_1": 6, "nor3_1": 6,
-                      "inv_4": 2, "buf_2": 2, "tap_1": 0, "tie_1": 0, "fill_1": 0, "fill_2": 0, "fill_4": 0}
+                      "aoi22_1": 24, "oai22_1": 24, "inv_4": 2, "buf_2": 2, "tap_1": 0, "tie_1": 0, "fill_1": 0, "fill_2": 0, "fill_4": 0}
 
 
 def test_inverter_arcs():
@@ -43,6 +43,15 @@ def test_two_input_side_states():
 def test_three_input_side_states():
     assert sides(arcs(cell("nand3_1")), "B") == [{"A": 1, "C": 1}]
     assert sides(arcs(cell("nor3_1")), "C", "fall") == [{"A": 0, "B": 0}]
+
+
+def test_four_input_side_states():
+    # A1 moves aoi22's output with A2 high and the B pair not both high, and oai22's with A2 low and the B pair
+    # not both low
+    assert sides(arcs(cell("aoi22_1")), "A1") == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1},
+                                                 {"A2": 1, "B1": 1, "B2": 0}]
+    assert sides(arcs(cell("oai22_1")), "B2") == [{"A1": 0, "A2": 1, "B1": 0}, {"A1": 1, "A2": 0, "B1": 0},
+                                                 {"A1": 1, "A2": 1, "B1": 0}]
 
 
 def test_buffer_arcs_are_positive_unate():

@@ -31,6 +31,10 @@ EXTRA = {
     "extra_oai21": ("dovik__oai21_1", {"A1": "oai21_a1", "A2": "oai21_a2", "B1": "oai21_b1", "Y": "oai21_y"}),
     "extra_nand3": ("dovik__nand3_1", {"A": "nand3_a", "B": "nand3_b", "C": "nand3_c", "Y": "nand3_y"}),
     "extra_nor3": ("dovik__nor3_1", {"A": "nor3_a", "B": "nor3_b", "C": "nor3_c", "Y": "nor3_y"}),
+    "extra_aoi22": ("dovik__aoi22_1", {"A1": "aoi22_a1", "A2": "aoi22_a2", "B1": "aoi22_b1", "B2": "aoi22_b2",
+                                       "Y": "aoi22_y"}),
+    "extra_oai22": ("dovik__oai22_1", {"A1": "oai22_a1", "A2": "oai22_a2", "B1": "oai22_b1", "B2": "oai22_b2",
+                                       "Y": "oai22_y"}),
     "extra_inv4": ("dovik__inv_4", {"A": "inv4_a", "Y": "inv4_y"}),
     "extra_buf2": ("dovik__buf_2", {"A": "buf2_a", "X": "buf2_x"}),
 }
@@ -74,7 +78,8 @@ def test_mapped_cells_have_liberty_and_lef():
     counts = check_views(mapped(), LIBERTY, LEF)
     assert all(cell.startswith("dovik__") for cell in counts)
     assert {"dovik__inv_1", "dovik__nand2_1", "dovik__nor2_1", "dovik__aoi21_1", "dovik__oai21_1",
-            "dovik__nand3_1", "dovik__nor3_1", "dovik__inv_4", "dovik__buf_2", "dovik__tie_1"} <= set(counts)
+            "dovik__nand3_1", "dovik__nor3_1", "dovik__aoi22_1", "dovik__oai22_1", "dovik__inv_4", "dovik__buf_2",
+            "dovik__tie_1"} <= set(counts)
 
 
 def test_extra_cells_present():

@@ -204,8 +204,9 @@ def test_only_logic_cells_have_stages():
 
 def test_every_cell_loads():
     cells = load_all(ROOT / "cells")
-    assert [cell.name for cell in cells] == ["aoi21_1", "buf_2", "fill_1", "fill_2", "fill_4", "inv_1", "inv_4",
-                                             "nand2_1", "nand3_1", "nor2_1", "nor3_1", "oai21_1", "tap_1", "tie_1"]
+    assert [cell.name for cell in cells] == ["aoi21_1", "aoi22_1", "buf_2", "fill_1", "fill_2", "fill_4", "inv_1",
+                                             "inv_4", "nand2_1", "nand3_1", "nor2_1", "nor3_1", "oai21_1", "oai22_1",
+                                             "tap_1", "tie_1"]
 
 
 @pytest.mark.parametrize("name, message", [

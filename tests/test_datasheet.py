@@ -34,6 +34,7 @@ def test_built_datasheet_names_every_cell_and_corner():
 def test_built_datasheet_holds_the_new_cells_and_the_study():
     study, margins, sizes, leakage, tuned = built()
     for pair in [("dovik__nand3_1", "sky130_fd_sc_hd__nand3_1"), ("dovik__nor3_1", "sky130_fd_sc_hd__nor3_1"),
+                 ("dovik__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("dovik__oai22_1", "sky130_fd_sc_hd__o22ai_1"),
                  ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"), ("dovik__buf_2", "sky130_fd_sc_hd__buf_2")]:
         assert list(pair) in study["pairs"]
     text = datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned)

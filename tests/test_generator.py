@@ -8,9 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dovik.views.lef import write_cell_lef
+from dovik.views.lef import write_cell_lef, write_site_lef
 from dovik.layout import template as T
-from dovik.cell import Cell, DescriptionError, load_all, load_cell, nfet, pfet, transistors
+from dovik.cell import Cell, DescriptionError, load_all, load_cell, nfet, pfet, transistors, with_widths
+from dovik.layout import generator
 from dovik.layout.generator import LayoutError, generate
 from dovik.layout.rules import RULES as R, half_space
 
@@ -26,7 +27,8 @@ TAP_WELL_OVERHANG = 190
 
 CELLS = {cell.name: cell for cell in load_all(ROOT / "cells")}
 FOLDED = load_cell(CASES / "inv_folded.py")
-SWEEP = {**CELLS, FOLDED.name: FOLDED}
+NAND4 = load_cell(CASES / "nand4.py")
+SWEEP = {**CELLS, FOLDED.name: FOLDED, NAND4.name: NAND4}
 LOGIC = [name for name, cell in SWEEP.items() if cell.kind == "logic"]
 
 
@@ -103,7 +105,7 @@ def test_size_and_height(name, tmp_path):
 
 @pytest.mark.parametrize("name, sites", [
     ("inv_1", 3), ("nand2_1", 3), ("nor2_1", 3), ("aoi21_1", 4), ("oai21_1", 4), ("nand3_1", 4), ("nor3_1", 4),
-    ("inv_4", 5), ("buf_2", 4), ("tap_1", 1), ("tie_1", 3),
+    ("aoi22_1", 5), ("oai22_1", 5), ("inv_4", 5), ("buf_2", 4), ("tap_1", 1), ("tie_1", 3), ("nand4", 6),
     ("fill_1", 1), ("fill_2", 2), ("fill_4", 4),
 ])
 def test_sites(name, sites):
@@ -211,6 +213,59 @@ def test_signal_pins_on_track_crossings(name):
             assert (region([r]) - li).is_empty(), pin
 
 
+# the router's li-to-met1 via on a pin (sky130 L1M1_PR), in either orientation
+ACCESS = ((145, 115), (115, 145))
+
+
+def accessible(x, y, met1):
+    """Whether a via landing centred at x, y keeps met1 spacing from the other nets' met1 in some orientation."""
+    landings = [db.Region(db.Box(x - dx, y - dy, x + dx, y + dy)) for dx, dy in ACCESS]
+    return any((landing.sized(R["m1.2"] - 1) & met1).is_empty() for landing in landings)
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_every_input_pin_has_an_access_point(name):
+    cell, layout = SWEEP[name], generated(name)
+    for net in cell.inputs:
+        others = region(r for other, rects in layout.nets.items() if other != net for r in rects if r.layer == "met1")
+        for pin in (pin for pin in layout.pins if pin.net == net):
+            assert accessible((pin.rect.x0 + pin.rect.x1) // 2, (pin.rect.y0 + pin.rect.y1) // 2, others), (net, pin.rect)
+
+
+def test_access_check_sees_met1_beside_a_pin():
+    # the narrow landing is 0.115 um from its centre, so met1 0.37 um away keeps the 0.14 um spacing
+    x, y = 690, 1530
+    for offset, expected in ((370, True), (365, False), (-370, True), (-365, False)):
+        wire = db.Region(db.Box(x + offset - 115, 600, x + offset + 115, 2200))
+        assert accessible(x, y, wire) is expected, offset
+
+
+# four pads on close gates
+
+@pytest.mark.parametrize("name", ["aoi22_1", "oai22_1", "nand4"])
+def test_four_pads_keep_their_pitch(name):
+    layout = generated(name)
+    centres = sorted(contact.bbox().center().x for contact in poly_contacts(layout))
+    assert len(centres) == 4
+    pad_pitch = R["licon.1"] + 2 * R["licon.8"] + R["poly.2"]
+    assert all(right - left >= pad_pitch for left, right in zip(centres, centres[1:])), centres
+    pitches = []
+    for kind in ("n", "p"):
+        row = sorted(box.center().x for _, b, box in gates(layout) if b == kind)
+        pitches.append([right - left for left, right in zip(row, row[1:])])
+    assert pitches[0] == pitches[1]
+    # four gates at 0.43 um span 1.29 um, and the two inner pads need 1.32 um between the outer gate lines
+    assert sum(pitches[0]) >= 1320
+
+
+@pytest.mark.parametrize("name", ["aoi22_1", "oai22_1"])
+def test_output_crosses_the_gap_on_met1(name):
+    layout = generated(name)
+    inner = [rect for rect in layout.nets["Y"] if rect.layer == "met1"]
+    assert inner and min(r.y0 for r in inner) < PAD_ROW[0] and max(r.y1 for r in inner) > PAD_ROW[1]
+    assert all(not is_rail(layout, rect) for rect in inner)
+
+
 # nets and repeatability
 
 @pytest.mark.parametrize("name", SWEEP)
@@ -282,9 +337,28 @@ def test_width_step_takes_five_sites():
     assert layout.width == 5 * SITE
 
 
-def test_cell_that_cannot_fit():
-    with pytest.raises(LayoutError, match=r"^nand4: no layout fits"):
-        generate(load_cell(CASES / "nand4.py"))
+def test_nand4_draws_clean(tmp_path):
+    from dovik.build import build_cell
+    from dovik.tuning import judge
+    views = tmp_path / "views"
+    for view in ("gds", "mag", "lef", "cdl"):
+        (views / view).mkdir(parents=True)
+    write_site_lef(views / "lef" / f"{T.SITE}.lef")
+    build_cell(NAND4, views, "tests/cases/generator/nand4.py")
+    build_cell(CELLS["tap_1"], views, "cells/tap_1.py")
+    name = "test-generator-nand4"
+    configuration = judge.write_configuration(tmp_path / "signoff.toml", name, [NAND4.full_name], views,
+                                              CELLS["tap_1"].full_name)
+    found = judge.verdicts(judge.run_signoff(configuration, name, root=ROOT), [NAND4.full_name], str(configuration))
+    assert found[NAND4.full_name] == {"drc": "pass", "lvs": "pass"}
+
+
+def test_cell_that_cannot_fit(monkeypatch):
+    def refuse(self, aligns=None, bridges=False):
+        raise LayoutError("nothing fits here")
+    monkeypatch.setattr(generator.Attempt, "build", refuse)
+    with pytest.raises(LayoutError, match=r"^nand4: no layout fits \(nothing fits here\)"):
+        generate(NAND4)
 
 
 def test_unmatched_fingers():
@@ -317,3 +391,15 @@ def test_fill_holds_only_rails_wells_and_implants():
         layers = {rect.layer for rect in generated(name).rects}
         assert layers <= {"boundary", "areaid.sc", "nwell", "nsdm", "psdm", "lvtn", "met1", "li", "mcon"}, name
         assert not generated(name).on("diff") and not generated(name).on("poly"), name
+
+
+def test_bridged_output_without_a_track_is_refused_early(monkeypatch):
+    # at 6 sites in gate order B1 A1 A2 B2 the bridge fits, but neither output contact column sits on a track
+    cell = with_widths(CELLS["oai22_1"], {"nfet_a": 0.42, "nfet_b": 0.48, "pfet_a": 0.42, "pfet_b": 0.42})
+    plan = next(plan for plan in generator.plans(cell) if plan.gates == ["B1", "A1", "A2", "B2"])
+    monkeypatch.setattr(generator.Attempt, "place_gap", lambda self, bridges=False: pytest.fail("gap row placed"))
+    for offset in range(135, 180, 5):
+        with pytest.raises(LayoutError, match="output Y covers no track crossing"):
+            generator.Attempt(cell, plan, 6, offset).build(bridges=True)
+    monkeypatch.undo()
+    assert generate(cell).width == 7 * SITE

@@ -295,6 +295,7 @@ def test_kit_functions_match_ours():
 
 def test_new_cells_and_their_kit_cells_are_paired():
     assert study.PAIRS[5:] == (("dovik__nand3_1", "sky130_fd_sc_hd__nand3_1"), ("dovik__nor3_1", "sky130_fd_sc_hd__nor3_1"),
+                               ("dovik__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("dovik__oai22_1", "sky130_fd_sc_hd__o22ai_1"),
                                ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"), ("dovik__buf_2", "sky130_fd_sc_hd__buf_2"))
     assert study.INVERTERS == {study.OURS: "dovik__inv_1", study.KIT_LIBRARY: "sky130_fd_sc_hd__inv_1"}
 

@@ -41,7 +41,7 @@ def test_document_gives_the_change_and_the_pareto_set(tmp_path):
     assert "Every tuned cell found a better point than its start." in text
     assert "1 were feasible" not in text and "2 were feasible, 1 were scored and infeasible, 1 were rejected" in text
     assert "| Pareto, chosen | 1 |" in text
-    assert "Not tuned yet: nand2_1, nor2_1, aoi21_1, oai21_1, nand3_1, nor3_1, inv_4, buf_2." in text
+    assert "Not tuned yet: nand2_1, nor2_1, aoi21_1, oai21_1, nand3_1, nor3_1, aoi22_1, oai22_1, inv_4, buf_2." in text
 
 
 @pytest.mark.parametrize("chosen, miss", [(0, "inv_1: no candidate beat the starting point"),

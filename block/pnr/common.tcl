@@ -36,7 +36,7 @@ set dovik_site dovik_12t
 set dovik_tap dovik__tap_1
 set dovik_fills {dovik__fill_1 dovik__fill_2 dovik__fill_4}
 set dovik_row_cells {dovik__inv_1 dovik__nand2_1 dovik__nor2_1 dovik__aoi21_1 dovik__oai21_1 dovik__nand3_1
-    dovik__nor3_1 dovik__inv_4 dovik__buf_2}
+    dovik__nor3_1 dovik__aoi22_1 dovik__oai22_1 dovik__inv_4 dovik__buf_2}
 
 proc dovik_need_file {path what} {
     if {![file isfile $path] || ![file readable $path]} {

@@ -30,6 +30,16 @@ module dovik_block (
     input        nor3_b,
     input        nor3_c,
     output       nor3_y,
+    input        aoi22_a1,
+    input        aoi22_a2,
+    input        aoi22_b1,
+    input        aoi22_b2,
+    output       aoi22_y,
+    input        oai22_a1,
+    input        oai22_a2,
+    input        oai22_b1,
+    input        oai22_b2,
+    output       oai22_y,
     input        inv4_a,
     output       inv4_y,
     input        buf2_a,
@@ -49,6 +59,8 @@ module dovik_block (
     (* keep *) dovik__oai21_1 extra_oai21 (.A1(oai21_a1), .A2(oai21_a2), .B1(oai21_b1), .Y(oai21_y));
     (* keep *) dovik__nand3_1 extra_nand3 (.A(nand3_a), .B(nand3_b), .C(nand3_c), .Y(nand3_y));
     (* keep *) dovik__nor3_1  extra_nor3  (.A(nor3_a), .B(nor3_b), .C(nor3_c), .Y(nor3_y));
+    (* keep *) dovik__aoi22_1 extra_aoi22 (.A1(aoi22_a1), .A2(aoi22_a2), .B1(aoi22_b1), .B2(aoi22_b2), .Y(aoi22_y));
+    (* keep *) dovik__oai22_1 extra_oai22 (.A1(oai22_a1), .A2(oai22_a2), .B1(oai22_b1), .B2(oai22_b2), .Y(oai22_y));
     (* keep *) dovik__inv_4   extra_inv4  (.A(inv4_a), .Y(inv4_y));
     (* keep *) dovik__buf_2   extra_buf2  (.A(buf2_a), .X(buf2_x));
 

@@ -37,6 +37,16 @@ STRAP = R["li.1"]
 # farthest a poly pad, or the track its pin covers, may sit from the middle of its gates
 PAD_REACH = 320
 NPC_STRIP = (PAD_LICON[0] - R["npc.enclosure"], PAD_LICON[1] + R["npc.enclosure"])
+PAD_PITCH = 2 * PAD_HALF + R["poly.2"]                              # 480
+# nearest a pad centre may sit to another input's gate line
+PAD_TO_LINE = PAD_HALF + R["poly.2"] + GATE // 2                    # 420
+
+# met1 bridge of an output over the pad row: mcon landings on the gap-side straps
+BRIDGE_HALF = R["ct.1"] // 2 + R["m1.4"]                           # 115
+BRIDGE_END = R["ct.1"] // 2 + R["m1.5"]                            # 145 past an mcon centre
+# half the long side of the router's li-to-met1 via (sky130 L1M1_PR, 0.29 um by 0.23 um)
+ACCESS_HALF = R["ct.1"] // 2 + R["m1.5"]
+BRIDGE_CLEAR = ACCESS_HALF + R["m1.2"] + BRIDGE_HALF                # 400
 
 
 class LayoutError(Exception):
@@ -141,6 +151,8 @@ class Attempt:
         self.bars = self.outputs + self.internal
         self.layout = Layout(cell.full_name, self.width, T.HEIGHT)
         self.row_y = {}
+        self.bridged = set()
+        self.landing = {}
 
     # columns
 
@@ -156,6 +168,7 @@ class Attempt:
             if plan.nrow.widths[i - 1] != plan.nrow.widths[i] or plan.prow.widths[i - 1] != plan.prow.widths[i]:
                 pitch = max(pitch, STEP_PITCH)
             gate_x.append(gate_x[-1] + pitch)
+        gate_x = self.stretch(gate_x)
         node_x = [gate_x[0] - END_EXTENSION + R["licon.5a"] + CONTACT // 2]
         node_x += [(gate_x[i - 1] + gate_x[i]) // 2 for i in range(1, count)]
         node_x.append(gate_x[-1] + END_EXTENSION - R["licon.5a"] - CONTACT // 2)
@@ -164,6 +177,39 @@ class Attempt:
         self.diff_x = (gate_x[0] - END_EXTENSION, gate_x[-1] + END_EXTENSION)
         if self.diff_x[1] > self.width - half_space("difftap.3"):
             raise LayoutError("diffusion does not fit")
+
+    def stretch(self, gate_x):
+        """Widen a gate pitch where the input pads cannot keep their pitch in the contact row.
+
+        Pads sit in gate order, each as far left as its left neighbours allow. A pad that comes closer
+        than PAD_TO_LINE to the next input's gate line pushes that line and everything right of it.
+        Inputs whose gate columns interleave are left to the gap-row search.
+        """
+        gates = self.plan.gates
+        spans = []
+        for net in self.cell.inputs:
+            columns = [i for i, g in enumerate(gates) if g == net]
+            if not columns:
+                continue
+            if columns != list(range(columns[0], columns[-1] + 1)):
+                return gate_x
+            spans.append((columns[0], columns[-1]))
+        spans.sort()
+        gate_x = list(gate_x)
+        pad = None
+        for k, (first, last) in enumerate(spans):
+            middle = (gate_x[first] + gate_x[last]) // 2
+            low = middle - PAD_REACH
+            if k:
+                low = max(low, pad + PAD_PITCH, gate_x[spans[k - 1][1]] + PAD_TO_LINE)
+            pad = low
+            if k + 1 < len(spans):
+                following = spans[k + 1][0]
+                short = pad - (gate_x[following] - PAD_TO_LINE)
+                if short > 0:
+                    short = -(-short // 10) * 10
+                    gate_x[following:] = [x + short for x in gate_x[following:]]
+        return gate_x
 
     def needs_contact(self, row, i):
         net = row.nets[i]
@@ -199,7 +245,9 @@ class Attempt:
             spans.setdefault(net, []).append(self.node_x[i])
         result = {}
         for net, xs in spans.items():
-            if net in self.bars:
+            if net in self.bridged:
+                xs = xs + [self.landing[net][row.kind]]
+            elif net in self.bars:
                 xs = xs + [self.bar_x[net]]
             if max(xs) - min(xs) > LI_HALF or len(self.node_columns(row, net)) > 1:
                 result[net] = (min(xs), max(xs))
@@ -226,23 +274,26 @@ class Attempt:
 
     # gap row
 
-    def place_gap(self):
+    def place_gap(self, bridges=False):
         """Pads, output bars and internal links along the gap row, left to right, nearest their gates first.
 
         An internal net takes a link: its pad's li runs sideways to its own bar, so the gates it drives
-        and the drains that drive it meet in the gap.
+        and the drains that drive it meet in the gap. With bridges, the outputs leave the row and cross
+        it on met1 instead, clear of every input pin's access.
         """
         pads = []
         for net in self.cell.inputs:
             lines = [self.gate_x[i] for i, g in enumerate(self.plan.gates) if g == net]
-            pads.append((net, lines))
+            pads.append((net, tuple(lines)))
         pads.sort(key=lambda pad: min(pad[1]))
         bars = []
         for net in self.bars:
+            if bridges and net in self.outputs:
+                continue
             cols = [self.node_x[i] for row in (self.plan.nrow, self.plan.prow)
                     for i in self.node_columns(row, net)]
             lines = [self.gate_x[i] for i, g in enumerate(self.plan.gates) if g == net]
-            bars.append(("link" if net in self.internal else "bar", net, cols, lines))
+            bars.append(("link" if net in self.internal else "bar", net, tuple(cols), tuple(lines)))
         tracks = T.v_tracks(self.width)
         lines_all = list(zip(self.gate_x, self.plan.gates))
         li_edge = (half_space("li.3"), self.width - half_space("li.3"))
@@ -261,6 +312,7 @@ class Attempt:
                     continue
                 yield abs(shift), xp, poly
 
+        @functools.cache
         def pad_candidates(net, anchors):
             found = []
             for cost, xp, poly in pad_positions(net, anchors):
@@ -286,6 +338,7 @@ class Attempt:
                         return False
             return True
 
+        @functools.cache
         def bar_candidates(net, anchors):
             found = []
             for x in range(li_edge[0] + LI_HALF, li_edge[1] - LI_HALF + 5, 5):
@@ -295,6 +348,7 @@ class Attempt:
             found.sort(key=lambda c: (c[0], c[1].x))
             return [c[1] for c in found]
 
+        @functools.cache
         def link_candidates(net, anchors, lines):
             found = []
             bars = [x for x in range(li_edge[0] + LI_HALF, li_edge[1] - LI_HALF + 5, 5) if clear(net, x)]
@@ -316,6 +370,8 @@ class Attempt:
                     lists.append(bar_candidates(*item[1:3]))
                 else:
                     lists.append(link_candidates(*item[1:]))
+            if not row_fits(lists):
+                continue
             # A rest of the row that failed from some left edges fails from any edges further right.
             failed = [[] for _ in lists]
 
@@ -339,10 +395,48 @@ class Attempt:
             placed = search(0, -10**6, -10**6)
             if placed:
                 cost = sum(abs(c.x - (sum(o[2]) / len(o[2]))) for c, o in zip(placed, order))
+                if bridges:
+                    spans = self.bridge_spans(placed, li_edge)
+                    if spans is None:
+                        continue
+                    cost += spans[0]
+                    placed = placed + spans[1]
                 solutions.append((cost, len(solutions), placed))
         if not solutions:
-            raise LayoutError("gap row does not fit")
+            raise LayoutError("gap row does not fit" + (" with a met1 bridge" if bridges else ""))
         return [placed for _, _, placed in sorted(solutions)]
+
+    def bridge_spans(self, placed, li_edge):
+        """A met1 bridge for every output, nearest its contacts, kept off the inputs' access points.
+
+        The bridge crosses the gap at x and lands in the nfet row there, on the output's strap or centred on its
+        lone contact. In the pfet row it lands on its strap at x or jogs along the band to the nearest contact,
+        since met1 there is far from every pin.
+        """
+        pins = [pin_track(self.width, c.li, c.x) for c in placed if c.kind == "pad"]
+        low = max(li_edge[0] + LI_HALF, half_space("m1.2") + BRIDGE_HALF)
+        high = min(li_edge[1] - LI_HALF, self.width - half_space("m1.2") - BRIDGE_HALF)
+        cost = 0
+        found = []
+        for net in self.outputs:
+            ncols = [self.node_x[i] for i in self.node_columns(self.plan.nrow, net)]
+            pcols = [self.node_x[i] for i in self.node_columns(self.plan.prow, net)]
+            if not ncols or not pcols:
+                return None
+            choices = []
+            for x in range(low, high + 5, 5):
+                if any(abs(x - t) < BRIDGE_CLEAR for t in pins):
+                    continue
+                if not (min(ncols) <= x <= max(ncols) if len(ncols) > 1 else x == ncols[0]):
+                    continue
+                landing = x if len(pcols) > 1 and min(pcols) <= x <= max(pcols) else min(pcols, key=lambda c: (abs(c - x), c))
+                choices.append((abs(landing - x), x, landing))
+            if not choices:
+                return None
+            jog, x, landing = min(choices)
+            cost += jog
+            found.append(GapItem("bridge", net, x, (x - LI_HALF, x + LI_HALF), pad=landing))
+        return cost, found
 
     def gap_orders(self, pads, bars):
         """Pads keep their gate order; each bar or link may sit in any slot between them."""
@@ -357,16 +451,25 @@ class Attempt:
 
     # drawing
 
-    def build(self, aligns=ALIGNS):
+    def build(self, aligns=ALIGNS, bridges=False):
         self.columns()
-        solutions = self.place_gap()
+        bridged = set(self.outputs) if bridges else set()
+        for net in bridged:
+            if not self.pin_room(net):
+                raise LayoutError(f"output {net} covers no track crossing")
+        aligns = [pair for pair in aligns if not self.blocked(pair, bridged)]
+        if not aligns:
+            raise LayoutError("every alignment blocks a contact with a strap")
+        solutions = self.place_gap(bridges)
         errors = []
         for nalign, palign in aligns:
             for placed in solutions:
                 self.plan.nrow.align, self.plan.prow.align = nalign, palign
                 self.layout = Layout(self.cell.full_name, self.width, T.HEIGHT)
                 self.gap_items = placed
-                self.bar_x = {c.net: c.x for c in placed if c.kind in ("bar", "link")}
+                self.bar_x = {c.net: c.x for c in placed if c.kind in ("bar", "link", "bridge")}
+                self.bridged = {c.net for c in placed if c.kind == "bridge"}
+                self.landing = {c.net: {"n": c.x, "p": c.pad} for c in placed if c.kind == "bridge"}
                 try:
                     return self.draw()
                 except LayoutError as error:
@@ -386,6 +489,45 @@ class Attempt:
         self.draw_gap(attach)
         return self.layout
 
+    def pin_room(self, net):
+        """Whether a bridged output's li can cover a track crossing for its pin: a contact column on a track,
+        or its nfet-row strap, which lies on a horizontal track, across one. A bridge adds no li of its own."""
+        tracks = T.v_tracks(self.width)
+        columns = {row.kind: [self.node_x[i] for i in self.node_columns(row, net)]
+                   for row in (self.plan.nrow, self.plan.prow)}
+        if any(x in tracks for xs in columns.values() for x in xs):
+            return True
+        strap = columns["n"]
+        return len(strap) > 1 and any(min(strap) <= t <= max(strap) for t in tracks)
+
+    def blocked(self, aligns, bridged):
+        """Whether the straps of nets other than bars block a contact or each other at these alignments,
+        which no placement of the gap row can mend."""
+        for row, align in zip((self.plan.nrow, self.plan.prow), aligns):
+            row.align = align
+            rail_net = T.GROUND if row.kind == "n" else T.POWER
+            spans = {}
+            for i, net in enumerate(row.nets):
+                if row.contacted[i] and net != rail_net and net not in self.bars:
+                    spans.setdefault(net, []).append(self.node_x[i])
+            straps = {net: (min(xs) - LI_HALF, max(xs) + LI_HALF) for net, xs in spans.items() if len(xs) > 1}
+            for net, span in straps.items():
+                side = self.strap_side(row, net)
+                for i, other in enumerate(row.nets):
+                    if other == net or not row.contacted[i]:
+                        continue
+                    if gap_between(span, (self.node_x[i] - LI_HALF, self.node_x[i] + LI_HALF)) >= R["li.3"]:
+                        continue
+                    if side == "rail" and other == rail_net:
+                        return True
+                    if side == "gap" and other in self.bars and other not in bridged:
+                        return True
+                for other, other_span in straps.items():
+                    if other != net and self.strap_side(row, other) == side and \
+                            gap_between(span, other_span) < R["li.3"]:
+                        return True
+        return False
+
     def check_blocking(self, row, straps):
         rail_net = T.GROUND if row.kind == "n" else T.POWER
         for net, (x0, x1) in straps.items():
@@ -399,14 +541,15 @@ class Attempt:
                     continue
                 if side == "rail" and other == rail_net:
                     raise LayoutError("supply blocked by a strap")
-                if side == "gap" and other in self.bars:
+                # a bridge lands on its own contact column, under the strap
+                if side == "gap" and other in self.bars and other not in self.bridged:
                     raise LayoutError("output blocked by a strap")
             for other, (o0, o1) in straps.items():
                 if other != net and self.strap_side(row, other) == side and \
                         gap_between(span, (o0 - LI_HALF, o1 + LI_HALF)) < R["li.3"]:
                     raise LayoutError("straps overlap")
             for bar_net, bx in self.bar_x.items():
-                if bar_net != net and side == "gap" and \
+                if bar_net != net and bar_net not in self.bridged and side == "gap" and \
                         gap_between(span, (bx - LI_HALF, bx + LI_HALF)) < R["li.3"]:
                     raise LayoutError("bar crosses a strap")
 
@@ -502,11 +645,14 @@ class Attempt:
                 lines = [x for x, g in zip(self.gate_x, self.plan.gates) if g == net]
                 poly_contact(layout, xp, PAD_LICON, (min(lines) - GATE // 2, max(lines) + GATE // 2), net)
                 layout.add("li", li[0], PAD_LI[0], li[1], PAD_LI[1], net=net)
-                track = min(T.v_tracks(self.width), key=lambda t: (not li[0] + LI_HALF <= t <= li[1] - LI_HALF, abs(t - xp)))
+                track = pin_track(self.width, li, xp)
                 half = R["ct.1"] // 2
                 layout.pin(net, "li", track - half, PIN_TRACK_Y - half, track + half, PIN_TRACK_Y + half)
                 continue
             ends = attach.get(net, {})
+            if kind == "bridge":
+                self.draw_bridge(net, xp, pad, ends)
+                continue
             low = self.bar_end(ends, "n", xp)
             high = self.bar_end(ends, "p", xp)
             layout.add("li", xp - LI_HALF, low, xp + LI_HALF, high, net=net)
@@ -526,6 +672,19 @@ class Attempt:
                         return
         raise LayoutError(f"output {net} covers no track crossing")
 
+    def draw_bridge(self, net, x, landing, ends):
+        """mcons on the net's li at both ends of the gap, joined by met1 over the pad row."""
+        half = R["ct.1"] // 2
+        low = self.bar_end(ends, "n", x)
+        high = self.bar_end(ends, "p", landing)
+        self.layout.add("mcon", x - half, low, x + half, low + 2 * half)
+        self.layout.add("mcon", landing - half, high - 2 * half, landing + half, high)
+        top = high - half + (BRIDGE_END if landing == x else BRIDGE_HALF)
+        self.layout.add("met1", x - BRIDGE_HALF, low + half - BRIDGE_END, x + BRIDGE_HALF, top, net=net)
+        if landing != x:
+            self.layout.add("met1", min(x - BRIDGE_HALF, landing - BRIDGE_END), high - half - BRIDGE_HALF,
+                            max(x + BRIDGE_HALF, landing + BRIDGE_END), high - half + BRIDGE_HALF, net=net)
+
     def bar_end(self, ends, kind, x):
         straps = ends.get(kind + "strap", [])
         for rect in straps:
@@ -535,6 +694,32 @@ class Attempt:
             if abs(cx - x) <= LI_HALF:
                 return high - STRAP if kind == "n" else low + STRAP
         raise LayoutError(f"output bar at {x} reaches nothing in the {kind} row")
+
+
+def row_fits(lists):
+    """Whether any choice from each list in turn keeps li and poly spacing, by the Pareto front of right edges."""
+    front = [(-10**6, -10**6)]
+    for candidates in lists:
+        reached = set()
+        for cand in candidates:
+            for li_right, poly_right in front:
+                if cand.li[0] - li_right < R["li.3"]:
+                    continue
+                if cand.poly and cand.poly[0] - poly_right < R["poly.2"]:
+                    continue
+                reached.add((cand.li[1], cand.poly[1] if cand.poly else poly_right))
+                if cand.poly:
+                    break
+        if not reached:
+            return False
+        front = [state for state in reached
+                 if not any(other != state and other[0] <= state[0] and other[1] <= state[1] for other in reached)]
+    return True
+
+
+def pin_track(width, li, x):
+    """The vertical track that an input pad's pin covers: inside its li, nearest the pad."""
+    return min(T.v_tracks(width), key=lambda t: (not li[0] + LI_HALF <= t <= li[1] - LI_HALF, abs(t - x)))
 
 
 def gap_between(a, b):
@@ -581,23 +766,25 @@ def generate(cell):
         raise LayoutError(f"{cell.name}: the pull-down and pull-up share no gate order")
     least = {id(plan): least_sites(cell, plan) for plan in all_plans}
     first = min(least.values())
+    # At each width the outputs cross the gap on li bars if any plan allows, else on met1 bridges.
     for sites in range(first, first + 3):
-        for plan in all_plans:
-            if least[id(plan)] > sites:
-                continue
-            for offset in range(half_space("difftap.3"), half_space("difftap.3") + T.SITE_WIDTH, 5):
-                attempt = Attempt(cell, Plan(plan.gates, Row("n", plan.nrow.nets, plan.nrow.widths),
-                                             Row("p", plan.prow.nets, plan.prow.widths)), sites, offset)
-                try:
-                    layout = attempt.build()
-                except LayoutError as error:
-                    errors.append(str(error))
+        for bridges in (False, True):
+            for plan in all_plans:
+                if least[id(plan)] > sites:
                     continue
-                if best is None or li_area(layout) < best[0]:
-                    best = (li_area(layout), layout)
-                break
-        if best:
-            return best[1]
+                for offset in range(half_space("difftap.3"), half_space("difftap.3") + T.SITE_WIDTH, 5):
+                    attempt = Attempt(cell, Plan(plan.gates, Row("n", plan.nrow.nets, plan.nrow.widths),
+                                                 Row("p", plan.prow.nets, plan.prow.widths)), sites, offset)
+                    try:
+                        layout = attempt.build(bridges=bridges)
+                    except LayoutError as error:
+                        errors.append(str(error))
+                        continue
+                    if best is None or li_area(layout) < best[0]:
+                        best = (li_area(layout), layout)
+                    break
+            if best:
+                return best[1]
     reasons = sorted(set(errors))
     raise LayoutError(f"{cell.name}: no layout fits ({'; '.join(reasons[:6])})")
 

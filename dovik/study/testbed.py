@@ -33,6 +33,8 @@ PAIRS = (("dovik__inv_1", "sky130_fd_sc_hd__inv_1"),
          ("dovik__oai21_1", "sky130_fd_sc_hd__o21ai_1"),
          ("dovik__nand3_1", "sky130_fd_sc_hd__nand3_1"),
          ("dovik__nor3_1", "sky130_fd_sc_hd__nor3_1"),
+         ("dovik__aoi22_1", "sky130_fd_sc_hd__a22oi_1"),
+         ("dovik__oai22_1", "sky130_fd_sc_hd__o22ai_1"),
          ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"),
          ("dovik__buf_2", "sky130_fd_sc_hd__buf_2"))
 INVERTERS = {OURS: PAIRS[0][0], KIT_LIBRARY: PAIRS[0][1]}

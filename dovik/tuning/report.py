@@ -14,7 +14,8 @@ from .workload import Workload
 
 GENERATOR = "dovik.tuning.report"
 # the library's logic cells in the order of the specification
-CENTRAL = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "nand3_1", "nor3_1", "inv_4", "buf_2")
+CENTRAL = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "nand3_1", "nor3_1", "aoi22_1", "oai22_1", "inv_4",
+           "buf_2")
 MULTIPLES = (1, 10, 100, 1000)
 MARGIN_RUN = "margin60"
 

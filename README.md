@@ -30,7 +30,7 @@ Every cell sits on one template, held in `dovik/layout/template.py`. The rule va
 | pfet band | diffusion from y = 2.01 to 3.79 um |
 | Taps | none in logic cells; `dovik__tap_1` ties the n-well to VPWR and the substrate to VGND |
 
-The generator (`dovik/layout/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. A cell with more than one stage, such as buf_2, describes each inner stage with `stage(net, pulldown, pullup)`. The inner net crosses the gap on an li1 bar like the output, and the li1 of its poly pad runs along the pad row to that bar, so the drains that drive it and the gates it drives meet in the gap. Everything is searched in a fixed order, so the same description always gives the same layout.
+The generator (`dovik/layout/generator.py`) reads a cell description from `cells/`, finds a gate order that both networks can follow on one strip of diffusion each, and places the gates 0.43 um apart where a contact sits between them, 0.36 um apart where none does and 0.48 um apart where the finger width steps. Each input gets one poly pad in the contact row, and its li1 pin covers a track crossing at y = 1.53 um. The output crosses the gap on li1 beside or between the pads. Pads keep 0.48 um from each other and 0.42 um from another input's gate line, so four gates 0.43 um apart cannot hold their pads, and the generator widens one gate pitch by the shortfall (0.43 to 0.46 um in aoi22_1 and oai22_1). Where no li1 bar fits between the pads, the output crosses on met1 instead: an mcon on its li1 in the nfet row, met1 over the contact row, and an mcon on its li1 in the pfet row, with a short jog along the pfet band where the drain sits elsewhere. The met1 keeps 0.40 um from the track of every input pin, so the router's via can land on each pin. Nets that appear in several columns of a band are joined by li1 straps, either between the diffusion and the gap or between the diffusion and the rail. A cell with more than one stage, such as buf_2, describes each inner stage with `stage(net, pulldown, pullup)`. The inner net crosses the gap on an li1 bar like the output, and the li1 of its poly pad runs along the pad row to that bar, so the drains that drive it and the gates it drives meet in the gap. Everything is searched in a fixed order, so the same description always gives the same layout.
 
 The rails and their mcons are centred on the cell edges, as in the kit's cells, so that a row and the flipped row above or below it share them. For that reason signoff measures each cell's drawn height as 4.56 um, and the rows `height_*` of the specification stay open under a `tool:` row in `signoff/pending`. The boundary, areaid.standardc and LEF SIZE are 4.08 um.
 
@@ -45,6 +45,8 @@ The widths below are those `python -m dovik.build` prints, and the areas are the
 | `dovik__oai21_1` | Y = !((A1 \| A2) & B1) | 4 | 7.507 | o21ai_1 | 4 | 5.005 |
 | `dovik__nand3_1` | Y = !(A & B & C) | 4 | 7.507 | nand3_1 | 4 | 5.005 |
 | `dovik__nor3_1` | Y = !(A \| B \| C) | 4 | 7.507 | nor3_1 | 4 | 5.005 |
+| `dovik__aoi22_1` | Y = !((A1 & A2) \| (B1 & B2)) | 5 | 9.384 | a22oi_1 | 6 | 7.507 |
+| `dovik__oai22_1` | Y = !((A1 \| A2) & (B1 \| B2)) | 5 | 9.384 | o22ai_1 | 5 | 6.256 |
 | `dovik__inv_4` | Y = !A | 5 | 9.384 | inv_4 | 5 | 6.256 |
 | `dovik__buf_2` | X = A | 4 | 7.507 | buf_2 | 4 | 5.005 |
 | `dovik__tap_1` | well and substrate tap | 1 | 1.877 | tapvpwrvgnd_1 | 1 | 1.251 |
@@ -88,7 +90,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 ## Study figures and noise margins
 
-`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our nine logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
+`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our eleven logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, a22oi_1, o22ai_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
 
 `python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), placed between two steps on the logarithm of the gain, which grows about exponentially there, NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
@@ -120,12 +122,14 @@ Each tuned cell's description states its lattice as width groups: the devices th
 | oai21_1 | A1/A2 pair and B1, in each network | 0.06 | 0.12 | 11² × 12² |
 | nand3_1 | nfet, pfet | 0.055 from 0.53 | 0.135 | 10 × 11 |
 | nor3_1 | nfet, pfet | 0.055 | 0.12 | 12 × 12 |
+| aoi22_1 | A pair and B pair, in each network | 0.055 | 0.12 | 12⁴ |
+| oai22_1 | A pair and B pair, in each network | 0.06 | 0.12 | 11² × 12² |
 | inv_4 | nfet, pfet (every finger) | 0.055 | 0.135 | 12 × 11 |
 | buf_2 | nfet, pfet (both stages) | 0.055 | 0.135 | 12 × 11 |
 
 nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42 um leave a negative NMH at fs unless the pfets are wider than about 0.84 um. buf_2's two stages share one width per band for the same reason as the groups below. The testbed loads each cell with copies of itself, so h = 4 gives inv_4 the load of sixteen inv_1 inputs, the fanout of four that suits a drive-4 cell. buf_2's input is a single inv_1-sized stage, so it is judged at h = 8, which gives its two-finger output stage the load that h = 4 gives inv_1.
 
-In aoi21_1 and oai21_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and a fifth site, so only the points with one width per band fit the area cap.
+In aoi21_1, oai21_1 and oai22_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and one or two more sites, so only the points with one width per band fit the area cap. In aoi22_1 the A and B groups meet at the pitch that its pads already widen, so a step there costs no site, and 60 points drawn from its lattice with seed 1 all took 5 sites.
 
 Every candidate takes one path, in batches of eight:
 
