@@ -99,10 +99,12 @@ datasheet: study margins
 TUNE_LIMIT := 96
 TUNE_SEED := 1
 TUNE_WORKERS := 2
+TUNE_BATCH := 8
 
 tune: $(INSTALLED)
 	@test -n "$(CELL)" || { echo "name the cell: make tune CELL=inv_1"; exit 1; }
-	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS)
+	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS) \
+	    --batch $(TUNE_BATCH)
 
 # the same search held to the 60 mV stretch goal at every corner, with the delay cap set aside; its log
 # is kept beside the cell's own and no widths are written

@@ -249,3 +249,22 @@ def test_count_limit_applies_to_candidates_judged(stubbed, monkeypatch):
     assert all(entry["widths"]["nfet_a"] == entry["widths"]["nfet_b"] and
                entry["widths"]["pfet_a"] == entry["widths"]["pfet_b"] for entry in judged)
     assert [entry["index"] for entry in entries] == list(range(len(entries)))
+
+
+@pytest.mark.parametrize("batch", [0, -1, 2.5, True])
+def test_batch_of_no_candidates_fails(batch):
+    with pytest.raises(tuner.TuneError, match="a batch holds at least one candidate"):
+        Tuner("inv_1", read_workload(), ROOT / "cells", "unused", batch=batch)
+
+
+def test_smaller_batches_split_the_same_search(stubbed):
+    stubbed["floor"] = "every one passes"
+    lines = []
+    entries = Tuner("inv_small", read_workload(), stubbed["cells"], "unused", workers=1, progress=lines.append,
+                    batch=3).tune()
+    assert len(entries) == 16 and len(lines) == 6
+    assert lines[0].startswith("batch 0: 3 of 16 candidates judged")
+    sizes = {}
+    for entry in entries:
+        sizes[entry["batch"]] = sizes.get(entry["batch"], 0) + 1
+    assert sorted(sizes.values()) == [1, 3, 3, 3, 3, 3]

@@ -17,7 +17,7 @@ from ..study.testbed import StudyError
 from ..magic.extract import ExtractError
 from .chosen import FOLDER, write_chosen
 from .judge import JudgeError
-from .tuner import GENERATOR, TuneError, Tuner, chosen, lattice
+from .tuner import BATCH, GENERATOR, TuneError, Tuner, chosen, lattice
 from .workload import WorkloadError, read_workload
 
 FAILURES = (TuneError, JudgeError, ExtractError, StudyError, MarginError, SpiceError, BenchError, DescriptionError,
@@ -37,6 +37,7 @@ def main(argv=None):
     parser.add_argument("--workload", default="workloads/study.toml")
     parser.add_argument("--limit", type=int, help="candidates at most, the start included; the whole lattice by default")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--batch", type=int, default=BATCH, help="candidates in one ngspice session per corner")
     parser.add_argument("--workers", type=int, default=max(1, len(os.sched_getaffinity(0)) // 4))
     parser.add_argument("--margin-floor", type=float, help="least noise margin in mV, above the workload's")
     parser.add_argument("--no-delay-cap", action="store_true", help="set the delay cap aside")
@@ -56,14 +57,14 @@ def main(argv=None):
     try:
         workload = read_workload(args.workload, **overrides).for_cell(args.cell)
         tuner = Tuner(args.cell, workload, args.cells, args.runs, args.workers, args.limit, args.seed,
-                      progress=lambda line: print(f"tune {args.cell}: {line}", flush=True))
+                      progress=lambda line: print(f"tune {args.cell}: {line}", flush=True), batch=args.batch)
         entries = tuner.tune()
     except FAILURES as error:
         print(f"tune {args.cell}: {error}", file=sys.stderr)
         return 1
     best = chosen(entries)
     header = {"generator": GENERATOR, "cell": args.cell, "command": command, "workload": workload.describe(),
-              "method": tuner.method, "stopped": tuner.stopped, "seed": args.seed, "limit": tuner.limit, "lattice_points": tuner.points,
+              "method": tuner.method, "stopped": tuner.stopped, "seed": args.seed, "limit": tuner.limit, "batch": tuner.batch, "lattice_points": tuner.points,
               "lattice": dict(lattice(tuner.cell)), "fo4_ns": tuner.fo4_ns, "system_leakage_pw": tuner.system_pw,
               "start_delay_ns": tuner.start["delay_ns"], "sites_cap": tuner.sites_cap,
               "candidates": len(entries), "chosen": best["index"] if best else None,

@@ -174,7 +174,9 @@ def start_indices(cell):
 
 class Tuner:
     def __init__(self, cell_name, workload, cells="cells", root="build/runs/tune", workers=1, limit=None, seed=1,
-                 sites_cap=None, progress=print):
+                 sites_cap=None, progress=print, batch=BATCH):
+        if isinstance(batch, bool) or not isinstance(batch, int) or batch < 1:
+            raise TuneError(f"a batch holds at least one candidate, not {batch!r}")
         cells_found = {cell.name: cell for cell in load_all(cells)}
         if cell_name not in cells_found:
             raise TuneError(f"no cell {cell_name} in {cells}")
@@ -190,6 +192,7 @@ class Tuner:
         self.points = math.prod(len(steps) for _, steps in lattice(self.cell))
         self.limit = min(limit or self.points, self.points)
         self.progress = progress
+        self.batch = batch
         self.entries = {}           # widths -> entry
         self.drawn = {}             # widths -> sites
         self.batches = 0
@@ -306,7 +309,7 @@ class Tuner:
 
     def score_points(self, points, pool, reference=False):
         """Untried points. Those over the area cap are logged at once, and the rest go to the workers in batches
-        of BATCH. A short last batch is filled with untried points within the cap nearest the best feasible point
+        of self.batch. A short last batch is filled with untried points within the cap nearest the best feasible point
         so far, because a batch costs its model loads whatever its size."""
         fresh = []
         for point in points:
@@ -320,17 +323,17 @@ class Tuner:
                 fitting.append(point)
         room = self.limit - self.judged()
         fitting = fitting[:room]
-        short = min(-len(fitting) % BATCH, room - len(fitting))
+        short = min(-len(fitting) % self.batch, room - len(fitting))
         if fitting and short:
             best = self.best()
             centre = tuple(best["widths"].items()) if best else fitting[0]
             for point in self.neighbours(centre, fitting)[:FILL_DRAWS]:
-                if len(fitting) % BATCH == 0 or len(fitting) >= room:
+                if len(fitting) % self.batch == 0 or len(fitting) >= room:
                     break
                 if self.sites(point) <= self.sites_cap:
                     fitting.append(point)
         indexed = [(len(self.entries) + number, point) for number, point in enumerate(fitting)]
-        batches = [indexed[start:start + BATCH] for start in range(0, len(indexed), BATCH)]
+        batches = [indexed[start:start + self.batch] for start in range(0, len(indexed), self.batch)]
         self.run(batches, pool, reference)
 
     def first(self, pool):
