@@ -57,7 +57,7 @@ The tie cell is one nfet that pulls LO down with its gate on HI and one pfet tha
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
-Every logic cell is drawn at the widths that its tuning chose (see Width tuning below), which `tuning/<cell>.toml` holds. Each ended with one finger width per band, so no cell changed its site count.
+Every logic cell is drawn at the widths that its tuning chose (see Width tuning below), which `tuning/<cell>.toml` holds. Every cell but aoi22_1 ended with one finger width per band. aoi22_1 chose a step between its A and B groups in both bands, which the wider pitch between its pads holds in 5 sites, so no cell changed its site count.
 
 | Cell | Starting nfet and pfet (um) | Chosen nfet and pfet (um) |
 |---|---|---|
@@ -68,6 +68,8 @@ Every logic cell is drawn at the widths that its tuning chose (see Width tuning 
 | `dovik__oai21_1` | 0.60, 1.26 | 0.42, 0.54 |
 | `dovik__nand3_1` | 0.75, 0.96 | 0.695, 0.555 |
 | `dovik__nor3_1` | 0.42, 1.26 | 0.42, 0.54 |
+| `dovik__aoi22_1` | 0.64, 1.26 | A pair 0.53, 0.78; B pair 0.585, 0.90 |
+| `dovik__oai22_1` | 0.60, 1.26 | 0.48, 0.54 |
 | `dovik__inv_4` | 0.42, 0.96 (four fingers each) | 0.42, 0.555 |
 | `dovik__buf_2` | 0.42, 0.96 (one finger, then two) | 0.42, 0.555 |
 
@@ -131,7 +133,7 @@ nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42
 
 In aoi21_1, oai21_1 and oai22_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and one or two more sites, so only the points with one width per band fit the area cap. In aoi22_1 the A and B groups meet at the pitch that its pads already widen, so a step there costs no site, and 60 points drawn from its lattice with seed 1 all took 5 sites.
 
-Every candidate takes one path, in batches of eight:
+Every candidate takes one path, in batches of eight by default (`TUNE_BATCH`). aoi22_1 and oai22_1 were tuned in batches of three, because one batch of eight of these four-input cells held a 5.4 GB ngspice session, and each run stopped at 24 candidates judged, against 96 for the other cells, to keep it to about an hour:
 
 1. The generator draws it as `dovik__<cell>__t<index>` in its worker's run folder under `build/runs/tune/`. A cell wider than the area cap is logged as over area and goes no further.
 2. `signoff run --only drc,lvs` judges the batch on a configuration named for the cell, the worker and the batch (signoff empties its report folder by that name). A failed item rejects its candidate. A report without its verdict or without an item for a listed candidate stops the run.
