@@ -16,7 +16,7 @@ module dovik__nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (72.0934, 73.9354);
+        (A => Y) = (72.0934, 73.9353);
         (B => Y) = (76.3979, 81.2424);
     endspecify
 

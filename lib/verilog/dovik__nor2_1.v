@@ -17,7 +17,7 @@ module dovik__nor2_1 (
 
     specify
         (A => Y) = (115.422, 56.9858);
-        (B => Y) = (127.004, 58.8925);
+        (B => Y) = (127.004, 58.8924);
     endspecify
 
 endmodule

@@ -2,7 +2,7 @@
 
 # The routed block
 
-The block is the 8-bit valency-2 Sklansky adder with carry in and carry out of the reference study (section III). Yosys maps it onto our cells, each prefix operator on its own so that ABC keeps the three prefix levels, and our OpenROAD scripts place and route it on the 4.08 um row `dovik_12t`. Beside the adder, the top level `dovik_block` holds one of every row logic cell and both tie levels, 11 cells in all, so that the routed check sees every cell of the library.
+The block is the 8-bit valency-2 Sklansky adder with carry in and carry out of the reference study (section III). Yosys maps it onto our cells, each prefix operator on its own so that ABC keeps the three prefix levels, and our OpenROAD scripts place and route it on the 4.08 um row `dovik_12t`. Beside the adder, the top level `dovik_block` holds one of every row logic cell and both tie levels, 13 cells in all, so that the routed check sees every cell of the library.
 
 For comparison, the same adder RTL goes through the OpenROAD flow scripts on the kit's sky130hd platform (sky130_fd_sc_hd, 2.72 um rows), with `sklansky8` as its top level. Our extra cells exist only in our library, so the kit's block holds the adder alone. Where the two flows allow it, the kit's block is built as ours is. Each prefix operator is mapped on its own, the ports have no buffers, and the core is sized from the cell area at a utilisation of 0.55, rounded up to whole sites and rows.
 
@@ -13,34 +13,36 @@ Logic cells are the cells with a signal pin, tie cells included. Tap and fill ce
 | Figure | Ours (`dovik_block`) | Kit (`sklansky8`) |
 |---|---|---|
 | Row height (um) | 4.08 | 2.72 |
-| Logic cells | 95 | 41 |
-| Logic cells of the adder | 84 | 41 |
-| Tap cells | 26 | 5 |
-| Fill cells | 89 | 64 |
-| Logic cell area (um2) | 585.562 | 325.312 |
-| Adder cell area (um2) | 510.490 | 325.312 |
-| Adder cell width, end to end (um) | 125.12 | 119.60 |
-| Tap cell area (um2) | 48.797 | 6.256 |
-| Core area (um2) | 1066.022 | 596.822 |
-| Utilisation | 0.549 | 0.545 |
+| Logic cells | 96 | 41 |
+| Logic cells of the adder | 83 | 41 |
+| Tap cells | 29 | 5 |
+| Fill cells | 117 | 64 |
+| Logic cell area (um2) | 619.344 | 325.312 |
+| Adder cell area (um2) | 525.504 | 325.312 |
+| Adder cell width, end to end (um) | 128.80 | 119.60 |
+| Tap cell area (um2) | 54.427 | 6.256 |
+| Core area (um2) | 1233.058 | 596.822 |
+| Utilisation | 0.502 | 0.545 |
 
-Our adder's cells take 1.57 times the area of the kit's. Our row is 1.50 times as tall as the kit's, and our adder's cells, placed end to end, are 1.05 times as wide. Our core is 1.79 times the kit's. Both cores are sized from their logic cell area, and ours includes the 11 extra cells. Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at their side edges. The kit's library has cells that ours lacks, so its adder has 41 cells against our 84. Our adder uses none of `dovik__buf_2`, `dovik__inv_4`, `dovik__nand3_1`, `dovik__nor3_1`, `dovik__oai21_1` and `dovik__tie_1`, which stand only beside it.
+Our adder's cells take 1.62 times the area of the kit's. Our row is 1.50 times as tall as the kit's, and our adder's cells, placed end to end, are 1.08 times as wide. Our core is 2.07 times the kit's. Both cores are sized from their logic cell area, and ours includes the 13 extra cells. Our rows also end in a tap cell on both sides, because the n-well of our row cells stops at their side edges. The kit's library has cells that ours lacks, so its adder has 41 cells against our 83. Our adder uses none of `dovik__buf_2`, `dovik__inv_4`, `dovik__nand3_1`, `dovik__nor3_1`, `dovik__oai21_1`, `dovik__oai22_1` and `dovik__tie_1`, which stand only beside it.
 
 The logic cells of both blocks are listed below by type, with the cells of the adder apart from those beside it. The area is that of the adder's cells of each type.
 
 | Block | Cell | In the adder | Beside the adder | Adder area (um2) |
 |---|---|---|---|---|
-| ours | `dovik__aoi21_1` | 20 | 1 | 150.144 |
+| ours | `dovik__aoi21_1` | 29 | 1 | 217.709 |
+| ours | `dovik__aoi22_1` | 1 | 1 | 9.384 |
 | ours | `dovik__buf_2` | 0 | 1 | 0.000 |
-| ours | `dovik__inv_1` | 25 | 1 | 140.760 |
+| ours | `dovik__inv_1` | 33 | 1 | 185.803 |
 | ours | `dovik__inv_4` | 0 | 1 | 0.000 |
-| ours | `dovik__nand2_1` | 13 | 1 | 73.195 |
+| ours | `dovik__nand2_1` | 5 | 1 | 28.152 |
 | ours | `dovik__nand3_1` | 0 | 1 | 0.000 |
-| ours | `dovik__nor2_1` | 26 | 1 | 146.390 |
+| ours | `dovik__nor2_1` | 15 | 1 | 84.456 |
 | ours | `dovik__nor3_1` | 0 | 1 | 0.000 |
 | ours | `dovik__oai21_1` | 0 | 1 | 0.000 |
+| ours | `dovik__oai22_1` | 0 | 1 | 0.000 |
 | ours | `dovik__tie_1` | 0 | 2 | 0.000 |
-| ours | all | 84 | 11 | 510.490 |
+| ours | all | 83 | 13 | 525.504 |
 | kit | `sky130_fd_sc_hd__a21o_1` | 12 | 0 | 90.086 |
 | kit | `sky130_fd_sc_hd__and2_1` | 5 | 0 | 31.280 |
 | kit | `sky130_fd_sc_hd__and2_2` | 7 | 0 | 52.550 |
@@ -54,11 +56,11 @@ OpenSTA times our routed adder at 0.5 V and 25 C from our tt and ss Liberty file
 
 | Corner | Worst path | Delay (ns) |
 |---|---|---|
-| tt | `b[0]` to `sum[7]` | 1814.2 |
-| ss | `b[0]` to `sum[7]` | 6991.0 |
+| tt | `a[3]` to `sum[5]` | 1751.3 |
+| ss | `b[0]` to `sum[5]` | 6497.6 |
 
 The kit has no Liberty at 0.5 V, so its delay is not compared here. The block energy study will compare the two adders by simulation.
 
 ## Runs
 
-Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `5d1fb39-dirty`.
+Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `af7f554-dirty`.

@@ -4,38 +4,42 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5d1fb39.
+The figures come from `make lib` on revision af7f554-dirty.
 
 ## Sessions
 
 | Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
-| tt | 127.7 | 53 | 46 | 350.7 | 647.1 |
-| ss | 518.8 | 56 | 46 | 356.6 | 728.5 |
+| tt | 127.7 | 53 | 94 | 846.1 | 889.8 |
+| ss | 518.8 | 56 | 94 | 876.0 | 924.4 |
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 76.2 |
-| dovik__buf_2 | tt | 2 | 15.2 |
-| dovik__inv_1 | tt | 2 | 15.2 |
-| dovik__inv_4 | tt | 2 | 15.2 |
-| dovik__nand2_1 | tt | 4 | 30.5 |
-| dovik__nand3_1 | tt | 6 | 45.7 |
-| dovik__nor2_1 | tt | 4 | 30.5 |
-| dovik__nor3_1 | tt | 6 | 45.7 |
-| dovik__oai21_1 | tt | 10 | 76.2 |
+| dovik__aoi21_1 | tt | 10 | 90.0 |
+| dovik__aoi22_1 | tt | 24 | 216.0 |
+| dovik__buf_2 | tt | 2 | 18.0 |
+| dovik__inv_1 | tt | 2 | 18.0 |
+| dovik__inv_4 | tt | 2 | 18.0 |
+| dovik__nand2_1 | tt | 4 | 36.0 |
+| dovik__nand3_1 | tt | 6 | 54.0 |
+| dovik__nor2_1 | tt | 4 | 36.0 |
+| dovik__nor3_1 | tt | 6 | 54.0 |
+| dovik__oai21_1 | tt | 10 | 90.0 |
+| dovik__oai22_1 | tt | 24 | 216.0 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 77.5 |
-| dovik__buf_2 | ss | 2 | 15.5 |
-| dovik__inv_1 | ss | 2 | 15.5 |
-| dovik__inv_4 | ss | 2 | 15.5 |
-| dovik__nand2_1 | ss | 4 | 31.0 |
-| dovik__nand3_1 | ss | 6 | 46.5 |
-| dovik__nor2_1 | ss | 4 | 31.0 |
-| dovik__nor3_1 | ss | 6 | 46.5 |
-| dovik__oai21_1 | ss | 10 | 77.5 |
+| dovik__aoi21_1 | ss | 10 | 93.2 |
+| dovik__aoi22_1 | ss | 24 | 223.7 |
+| dovik__buf_2 | ss | 2 | 18.6 |
+| dovik__inv_1 | ss | 2 | 18.6 |
+| dovik__inv_4 | ss | 2 | 18.6 |
+| dovik__nand2_1 | ss | 4 | 37.3 |
+| dovik__nand3_1 | ss | 6 | 55.9 |
+| dovik__nor2_1 | ss | 4 | 37.3 |
+| dovik__nor3_1 | ss | 6 | 55.9 |
+| dovik__oai21_1 | ss | 10 | 93.2 |
+| dovik__oai22_1 | ss | 24 | 223.7 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -50,6 +54,14 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.7 | 0.0 |
 | dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 109.3 | 1.3 |
 | dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.1 | 19.7 |
+| dovik__aoi22_1 | tt | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 144.6 | 0.3 |
+| dovik__aoi22_1 | tt | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 182.9 | 30.3 |
+| dovik__aoi22_1 | tt | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 154.8 | 0.2 |
+| dovik__aoi22_1 | tt | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 190.6 | 30.9 |
+| dovik__aoi22_1 | tt | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 152.1 | 2.7 |
+| dovik__aoi22_1 | tt | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 222.8 | 17.5 |
+| dovik__aoi22_1 | tt | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 162.3 | 2.6 |
+| dovik__aoi22_1 | tt | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 231.5 | 17.8 |
 | dovik__buf_2 | tt | A | fall | 1 | none | 49 of 49 | 158.7 | 0.0 |
 | dovik__buf_2 | tt | A | rise | 1 | none | 49 of 49 | 146.3 | 0.0 |
 | dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.5 | 0.0 |
@@ -57,7 +69,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__inv_4 | tt | A | fall | 1 | none | 49 of 49 | 70.8 | 0.0 |
 | dovik__inv_4 | tt | A | rise | 1 | none | 49 of 49 | 72.8 | 0.0 |
 | dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.1 | 0.0 |
-| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.8 | 0.0 |
+| dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.9 | 0.0 |
 | dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.2 | 0.0 |
 | dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.5 | 0.0 |
 | dovik__nand3_1 | tt | A | fall | 1 | B=1 C=1 | 49 of 49 | 160.2 | 0.0 |
@@ -71,7 +83,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 105.7 | 0.0 |
 | dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 210.9 | 0.0 |
 | dovik__nor3_1 | tt | A | fall | 1 | B=0 C=0 | 49 of 49 | 106.7 | 0.0 |
-| dovik__nor3_1 | tt | A | rise | 1 | B=0 C=0 | 49 of 49 | 276.0 | 0.0 |
+| dovik__nor3_1 | tt | A | rise | 1 | B=0 C=0 | 49 of 49 | 275.9 | 0.0 |
 | dovik__nor3_1 | tt | B | fall | 1 | A=0 C=0 | 49 of 49 | 109.0 | 0.0 |
 | dovik__nor3_1 | tt | B | rise | 1 | A=0 C=0 | 49 of 49 | 296.9 | 0.0 |
 | dovik__nor3_1 | tt | C | fall | 1 | A=0 B=0 | 49 of 49 | 109.8 | 0.0 |
@@ -82,12 +94,28 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.3 | 0.0 |
 | dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 191.2 | 18.6 |
 | dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.1 | 1.5 |
+| dovik__oai22_1 | tt | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 162.9 | 31.5 |
+| dovik__oai22_1 | tt | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 202.4 | 0.3 |
+| dovik__oai22_1 | tt | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 168.6 | 32.1 |
+| dovik__oai22_1 | tt | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 218.2 | 0.3 |
+| dovik__oai22_1 | tt | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 174.7 | 17.0 |
+| dovik__oai22_1 | tt | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 221.7 | 2.2 |
+| dovik__oai22_1 | tt | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 186.0 | 17.8 |
+| dovik__oai22_1 | tt | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 251.8 | 1.9 |
 | dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 981.4 | 0.0 |
 | dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 598.6 | 0.0 |
 | dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1028.2 | 0.0 |
 | dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 608.7 | 0.0 |
 | dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 577.7 | 1.2 |
 | dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 698.4 | 16.7 |
+| dovik__aoi22_1 | ss | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 729.1 | 0.2 |
+| dovik__aoi22_1 | ss | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 517.3 | 19.9 |
+| dovik__aoi22_1 | ss | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 779.5 | 0.2 |
+| dovik__aoi22_1 | ss | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 532.4 | 20.5 |
+| dovik__aoi22_1 | ss | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 746.6 | 2.4 |
+| dovik__aoi22_1 | ss | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 628.5 | 14.7 |
+| dovik__aoi22_1 | ss | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 794.9 | 2.2 |
+| dovik__aoi22_1 | ss | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 646.2 | 15.0 |
 | dovik__buf_2 | ss | A | fall | 1 | none | 49 of 49 | 605.3 | 0.0 |
 | dovik__buf_2 | ss | A | rise | 1 | none | 49 of 49 | 667.6 | 0.0 |
 | dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.7 | 0.0 |
@@ -120,6 +148,14 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 644.2 | 0.0 |
 | dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.6 | 21.3 |
 | dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 447.5 | 1.0 |
+| dovik__oai22_1 | ss | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 881.9 | 37.6 |
+| dovik__oai22_1 | ss | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 611.9 | 0.2 |
+| dovik__oai22_1 | ss | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 917.5 | 38.0 |
+| dovik__oai22_1 | ss | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 660.0 | 0.2 |
+| dovik__oai22_1 | ss | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 936.7 | 19.1 |
+| dovik__oai22_1 | ss | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 655.0 | 1.7 |
+| dovik__oai22_1 | ss | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 1011.1 | 19.8 |
+| dovik__oai22_1 | ss | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 747.2 | 1.5 |
 
 ## Leakage
 
@@ -133,6 +169,22 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | tt | A1&!A2&B1 | 2.284 |
 | dovik__aoi21_1 | tt | A1&A2&!B1 | 5.682 |
 | dovik__aoi21_1 | tt | A1&A2&B1 | 1.03 |
+| dovik__aoi22_1 | tt | !A1&!A2&!B1&!B2 | 0.102 |
+| dovik__aoi22_1 | tt | !A1&!A2&!B1&B2 | 0.2054 |
+| dovik__aoi22_1 | tt | !A1&!A2&B1&!B2 | 0.187 |
+| dovik__aoi22_1 | tt | !A1&!A2&B1&B2 | 5.739 |
+| dovik__aoi22_1 | tt | !A1&A2&!B1&!B2 | 0.1955 |
+| dovik__aoi22_1 | tt | !A1&A2&!B1&B2 | 0.2989 |
+| dovik__aoi22_1 | tt | !A1&A2&B1&!B2 | 0.2805 |
+| dovik__aoi22_1 | tt | !A1&A2&B1&B2 | 5.415 |
+| dovik__aoi22_1 | tt | A1&!A2&!B1&!B2 | 0.1792 |
+| dovik__aoi22_1 | tt | A1&!A2&!B1&B2 | 0.2825 |
+| dovik__aoi22_1 | tt | A1&!A2&B1&!B2 | 0.2642 |
+| dovik__aoi22_1 | tt | A1&!A2&B1&B2 | 5.415 |
+| dovik__aoi22_1 | tt | A1&A2&!B1&!B2 | 8.082 |
+| dovik__aoi22_1 | tt | A1&A2&!B1&B2 | 8.079 |
+| dovik__aoi22_1 | tt | A1&A2&B1&!B2 | 8.079 |
+| dovik__aoi22_1 | tt | A1&A2&B1&B2 | 1.706 |
 | dovik__buf_2 | tt | !A | 6.075 |
 | dovik__buf_2 | tt | A | 3.208 |
 | dovik__inv_1 | tt | !A | 0.1139 |
@@ -171,6 +223,22 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | tt | A1&!A2&B1 | 5.685 |
 | dovik__oai21_1 | tt | A1&A2&!B1 | 0.1045 |
 | dovik__oai21_1 | tt | A1&A2&B1 | 3.715 |
+| dovik__oai22_1 | tt | !A1&!A2&!B1&!B2 | 0.09002 |
+| dovik__oai22_1 | tt | !A1&!A2&!B1&B2 | 0.2588 |
+| dovik__oai22_1 | tt | !A1&!A2&B1&!B2 | 0.2588 |
+| dovik__oai22_1 | tt | !A1&!A2&B1&B2 | 0.2588 |
+| dovik__oai22_1 | tt | !A1&A2&!B1&!B2 | 0.224 |
+| dovik__oai22_1 | tt | !A1&A2&!B1&B2 | 4.568 |
+| dovik__oai22_1 | tt | !A1&A2&B1&!B2 | 5.126 |
+| dovik__oai22_1 | tt | !A1&A2&B1&B2 | 3.156 |
+| dovik__oai22_1 | tt | A1&!A2&!B1&!B2 | 0.224 |
+| dovik__oai22_1 | tt | A1&!A2&!B1&B2 | 5.126 |
+| dovik__oai22_1 | tt | A1&!A2&B1&!B2 | 5.684 |
+| dovik__oai22_1 | tt | A1&!A2&B1&B2 | 3.714 |
+| dovik__oai22_1 | tt | A1&A2&!B1&!B2 | 0.23 |
+| dovik__oai22_1 | tt | A1&A2&!B1&B2 | 3.156 |
+| dovik__oai22_1 | tt | A1&A2&B1&!B2 | 3.714 |
+| dovik__oai22_1 | tt | A1&A2&B1&B2 | 1.744 |
 | dovik__tie_1 | tt |  | 0 |
 | dovik__aoi21_1 | ss | !A1&!A2&!B1 | 0.01429 |
 | dovik__aoi21_1 | ss | !A1&!A2&B1 | 0.3432 |
@@ -180,18 +248,34 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3329 |
 | dovik__aoi21_1 | ss | A1&A2&!B1 | 0.7999 |
 | dovik__aoi21_1 | ss | A1&A2&B1 | 0.1615 |
+| dovik__aoi22_1 | ss | !A1&!A2&!B1&!B2 | 0.01367 |
+| dovik__aoi22_1 | ss | !A1&!A2&!B1&B2 | 0.02764 |
+| dovik__aoi22_1 | ss | !A1&!A2&B1&!B2 | 0.02527 |
+| dovik__aoi22_1 | ss | !A1&!A2&B1&B2 | 0.855 |
+| dovik__aoi22_1 | ss | !A1&A2&!B1&!B2 | 0.02513 |
+| dovik__aoi22_1 | ss | !A1&A2&!B1&B2 | 0.0391 |
+| dovik__aoi22_1 | ss | !A1&A2&B1&!B2 | 0.03675 |
+| dovik__aoi22_1 | ss | !A1&A2&B1&B2 | 0.818 |
+| dovik__aoi22_1 | ss | A1&!A2&!B1&!B2 | 0.02322 |
+| dovik__aoi22_1 | ss | A1&!A2&!B1&B2 | 0.0372 |
+| dovik__aoi22_1 | ss | A1&!A2&B1&!B2 | 0.03484 |
+| dovik__aoi22_1 | ss | A1&!A2&B1&B2 | 0.818 |
+| dovik__aoi22_1 | ss | A1&A2&!B1&!B2 | 1.165 |
+| dovik__aoi22_1 | ss | A1&A2&!B1&B2 | 1.165 |
+| dovik__aoi22_1 | ss | A1&A2&B1&!B2 | 1.165 |
+| dovik__aoi22_1 | ss | A1&A2&B1&B2 | 0.2929 |
 | dovik__buf_2 | ss | !A | 0.9477 |
 | dovik__buf_2 | ss | A | 0.4898 |
 | dovik__inv_1 | ss | !A | 0.01069 |
 | dovik__inv_1 | ss | A | 0.4687 |
-| dovik__inv_4 | ss | !A | 0.0422 |
+| dovik__inv_4 | ss | !A | 0.04221 |
 | dovik__inv_4 | ss | A | 1.874 |
-| dovik__nand2_1 | ss | !A&!B | 0.007642 |
+| dovik__nand2_1 | ss | !A&!B | 0.007641 |
 | dovik__nand2_1 | ss | !A&B | 0.02162 |
-| dovik__nand2_1 | ss | A&!B | 0.01926 |
+| dovik__nand2_1 | ss | A&!B | 0.01925 |
 | dovik__nand2_1 | ss | A&B | 0.937 |
 | dovik__nand3_1 | ss | !A&!B&!C | 0.006478 |
-| dovik__nand3_1 | ss | !A&!B&C | 0.01044 |
+| dovik__nand3_1 | ss | !A&!B&C | 0.01043 |
 | dovik__nand3_1 | ss | !A&B&!C | 0.01053 |
 | dovik__nand3_1 | ss | !A&B&C | 0.0297 |
 | dovik__nand3_1 | ss | A&!B&!C | 0.01033 |
@@ -202,22 +286,38 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__nor2_1 | ss | !A&B | 0.3328 |
 | dovik__nor2_1 | ss | A&!B | 0.4002 |
 | dovik__nor2_1 | ss | A&B | 0.134 |
-| dovik__nor3_1 | ss | !A&!B&!C | 0.03179 |
+| dovik__nor3_1 | ss | !A&!B&!C | 0.0318 |
 | dovik__nor3_1 | ss | !A&!B&C | 0.3218 |
 | dovik__nor3_1 | ss | !A&B&!C | 0.3328 |
-| dovik__nor3_1 | ss | !A&B&C | 0.1272 |
+| dovik__nor3_1 | ss | !A&B&C | 0.1273 |
 | dovik__nor3_1 | ss | A&!B&!C | 0.4001 |
 | dovik__nor3_1 | ss | A&!B&C | 0.134 |
-| dovik__nor3_1 | ss | A&B&!C | 0.1339 |
+| dovik__nor3_1 | ss | A&B&!C | 0.134 |
 | dovik__nor3_1 | ss | A&B&C | 0.07986 |
 | dovik__oai21_1 | ss | !A1&!A2&!B1 | 0.004806 |
 | dovik__oai21_1 | ss | !A1&!A2&B1 | 0.0211 |
-| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.009829 |
+| dovik__oai21_1 | ss | !A1&A2&!B1 | 0.009827 |
 | dovik__oai21_1 | ss | !A1&A2&B1 | 0.7327 |
-| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.009827 |
+| dovik__oai21_1 | ss | A1&!A2&!B1 | 0.009826 |
 | dovik__oai21_1 | ss | A1&!A2&B1 | 0.8001 |
 | dovik__oai21_1 | ss | A1&A2&!B1 | 0.01006 |
-| dovik__oai21_1 | ss | A1&A2&B1 | 0.5339 |
+| dovik__oai21_1 | ss | A1&A2&B1 | 0.5338 |
+| dovik__oai22_1 | ss | !A1&!A2&!B1&!B2 | 0.01003 |
+| dovik__oai22_1 | ss | !A1&!A2&!B1&B2 | 0.02857 |
+| dovik__oai22_1 | ss | !A1&!A2&B1&!B2 | 0.02857 |
+| dovik__oai22_1 | ss | !A1&!A2&B1&B2 | 0.02858 |
+| dovik__oai22_1 | ss | !A1&A2&!B1&!B2 | 0.02493 |
+| dovik__oai22_1 | ss | !A1&A2&!B1&B2 | 0.6656 |
+| dovik__oai22_1 | ss | !A1&A2&B1&!B2 | 0.7326 |
+| dovik__oai22_1 | ss | !A1&A2&B1&B2 | 0.4665 |
+| dovik__oai22_1 | ss | A1&!A2&!B1&!B2 | 0.02494 |
+| dovik__oai22_1 | ss | A1&!A2&!B1&B2 | 0.733 |
+| dovik__oai22_1 | ss | A1&!A2&B1&!B2 | 0.8 |
+| dovik__oai22_1 | ss | A1&!A2&B1&B2 | 0.5339 |
+| dovik__oai22_1 | ss | A1&A2&!B1&!B2 | 0.02558 |
+| dovik__oai22_1 | ss | A1&A2&!B1&B2 | 0.4667 |
+| dovik__oai22_1 | ss | A1&A2&B1&!B2 | 0.5338 |
+| dovik__oai22_1 | ss | A1&A2&B1&B2 | 0.2677 |
 | dovik__tie_1 | ss |  | 0 |
 
 ## NOR2 leakage by state

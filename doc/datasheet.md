@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make test` in a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`) on revision 5d1fb39-dirty.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision af7f554.
 
 ## How the figures are taken
 
@@ -39,6 +39,10 @@ g and p are in each library's own tau, and the delay is the average of rise and 
 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | B (A=1 C=1) | 1.36 | 2.66 | 3077.0 | 1.29 | 1.00 |
 | dovik__nor3_1 | 4 | 7.507 | B (A=0 C=0) | 2.14 | 3.22 | 292.0 | 1.17 | 0.95 |
 | sky130_fd_sc_hd__nor3_1 | 4 | 5.005 | B (A=0 C=0) | 3.34 | 6.17 | 7431.0 | 1.33 | 2.97 |
+| dovik__aoi22_1 | 5 | 9.384 | B2 (A1=1 A2=0 B1=1) | 1.94 | 3.96 | 290.8 | 1.58 | 2.71 |
+| sky130_fd_sc_hd__a22oi_1 | 6 | 7.507 | A2 (A1=1 B1=1 B2=0) | 2.19 | 6.42 | 5789.7 | 1.41 | 2.00 |
+| dovik__oai22_1 | 5 | 9.384 | B2 (A1=0 A2=1 B1=0) | 1.96 | 4.22 | 298.8 | 1.31 | 1.91 |
+| sky130_fd_sc_hd__o22ai_1 | 5 | 6.256 | A2 (A1=0 B1=1 B2=0) | 2.43 | 5.06 | 5641.4 | 1.38 | 1.97 |
 | dovik__inv_4 | 5 | 9.384 | A | 0.86 | 0.60 | 99.9 | 3.24 | 4.00 |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | A | 0.99 | 0.75 | 1796.3 | 3.78 | 3.93 |
 | dovik__buf_2 | 4 | 7.507 | A | 0.59 | 3.49 | 145.5 | 1.79 | 2.04 |
@@ -68,12 +72,16 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | sky130_fd_sc_hd__nand3_1 | 164.1 | 149.0 | 175.3 | 73.2 | 144.4 | sf | A NML (B=1 C=1) |
 | dovik__nor3_1 | 149.9 | 137.8 | 164.1 | 122.1 | 28.3 | fs | A NMH (B=0 C=0) |
 | sky130_fd_sc_hd__nor3_1 | 163.6 | 148.3 | 174.8 | 67.9 | 145.0 | sf | C NML (A=0 B=0) |
+| dovik__aoi22_1 | 147.2 | 139.0 | 157.5 | 136.9 | 32.7 | fs | A1 NMH (A2=1 B1=0 B2=0) |
+| sky130_fd_sc_hd__a22oi_1 | 163.9 | 148.6 | 175.1 | 70.6 | 144.7 | sf | B1 NML (A1=0 A2=1 B2=1) |
+| dovik__oai22_1 | 152.3 | 143.0 | 164.9 | 125.4 | 23.1 | fs | A1 NMH (A2=0 B1=1 B2=0) |
+| sky130_fd_sc_hd__o22ai_1 | 163.9 | 148.7 | 175.1 | 70.6 | 144.7 | sf | B2 NML (A1=1 A2=0 B1=0) |
 | dovik__inv_4 | 148.9 | 135.5 | 161.8 | 127.9 | 28.2 | fs | A NMH |
 | sky130_fd_sc_hd__inv_4 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
 | dovik__buf_2 | 197.3 | 182.6 | 210.8 | 174.8 | 85.3 | fs | A NMH |
 | sky130_fd_sc_hd__buf_2 | 233.6 | 244.6 | 238.9 | 124.0 | 135.1 | sf | A NML |
 
-Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__inv_4 (28.2 mV at fs).
+Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__aoi22_1 (32.7 mV at fs), dovik__oai22_1 (23.1 mV at fs), dovik__inv_4 (28.2 mV at fs).
 
 Our cells bind in fs, on NMH.
 
@@ -81,7 +89,7 @@ The kit's cells bind in sf, on NML.
 
 ## Against the reference study
 
-The reference study's Table I (section II-B5) gives the same figures for its gates at 0.3 V in 180 nm, and they are printed beside ours at 0.5 V as a comparison, not a limit. The row after oai21 has lost its name in our text copy, and we take it to be aoi21 from its place in the table, among the gates and ahead of the full adders. The study takes the energy on the input that switches the most energy, where we take it on the slowest input. Each margin is at its own supply, 0.5 V for ours and 0.3 V for the study's. The table has no row for inv_4 or buf_2.
+The reference study's Table I (section II-B5) gives the same figures for its gates at 0.3 V in 180 nm, and they are printed beside ours at 0.5 V as a comparison, not a limit. The row after oai21 has lost its name in our text copy, and we take it to be aoi21 from its place in the table, among the gates and ahead of the full adders. The study takes the energy on the input that switches the most energy, where we take it on the slowest input. Each margin is at its own supply, 0.5 V for ours and 0.3 V for the study's. The table has no row for aoi22_1 or oai22_1 or inv_4 or buf_2.
 
 | Cell | Study's gate | g | Study's g | p | Study's p | Energy | Study's energy | Leakage | Study's leakage | Margin at tt (mV) | Study's margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -26,6 +26,8 @@ The figures below come from the committed logs, and this page was written by `py
 | oai21_1 | 13.1380 | 10.2282 | -22.15% | 80 | 1031 | 332 |
 | nand3_1 | 11.7432 | 10.2524 | -12.70% | 80 | 0 | 39 |
 | nor3_1 | 11.2375 | 9.2568 | -17.63% | 88 | 0 | 13 |
+| aoi22_1 | 14.9569 | 13.2519 | -11.40% | 24 | 0 | 8 |
+| oai22_1 | 15.5967 | 12.6896 | -18.64% | 24 | 351 | 373 |
 | inv_4 | 32.3698 | 27.9322 | -13.71% | 96 | 0 | 14 |
 | buf_2 | 27.6684 | 25.2278 | -8.82% | 96 | 0 | 14 |
 
@@ -67,6 +69,14 @@ The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored ag
 | nor3_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 8.6553 | 6.7192 | -22.37% |
 | nor3_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 11.2375 | 9.2568 | -17.63% |
 | nor3_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 281.49 | 37.0597 | 34.4139 | -7.14% |
+| aoi22_1 | 1 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 9.8586 | 8.2826 | -15.99% |
+| aoi22_1 | 10 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 10.3221 | 8.7344 | -15.38% |
+| aoi22_1 | 100 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 14.9569 | 13.2519 | -11.40% |
+| aoi22_1 | 1000 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 61.3054 | 58.4274 | -4.69% |
+| oai22_1 | 1 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 10.0065 | 7.2561 | -27.49% |
+| oai22_1 | 10 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 10.5147 | 7.7500 | -26.29% |
+| oai22_1 | 100 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 15.5967 | 12.6896 | -18.64% |
+| oai22_1 | 1000 | 314 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 66.4171 | 61.6455 | -7.18% |
 | inv_4 | 1 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 22.6522 | 18.4017 | -18.76% |
 | inv_4 | 10 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 23.5356 | 19.2681 | -18.13% |
 | inv_4 | 100 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 32.3698 | 27.9322 | -13.71% |
@@ -317,6 +327,49 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 | Pareto | 36 | nfet 0.42, pfet 0.66 | 281.49 | 1.1300 | 1.5897 | 7.507 | 28.6 | 9.5686 |
 | Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 291.98 | 1.0688 | 1.3421 | 7.507 | 28.3 | 9.2568 |
 | Pareto | 35 | nfet 0.42, pfet 0.42 | 344.90 | 1.0080 | 0.7757 | 7.507 | 29.9 | 9.1798 |
+
+## aoi22_1
+
+The run was `python -m dovik.tuning aoi22_1 --limit 24 --seed 1 --workers 2 --batch 3`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 24 candidates judged, and it stopped at the count limit of 24 candidates judged. It took 1340 s. FO4 was 126.26 ns and P_sys 1669.1 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+
+Of 24 candidates, 11 were feasible, 13 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 13 times. Judging and scoring took 182.5 CPU s per scored candidate on average and 199.9 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 303.80 | 1.6259 | 2.7818 | 9.384 | 49.3 | 14.9569 |
+| Chosen | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 1.3637 | 2.7819 | 9.384 | 32.7 | 13.2519 |
+
+E_op changes by -11.40% from the start, with d -4.28%, E_sw -16.13% and P_leak +0.00%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 16 | nfet_a 0.64, nfet_b 0.75, pfet_a 1.14, pfet_b 0.78 | 285.60 | 1.5600 | 2.8518 | 9.384 | 48.5 | 14.3783 |
+| Pareto, chosen | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 1.3637 | 2.7819 | 9.384 | 32.7 | 13.2519 |
+| Pareto | 5 | nfet_a 0.585, nfet_b 0.53, pfet_a 0.42, pfet_b 0.78 | 327.71 | 1.2282 | 1.7601 | 9.384 | 38.4 | 12.7923 |
+
+## oai22_1
+
+The run was `python -m dovik.tuning oai22_1 --limit 24 --seed 1 --workers 2 --batch 3`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 24 candidates judged, and it stopped at the count limit of 24 candidates judged. It took 2351 s. FO4 was 126.26 ns and P_sys 1796.5 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+
+Of 375 candidates, 15 were feasible, 9 were scored and infeasible, 0 were rejected by DRC or LVS and 351 were over the area cap. The infeasible ones failed the delay check 9 times. Judging and scoring took 154.0 CPU s per scored candidate on average and 190.4 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 313.45 | 1.6489 | 2.9941 | 9.384 | 45.7 | 15.5967 |
+| Chosen | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.1930 | 2.3459 | 9.384 | 23.1 | 12.6896 |
+
+E_op changes by -18.64% from the start, with d -4.68%, E_sw -27.65% and P_leak -21.65%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 314 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 1.3495 | 2.8911 | 9.384 | 38.7 | 13.4982 |
+| Pareto | 346 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 288.58 | 1.3066 | 2.8799 | 9.384 | 32.1 | 13.2701 |
+| Pareto | 345 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 294.98 | 1.2359 | 2.3571 | 9.384 | 31.4 | 12.9057 |
+| Pareto, chosen | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.1930 | 2.3459 | 9.384 | 23.1 | 12.6896 |
 
 ## inv_4
 
