@@ -125,10 +125,15 @@ lib: build datasheet block-report tuning-report
 	done
 	$(PYTHON) -m dovik.characterisation.report
 
-# Everything is built first, so that the tests that read build/ see every view and figure.
+# Everything is built first, so that the tests that read build/ see every view and figure. pytest runs on one
+# core for most of its time, so signoff runs beside it; pytest's report is printed once both have ended.
 test: build study margins block
-	$(PYTHON) -m pytest
-	signoff run signoff/dovik.toml
+	@mkdir -p build/logs
+	@$(PYTHON) -m pytest > build/logs/pytest.txt 2>&1 & tests=$$!; \
+	signoff run signoff/dovik.toml; verdict=$$?; \
+	wait $$tests; status=$$?; \
+	echo "---- pytest ----"; cat build/logs/pytest.txt; \
+	[ $$status -eq 0 ] && [ $$verdict -eq 0 ]
 
 clean:
 	rm -rf build $(VENV) *.egg-info .pytest_cache

@@ -8,7 +8,7 @@ On a fresh machine with the tools below, from the root of a clone:
 
 ```sh
 make lib     # builds, extracts and characterises every cell, builds the block and the kit's, writes the docs, copies the views to lib/
-make test    # the same build with the study, the margins and the block, then pytest and signoff run signoff/dovik.toml
+make test    # the same build with the study, the margins and the block, then pytest beside signoff run signoff/dovik.toml
 ```
 
 Both create the virtual environment `.venv` in the clone on first use and keep pip's cache inside it, so an empty HOME is enough. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
