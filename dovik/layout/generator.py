@@ -235,12 +235,13 @@ class Attempt:
 
     # straps
 
-    def straps(self, row):
-        """Nets of the row with more than one contacted column, as x intervals."""
+    def straps(self, row, bars=True):
+        """Nets of the row with more than one contacted column, as x intervals; without bars, only the nets
+        whose straps no gap-row placement moves."""
         rail_net = T.GROUND if row.kind == "n" else T.POWER
         spans = {}
         for i, net in enumerate(row.nets):
-            if not row.contacted[i] or net == rail_net:
+            if not row.contacted[i] or net == rail_net or (not bars and net in self.bars):
                 continue
             spans.setdefault(net, []).append(self.node_x[i])
         result = {}
@@ -370,8 +371,6 @@ class Attempt:
                     lists.append(bar_candidates(*item[1:3]))
                 else:
                     lists.append(link_candidates(*item[1:]))
-            if not row_fits(lists):
-                continue
             # A rest of the row that failed from some left edges fails from any edges further right.
             failed = [[] for _ in lists]
 
@@ -503,29 +502,13 @@ class Attempt:
     def blocked(self, aligns, bridged):
         """Whether the straps of nets other than bars block a contact or each other at these alignments,
         which no placement of the gap row can mend."""
-        for row, align in zip((self.plan.nrow, self.plan.prow), aligns):
-            row.align = align
-            rail_net = T.GROUND if row.kind == "n" else T.POWER
-            spans = {}
-            for i, net in enumerate(row.nets):
-                if row.contacted[i] and net != rail_net and net not in self.bars:
-                    spans.setdefault(net, []).append(self.node_x[i])
-            straps = {net: (min(xs) - LI_HALF, max(xs) + LI_HALF) for net, xs in spans.items() if len(xs) > 1}
-            for net, span in straps.items():
-                side = self.strap_side(row, net)
-                for i, other in enumerate(row.nets):
-                    if other == net or not row.contacted[i]:
-                        continue
-                    if gap_between(span, (self.node_x[i] - LI_HALF, self.node_x[i] + LI_HALF)) >= R["li.3"]:
-                        continue
-                    if side == "rail" and other == rail_net:
-                        return True
-                    if side == "gap" and other in self.bars and other not in bridged:
-                        return True
-                for other, other_span in straps.items():
-                    if other != net and self.strap_side(row, other) == side and \
-                            gap_between(span, other_span) < R["li.3"]:
-                        return True
+        self.bar_x, self.bridged = {}, set(bridged)
+        try:
+            for row, align in zip((self.plan.nrow, self.plan.prow), aligns):
+                row.align = align
+                self.check_blocking(row, self.straps(row, bars=False))
+        except LayoutError:
+            return True
         return False
 
     def check_blocking(self, row, straps):
@@ -694,27 +677,6 @@ class Attempt:
             if abs(cx - x) <= LI_HALF:
                 return high - STRAP if kind == "n" else low + STRAP
         raise LayoutError(f"output bar at {x} reaches nothing in the {kind} row")
-
-
-def row_fits(lists):
-    """Whether any choice from each list in turn keeps li and poly spacing, by the Pareto front of right edges."""
-    front = [(-10**6, -10**6)]
-    for candidates in lists:
-        reached = set()
-        for cand in candidates:
-            for li_right, poly_right in front:
-                if cand.li[0] - li_right < R["li.3"]:
-                    continue
-                if cand.poly and cand.poly[0] - poly_right < R["poly.2"]:
-                    continue
-                reached.add((cand.li[1], cand.poly[1] if cand.poly else poly_right))
-                if cand.poly:
-                    break
-        if not reached:
-            return False
-        front = [state for state in reached
-                 if not any(other != state and other[0] <= state[0] and other[1] <= state[1] for other in reached)]
-    return True
 
 
 def pin_track(width, li, x):
