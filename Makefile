@@ -10,7 +10,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(VENV)/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all .venv views extract extract-kit characterise liberty verilog build report study margins datasheet \
+.PHONY: all .venv views extract extract-kit characterise liberty verilog build stepcap report study margins datasheet \
         synth pnr gds sta block block-kit block-report lib tune tune-margin tuning-report test clean
 
 all: lib
@@ -47,6 +47,10 @@ verilog: liberty
 	$(PYTHON) -m dovik.views.verilog
 
 build: verilog
+
+# the step cap against a run at half of it, over the whole table of one cell of each kind
+stepcap: extract
+	$(PYTHON) -m dovik.characterisation.stepcap --doc doc/step_cap.md
 
 # the Sklansky adder block: mapped onto our cells, placed and routed on dovik_12t, written as GDS and timed
 BLOCK_RUN := build/runs/pnr

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned. DR-32 was found when aoi22_1 and oai22_1 were first drawn, and the choice it records was compared with the kit's cells. DR-33 was found by the margin cross-check on the tuned buf_2. DR-42 came from a review of the generator change of DR-32, given with the specification and the plan to a reviewer who had no part in it, which drew 6,216 width points of the earlier cells with the old and the new generator and found every layout the same.
+Before any cell was drawn, the plan (*dovik architecture*) was worked through against the specification with concrete cases, and each fault below was shown with its failing case. The plan carries the fixes of DR-1 to DR-12. DR-13 came from a second reading of the plan's tuner section, with nothing simulated, and its fix is in the tuner. DR-14 and DR-15 were found while the first cells were drawn, DR-16 and DR-17 while they were characterised, DR-18 and DR-19 while the study testbed was built, and DR-20 while the block was placed and routed. DR-21 to DR-25 came from a second review of the tuner and block energy study sections of the plan, given with the specification and the landed figures to a reviewer who had no part in them, before either part was built. DR-26 was found by CI after the tuner was built. DR-27 to DR-31 came from a review of the plan for nand3_1, nor3_1, inv_4 and buf_2 (internal stages in the descriptions, the link that joins an internal net across the gap, the lattices, buf_2's fanout of 8 and the chosen-point rebuild at two fanouts), given with the specification to a reviewer who had no part in it, while the four cells were being tuned. DR-32 was found when aoi22_1 and oai22_1 were first drawn, and the choice it records was compared with the kit's cells. DR-33 was found by the margin cross-check on the tuned buf_2. DR-38, DR-39 and DR-41 came from the review of the plan's Simulation section, and what they cover was measured when the sessions were made cheaper. DR-42 came from a review of the generator change of DR-32, given with the specification and the plan to a reviewer who had no part in it, which drew 6,216 width points of the earlier cells with the old and the new generator and found every layout the same.
 
 The last column names what covers each finding in this project, either a signoff check or one of our pytest tests (named by function). Where that test or run belongs to a part that does not exist yet, it says so.
 
@@ -152,8 +152,8 @@ The last column names what covers each finding in this project, either a signoff
    * - DR-28
      - wrong result
      - The testbed takes leakage out of E_sw as the supply current at the stop times the time after the output's 50% point, and the supply current of a slow cell is still falling at 2 us (start nor3_1, input C rising: 48.5 pA at 2 us, 19.1 pA at 4 us, 5.08 pA at DC). nor3_1's E_sw read at a 4 us stop is 0.45% higher, and one slow candidate in a tuning batch moves the other seven's E_sw by up to about 0.8%. The gap between the best and next-best points of every committed log is 2.1 to 2.7% of E_op, so no choice has flipped.
-     - None yet. The fix is to subtract the end state's DC leakage, which the session already computes, and to integrate over a fixed window, then tune every cell again. Every committed log and our cells' datasheet figures were taken at a 2 us stop, and the rebuild holds each cell to its own log's stop (DR-27).
-     - ``test_switching_energy_does_not_follow_the_stop``, a strict xfail listed as ``miss:energy-window-nor3_1``.
+     - After the output's 50% point the leakage taken off is the end state's own DC leakage, which is the supply current at the start of the case with the other input edge, since every stage of that case starts where this one ends. E_sw is integrated up to the first of 2, 4, 8 us and so on at which every output of the cell has settled, so neither a longer run nor a slower cell in the same session moves it. A window that waits for the supply current itself to reach its leakage level was tried in a one-off run and dropped: nand3_1's inner nfet nodes took 512 us to come within 10%, and its E_sw grew 2.4%, over a time some 200 cycles of the workload long. Rebuilt one cell a session at their logs' 2 us stop, the chosen points of the committed logs moved by −0.01 to +1.38% in E_sw (aoi22_1 the most), and every cell past 0.5% was tuned again.
+     - ``test_switching_energy_does_not_follow_the_stop`` (nor3_1 at 2 and 4 us), ``test_window_is_the_first_grid_time_every_output_has_settled``, ``test_every_case_is_paired_at_its_own_fanout`` and ``test_chosen_points_rebuilt_from_scratch``.
    * - DR-29
      - costly
      - Internal net names were checked with case, and SPICE and netgen fold it. A buf_2 with its inner net named ``a`` on input ``A`` passed the description checks and the generator, and only signoff's LVS failed it.
@@ -179,6 +179,21 @@ The last column names what covers each finding in this project, either a signoff
      - The unity-gain points were placed on a straight line between the gains of two 1 mV steps of the transfer curve. Below threshold the gain near 1 grows about exponentially with the input (buf_2 at tt: 0.821 at 0.2885 V, 1.564 at 0.2895 V), so the tuned buf_2's VIL and VIH sat where the small-signal gain is 0.94, and the kit's buf_2's where it is 0.89, outside the 5% of the cross-check.
      - The crossing is placed on the logarithm of the gain wherever both gains are positive. VIL moves by 0.07 mV and every margin by less than 0.1 mV. The planted sf case still reads NML -0.68 mV.
      - ``test_buffer_margins_hold_at_each_vil_and_vih`` (both buffers), ``test_stored_buffer_curve_pairs_by_its_sense`` (a hand calculation on the stored tt curve), and the fault ``noise_margin_sf_case``.
+   * - DR-38
+     - costly
+     - The budget for the next release assumed one Liberty corner's session would get cheaper by choosing the step cap by a run at half of it. The cap then in use, the larger of ramp/50 and stop/500, does not pass that comparison: at the slow-input, small-load entries a buffer's or inverter's output crosses 20 to 80% in four or five steps, and in a one-off comparison of the six cells below at tt, whose scripts are not kept, the slews moved by 0.55%, 1.7% and 1.8% when both terms were halved from ramp/25 and stop/60, ramp/50 and stop/125, and ramp/100 and stop/250.
+     - The cap is the run's length over 500, and each table point runs only as long as its load needs after the ramp (the probe's tail scaled by the load, at least 4 FO4, doubled where an output still moves), so fast outputs get fine steps. Output crossings are read on a cubic through the samples either side. Against stop/1000 every delay, slew and pin charge of inv_1, nand2_1, nor2_1, aoi21_1, oai21_1 and buf_2 agrees within 0.5% and every energy within 0.5% or 0.005 fJ at tt and ss. A cap of stop/250 fails it on buf_2's slew (1.1%), so the cap buys accuracy, not CPU. The width rule for three nfets in series belongs to the next release's cells and is not built.
+     - ``test_cap_agrees_with_half_of_it`` (tt and ss, the table's spot points), ``doc/step_cap.md`` (the whole table, ``make stepcap``), and CPU a cell and corner in ``doc/characterisation.md``.
+   * - DR-39
+     - costly
+     - A held fixture costs as much as a switching one, so grouped transients cost G times one, and each group needs ``alterparam`` with ``reset``, which rebuilds the whole circuit (0.036 s at 80 transistors, 0.33 s at 320).
+     - No grouped transients. Sources and loads are moved with ``alter`` on each source's pwl vector and each load, touching only what changes, and only the vectors that the measurements read are saved and written.
+     - ``test_alter_repeats_the_reset_method`` (inv_1 and nand2_1 at tt against the same circuit driven through ``.param`` entries with ``alterparam`` and ``reset``, every entry within 0.5%), ``test_alter_moves_a_ramp_and_a_load_in_place``, and the CPU of each session by ngspice command in ``doc/characterisation.md``.
+   * - DR-41
+     - blocks a requirement
+     - The specification's one session per corner was said to be kept, but the study testbed runs one session per cell and corner (DR-19, memory) and the tuner one per corner for each batch, and each session loads the models again.
+     - One session per Liberty corner in characterisation. The study testbed keeps one per cell and corner for its memory, and the tuner one per corner for each batch, with the tt testbed and the tt margins in one circuit, a batch bounded by a count of testbed cases so that no session passes 1.5 GB, and never more ngspice processes than the cores the run may use. The model load of every session is counted in the CPU that ``doc/characterisation.md`` and ``doc/tuning.md`` report.
+     - ``doc/characterisation.md`` (model load by session), ``doc/tuning.md`` (CPU by stage and peak memory), and the tuner's batch and core tests in ``tests/test_tuner_batches.py``.
    * - DR-42
      - costly
      - oai22_1 with a width step between its A and B groups (nfet_a 0.42, nfet_b 0.48, pfets 0.42 um) takes 7 sites and took 9.9 s to draw. At 6 sites the bridge fits, but neither of the output's two contact columns sits on a vertical track and the output has no nfet-row strap, so every attempt failed only when its pin was placed. The tuner draws each point over the area cap in its main process, and differential evolution on oai22_1's lattice, where 17,292 of 17,424 points have a step, draws about 500 of them, some 80 minutes of drawing.

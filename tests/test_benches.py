@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from dovik.cell import load_all, load_cell
-from dovik.spice.benches import BenchError, Fixture, arcs, check_inverter_ports, states, subckt_ports, when
+from dovik.spice.benches import (BenchError, Fixture, arcs, check_inverter_ports, pwl, pwl_points, states,
+                                 subckt_ports, when)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -141,17 +142,22 @@ def test_inverter_ports_in_another_order(tmp_path):
 def test_fixture_lines_and_levels():
     arc = arcs(cell("nand2_1"))[0]
     fixture = Fixture(3, "dovik__nand2_1", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], "Y", arc)
-    lines = fixture.lines()
-    assert "vs3 f3_vdd 0 {vdd}" in lines
+    lines = fixture.lines(0.5, 2e-15, 1e-9, 2e-8)
+    assert "vs3 f3_vdd 0 0.5" in lines
     assert "x3 f3_a f3_b 0 0 f3_vdd f3_vdd f3_y dovik__nand2_1" in lines
-    assert "c3 f3_y 0 {cl}" in lines
-    assert "vi3_a f3_a 0 pwl(0 {l3_a_0} {t0} {l3_a_0} {t0+ramp} {l3_a_1})" in lines
-    assert fixture.set_state(arc.state(0), 0.5, moving="A") == {"l3_a_0": 0.0, "l3_a_1": 0.5,
-                                                                "l3_b_0": 0.5, "l3_b_1": 0.5}
-    assert fixture.vectors() == ["v(f3_a)", "v(f3_b)", "v(f3_y)", "i(vs3)", "i(vi3_a)", "i(vi3_b)"]
+    assert "c3 f3_y 0 2e-15" in lines
+    assert "vi3_a f3_a 0 pwl(0 0 1e-09 0 2.1e-08 0)" in lines
+    assert fixture.set_state(arc.state(0), 0.5, moving="A") == {"vi3_a": (0.0, 0.5), "vi3_b": (0.5, 0.5)}
+    assert fixture.set_state(arc.state(1), 0.5, moving="A") == {"vi3_a": (0.5, 0.0), "vi3_b": (0.5, 0.5)}
+    assert fixture.vectors() == ["v(f3_a)", "v(f3_y)", "i(vs3)", "i(vi3_a)"]
+
+
+def test_source_points():
+    assert pwl_points(0.0, 0.5, 1e-9, 2e-8) == (0.0, 0.0, 1e-9, 0.0, 1e-9 + 2e-8, 0.5)
+    assert pwl(0.5, 0.0, 1e-9, 2e-8) == "pwl(0 0.5 1e-09 0.5 2.1e-08 0)"
 
 
 def test_fixture_with_an_unknown_port():
     fixture = Fixture(0, "dovik__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A"], "Y")
     with pytest.raises(BenchError, match="port Z is neither a supply nor a signal"):
-        fixture.lines()
+        fixture.lines(0.5, 2e-15, 1e-9, 2e-8)

@@ -2,10 +2,12 @@ import os
 import signal
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dovik.kit import KIT, KitError
 from dovik.spice.benches import subckt_ports
+from dovik.spice.waves import crossings
 from dovik.spice.session import (Corner, Session, SpiceError, corners, header, models, options, read_table,
                                  spinit)
 
@@ -259,7 +261,7 @@ def test_inverter_operating_points(tmp_path):
                f"x1 {' '.join(nets[port] for port in ports)} dovik__inv_1"]
     with Session(corners()["tt"], tmp_path, circuit, timeout=120) as session:
         low = session.op(["v(y)", "i(vs)"], "low")
-        session.alter(level=0.5)
+        session.alterparam(level=0.5)
         high = session.op(["v(y)", "i(vs)"], "high")
         process = session.process
     assert process.poll() is not None
@@ -269,3 +271,31 @@ def test_inverter_operating_points(tmp_path):
     # leakage only, drawn from the supply
     for point in (low, high):
         assert -1e-9 < point["i(vs)"] < 0
+
+
+def test_alter_moves_a_ramp_and_a_load_in_place(tmp_path):
+    ports = subckt_ports(INVERTER, "dovik__inv_1")
+    nets = {"A": "a", "Y": "y", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    circuit = [f'.include "{INVERTER}"', "vs vdd 0 {vdd}", "va a 0 pwl(0 0 1e-9 0 2.1e-8 0.5)", "cl y 0 2e-15",
+               f"x1 {' '.join(nets[port] for port in ports)} dovik__inv_1"]
+
+    def delay(session, name):
+        table = session.tran(1e-10, 2e-6, ["v(a)", "v(y)"], name, maximum=2e-9)
+        time = np.array(table["time"])
+        return (crossings(time, np.array(table["v(y)"]), 0.25, "fall")[-1]
+                - crossings(time, np.array(table["v(a)"]), 0.25, "rise")[-1])
+
+    with Session(corners()["tt"], tmp_path, circuit, timeout=120) as session:
+        first = delay(session, "first")
+        session.alter({"cl": 8e-15})
+        loaded = delay(session, "loaded")
+        session.alter({"@va[pwl]": [0, 0, 1e-9, 0, 1.61e-7, 0.5]})
+        slow = delay(session, "slow")
+        usage = session.usage()
+        with pytest.raises(SpiceError, match="@device\\[parameter\\]"):
+            session.alter({"va": [0, 0.5]})
+    assert usage["cpu_s"] > 0 and usage["peak_mb"] > 10
+    assert session.usage() == usage
+
+    # four times the load takes longer, and a slower ramp longer again
+    assert 1.5 * first < loaded < slow

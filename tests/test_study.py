@@ -243,9 +243,10 @@ def test_output_that_never_switches_fails():
     gate, = study.our_gates(ROOT / "cells", EXTRACTED, ["dovik__inv_1"])
     bench = object.__new__(study.Study)
     bench.vdd = 0.5
-    bench.cases = [Case(0, gate, "A", (), 1, "rise", "fall")]
+    bench.cases = [Case(0, gate, "A", (), 1, "rise", "fall"), Case(1, gate, "A", (), 1, "fall", "rise")]
     table = {"time": [0.0, 1e-9, 2e-9, 3e-9], "v(s0_2)": [0.0, 0.1, 0.4, 0.5], "v(s0_3)": [0.5, 0.5, 0.45, 0.4],
-             "v(s0_4)": [0.0] * 4, "i(vd0)": [-1e-12] * 4}
+             "v(s0_4)": [0.0] * 4, "i(vd0)": [-1e-12] * 4,
+             "v(s1_2)": [0.5, 0.4, 0.1, 0.0], "v(s1_3)": [0.0, 0.1, 0.4, 0.5], "v(s1_4)": [0.5] * 4, "i(vd1)": [-1e-12] * 4}
     with pytest.raises(StudyError, match="dovik__inv_1 A .* the output never crosses"):
         bench.measure(table)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dovik.spice.waves import WaveError, charge, crossings, last_crossing, settled, transition
+from dovik.spice.waves import WaveError, charge, crossings, last_crossing, leakage_charge, settled, transition
 
 NS = 1e-9
 
@@ -143,7 +143,9 @@ def test_glitch_uses_the_last_crossings():
     volts_out = np.array([1, 1, 0.3, 1, 1, 1, 0, 0, 0], float)
     delay, slew = transition(times, volts_in, volts_out, 1.0, "rise", "fall")
     assert delay == pytest.approx(5.0 * NS, rel=1e-9)
-    assert slew == pytest.approx(0.6 * NS, rel=1e-9)
+    # the output is read on the cubic x^3/3 - x^2/2 - 5x/6 + 1 through the samples at 4 to 7 ns, which
+    # crosses 0.8 at x = 0.21603 and 0.2 at x = 0.78397
+    assert slew == pytest.approx(0.567938 * NS, rel=1e-5)
 
 
 def test_output_moving_the_wrong_way_fails():
@@ -203,3 +205,65 @@ def test_window_outside_the_run_fails(start, stop):
 def test_malformed_current_fails():
     with pytest.raises(WaveError, match="one time for each"):
         charge([0, 1, 2], [0.0, 1.0])
+
+
+# crossings on cubics
+
+def edge(time, width=3 * NS):
+    return 0.5 * (1 + np.tanh((np.asarray(time) - 10 * NS) / width))
+
+
+@pytest.mark.parametrize("level", [0.1, 0.2, 0.5, 0.8, 0.9])
+def test_cubic_follows_a_curved_edge(level):
+    time = np.arange(0, 21) * NS
+    exact = 10 * NS + 3 * NS * np.arctanh(2 * level - 1)
+    linear, = crossings(time, edge(time), level, "rise")
+    cubic, = crossings(time, edge(time), level, "rise", order=3)
+    assert abs(cubic - exact) < 0.01 * NS
+    if level != 0.5:
+        assert abs(linear - exact) > 3 * abs(cubic - exact)
+
+
+def test_cubic_falling_edge():
+    time = np.arange(0, 21) * NS
+    exact = 10 * NS + 3 * NS * np.arctanh(2 * 0.8 - 1)
+    cubic, = crossings(time, 1 - edge(time), 0.2, "fall", order=3)
+    assert cubic == pytest.approx(exact, abs=0.01 * NS)
+
+
+def test_cubic_on_a_straight_ramp_is_exact():
+    time = np.array([0, 1, 2, 3, 4, 5]) * NS
+    volts = np.array([0, 0.1, 0.3, 0.5, 0.7, 0.9])
+    assert crossings(time[1:], volts[1:], 0.4, "rise", order=3) == pytest.approx([2.5 * NS], rel=1e-9)
+
+
+def test_cubic_falls_back_where_the_samples_turn():
+    # an overshoot beside the crossing, so the four samples do not all rise
+    time = np.array([0, 1, 2, 3]) * NS
+    volts = np.array([0.3, 0.2, 0.6, 0.55])
+    assert crossings(time, volts, 0.4, "rise", order=3) == pytest.approx([1.5 * NS], rel=1e-9)
+
+
+def test_cubic_at_the_ends_is_linear():
+    time = np.array([0, 1, 2]) * NS
+    volts = np.array([0.0, 0.2, 0.9])
+    assert crossings(time, volts, 0.1, "rise", order=3) == pytest.approx([0.5 * NS], rel=1e-9)
+
+
+def test_unknown_order_fails():
+    with pytest.raises(WaveError, match="order 2 is neither 1 nor 3"):
+        crossings([0, 1], [0, 1], 0.5, "rise", order=2)
+
+
+
+# leakage over a run
+
+def test_leakage_charge_by_hand():
+    assert leakage_charge(2.0, 3.0, 4.0, 10.0) == pytest.approx(2 * 4 + 3 * 6)
+    assert leakage_charge(3.0, 2.0, 4.0, 10.0) == pytest.approx(3 * 4 + 2 * 6)
+
+
+@pytest.mark.parametrize("middle", [-1e-12, 10.000001])
+def test_leakage_middle_outside_the_run_fails(middle):
+    with pytest.raises(WaveError, match="outside the run"):
+        leakage_charge(2.0, 3.0, middle, 10.0)

@@ -31,8 +31,8 @@ RAMP_PER_SLEW = 1 / (UPPER - LOWER)
 START = 1e-9
 FIRST_STOP = 2e-6
 DOUBLINGS = 6
-STEPS_PER_RAMP = 50
 STEPS_PER_RUN = 500
+TAIL_FO4 = 4
 CALIBRATION_RAMP = 20e-9
 CALIBRATION_LOAD = 2e-15
 
@@ -53,12 +53,28 @@ def round_to(value, digits=4):
 
 
 
+def partners(fixtures):
+    """Each arc's fixture with the same pin and side state and the other input edge. It starts in the arc's
+    end state, so its supply current at the start is the DC leakage that the arc settles to."""
+    by_key = {(fixture.cell, fixture.arc.pin, fixture.arc.side, fixture.arc.input_edge): fixture for fixture in fixtures}
+    found = {}
+    for fixture in fixtures:
+        other = "fall" if fixture.arc.input_edge == "rise" else "rise"
+        partner = by_key.get((fixture.cell, fixture.arc.pin, fixture.arc.side, other))
+        if partner is None:
+            raise CharacterisationError(f"{fixture.cell} {fixture.arc.pin}: the {fixture.arc.input_edge} arc has no "
+                                        f"{other} arc in the same side state")
+        found[fixture.index] = partner
+    return found
+
+
 class Run:
     """The characterisation circuit of one corner and its session."""
 
-    def __init__(self, cells, corner, netlists, folder, timeout):
+    def __init__(self, cells, corner, netlists, folder, timeout, steps_per_run=None):
         self.corner = corner
         self.vdd = corner.vdd
+        self.steps_per_run = steps_per_run or STEPS_PER_RUN
         self.cells = [cell for cell in cells if cell.kind == "logic"]
         self.ties = [cell for cell in cells if cell.kind == "tie"]
         if not any(cell.full_name == benches.INVERTER for cell in self.cells):
@@ -73,14 +89,11 @@ class Run:
             for arc in benches.arcs(cell):
                 fixture = Fixture(len(self.fixtures), cell.full_name, ports, list(cell.inputs), arc.output, arc)
                 self.fixtures.append(fixture)
-        self.params = {"t0": START, "ramp": CALIBRATION_RAMP, "cl": CALIBRATION_LOAD, "lfo4_0": 0.0, "lfo4_1": 0.0}
-        for fixture in self.fixtures:
-            self.params |= fixture.set_state(fixture.arc.state(self.start_level(fixture.arc)), self.vdd)
+        self.partners = partners(self.fixtures)
         circuit = benches.include_lines(netlists[cell.full_name] for cell in self.cells + self.ties)
-        circuit += [f".param {name}={value:.9g}" for name, value in self.params.items()]
-        circuit += benches.fo4_chain(self.vdd)
+        circuit += self.fo4_lines()
         for fixture in self.fixtures:
-            circuit += fixture.lines()
+            circuit += self.fixture_lines(fixture)
         self.still = {}
         for number, cell in enumerate(self.ties):
             ports = benches.subckt_ports(netlists[cell.full_name], cell.full_name)
@@ -88,31 +101,63 @@ class Run:
             circuit += benches.still_lines(f"t{number}", cell.full_name, ports)
         self.session = Session(corner, folder, circuit, timeout=timeout, extra_options="noinit method=gear reltol=1e-4 trtol=0.1")
 
+        # what the circuit holds now: every source flat at 0 V and every load at the calibration load
+        held = benches.pwl_points(0.0, 0.0, START, CALIBRATION_RAMP)
+        self.applied = {fixture.source(pin): held for fixture in self.fixtures for pin in fixture.inputs}
+        self.applied[benches.FO4_SOURCE] = held
+        self.levels = {source: (0.0, 0.0) for source in self.applied}
+        self.ramp, self.load = CALIBRATION_RAMP, CALIBRATION_LOAD
+        self.points = []
+        self.session.save(self.saved())
+
+    def fo4_lines(self):
+        return benches.fo4_chain(self.vdd, START, CALIBRATION_RAMP)
+
+    def fixture_lines(self, fixture):
+        return fixture.lines(self.vdd, CALIBRATION_LOAD, START, CALIBRATION_RAMP)
+
     @staticmethod
     def start_level(arc):
         return 0 if arc.input_edge == "rise" else 1
 
-    def alter(self, **values):
-        changed = {name: value for name, value in values.items() if self.params.get(name) != value}
-        if changed:
-            self.params |= changed
-            self.session.alter(**changed)
+    def drive(self, levels=None, ramp=None, load=None):
+        """Set source levels, the ramp and the fixtures' load in place, altering only what changes. A held
+        source keeps whatever ramp it had, since both its levels are the same."""
+        self.levels |= levels or {}
+        self.ramp = ramp or self.ramp
+        changed = {}
+        for source, (first, last) in self.levels.items():
+            wanted = benches.pwl_points(first, last, START, self.ramp)
+            applied = self.applied[source]
+            if applied == wanted or (first == last and applied[1] == applied[5] == first):
+                continue
+            changed[f"@{source}[pwl]"] = wanted
+            self.applied[source] = wanted
+        if load is not None and load != self.load:
+            changed |= {fixture.load: load for fixture in self.fixtures}
+            self.load = load
+        self.session.alter(changed)
 
     def moving(self, fixtures):
-        """Parameters that make these fixtures switch and hold every other one still."""
-        values = {}
+        """Levels that make these fixtures switch and hold every other one still."""
+        levels = {}
         for fixture in self.fixtures:
             arc = fixture.arc
             moving = arc.pin if fixture in fixtures else None
-            values |= fixture.set_state(arc.state(self.start_level(arc)), self.vdd, moving)
-        return values
+            levels |= fixture.set_state(arc.state(self.start_level(arc)), self.vdd, moving)
+        return levels
 
-    def transient(self, name, stop, vectors, outputs, ramp):
+    def saved(self):
+        """Every vector a measurement or a settling check reads, for the session's save list."""
+        return ["v(fo4_2)", "v(fo4_3)", "v(fo4_4)", *self.vectors(), *(f"i({source})" for source in self.still.values())]
+
+    def transient(self, name, stop, vectors, outputs):
         """Run, doubling the stop time until every watched output has settled; outputs are (vector, edge)."""
         for attempt in range(DOUBLINGS + 1):
-            # Step size is left to the truncation error, within a cap set by the ramp or the run's length.
-            longest = max(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
+            # Step size is left to the truncation error, within a cap of a fixed share of the run.
+            longest = stop / self.steps_per_run
             table = self.session.tran(longest / 10, stop, vectors, name, maximum=longest)
+            self.points.append(len(table["time"]))
             if all(waves.settled(np.array(table[vector]), self.vdd, edge) for vector, edge in outputs):
                 return table, stop
             stop *= 2
@@ -125,13 +170,13 @@ class Run:
         delays, slews, charges = [], [], []
         for edge in ("rise", "fall"):
             low, high = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
-            self.alter(**self.moving(inverters), lfo4_0=low, lfo4_1=high, ramp=CALIBRATION_RAMP, cl=CALIBRATION_LOAD)
+            self.drive(self.moving(inverters) | {benches.FO4_SOURCE: (low, high)}, CALIBRATION_RAMP, CALIBRATION_LOAD)
             # the inverter under test is the third stage, so its output moves against the source
             out_edge = "fall" if edge == "rise" else "rise"
             in_edge = edge
             vectors = ["v(fo4_2)", "v(fo4_3)", "v(fo4_4)"] + [vector for fixture in inverters for vector in fixture.vectors()]
             watched = [("v(fo4_4)", in_edge)] + [(f"v({fixture.node(fixture.output)})", fixture.arc.output_edge) for fixture in inverters]
-            table, _ = self.transient(f"fo4_{edge}", FIRST_STOP, vectors, watched, CALIBRATION_RAMP)
+            table, _ = self.transient(f"fo4_{edge}", FIRST_STOP, vectors, watched)
             time_ = np.array(table["time"])
             delay, slew = waves.transition(time_, table["v(fo4_2)"], table["v(fo4_3)"], self.vdd, in_edge, out_edge, LOWER, UPPER, MIDDLE)
             delays.append(delay)
@@ -139,7 +184,7 @@ class Run:
             for fixture in inverters:
                 pin = fixture.arc.pin
                 charges.append(abs(waves.charge(time_, -np.array(table[f"i({fixture.source(pin)})"]))))
-        self.alter(lfo4_0=0.0, lfo4_1=0.0)
+        self.drive({benches.FO4_SOURCE: (0.0, 0.0)})
         fo4 = sum(delays) / 2
         fo4_slew = sum(slews) / 2
         capacitance = sum(charges) / len(charges) / self.vdd
@@ -159,9 +204,17 @@ class Run:
     def probe(self):
         """The slowest corner of the table, to learn how long the runs must last."""
         ramp = self.index["slew_ns"][-1] * 1e-9 * RAMP_PER_SLEW
-        self.alter(**self.moving(self.fixtures), ramp=ramp, cl=self.index["load_pf"][-1] * 1e-12)
-        _, stop = self.transient("probe", START + ramp + FIRST_STOP, self.vectors(), self.watched(), ramp)
+        self.drive(self.moving(self.fixtures), ramp, self.index["load_pf"][-1] * 1e-12)
+        _, stop = self.transient("probe", START + ramp + FIRST_STOP, self.vectors(), self.watched())
         self.tail = stop - START - ramp
+
+    def tails(self):
+        """A first guess of how long each load's runs must last after the ramp: the probe's tail scaled by the
+        load, but at least a few FO4. A short guess costs one more run, and the longer tail it finds is kept
+        for that load; a long one would coarsen the step cap, which is a share of the run."""
+        largest = self.index["load_pf"][-1]
+        shortest = TAIL_FO4 * self.figures["fo4_ns"] * 1e-9
+        return [max(self.tail * load / largest, shortest) for load in self.index["load_pf"]]
 
     def measure(self, fixture, table, ramp, load, stop):
         arc, time_ = fixture.arc, np.array(table["time"])
@@ -169,30 +222,37 @@ class Run:
         volts_out = np.array(table[f"v({fixture.node(arc.output)})"])
         delay, slew = waves.transition(time_, volts_in, volts_out, self.vdd, arc.input_edge, arc.output_edge, LOWER, UPPER, MIDDLE)
         supplied = -np.array(table[f"i({fixture.supply})"])
+        ending = -table[f"i({self.partners[fixture.index].supply})"][0]
         middle = waves.last_crossing(time_, volts_out, MIDDLE * self.vdd, arc.output_edge, "the output")
         drawn = self.vdd * waves.charge(time_, supplied)
-        leaking = self.vdd * (supplied[0] * middle + supplied[-1] * (stop - middle))
+        leaking = self.vdd * waves.leakage_charge(supplied[0], ending, middle, stop)
         load_energy = load * self.vdd ** 2 if arc.output_edge == "rise" else 0.0
         charge = waves.charge(time_, -np.array(table[f"i({fixture.source(arc.pin)})"]))
         return {"delay": delay, "slew": slew, "energy": drawn - leaking - load_energy, "charge": charge}
 
-    def tables(self):
-        found = {fixture.index: {key: np.zeros((7, 7)) for key in ("delay", "slew", "energy", "charge")} for fixture in self.fixtures}
-        self.alter(**self.moving(self.fixtures))
-        for i, slew in enumerate(self.index["slew_ns"]):
-            for j, load in enumerate(self.index["load_pf"]):
-                ramp, load = slew * 1e-9 * RAMP_PER_SLEW, load * 1e-12
-                self.alter(ramp=ramp, cl=load)
-                table, stop = self.transient(f"point_{i}_{j}", START + ramp + self.tail, self.vectors(), self.watched(), ramp)
-                (self.session.folder / f"point_{i}_{j}.txt").unlink()
-                for fixture in self.fixtures:
-                    try:
-                        values = self.measure(fixture, table, ramp, load, stop)
-                    except WaveError as error:
-                        raise CharacterisationError(f"{fixture.cell} {fixture.arc.pin} {fixture.arc.input_edge} "
-                                                    f"at slew {slew} ns, load {load * 1e12:.4g} pF: {error}") from None
-                    for key, value in values.items():
-                        found[fixture.index][key][i, j] = value
+    def tables(self, points=None):
+        """Every fixture at each table point, or at the (slew, load) index pairs given."""
+        size = (len(SLEW_STEPS), len(LOAD_STEPS))
+        points = points or [(i, j) for i in range(size[0]) for j in range(size[1])]
+        found = {fixture.index: {key: np.full(size, np.nan) for key in ("delay", "slew", "energy", "charge")}
+                 for fixture in self.fixtures}
+        self.drive(self.moving(self.fixtures))
+        tails = self.tails()
+        for i, j in points:
+            slew, load = self.index["slew_ns"][i], self.index["load_pf"][j]
+            ramp, load = slew * 1e-9 * RAMP_PER_SLEW, load * 1e-12
+            self.drive(ramp=ramp, load=load)
+            table, stop = self.transient(f"point_{i}_{j}", START + ramp + tails[j], self.vectors(), self.watched())
+            tails[j] = stop - START - ramp
+            (self.session.folder / f"point_{i}_{j}.txt").unlink()
+            for fixture in self.fixtures:
+                try:
+                    values = self.measure(fixture, table, ramp, load, stop)
+                except WaveError as error:
+                    raise CharacterisationError(f"{fixture.cell} {fixture.arc.pin} {fixture.arc.input_edge} "
+                                                f"at slew {slew} ns, load {load * 1e12:.4g} pF: {error}") from None
+                for key, value in values.items():
+                    found[fixture.index][key][i, j] = value
         self.found = found
 
     # leakage of every input state
@@ -217,10 +277,10 @@ class Run:
             self.leaks[cell.full_name] = []
             for start in range(0, len(todo), len(mine)):
                 batch = list(zip(mine, todo[start:start + len(mine)]))
-                values = {}
+                levels = {}
                 for fixture, state in batch:
-                    values |= fixture.set_state(state, self.vdd)
-                self.alter(**values)
+                    levels |= fixture.set_state(state, self.vdd)
+                self.drive(levels)
                 vectors = [f"i({fixture.supply})" for fixture, _ in batch]
                 result = self.session.op(vectors, f"leakage_{benches.safe_name(cell.name)}_{start}", gmin=LEAKAGE_GMIN)
                 for fixture, state in batch:
@@ -228,13 +288,18 @@ class Run:
                     if watts <= 0:
                         raise CharacterisationError(f"{cell.full_name} {benches.when(state)}: the supply delivers {watts:.4g} W")
                     self.leaks[cell.full_name].append({"state": state, "when": benches.when(state), "power_pw": watts * 1e12})
-        self.alter(**self.moving(self.fixtures))
+        self.drive(self.moving(self.fixtures))
 
     # results
 
     def results(self, netlists):
-        cpu = self.session.cpu_seconds()
-        stats = {"transients": self.session.transients, "cpu_s": round(cpu, 2), "fixtures": len(self.fixtures)}
+        accounting = self.session.accounting()
+        usage = self.session.usage()
+        stats = {"transients": self.session.transients, "cpu_s": usage["cpu_s"], "peak_mb": usage["peak_mb"],
+                 "fixtures": len(self.fixtures), "steps_per_run": self.steps_per_run,
+                 "points_per_transient": round(sum(self.points) / len(self.points), 1),
+                 "cpu_by_command_s": {word: round(value, 2) for word, value in sorted(self.session.split.items())},
+                 "ngspice": accounting}
         results = {}
         for cell in self.cells + self.ties:
             entries = []
@@ -242,6 +307,9 @@ class Run:
                 if fixture.cell != cell.full_name:
                     continue
                 arc, tables = fixture.arc, self.found[fixture.index]
+                if any(np.isnan(table).any() for table in tables.values()):
+                    raise CharacterisationError(f"{cell.full_name} {arc.pin} {arc.input_edge}: the table was not "
+                                                f"measured at every point")
                 entries.append({"pin": arc.pin, "output": arc.output, "side": dict(arc.side), "sense": arc.sense,
                                 "input_edge": arc.input_edge, "output_edge": arc.output_edge,
                                 "delay_ns": (tables["delay"] * 1e9).round(6).tolist(),

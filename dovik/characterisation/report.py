@@ -17,6 +17,13 @@ MIDDLE = (3, 3)
 STUDY_NOR2_RATIO = 10
 
 
+# the sessions before the step cap and alter, as the committed report of 1f36304 gives them
+BEFORE = ("Before the step cap became a share of each table point's own run and the table points moved sources and "
+          "loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 "
+          "CPU s at ss for the same 94 fixtures, or 70.5 and 73.0 CPU s a cell, and the 46 fixtures of c5c2f3e took "
+          "278 to 351 CPU s a corner, or 28 to 39 CPU s a cell.")
+
+
 def revision():
     try:
         found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
@@ -75,12 +82,30 @@ def report(char, corners, run="`make lib`"):
              "splits the session's CPU time by fixture count, and is an estimate.", "",
              f"The figures come from {run} on {revision()}.", "",
              "## Sessions", "",
-             "| Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |",
-             "|---|---|---|---|---|---|"]
+             "| Corner | FO4 (ns) | Transients | Fixtures | Step cap | Points a transient | Iterations a point | "
+             "Peak memory (MB) | CPU (s) | CPU a cell (s) | Wall (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, session in sessions.items():
         figures = next(iter(results[corner].values()))["figures"]
+        cells = sum(1 for result in results[corner].values() if result["kind"] == "logic")
+        counts = session["ngspice"]
         lines.append(f"| {corner} | {figures['fo4_ns']:.1f} | {session['transients']} | {session['fixtures']} | "
-                     f"{session['cpu_s']:.1f} | {session['wall_s']:.1f} |")
+                     f"stop/{session['steps_per_run']} | {session['points_per_transient']:.0f} | "
+                     f"{counts['iterations'] / counts['accepted']:.2f} | {session['peak_mb']:.0f} | "
+                     f"{session['cpu_s']:.1f} | {session['cpu_s'] / cells:.1f} | {session['wall_s']:.1f} |")
+    lines += ["", "The CPU time of each session splits by ngspice command as below (model load is the circuit's "
+              "first reading), and ngspice's own accounting splits the transients' time between device "
+              "evaluation (load), matrix factoring and solving, and the truncation-error check.", "",
+              "| Corner | Model load (s) | Transients (s) | Alter (s) | Operating points (s) | Load | Factor | Solve | "
+              "Truncation |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, session in sessions.items():
+        split, counts = session["cpu_by_command_s"], session["ngspice"]
+        share = {key: 100 * counts[key] / counts["analysis_s"] for key in ("load_s", "factor_s", "solve_s", "trunc_s")}
+        lines.append(f"| {corner} | {split['source']:.1f} | {split['tran']:.1f} | {split['alter']:.1f} | "
+                     f"{split['option']:.1f} | "
+                     f"{share['load_s']:.0f}% | {share['factor_s']:.0f}% | {share['solve_s']:.0f}% | "
+                     f"{share['trunc_s']:.0f}% |")
+    lines += ["", BEFORE]
     lines += ["", "## Cells", "",
               "| Cell | Corner | Fixtures | CPU share (s) |", "|---|---|---|---|"]
     for corner, session in sessions.items():

@@ -11,6 +11,7 @@ from ..layout import template
 
 INVERTER = "dovik__inv_1"
 FO4_STAGES = 4
+FO4_SOURCE = "vfo4"
 
 
 class BenchError(ValueError):
@@ -104,7 +105,8 @@ class Fixture:
     def level(self, pin, end):
         return f"l{self.index}_{pin.lower()}_{end}"
 
-    def lines(self):
+    def lines(self, vdd, load, start, ramp):
+        """The fixture with its inputs held at 0 V, to be set for each run by alter."""
         supply = f"f{self.index}_vdd"
         connect = {template.POWER: supply, template.NWELL_PIN: supply, template.GROUND: "0", template.PWELL_PIN: "0"}
         names = []
@@ -116,26 +118,39 @@ class Fixture:
             else:
                 raise BenchError(f"{self.cell}: port {port} is neither a supply nor a signal of the description")
         lines = [f"* fixture {self.index}: {self.cell}" + (f" {self.arc.pin} {self.arc.input_edge}" if self.arc else ""),
-                 f"{self.supply} {supply} 0 {{vdd}}",
+                 f"{self.supply} {supply} 0 {vdd:.9g}",
                  f"x{self.index} {' '.join(names)} {self.cell}",
-                 f"c{self.index} {self.node(self.output)} 0 {{cl}}"]
+                 f"{self.load} {self.node(self.output)} 0 {load:.9g}"]
         for pin in self.inputs:
-            first, last = self.level(pin, 0), self.level(pin, 1)
-            lines.append(f"{self.source(pin)} {self.node(pin)} 0 pwl(0 {{{first}}} {{t0}} {{{first}}} {{t0+ramp}} {{{last}}})")
+            lines.append(f"{self.source(pin)} {self.node(pin)} 0 {pwl(0.0, 0.0, start, ramp)}")
         return lines
 
+    @property
+    def load(self):
+        return f"c{self.index}"
+
     def set_state(self, state, vdd, moving=None):
-        """Parameters for a still state, or with moving's end level flipped."""
-        values = {}
+        """Start and end level of each input source for a still state, or with moving's end level flipped."""
+        levels = {}
         for pin in self.inputs:
             start = state[pin] * vdd
             end = (1 - state[pin]) * vdd if pin == moving else start
-            values[self.level(pin, 0)], values[self.level(pin, 1)] = start, end
-        return values
+            levels[self.source(pin)] = (start, end)
+        return levels
 
     def vectors(self):
-        return ([f"v({self.node(pin)})" for pin in self.inputs] + [f"v({self.node(self.output)})", f"i({self.supply})"]
-                + [f"i({self.source(pin)})" for pin in self.inputs])
+        """What the arc's measurements read: its moving input, the output, the supply and the input's source."""
+        pin = self.arc.pin
+        return [f"v({self.node(pin)})", f"v({self.node(self.output)})", f"i({self.supply})", f"i({self.source(pin)})"]
+
+
+def pwl_points(first, last, start, ramp):
+    """A source held at first until start, then ramping to last, as pwl time and value pairs."""
+    return (0.0, first, start, first, start + ramp, last)
+
+
+def pwl(first, last, start, ramp):
+    return f"pwl({' '.join(f'{value:.9g}' for value in pwl_points(first, last, start, ramp))})"
 
 
 def still_lines(name, cell, ports):
@@ -146,10 +161,9 @@ def still_lines(name, cell, ports):
     return [f"* {cell} at rest", f"v{name} {supply} 0 {{vdd}}", f"x{name} {' '.join(nodes)} {cell}"]
 
 
-def fo4_chain(vdd):
+def fo4_chain(vdd, start, ramp):
     """Two shaping stages, the inverter under test and a loaded stage behind, each stage driving four inverters."""
-    lines = ["* FO4 chain", "vsfo4 fo4_vdd 0 {vdd}",
-             "vfo4 fo4_0 0 pwl(0 {lfo4_0} {t0} {lfo4_0} {t0+ramp} {lfo4_1})"]
+    lines = ["* FO4 chain", f"vsfo4 fo4_vdd 0 {vdd:.9g}", f"{FO4_SOURCE} fo4_0 0 {pwl(0.0, 0.0, start, ramp)}"]
     for stage in range(FO4_STAGES):
         driven, out = f"fo4_{stage}", f"fo4_{stage + 1}"
         lines.append(f"xfo4_{stage} {driven} 0 0 fo4_vdd fo4_vdd {out} {INVERTER}")

@@ -569,7 +569,7 @@ def internal_energy(case, corner, netlist, slew, load, folder, binary="ngspice")
     found, runs = {}, {}
     with Session(corner, folder, circuit, binary=binary, extra_options="reltol=1e-4") as session:
         for input_edge, (first, last) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
-            session.alter(vstart=first, vend=last)
+            session.alterparam(vstart=first, vend=last)
             try:
                 printed = session.command(
                     f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",

@@ -22,6 +22,13 @@ ERROR = re.compile(r"error|fail|abort|singular|too small|not found|no such|canno
 STEPPING = re.compile(r"^\s*(dynamic )?(gmin|source) stepping failed\s*$", re.I)
 
 
+# rusage lines kept from a session, by the name we give them
+ACCOUNTING = {"Circuit Equations": "equations", "Transient iterations": "iterations",
+              "Transient timepoints": "timepoints", "Accepted timepoints": "accepted", "Rejected timepoints": "rejected",
+              "Transient analysis time": "analysis_s", "Transient load time": "load_s",
+              "Transient factor time": "factor_s", "Transient solve time": "solve_s", "Transient trunc time": "trunc_s"}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -145,6 +152,8 @@ class Session:
         self.log = open(self.folder / "session.log", "w")
         self.count = 0
         self.transients = 0
+        self.last_usage = None
+        self.split = {}
         self.started = time.monotonic()
         environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(self.folder.resolve()))
         try:
@@ -170,7 +179,11 @@ class Session:
         self.lines.put(None)
 
     def command(self, *lines, timeout=None):
-        """Send lines, wait for them to finish, and return what ngspice printed; any error raises."""
+        """Send lines, wait for them to finish, and return what ngspice printed; any error raises. The CPU time
+        each command takes is added up under its first word."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"{self.folder}: ngspice has stopped")
+        before = self.cpu_seconds() if self.count else 0.0
         self.count += 1
         marker = f"@@dovik-{self.count}"
         text = "\n".join([*lines, f"echo {marker}"]) + "\n"
@@ -198,14 +211,34 @@ class Session:
                 continue
             printed.append(line)
         self.log.flush()
+        word = lines[0].split()[0] if lines[0].split() else ""
+        self.split[word] = self.split.get(word, 0.0) + self.cpu_seconds() - before
         wrong = [line for line in printed if ERROR.search(line) and not STEPPING.match(line)]
         if wrong:
             raise SpiceError(f"{self.folder}: ngspice said {wrong[0].strip()!r} during {lines[0]!r}")
         return "\n".join(printed)
 
-    def alter(self, **values):
+    def alterparam(self, **values):
         """New values for .param entries; the circuit is rebuilt without reading the models again."""
         self.command(*(f"alterparam {name}={value:.9g}" for name, value in values.items()), "reset")
+
+    def alter(self, values):
+        """New values for devices in place, with no rebuild: a number for a device's value, or a list for a
+        vector parameter named as @device[parameter], such as a source's pwl."""
+        lines = []
+        for name, value in values.items():
+            if isinstance(value, (list, tuple)):
+                if not re.fullmatch(r"@\w+\[\w+\]", name):
+                    raise SpiceError(f"{name}: a list of values goes to a parameter named as @device[parameter]")
+                lines.append(f"alter {name} = [ {' '.join(f'{item:.9g}' for item in value)} ]")
+            else:
+                lines.append(f"alter {name} = {value:.9g}")
+        if lines:
+            self.command(*lines)
+
+    def save(self, vectors):
+        """Keep only these vectors from the analyses that follow."""
+        self.command(f"save {' '.join(vectors)}")
 
     def tran(self, step, stop, vectors, name, maximum=None):
         self.transients += 1
@@ -229,6 +262,22 @@ class Session:
         table = read_table(path, vectors)
         return {key: values[-1] for key, values in table.items()}
 
+    def accounting(self):
+        """ngspice's own totals for the transients of this circuit so far, from rusage."""
+        printed = self.command("rusage all")
+        found = {}
+        for line in printed.splitlines():
+            name, equals, value = line.partition("=")
+            if equals and name.strip() in ACCOUNTING:
+                try:
+                    found[ACCOUNTING[name.strip()]] = float(value.split()[0])
+                except (ValueError, IndexError):
+                    raise SpiceError(f"{self.folder}: rusage line {line.strip()!r} has no number") from None
+        missing = [key for key in ACCOUNTING.values() if key not in found]
+        if missing:
+            raise SpiceError(f"{self.folder}: rusage gave no {', '.join(missing)}")
+        return found
+
     def cpu_seconds(self):
         """CPU time of the ngspice process so far, from /proc."""
         try:
@@ -237,9 +286,33 @@ class Session:
             raise SpiceError("the CPU time of ngspice cannot be read") from None
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
+    def peak_memory_mb(self):
+        """Peak resident memory of the ngspice process so far (VmHWM), from /proc."""
+        try:
+            status = Path(f"/proc/{self.process.pid}/status").read_text()
+        except OSError:
+            raise SpiceError("the memory of ngspice cannot be read") from None
+        found = re.search(r"^VmHWM:\s+(\d+) kB", status, re.M)
+        if not found:
+            raise SpiceError("ngspice's status has no VmHWM line")
+        return int(found[1]) / 1024
+
+    def usage(self):
+        """CPU seconds and peak memory of the session, read while ngspice still runs and kept after close."""
+        if self.process.poll() is None:
+            self.last_usage = {"cpu_s": round(self.cpu_seconds(), 2), "peak_mb": round(self.peak_memory_mb(), 1)}
+        if self.last_usage is None:
+            raise SpiceError(f"{self.folder}: ngspice ended before its usage was read")
+        return self.last_usage
+
     def close(self):
         if self.log.closed:
             return
+        if self.process.poll() is None:
+            try:
+                self.usage()
+            except SpiceError:
+                pass
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

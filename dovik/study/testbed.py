@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cell import DescriptionError, load_all
-from ..characterisation.characterise import LEAKAGE_GMIN
+from ..characterisation.characterise import LEAKAGE_GMIN, STEPS_PER_RUN
 from ..kit import KIT, KIT_LIBRARY, KitError, cell_pins, kit_liberty as kit_file
 from ..layout import template
 from ..spice import benches, waves
@@ -49,8 +49,6 @@ START = 1e-9
 RAMP = 20e-9
 FIRST_STOP = 2e-6
 DOUBLINGS = 8
-STEPS_PER_RAMP = 50
-STEPS_PER_RUN = 500
 OPTIONS = "noinit method=gear reltol=1e-4 trtol=0.1"
 
 SUPPLY = "study_vdd"
@@ -269,14 +267,50 @@ class Still:
                 instance(f"xl{self.index}", self.gate, ports, f"l{self.index}_vdd", nodes, self.state)]
 
 
-def settled(table, watched, vdd):
-    return all(waves.settled(np.array(table[vector]), vdd, edge) for vector, edge in watched)
+def partner_cases(cases):
+    """Each case's twin with the other input edge. Every stage of the twin starts where the case ends, so the
+    twin's supply current at the start is the DC leakage that the case settles to."""
+    by_key = {(case.gate.name, case.pin, case.side, case.fanout, case.input_edge): case for case in cases}
+    found = {}
+    for case in cases:
+        other = "fall" if case.input_edge == "rise" else "rise"
+        twin = by_key.get((case.gate.name, case.pin, case.side, case.fanout, other))
+        if twin is None:
+            raise StudyError(f"{case.describe()}: no case with the input {other} to give the end state's leakage")
+        found[case.index] = twin
+    return found
+
+
+def on_grid(stop):
+    """The first energy window at or after stop: FIRST_STOP doubled as often as needed."""
+    if not stop > 0:
+        raise StudyError(f"a stop time of {stop!r} s is not positive")
+    window = FIRST_STOP
+    while window < stop * (1 - 1e-9):
+        window *= 2
+    return window
+
+
+def energy_window(table, cases, vdd):
+    """The end of a cell's energy window: the first of FIRST_STOP, 2 FIRST_STOP, 4 FIRST_STOP and so on at which
+    every watched output of the cell's cases has settled. It depends on the cell alone, so neither a longer run
+    nor a slower cell in the same session moves it."""
+    time_ = np.array(table["time"])
+    watched = [pair for case in cases for pair in case.watched()]
+    if not watched:
+        raise StudyError("no case to take an energy window from")
+    window = FIRST_STOP
+    while window <= time_[-1] * (1 + 1e-9):
+        if all(waves.settled(np.interp([window], time_, table[vector]), vdd, edge) for vector, edge in watched):
+            return min(window, time_[-1])
+        window *= 2
+    raise StudyError(f"{cases[0].gate.name}: outputs still moving at the end of the run, {time_[-1]:.4g} s")
 
 
 class Study:
     """Testbeds and leakage instances in one circuit and one ngspice session."""
 
-    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice", fanouts=FANOUTS):
+    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice", fanouts=FANOUTS, extra=(), includes=()):
         self.gates = list(gates)
         self.corner = corner
         self.vdd = corner.vdd
@@ -286,12 +320,14 @@ class Study:
         for gate in self.gates:
             for state in benches.states(gate):
                 self.stills.append(Still(len(self.stills), gate, state))
-        circuit = benches.include_lines(gate.netlist for gate in self.gates)
+        circuit = benches.include_lines([*(gate.netlist for gate in self.gates), *includes])
         circuit.append(f"vstudy {SUPPLY} 0 {self.vdd:g}")
         for case in self.cases:
             circuit += case.lines(ports[case.gate.name], self.vdd)
         for still in self.stills:
             circuit += still.lines(ports[still.gate.name], self.vdd)
+        circuit += list(extra)
+        self.points = []
         self.session = Session(corner, folder, circuit, timeout=timeout, binary=binary, extra_options=OPTIONS)
 
     def close(self):
@@ -310,26 +346,29 @@ class Study:
         return found
 
     def transient(self, first_stop=FIRST_STOP):
-        """Every case switches at once; the stop time doubles until every watched output has settled."""
+        """Every case switches at once; the stop time doubles until every watched output has settled. Stops lie
+        on the grid of energy windows, so the run's stop is always one of them."""
         vectors = [vector for case in self.cases for vector in case.vectors()]
         watched = [pair for case in self.cases for pair in case.watched()]
-        stop = first_stop
+        stop = on_grid(first_stop)
         for _ in range(DOUBLINGS + 1):
-            # Step size is left to the truncation error, within a cap set by the ramp or the run's length.
-            longest = max(RAMP / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
+            # Step size is left to the truncation error, within a cap of a fixed share of the run.
+            longest = stop / STEPS_PER_RUN
             table = self.session.tran(longest / 10, stop, vectors, "study", maximum=longest)
-            if settled(table, watched, self.vdd):
+            self.points.append(len(table["time"]))
+            moving = [vector for vector, edge in watched if not waves.settled(np.array(table[vector]), self.vdd, edge)]
+            if not moving:
                 self.stop = stop
                 return table
             stop *= 2
-        moving = [vector for vector, edge in watched if not waves.settled(np.array(table[vector]), self.vdd, edge)]
         raise StudyError(f"{self.session.folder}: {len(moving)} outputs still moving after {DOUBLINGS} doublings "
                          f"of the stop time, {moving[0]} first")
 
     def measure(self, table):
         time_ = np.array(table["time"])
-        stop = time_[-1]
         records = {}
+        partners = partner_cases(self.cases)
+        windows = {}
         for case in self.cases:
             volts_in = np.array(table[case.vectors()[0]])
             volts_out = np.array(table[case.vectors()[1]])
@@ -339,21 +378,28 @@ class Study:
                 low = waves.last_crossing(time_, volts_in, LOWER * self.vdd, case.input_edge, "the input")
                 high = waves.last_crossing(time_, volts_in, UPPER * self.vdd, case.input_edge, "the input")
                 middle = waves.last_crossing(time_, volts_out, MIDDLE * self.vdd, case.output_edge, "the output")
+                if case.gate.name not in windows:
+                    mine = [other for other in self.cases if other.gate.name == case.gate.name]
+                    windows[case.gate.name] = energy_window(table, mine, self.vdd)
+                window = windows[case.gate.name]
+                supplied = -np.array(table[f"i({case.supply})"])
+                ending = -table[f"i({partners[case.index].supply})"][0]
+                drawn = self.vdd * waves.charge(time_, supplied, 0.0, window)
+                leaking = self.vdd * waves.leakage_charge(supplied[0], ending, middle, window)
             except waves.WaveError as error:
                 raise StudyError(f"{case.describe()}: {error}") from None
-            supplied = -np.array(table[f"i({case.supply})"])
-            drawn = self.vdd * waves.charge(time_, supplied)
-            leaking = self.vdd * (supplied[0] * middle + supplied[-1] * (stop - middle))
             records.setdefault(case.gate.name, []).append({
                 "pin": case.pin, "side": dict(case.side), "fanout": case.fanout,
                 "input_edge": case.input_edge, "output_edge": case.output_edge,
                 "delay_ns": delay * 1e9, "output_slew_ns": slew * 1e9, "input_slew_ns": abs(high - low) * 1e9,
-                "energy_fj": (drawn - leaking) * 1e15})
+                "energy_fj": (drawn - leaking) * 1e15, "window_s": window})
         return records
 
     def stats(self):
-        return {"transients": self.session.transients, "cpu_s": round(self.session.cpu_seconds(), 2),
-                "cases": len(self.cases), "leakage_instances": len(self.stills), "stop_s": self.stop}
+        usage = self.session.usage()
+        return {"transients": self.session.transients, "cpu_s": usage["cpu_s"], "peak_mb": usage["peak_mb"],
+                "cases": len(self.cases), "leakage_instances": len(self.stills), "stop_s": self.stop,
+                "points": self.points}
 
 
 # figures

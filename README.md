@@ -75,14 +75,14 @@ Every logic cell is drawn at the widths that its tuning chose (see Width tuning 
 
 ## Characterisation
 
-Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterisation.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only changes parameters with `alterparam` and `reset`. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
+Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterisation.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only moves sources and loads in place with `alter`, which leaves the circuit as it is built. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
 
-One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The run starts from the DC operating point, so the inner nodes start fully settled.
+One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The run starts from the DC operating point, so the inner nodes start fully settled. A run lasts until every output has settled within 1% of its rail. How long that takes is learned once at the table's slowest entry and scaled by the load for the others (at least 4 FO4 after the ramp), and a run that is still moving is repeated at twice its length. The time step is capped at the run's length over 500. That cap was chosen against a run at half of it, where every delay, slew and pin charge of one cell of each kind agrees within 0.5% and every internal energy within 0.5% or 0.005 fJ at tt and ss (`make stepcap`, reported in `doc/step_cap.md`, and `tests/test_step_cap.py` at the table's corners, centre and slow-input small-load entries). Only the vectors that a measurement reads are saved and written.
 
 | Figure | How it is taken |
 |---|---|
-| Delay and slew | Last crossing of each threshold on the output |
-| Internal energy | Charge from the fixture's own supply times VDD, less leakage over the window and, where the output rises, less the load's C·V² |
+| Delay and slew | Last crossing of each threshold on the output, read on the cubic through the two samples either side, since a fast output may cross in a few steps |
+| Internal energy | Charge from the fixture's own supply times VDD over the run, less leakage and, where the output rises, less the load's C·V². Leakage is the start state's supply current up to the output's 50% crossing and the end state's DC leakage after it, which is the supply current at the start of the arc with the other input edge |
 | Pin capacitance | Charge delivered by the input source over the swing, at the first slew and load index |
 | Leakage | Supply current times VDD at the DC operating point of each input state |
 
