@@ -345,6 +345,12 @@ def test_sweep_record(swept):
     assert cell_record(tap, result, None)["min_margin_v"] is None
 
 
+def test_sweep_keeps_its_session_usage(swept):
+    _, _, result, _ = swept
+    assert set(result.usage) == {"cpu_s", "peak_mb"}
+    assert result.usage["cpu_s"] > 0 and result.usage["peak_mb"] > 0
+
+
 # the signoff bench
 
 @pytest.fixture

@@ -99,3 +99,53 @@ def test_choice_moves_with_m_in_either_order(tmp_path, order):
     header, found = read_log(write(tmp_path / "inv_1.jsonl", entries, 1))
     assert choice_at(header, found, 1)[0]["delay_ns"] == 119.0
     assert choice_at(header, found, 1000)[0]["delay_ns"] == 100.0
+
+
+# cost by stage
+
+def costed(index, energy, status="feasible", cpu=(2.0, 1.0, 30.0, 12.0), peak=800.0):
+    found = entry(index, energy, status)
+    found["cpu_s"] = dict(zip(("judge", "extraction", "testbed", "margins"), cpu))
+    found["peak_mb"] = peak
+    return found
+
+
+def cost_row(text, label="inv_1"):
+    row, = [line for line in text.splitlines() if line.startswith(f"| {label} |") and "CPU" not in line
+            and line.count("|") == 7]
+    return row
+
+
+def test_cost_table_gives_the_mean_by_stage_and_the_largest_session(tmp_path):
+    entries = [costed(0, 10.0), costed(1, 9.0, cpu=(4.0, 3.0, 50.0, 20.0), peak=900.0),
+               costed(2, None, "rejected", cpu=(6.0, 0.0, 0.0, 0.0), peak=900.0)]
+    text = document({"inv_1": read_log(write(tmp_path / "inv_1.jsonl", entries, 1))}, "a test")
+    assert cost_row(text) == "| inv_1 | 4.0 | 2.0 | 40.0 | 16.0 | 900 |"
+
+
+@pytest.mark.parametrize("peaks", [(700.0, 950.0), (950.0, 700.0)])
+def test_largest_session_in_either_order(tmp_path, peaks):
+    entries = [costed(0, 10.0, peak=peaks[0]), costed(1, 9.0, peak=peaks[1])]
+    text = document({"inv_1": read_log(write(tmp_path / "inv_1.jsonl", entries, 1))}, "a test")
+    assert cost_row(text).endswith("| 950 |")
+
+
+def test_old_log_without_stages_is_not_recorded_and_never_zero(tmp_path):
+    text = document({"inv_1": read_log(write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 9.0)], 1))},
+                    "a test")
+    assert cost_row(text) == "| inv_1 | 2.0 | not recorded | not recorded | not recorded | not recorded |"
+    assert "Judging and scoring took 12.0 CPU s per scored candidate" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found["cpu_s"].pop("testbed"), "candidate 1 lacks cpu_s testbed, which other candidates record"),
+    (lambda found: found.pop("peak_mb"), "candidate 1 lacks peak_mb"),
+    (lambda found: found.update(peak_mb="large"), "peak_mb 'large' is not a number"),
+    (lambda found: found["cpu_s"].update(margins=-1.0), "cpu_s margins -1.0 is not a number of zero or more"),
+], ids=["one stage missing", "one peak missing", "peak word", "negative"])
+def test_garbled_cost_fails(tmp_path, change, message):
+    entries = [costed(0, 10.0), costed(1, 9.0)]
+    change(entries[1])
+    logs = {"inv_1": read_log(write(tmp_path / "inv_1.jsonl", entries, 1))}
+    with pytest.raises(ReportError, match=message):
+        document(logs, "a test")

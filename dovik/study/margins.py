@@ -39,6 +39,10 @@ BENCH_TIMEOUT = 600
 
 FIRST_LINE = re.compile(r"# (\S+) input (\S+), side (.+?), at (\S+) \(.*\), made by .+")
 
+# Curve names carry a prefix of their own, since the tuner puts the curves into the study testbed's circuit.
+RAIL = "curve_vdd"
+SWEEP = "curve_in"
+
 
 class MarginError(RuntimeError):
     pass
@@ -244,8 +248,8 @@ class Probe:
 
 
 def curve_lines(targets, netlists):
-    """One instance per curve, its moving input on the node sweep, side inputs on the rails and the output open."""
-    lines = ["vrail rail 0 {vdd}", "vsweep sweep 0 0"]
+    """One instance per curve, its moving input on the swept node, side inputs on the rails and the output open."""
+    lines = [f"v{RAIL} {RAIL} 0 {{vdd}}", f"v{SWEEP} {SWEEP} 0 0"]
     probes = []
     for target in targets:
         keys = curve_keys(target)
@@ -255,15 +259,15 @@ def curve_lines(targets, netlists):
         (output, _), = target.outputs.items()
         for key in keys:
             index = len(probes)
-            node = f"m{index}_{output.lower()}"
+            node = f"curve{index}_{output.lower()}"
             lines += [f"* curve {index}: {target.full_name} {key.label}",
-                      f"x{index} {' '.join(port_nodes(target, ports, key, 'sweep', node))} {target.full_name}"]
+                      f"xcurve{index} {' '.join(port_nodes(target, ports, key, SWEEP, node))} {target.full_name}"]
             probes.append(Probe(target, key, node))
     return lines, probes
 
 
 def port_nodes(target, ports, key, moving, node):
-    supplies = {template.POWER: "rail", template.NWELL_PIN: "rail", template.GROUND: "0", template.PWELL_PIN: "0"}
+    supplies = {template.POWER: RAIL, template.NWELL_PIN: RAIL, template.GROUND: "0", template.PWELL_PIN: "0"}
     levels = dict(key.side)
     (output, _), = target.outputs.items()
     missing = [pin for pin in [*target.inputs, output] if pin not in ports]
@@ -276,7 +280,7 @@ def port_nodes(target, ports, key, moving, node):
         elif port == key.pin:
             names.append(moving)
         elif port in levels:
-            names.append("rail" if levels[port] else "0")
+            names.append(RAIL if levels[port] else "0")
         elif port == output:
             names.append(node)
         else:
@@ -285,12 +289,16 @@ def port_nodes(target, ports, key, moving, node):
 
 
 def sweep_command(vdd):
-    return f"dc vsweep 0 {vdd:.9g} {STEP:g}"
+    return f"dc v{SWEEP} 0 {vdd:.9g} {STEP:g}"
+
+
+def curve_vectors(probes):
+    return [f"v({SWEEP})"] + [f"v({probe.node})" for probe in probes]
 
 
 def curves_from_table(table, probes, vdd, where):
     """Each probe's curve from the sweep table, after checking that the sweep ran from 0 V to vdd."""
-    inputs = np.array(table["v(sweep)"])
+    inputs = np.array(table[f"v({SWEEP})"])
     expected = round(vdd / STEP) + 1
     if len(inputs) != expected or abs(inputs[0]) > 1e-9 or abs(inputs[-1] - vdd) > 1e-6:
         raise MarginError(f"{where}: the sweep holds {len(inputs)} points from {inputs[0]:.6g} V to {inputs[-1]:.6g} V, "
@@ -358,7 +366,7 @@ def bench(name, environment, cells_folder="cells"):
         circuit, probes = curve_lines([target], {name: netlist})
     except BenchError as error:
         raise MarginError(str(error)) from None
-    vectors = ["v(sweep)"] + [f"v({probe.node})" for probe in probes]
+    vectors = curve_vectors(probes)
     data = folder / "curves.txt"
     data.unlink(missing_ok=True)
     deck = [f"* dovik noise margins of {name} at {environment['SIGNOFF_CORNER']}",
@@ -390,21 +398,27 @@ class CornerResult:
     probes: list
     curves: dict
     margins: dict
+    usage: dict = None        # cpu_s and peak_mb of a session of its own
+
+
+def sweep_in(session, corner, probes):
+    """The DC sweep and its curves in a running session whose circuit holds the lines of curve_lines."""
+    vectors = curve_vectors(probes)
+    path = session.folder / "curves.txt"
+    path.unlink(missing_ok=True)
+    session.command(sweep_command(corner.vdd), f"wrdata curves.txt {' '.join(vectors)}")
+    curves = curves_from_table(read_table(path, vectors), probes, corner.vdd, str(path))
+    return CornerResult(corner, probes, curves, margins_of(probes, curves))
 
 
 def sweep_corner(corner, targets, netlists, folder, timeout=900):
     logic = [target for target in targets if target.inputs]
     circuit, probes = curve_lines(logic, netlists)
     circuit = benches.include_lines(netlists[target.full_name] for target in logic) + circuit
-    vectors = ["v(sweep)"] + [f"v({probe.node})" for probe in probes]
     with Session(corner, folder, circuit, timeout=timeout) as session:
-        path = Path(folder) / "curves.txt"
-        path.unlink(missing_ok=True)
-        session.command(sweep_command(corner.vdd), f"wrdata curves.txt {' '.join(vectors)}")
-        table = read_table(path, vectors)
-    curves = curves_from_table(table, probes, corner.vdd, str(path))
-    return CornerResult(corner, probes, curves, margins_of(probes, curves))
-
+        result = sweep_in(session, corner, probes)
+    result.usage = session.usage()
+    return result
 
 
 def cell_record(target, result, netlist):
@@ -492,7 +506,7 @@ def cross_check(corner, targets, netlists, margins, folder, timeout=900):
         for key, found in margins[target.full_name].items():
             low_output, high_output = (found.voh, found.vol) if key.sense == INVERTING else (found.vol, found.voh)
             points += [(target, key, "VIL", found.vil, low_output), (target, key, "VIH", found.vih, high_output)]
-    circuit = benches.include_lines(netlists[target.full_name] for target in targets) + ["vrail rail 0 {vdd}"]
+    circuit = benches.include_lines(netlists[target.full_name] for target in targets) + [f"v{RAIL} {RAIL} 0 {{vdd}}"]
     for index, (target, key, point, level, _) in enumerate(points):
         ports = benches.subckt_ports(netlists[target.full_name], target.full_name)
         (output, _), = target.outputs.items()

@@ -37,8 +37,11 @@ def main(argv=None):
     parser.add_argument("--workload", default="workloads/study.toml")
     parser.add_argument("--limit", type=int, help="candidates at most, the start included; the whole lattice by default")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--batch", type=int, default=BATCH, help="candidates in one ngspice session per corner")
-    parser.add_argument("--workers", type=int, default=max(1, len(os.sched_getaffinity(0)) // 4))
+    parser.add_argument("--batch", type=int, default=BATCH,
+                        help="candidates at most in one ngspice session per corner, fewer where their testbed cases "
+                             "pass the bound")
+    parser.add_argument("--workers", type=int, default=max(1, len(os.sched_getaffinity(0)) // 4),
+                        help="batches run side by side, no more than the cores")
     parser.add_argument("--margin-floor", type=float, help="least noise margin in mV, above the workload's")
     parser.add_argument("--no-delay-cap", action="store_true", help="set the delay cap aside")
     parser.add_argument("--log", help="default tuning/<cell>.jsonl")
@@ -64,7 +67,9 @@ def main(argv=None):
         return 1
     best = chosen(entries)
     header = {"generator": GENERATOR, "cell": args.cell, "command": command, "workload": workload.describe(),
-              "method": tuner.method, "stopped": tuner.stopped, "seed": args.seed, "limit": tuner.limit, "batch": tuner.batch, "lattice_points": tuner.points,
+              "method": tuner.method, "stopped": tuner.stopped, "seed": args.seed, "limit": tuner.limit, "batch": tuner.batch,
+              "case_limit": tuner.case_limit, "workers": tuner.workers,
+              "lattice_points": tuner.points,
               "lattice": dict(lattice(tuner.cell)), "fo4_ns": tuner.fo4_ns, "system_leakage_pw": tuner.system_pw,
               "start_delay_ns": tuner.start["delay_ns"], "sites_cap": tuner.sites_cap,
               "candidates": len(entries), "chosen": best["index"] if best else None,

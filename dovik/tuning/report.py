@@ -18,6 +18,8 @@ CENTRAL = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "nand3_1", "nor3_
            "buf_2")
 MULTIPLES = (1, 10, 100, 1000)
 MARGIN_RUN = "margin60"
+STAGES = ("judge", "extraction", "testbed", "margins")
+NOT_RECORDED = "not recorded"
 
 
 class ReportError(ValueError):
@@ -89,8 +91,7 @@ def cell_section(name, header, entries):
     start = entries[0]
     best = entries[header["chosen"]] if header["chosen"] is not None else None
     found, reasons = counts(entries)
-    cpu = [entry["cpu_s"]["judge"] + entry["cpu_s"]["score"] for entry in entries if entry["status"] in
-           ("feasible", "infeasible")]
+    cpu = [sum(entry["cpu_s"].values()) for entry in entries if entry["status"] in ("feasible", "infeasible")]
     workload = header["workload"]
     cap = "set aside" if workload["delay_cap"] is None else f"{workload['delay_cap']:g} times the start's d"
     lines = [f"## {name}", "",
@@ -122,6 +123,60 @@ def cell_section(name, header, entries):
     lines += ["", f"The Pareto set of d, E_op and area over the candidates that meet the margin floor has "
               f"{len(pareto)} points.", "", *POINT_HEADING]
     lines += [point_row("Pareto" + (", chosen" if entry is best else ""), entry) for entry in pareto]
+    return lines
+
+
+# cost
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ReportError(f"{what} {value!r} is not a number of zero or more")
+    return value
+
+
+def recorded(name, entries, key, read):
+    """Values of one cost key over the entries; None where no entry records it, and an error where only some do."""
+    values = [read(entry) for entry in entries]
+    if all(value is None for value in values):
+        return None
+    lacking = [entry["index"] for entry, value in zip(entries, values) if value is None]
+    if lacking:
+        raise ReportError(f"{name}: candidate {lacking[0]} lacks {key}, which other candidates record")
+    return [number(value, f"{name}: candidate {entry['index']}: {key}") for entry, value in zip(entries, values)]
+
+
+def cost(name, entries):
+    """Mean CPU s per candidate of each stage, over the candidates that went through it, and the largest peak
+    memory of a session; None for what the log does not record."""
+    judged = [entry for entry in entries if entry["status"] != "over area"]
+    scored = [entry for entry in entries if entry["status"] in ("feasible", "infeasible")]
+    found = {}
+    for stage in STAGES:
+        values = recorded(name, judged if stage == "judge" else scored, f"cpu_s {stage}",
+                          lambda entry: entry.get("cpu_s", {}).get(stage))
+        found[stage] = sum(values) / len(values) if values else None
+    peaks = recorded(name, scored, "peak_mb", lambda entry: entry.get("peak_mb"))
+    found["peak_mb"] = max(peaks) if peaks else None
+    return found
+
+
+def cost_section(runs):
+    """runs: (label, entries) pairs."""
+    lines = ["## Cost", "",
+             "The table gives the mean CPU seconds per candidate of each stage, with a batch's cost shared over the "
+             "candidates that went through the stage: judging (signoff's DRC and LVS) over those judged, and "
+             "extraction (the Magic driver), the testbed and the margins (the ngspice sessions' own CPU) over those "
+             "scored. The testbed and the tt curves share one "
+             "session, whose sweep is counted under margins, and the other four corners have a session each. The "
+             "last column is the largest peak resident memory of any session of the run. Logs written before these "
+             "figures were kept show them as not recorded.", "",
+             "| Run | Judge (CPU s) | Extraction (CPU s) | Testbed (CPU s) | Margins (CPU s) | Largest session (MB) |",
+             "|---|---|---|---|---|---|"]
+    for label, entries in runs:
+        found = cost(label, entries)
+        cells = [NOT_RECORDED if found[stage] is None else f"{found[stage]:.1f}" for stage in STAGES]
+        cells.append(NOT_RECORDED if found["peak_mb"] is None else f"{found['peak_mb']:.0f}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -226,13 +281,14 @@ def document(logs, run, extra=None):
     lines += ["",
               "Every candidate is a width vector on the lattice of its cell description, and candidate 0 is the "
               "starting point. Each is drawn by the generator, and a drawn cell wider than the start is logged as over "
-              "area before anything else runs. signoff then judges DRC and LVS for its batch of eight, and a failed "
+              "area before anything else runs. signoff then judges DRC and LVS for its batch, which holds the run's "
+              "batch size of candidates or fewer where their testbed cases would pass the tuner's bound, and a failed "
               "item rejects the candidate. The Magic driver extracts the rest, and the study testbed runs once per "
               "input at fanout h (d is the largest of the inputs' average delays, each in its slowest side state, and "
               "E_sw the mean over the inputs). P_leak is the mean over input states. The noise margins are taken at "
-              "tt, ss, ff, sf and fs. A candidate is feasible when d is within the delay cap, the cell fits the area "
-              "cap and the least margin at every corner is above the floor. The chosen point is the feasible one with "
-              "the least E_op, and the library is built from it.", "",
+              "tt, in the testbed's session, and at ss, ff, sf and fs. A candidate is feasible when d is within the "
+              "delay cap, the cell fits the area cap and the least margin at every corner is above the floor. The "
+              "chosen point is the feasible one with the least E_op, and the library is built from it.", "",
               f"The figures below come from the committed logs, and this page was written by {run}.", "",
               "## Results", "",
               "| Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Judged | Over area | Chosen |",
@@ -259,6 +315,11 @@ def document(logs, run, extra=None):
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every tuned cell found a better point than its start."]
     lines += ["", *multiple_section(logs, tuned), "", *margin_section(logs, extra)]
+    runs = [(name, logs[name][1]) for name in tuned]
+    runs += [(f"{name}, 60 mV floor" if kind == MARGIN_RUN else f"{name}, {kind}", extra[name, kind][1])
+             for name in [*tuned, *sorted({name for name, _ in extra} - set(tuned))]
+             for kind in sorted(kind for other, kind in extra if other == name)]
+    lines += ["", *cost_section(runs)]
     for name in tuned:
         lines += ["", *cell_section(name, *logs[name])]
     return "\n".join(lines) + "\n"

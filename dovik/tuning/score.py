@@ -73,26 +73,44 @@ def gates_of(candidates, netlists):
     return found
 
 
-def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout=1800, first_stop=FIRST_STOP):
-    """Figures of every candidate, with one ngspice session per corner for the whole batch, side by side."""
-    folder = Path(folder)
-    fanouts = tuple(fanouts or (workload.fanout,))
+def run_sessions(gates, targets, netlists, workload, corners, folder, fanouts, timeout, first_stop, sessions):
+    """The testbed at the workload's corner and the transfer curves at every corner, each in a session of its
+    own, at most sessions of them at once.
+
+    The tt curves are not swept inside the testbed's circuit: there every Newton iteration of the DC sweep
+    solves the whole testbed too, and one aoi22_1 candidate took 498 CPU s where a session of its own, model
+    load included, took 19.7."""
     main = corners[workload.corner]
-    gates = gates_of(candidates, netlists)
-    with ThreadPoolExecutor(len(corners) + 1) as pool:
+    with ThreadPoolExecutor(max(1, min(sessions or len(corners) + 1, len(corners) + 1))) as pool:
         # The step cap follows the stop time, so a rebuild that must repeat these figures starts from this stop.
         bench = pool.submit(testbed.run, gates, main, folder / f"testbed_{main.name}", first_stop, timeout, fanouts)
-        sweeps = {name: pool.submit(sweep_corner, corner, candidates, netlists, folder / f"margins_{name}", timeout)
+        sweeps = {name: pool.submit(sweep_corner, corner, targets, netlists, folder / f"margins_{name}", timeout)
                   for name, corner in corners.items()}
         records, leakage, stats = bench.result()
         swept = {name: job.result() for name, job in sweeps.items()}
+
+    # session cost
+    stats["cost"] = {"testbed_cpu_s": stats["cpu_s"],
+                     "margins_cpu_s": round(sum(result.usage["cpu_s"] for result in swept.values()), 2),
+                     "peak_mb": max([stats["peak_mb"], *(result.usage["peak_mb"] for result in swept.values())])}
+    return records, leakage, stats, swept
+
+
+def score(candidates, netlists, workload, corners, folder, fanouts=None, timeout=1800, first_stop=FIRST_STOP,
+          sessions=None):
+    """Figures of every candidate, with one ngspice session per corner for the whole batch and at most sessions of
+    them running at once."""
+    fanouts = tuple(fanouts or (workload.fanout,))
+    gates = gates_of(candidates, netlists)
+    records, leakage, stats, swept = run_sessions(gates, candidates, netlists, workload, corners, Path(folder),
+                                                  fanouts, timeout, first_stop, sessions)
 
     found = {}
     for cell in candidates:
         name = cell.full_name
         margins = {}
-        for corner, result in swept.items():
-            key, figure, value = least(result.margins[name])
+        for corner in corners:
+            key, figure, value = least(swept[corner].margins[name])
             margins[corner] = {"least_mv": value * 1e3, "pin": key.pin, "side": dict(key.side), "figure": figure}
         netlist = netlists[name]
         found[name] = Figures(str(netlist), digest(netlist), total_capacitance(netlist, name) * 1e15,

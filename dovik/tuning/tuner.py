@@ -3,6 +3,7 @@
 import itertools
 import math
 import multiprocessing
+import os
 import resource
 import shutil
 from concurrent.futures import ProcessPoolExecutor
@@ -16,6 +17,7 @@ from ..build import build_cell
 from ..cell import load_all, start_widths, with_widths
 from ..layout.generator import generate
 from ..layout.template import HEIGHT, SITE, SITE_WIDTH
+from ..spice.benches import arcs
 from ..spice.session import corners as limit_corners
 from ..study.testbed import fo4
 from ..views.lef import write_site_lef
@@ -24,6 +26,13 @@ from .score import extract_all, score
 
 GENERATOR = "dovik.tuning"
 BATCH = 8
+
+# Testbed cases in one batch, so that no ngspice session passes 1.5 GB. Peak memory (VmHWM) follows the
+# transistors a case brings: at tt the testbed of aoi21_1 took 248 MB at 10 cases and 812 MB at 40 (19 MB a
+# case), and that of aoi22_1 711 MB at 24 and 1914 MB at 72 (25 MB a case), so 48 aoi22_1 cases take about
+# 1.31 GB. The transfer curves run in sessions of their own.
+CASE_LIMIT = 48
+
 EXHAUSTIVE_LIMIT = 64
 REFERENCE = "inv_1"
 TAP = "tap_1"
@@ -56,6 +65,7 @@ class Job:
     workload: object
     sites_cap: int
     reference: bool = False
+    sessions: int = 1      # ngspice sessions the worker may run at once
 
 
 # workers
@@ -74,6 +84,15 @@ def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def case_count(cell, fanouts):
+    """Cases the study testbed runs for one cell: every arc at every fanout."""
+    return len(arcs(cell)) * len(fanouts)
 
 
 def candidate_name(cell, index):
@@ -140,23 +159,42 @@ def run_batch(job):
     # extraction and scoring
     scored = [*clean, *([reference] if reference else [])]
     fo4_ns = None
+    extracted_cpu = judged_cpu
+    cost = {"testbed_cpu_s": 0.0, "margins_cpu_s": 0.0, "peak_mb": None}
+    cases = None
     if scored:
         netlists = extract_all(scored, views, folder / "extracted")
-        fanouts = sorted({job.workload.fanout, FO4_FANOUT}) if reference else None
-        figures, records, stats = score(scored, netlists, job.workload, limit_corners(), folder / "score", fanouts)
+        extracted_cpu = _cpu_seconds()
+        fanouts = reference_fanouts(job.workload) if reference else None
+        figures, records, stats = score(scored, netlists, job.workload, limit_corners(), folder / "score", fanouts,
+                                        sessions=job.sessions)
+        cost, cases = stats["cost"], stats["cases"]
         if reference:
             fo4_ns = fo4(records[reference.full_name])
         for candidate in clean:
             entries[candidate.full_name]["figures"] = figures[candidate.full_name]
             entries[candidate.full_name]["stop_s"] = stats["stop_s"]
-    finished = _cpu_seconds()
+            entries[candidate.full_name]["window_s"] = records[candidate.full_name][0]["window_s"]
+
+    # cost, shared over the candidates of each stage
+    judge_share = (judged_cpu - started) / max(len(judged), 1)
+    shares = {"extraction": (extracted_cpu - judged_cpu) / max(len(scored), 1),
+              "testbed": cost["testbed_cpu_s"] / max(len(scored), 1),
+              "margins": cost["margins_cpu_s"] / max(len(scored), 1)}
     for entry in entries.values():
-        entry["cpu_s"] = {"judge": round((judged_cpu - started) / max(len(judged), 1), 2),
-                          "score": round((finished - judged_cpu) / max(len(scored), 1), 2) if "figures" in entry else 0.0}
+        ran = "figures" in entry
+        entry["cpu_s"] = {"judge": round(judge_share, 2) if entry.get("status") != "over area" else 0.0}
+        entry["cpu_s"] |= {stage: round(share, 2) if ran else 0.0 for stage, share in shares.items()}
+        entry["peak_mb"] = cost["peak_mb"]
+        entry["testbed_cases"] = cases
     return list(entries.values()), fo4_ns
 
 
 # the search
+
+def reference_fanouts(workload):
+    return tuple(sorted({workload.fanout, FO4_FANOUT}))
+
 
 def lattice(cell):
     return [(group.name, group.steps) for group in cell.lattice]
@@ -174,12 +212,21 @@ def start_indices(cell):
 
 class Tuner:
     def __init__(self, cell_name, workload, cells="cells", root="build/runs/tune", workers=1, limit=None, seed=1,
-                 sites_cap=None, progress=print, batch=BATCH):
+                 sites_cap=None, progress=print, batch=BATCH, case_limit=CASE_LIMIT):
         if isinstance(batch, bool) or not isinstance(batch, int) or batch < 1:
             raise TuneError(f"a batch holds at least one candidate, not {batch!r}")
+        if isinstance(case_limit, bool) or not isinstance(case_limit, int) or case_limit < 1:
+            raise TuneError(f"the bound on testbed cases in a batch must be a whole number above 0, not {case_limit!r}")
+        if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+            raise TuneError(f"a run takes at least one worker, not {workers!r}")
+        if workers > cores():
+            raise TuneError(f"{workers} workers, where this run may use {cores()} cores; every worker runs one "
+                            f"ngspice session at least")
         cells_found = {cell.name: cell for cell in load_all(cells)}
         if cell_name not in cells_found:
             raise TuneError(f"no cell {cell_name} in {cells}")
+        if REFERENCE not in cells_found:
+            raise TuneError(f"no cell {REFERENCE} in {cells}, which gives FO4")
         self.cell = cells_found[cell_name]
         if not self.cell.lattice:
             raise TuneError(f"{cell_name}: the description states no lattice")
@@ -187,12 +234,22 @@ class Tuner:
         self.cells = cells
         self.root = Path(root) / cell_name
         self.workers = workers
+        # ngspice sessions a worker runs at once, so that the workers never hold more than the cores
+        self.sessions = cores() // workers
         self.seed = seed
         self.sites_cap = sites_cap
         self.points = math.prod(len(steps) for _, steps in lattice(self.cell))
         self.limit = min(limit or self.points, self.points)
         self.progress = progress
         self.batch = batch
+        self.case_limit = case_limit
+        self.cases = case_count(self.cell, (workload.fanout,))
+        fanouts = reference_fanouts(workload)
+        self.first_cases = (case_count(self.cell, fanouts), case_count(cells_found[REFERENCE], fanouts))
+        if not self.cases:
+            raise TuneError(f"{cell_name}: no arc, so nothing for the study testbed to run")
+        self.batch_size(reference=True)
+        self.batch_size()
         self.entries = {}           # widths -> entry
         self.drawn = {}             # widths -> sites
         self.batches = 0
@@ -202,6 +259,20 @@ class Tuner:
         self.system_pw = None
 
     # bookkeeping
+
+    def batch_size(self, reference=False):
+        """Candidates in one batch: at most self.batch, and no more than the case bound allows. The batch of
+        the start also carries the reference inverter, and both run at the workload's fanout and at 4."""
+        each, extra = self.first_cases if reference else (self.cases, 0)
+        size = min(self.batch, (self.case_limit - extra) // each)
+        if size < 1:
+            raise TuneError(f"{self.cell.name}: one candidate" + (f" with {REFERENCE} beside it" if extra else "")
+                            + f" takes {each + extra} testbed cases, more than the bound of {self.case_limit}")
+        return size
+
+    def batch_cases(self, size, reference=False):
+        each, extra = self.first_cases if reference else (self.cases, 0)
+        return size * each + extra
 
     def best(self):
         feasible = [entry for entry in self.entries.values() if entry.get("status") == "feasible"]
@@ -233,12 +304,13 @@ class Tuner:
     def run(self, batches, pool, reference=False):
         """Run batches of (index, widths) through the workers; the entries land in self.entries."""
         jobs = [pool.submit(run_batch, Job(self.cell.name, self.cells, tuple(batch), self.batches + number,
-                                             str(self.root), self.workload, self.sites_cap, reference))
+                                             str(self.root), self.workload, self.sites_cap, reference and number == 0,
+                                             self.sessions))
                 for number, batch in enumerate(batches)]
         self.batches += len(jobs)
         for number, job in enumerate(jobs):
             entries, fo4_ns = job.result()
-            if reference:
+            if reference and number == 0:
                 self.begin(entries, fo4_ns)
             for entry in entries:
                 if "figures" in entry:
@@ -305,12 +377,13 @@ class Tuner:
         return {"index": len(self.entries), "widths": dict(point), "batch": None, "worker": None, "sites": sites,
                 "area_um2": round(sites * SITE_WIDTH * HEIGHT / 1e6, 4),
                 "verdicts": {"area": f"over: {sites} sites against {self.sites_cap}"}, "status": "over area",
-                "cpu_s": {"judge": 0.0, "score": 0.0}}
+                "cpu_s": {"judge": 0.0, "extraction": 0.0, "testbed": 0.0, "margins": 0.0}, "peak_mb": None,
+                "testbed_cases": None}
 
     def score_points(self, points, pool, reference=False):
         """Untried points. Those over the area cap are logged at once, and the rest go to the workers in batches
-        of self.batch. A short last batch is filled with untried points within the cap nearest the best feasible point
-        so far, because a batch costs its model loads whatever its size."""
+        of batch_size. A short last batch is filled with untried points within the cap nearest the best feasible
+        point so far, because a batch costs its model loads whatever its size."""
         fresh = []
         for point in points:
             if point not in self.entries and point not in fresh:
@@ -323,17 +396,22 @@ class Tuner:
                 fitting.append(point)
         room = self.limit - self.judged()
         fitting = fitting[:room]
-        short = min(-len(fitting) % self.batch, room - len(fitting))
+        size = self.batch_size(reference)
+        short = min(-len(fitting) % size, room - len(fitting))
         if fitting and short:
             best = self.best()
             centre = tuple(best["widths"].items()) if best else fitting[0]
             for point in self.neighbours(centre, fitting)[:FILL_DRAWS]:
-                if len(fitting) % self.batch == 0 or len(fitting) >= room:
+                if len(fitting) % size == 0 or len(fitting) >= room:
                     break
                 if self.sites(point) <= self.sites_cap:
                     fitting.append(point)
         indexed = [(len(self.entries) + number, point) for number, point in enumerate(fitting)]
-        batches = [indexed[start:start + self.batch] for start in range(0, len(indexed), self.batch)]
+        batches, taken = [], 0
+        while taken < len(indexed):
+            size = self.batch_size(reference and not batches)
+            batches.append(indexed[taken:taken + size])
+            taken += size
         self.run(batches, pool, reference)
 
     def first(self, pool):
