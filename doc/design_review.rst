@@ -147,7 +147,7 @@ The last column names what covers each finding in this project, either a signoff
    * - DR-27
      - blocks a requirement
      - The chosen-point rebuild ran every tuned cell in one session at fanouts 4 and 8. The h = 8 cases of nor3_1 and oai21_1 did not settle in 2 us, so the session doubled its stop to 4 us, and aoi21_1's E_sw then read 0.97398 fJ against its logged 0.968624 (+0.55%, over the 0.5% tolerance) with no change to the cell. The run also took 285 CPU s and 1.9 GB.
-     - One session for each fanout, holding only the cells tuned at it, at the longest stop of their logs. A session that has to run past that stop fails the test.
+     - One session for each fanout, holding only the cells tuned at it, from the longest stop of their logs. Since the energy window of DR-28 each cell's E_sw is read over a window of its own, which the test holds to the one its log was scored over, so a session that runs longer for another cell no longer moves it.
      - ``test_chosen_points_rebuilt_from_scratch``
    * - DR-28
      - wrong result

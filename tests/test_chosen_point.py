@@ -86,18 +86,19 @@ def test_chosen_points_rebuilt_from_scratch(tmp_path):
     # every run shares one workload but for the fanout of the cells that set their own
     workload, first = next(iter(logged.values()))
     assert all(other.describe() | {"fanout": 0} == workload.describe() | {"fanout": 0} for other, _ in logged.values())
-    # One session for each fanout, at the longest stop that its logs give. A session that had to run
-    # longer than that would read E_sw over another window, so it fails here.
+    # One session for each fanout, from the longest stop that its logs give. Each cell's E_sw is read over its
+    # own energy window, which must be the one its log was scored over; logs written before windows were kept
+    # integrated up to their stop.
     records, leakage = {}, {}
     for fanout in sorted({own.fanout for own, _ in logged.values()}):
         group = [cell for cell in cells if logged[cell.full_name][0].fanout == fanout]
         stop = max(logged[cell.full_name][1]["stop_s"] for cell in group)
-        found, leaking, stats = testbed.run(gates_of(group, netlists), corners()[workload.corner],
-                                            tmp_path / f"testbed_{fanout}", stop, fanouts=(fanout,))
-        assert stats["stop_s"] == stop, f"fanout {fanout}: the session ran to {stats['stop_s']} s, past the logs' {stop} s"
+        found, leaking, _ = testbed.run(gates_of(group, netlists), corners()[workload.corner],
+                                        tmp_path / f"testbed_{fanout}", stop, fanouts=(fanout,))
         records |= found
         leakage |= leaking
     for name, (own, entry) in logged.items():
+        assert {record["window_s"] for record in records[name]} == {entry.get("window_s", entry["stop_s"])}, name
         inputs = input_figures(records[name], own.fanout, name)
         delay = max(figures["delay_ns"] for figures in inputs.values())
         switching = sum(figures["energy_fj"] for figures in inputs.values()) / len(inputs)

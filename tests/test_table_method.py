@@ -18,7 +18,8 @@ class ResetRun(characterise.Run):
     change rebuilds the circuit with alterparam and reset."""
 
     def fo4_lines(self):
-        lines = super().fo4_lines()
+        lines = [f".param ramp={characterise.CALIBRATION_RAMP:.9g} cl={characterise.CALIBRATION_LOAD:.9g}",
+                 *super().fo4_lines()]
         return [self.source_line(benches.FO4_SOURCE, "fo4_0") if line.startswith(f"{benches.FO4_SOURCE} ") else line
                 for line in lines]
 

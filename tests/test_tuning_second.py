@@ -53,7 +53,9 @@ def test_chosen_point_of_nand2_1_from_a_deck_written_out(tmp_path):
     assert sorted(ports) == sorted([*SUPPLIES, "A", "B", "Y"])
     fanout = header["workload"]["fanout"]
     stop = entry["stop_s"]
-    step = max(20e-9 / 50, stop / 500)
+    step = stop / 500
+    # logs written before energy windows were kept integrated up to their stop
+    window = entry.get("window_s", stop)
 
     cases = [(pin, edge) for pin in ("A", "B") for edge in ("rise", "fall")]
     states = [(a, b) for a in (0, 1) for b in (0, 1)]
@@ -72,9 +74,8 @@ def test_chosen_point_of_nand2_1_from_a_deck_written_out(tmp_path):
         out_edge = "fall" if edge == "rise" else "rise"
         measures += [f"meas tran tin_{tag} when v({tag}2)=0.25 {edge}=last",
                      f"meas tran tout_{tag} when v({tag}3)=0.25 {out_edge}=last",
-                     f"meas tran q_{tag} integ i(vs{tag}) from=0 to={stop:g}",
-                     f"meas tran i0_{tag} find i(vs{tag}) at=0",
-                     f"meas tran i1_{tag} find i(vs{tag}) at={stop:g}"]
+                     f"meas tran q_{tag} integ i(vs{tag}) from=0 to={window:g}",
+                     f"meas tran i0_{tag} find i(vs{tag}) at=0"]
     deck += [".control", "option gmin=1e-18", "op",
              *(f"print i(vl{index})" for index in range(len(states))),
              "option gmin=1e-15", f"tran {step / 10:g} {stop:g} 0 {step:g}", *measures, "quit", ".endc", ".end"]
@@ -96,7 +97,9 @@ def test_chosen_point_of_nand2_1_from_a_deck_written_out(tmp_path):
         middle = values[f"tout_{tag}"]
         delay = (middle - values[f"tin_{tag}"]) * 1e9
         drawn = -0.5 * values[f"q_{tag}"]
-        leaking = -0.5 * (values[f"i0_{tag}"] * middle + values[f"i1_{tag}"] * (stop - middle))
+        # after the output's middle the cell leaks as in its end state, where the other edge's case starts
+        twin = f"{pin.lower()}{'f' if edge == 'rise' else 'r'}"
+        leaking = -0.5 * (values[f"i0_{tag}"] * middle + values[f"i0_{twin}"] * (window - middle))
         delays.setdefault(pin, []).append(delay)
         energies.setdefault(pin, []).append((drawn - leaking) * 1e15)
     delay = max(sum(pair) / 2 for pair in delays.values())

@@ -39,7 +39,7 @@ BENCH_TIMEOUT = 600
 
 FIRST_LINE = re.compile(r"# (\S+) input (\S+), side (.+?), at (\S+) \(.*\), made by .+")
 
-# Curve names carry a prefix of their own, since the tuner puts the curves into the study testbed's circuit.
+# curve supply and swept node
 RAIL = "curve_vdd"
 SWEEP = "curve_in"
 

@@ -166,9 +166,8 @@ def cost_section(runs):
              "The table gives the mean CPU seconds per candidate of each stage, with a batch's cost shared over the "
              "candidates that went through the stage: judging (signoff's DRC and LVS) over those judged, and "
              "extraction (the Magic driver), the testbed and the margins (the ngspice sessions' own CPU) over those "
-             "scored. The testbed and the tt curves share one "
-             "session, whose sweep is counted under margins, and the other four corners have a session each. The "
-             "last column is the largest peak resident memory of any session of the run. Logs written before these "
+             "scored. The testbed has a session at the workload's corner and the transfer curves one at each of the "
+             "five corners, and each session's CPU includes its model load of about 8 s. The last column is the largest peak resident memory of any session of the run. Logs written before these "
              "figures were kept show them as not recorded.", "",
              "| Run | Judge (CPU s) | Extraction (CPU s) | Testbed (CPU s) | Margins (CPU s) | Largest session (MB) |",
              "|---|---|---|---|---|---|"]
@@ -286,7 +285,7 @@ def document(logs, run, extra=None):
               "item rejects the candidate. The Magic driver extracts the rest, and the study testbed runs once per "
               "input at fanout h (d is the largest of the inputs' average delays, each in its slowest side state, and "
               "E_sw the mean over the inputs). P_leak is the mean over input states. The noise margins are taken at "
-              "tt, in the testbed's session, and at ss, ff, sf and fs. A candidate is feasible when d is within the "
+              "tt, ss, ff, sf and fs, one session a corner. A candidate is feasible when d is within the "
               "delay cap, the cell fits the area cap and the least margin at every corner is above the floor. The "
               "chosen point is the feasible one with the least E_op, and the library is built from it.", "",
               f"The figures below come from the committed logs, and this page was written by {run}.", "",

@@ -92,7 +92,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 ## Study figures and noise margins
 
-`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our eleven logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, a22oi_1, o22ai_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6.
+`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our eleven logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, a22oi_1, o22ai_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6. A run lasts until every output has settled within 1% of its rail, doubling from 2 us, and the time step is capped at its length over 500 as in characterisation. Switching energy is the charge from the cell's own supply times VDD, less leakage: the start state's supply current up to the output's 50% crossing, and the end state's DC leakage after it, which is the supply current at the start of the case with the other input edge, since every stage of that case starts where this one ends. It is integrated up to the first of 2, 4, 8 us and so on at which every output of the cell has settled, so it depends on the cell alone and not on how long the session ran. The inner nodes of a stack keep drawing a little charge for far longer (nand3_1 took some 500 us to come within 10% of its leakage), a time no cycle of the workload reaches.
 
 `python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), placed between two steps on the logarithm of the gain, which grows about exponentially there, NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
@@ -133,12 +133,14 @@ nand3_1's nfets start the lattice at 0.53 um, because three series nfets of 0.42
 
 In aoi21_1, oai21_1 and oai22_1 a group whose width differs from its neighbour's in the same band steps the diffusion, which costs a 0.48 um gate pitch and one or two more sites, so only the points with one width per band fit the area cap. In aoi22_1 the A and B groups meet at the pitch that its pads already widen, so a step there costs no site, and 60 points drawn from its lattice with seed 1 all took 5 sites.
 
-Every candidate takes one path, in batches of eight by default (`TUNE_BATCH`). aoi22_1 and oai22_1 were tuned in batches of three, because one batch of eight of these four-input cells held a 5.4 GB ngspice session, and each run stopped at 24 candidates judged, against 96 for the other cells, to keep it to about an hour:
+Every candidate takes one path, in batches of at most eight (`TUNE_BATCH`) and at most 48 study-testbed cases, so that no ngspice session passes 1.5 GB (a case takes 19 to 25 MB, so a batch holds two aoi22_1 or oai22_1 candidates or four of aoi21_1). A run never holds more ngspice sessions at once than the cores it may use, and refuses more workers than cores:
 
 1. The generator draws it as `dovik__<cell>__t<index>` in its worker's run folder under `build/runs/tune/`. A cell wider than the area cap is logged as over area and goes no further.
 2. `signoff run --only drc,lvs` judges the batch on a configuration named for the cell, the worker and the batch (signoff empties its report folder by that name). A failed item rejects its candidate. A report without its verdict or without an item for a listed candidate stops the run.
 3. Our Magic driver extracts it (`dovik/magic/extract.tcl`, with the settings that `signoff extract` uses). A test holds every net's capacitance within 1% of `signoff extract` for every library cell.
-4. The study testbed runs every input at fanout h at tt, in one ngspice session for the batch. d is the largest of the inputs' average delays, each in its slowest side state, E_sw the mean over the inputs, and P_leak the mean over the input states. The transfer curves give the noise margins at the five corners, in one session per corner.
+4. The study testbed runs every input at fanout h at tt, in one ngspice session for the batch. d is the largest of the inputs' average delays, each in its slowest side state, E_sw the mean over the inputs, and P_leak the mean over the input states. The transfer curves give the noise margins at the five corners, in one session per corner. The tt curves are not swept inside the testbed's circuit, because there each Newton iteration of the sweep solves the whole testbed as well, and one aoi22_1 candidate took 498 CPU s against 19.7 CPU s in a session of its own.
+
+Each log entry records the CPU seconds a candidate took by stage (judge, extraction, testbed, margins), the batch's cost shared over its candidates, and the peak memory of the batch's largest session, and `doc/tuning.md` tabulates them.
 
 Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A batch that a generation leaves short is filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these), because a batch costs six model loads whatever its size. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
 
