@@ -630,3 +630,31 @@ def test_switching_energy_of_inv_1_against_cv2():
     assert floor <= measured <= ceiling
     assert not floor <= 2 * measured <= ceiling
     assert not floor <= measured / 2 <= ceiling
+
+
+# order of the study's sessions
+
+STOPS = {"dovik__inv_1": 2e-6, "dovik__nand2_1": 2e-6, "dovik__aoi22_1": 2e-6,
+         "sky130_fd_sc_hd__inv_1": 16e-6, "sky130_fd_sc_hd__nor3_1": 64e-6, "sky130_fd_sc_hd__nand2_1": 16e-6,
+         "sky130_fd_sc_hd__a22oi_1": 64e-6}
+
+
+def settling(gate, corner, folder, first_stop, timeout):
+    """Stand-in for a session: the stop each cell needs, or the first stop where that is longer."""
+    return [], [], {"stop_s": max(first_stop, STOPS[gate.name]), "first_stop": first_stop}
+
+
+def test_largest_cells_start_from_their_librarys_longest_stop(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "simulate", settling)
+    gates = [Gate(name, "dovik" if name.startswith("dovik") else "sky130_fd_sc_hd", inputs, "Y", "x", Path("n"))
+             for name, inputs in (("sky130_fd_sc_hd__a22oi_1", ("A1", "A2", "B1", "B2")),
+                                  ("dovik__aoi22_1", ("A1", "A2", "B1", "B2")), ("dovik__nand2_1", ("A", "B")),
+                                  ("sky130_fd_sc_hd__nor3_1", ("A", "B", "C")), ("dovik__inv_1", ("A",)),
+                                  ("sky130_fd_sc_hd__nand2_1", ("A", "B")), ("sky130_fd_sc_hd__inv_1", ("A",)))]
+    # arcs by input count, so the four-input cells have the most
+    monkeypatch.setattr(study.benches, "arcs", lambda gate: [None] * len(gate.inputs) * 2)
+    found = study.simulate_all(gates, [corners()["tt"]], tmp_path, 60, 1)
+    first = {name: stats["first_stop"] for (_, name), (_, _, stats) in found.items()}
+    assert first == {"dovik__inv_1": 2e-6, "sky130_fd_sc_hd__inv_1": 2e-6, "dovik__nand2_1": 2e-6,
+                     "sky130_fd_sc_hd__nand2_1": 16e-6, "sky130_fd_sc_hd__nor3_1": 16e-6, "dovik__aoi22_1": 2e-6,
+                     "sky130_fd_sc_hd__a22oi_1": 64e-6}

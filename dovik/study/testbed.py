@@ -606,23 +606,28 @@ def simulate(gate, corner, folder, first_stop, timeout):
 
 
 def simulate_all(gates, chosen, out, timeout, workers):
-    """Each cell of each corner in a session of its own, the inverters first so that every other cell of
-    their library starts from the stop time its inverter needed."""
+    """Each cell of each corner in a session of its own. The inverters go first, so that every other cell of their
+    library starts from the stop time its inverter needed, and the cells with the most arcs go last, starting
+    from the longest stop of their library so far, because each doubling of the stop runs the whole transient
+    again and theirs are the costliest (the kit's a22oi_1 needed three runs up to 64 us, 817 CPU s)."""
     # The kit defines the model bins inside each transistor's subcircuit, so every transistor carries a
     # copy of them (about 0.7 MB). One circuit of all ten cells took 4.7 GB and 11 minutes for its first
     # transient, against about 50 CPU s for the largest cell on its own, so the cells are run apart.
     found = {}
+    inverters = [gate for gate in gates if gate.name in INVERTERS.values()]
+    most = max(len(benches.arcs(gate)) for gate in gates)
+    largest = [gate for gate in gates if gate not in inverters and len(benches.arcs(gate)) == most]
+    others = [gate for gate in gates if gate not in inverters and gate not in largest]
     with ProcessPoolExecutor(workers) as pool:
         try:
-            inverters = [gate for gate in gates if gate.name in INVERTERS.values()]
-            others = [gate for gate in gates if gate not in inverters]
-            for group in (inverters, others):
+            for group in (inverters, others, largest):
                 jobs = {}
                 for corner in chosen:
                     for gate in group:
                         folder = Path(out) / "runs" / f"study_{corner.name}" / gate.name
-                        inverter = found.get((corner.name, INVERTERS[gate.library]))
-                        first_stop = inverter[2]["stop_s"] if inverter else FIRST_STOP
+                        first_stop = max([FIRST_STOP, *(stats["stop_s"] for (name, cell), (_, _, stats) in found.items()
+                                                        if name == corner.name and library_of(gates, cell) == gate.library
+                                                        and (group is largest or cell == INVERTERS[gate.library]))])
                         jobs[corner.name, gate.name] = pool.submit(simulate, gate, corner, folder, first_stop, timeout)
                 for key, job in jobs.items():
                     found[key] = job.result()
@@ -632,6 +637,10 @@ def simulate_all(gates, chosen, out, timeout, workers):
             pool.shutdown(cancel_futures=True)
             raise
     return found
+
+
+def library_of(gates, name):
+    return next(gate.library for gate in gates if gate.name == name)
 
 
 def write_corner(gates, corner, found, out):
