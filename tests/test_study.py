@@ -639,9 +639,11 @@ STOPS = {"dovik__inv_1": 2e-6, "dovik__nand2_1": 2e-6, "dovik__aoi22_1": 2e-6,
          "sky130_fd_sc_hd__a22oi_1": 64e-6}
 
 
-def settling(gate, corner, folder, first_stop, timeout):
+def settling(gate, corner, folder, first_stop, timeout, fanouts):
     """Stand-in for a session: the stop each cell needs, or the first stop where that is longer."""
-    return [], [], {"stop_s": max(first_stop, STOPS[gate.name]), "first_stop": first_stop}
+    stats = {"stop_s": max(first_stop, STOPS[gate.name]), "transients": 1, "cpu_s": 1.0, "peak_mb": 10.0,
+             "cases": len(fanouts), "points": [500]}
+    return [{"fanout": fanout, "first_stop": first_stop} for fanout in fanouts], [], stats
 
 
 def test_largest_cells_start_from_their_librarys_longest_stop(monkeypatch, tmp_path):
@@ -654,7 +656,32 @@ def test_largest_cells_start_from_their_librarys_longest_stop(monkeypatch, tmp_p
     # arcs by input count, so the four-input cells have the most
     monkeypatch.setattr(study.benches, "arcs", lambda gate: [None] * len(gate.inputs) * 2)
     found = study.simulate_all(gates, [corners()["tt"]], tmp_path, 60, 1)
-    first = {name: stats["first_stop"] for (_, name), (_, _, stats) in found.items()}
+    first = {name: records[0]["first_stop"] for (_, name), (records, _, _) in found.items()}
+    assert all(stats["sessions"] == 1 for _, _, stats in found.values())
     assert first == {"dovik__inv_1": 2e-6, "sky130_fd_sc_hd__inv_1": 2e-6, "dovik__nand2_1": 2e-6,
                      "sky130_fd_sc_hd__nand2_1": 16e-6, "sky130_fd_sc_hd__nor3_1": 16e-6, "dovik__aoi22_1": 2e-6,
                      "sky130_fd_sc_hd__a22oi_1": 64e-6}
+
+
+def test_fanouts_split_to_fit_a_session(monkeypatch):
+    gate = Gate("dovik__aoi22_1", "dovik", ("A1", "A2", "B1", "B2"), "Y", "x", Path("n"))
+    for arcs, groups in ((24, [(1, 2), (4, 6)]), (10, [(1, 2, 4, 6)]), (13, [(1, 2, 4), (6,)]), (48, [(1,), (2,), (4,), (6,)])):
+        monkeypatch.setattr(study.benches, "arcs", lambda gate: [None] * arcs)
+        assert study.fanout_groups(gate) == groups
+    for arcs in (49, 0):
+        monkeypatch.setattr(study.benches, "arcs", lambda gate: [None] * arcs)
+        with pytest.raises(StudyError, match="where a session holds 1 to 48 cases"):
+            study.fanout_groups(gate)
+
+
+def test_split_sessions_join_into_one_result():
+    parts = [([{"fanout": 1}], ["leak"], {"transients": 1, "cpu_s": 10.0, "peak_mb": 900.0, "cases": 24,
+                                          "stop_s": 2e-6, "points": [500]}),
+             ([{"fanout": 4}], ["leak"], {"transients": 2, "cpu_s": 25.5, "peak_mb": 1100.0, "cases": 24,
+                                          "stop_s": 4e-6, "points": [500, 520]})]
+    records, leakage, stats = study.joined(parts)
+    assert [record["fanout"] for record in records] == [1, 4] and leakage == ["leak"]
+    assert stats == {"sessions": 2, "transients": 3, "cpu_s": 35.5, "peak_mb": 1100.0, "cases": 48, "stop_s": 4e-6,
+                     "points": [[500], [500, 520]]}
+    swapped = study.joined(parts[::-1])[2]
+    assert (swapped["peak_mb"], swapped["stop_s"]) == (1100.0, 4e-6)

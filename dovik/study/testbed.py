@@ -53,6 +53,12 @@ OPTIONS = "noinit method=gear reltol=1e-4 trtol=0.1"
 
 SUPPLY = "study_vdd"
 
+# Testbed cases in one session, so that no ngspice session passes 1.5 GB. Peak memory (VmHWM) follows the
+# transistors a case brings: at tt the testbed of aoi21_1 took 248 MB at 10 cases and 812 MB at 40 (19 MB a
+# case), and that of aoi22_1 711 MB at 24 and 1914 MB at 72 (25 MB a case), so 48 aoi22_1 cases take about
+# 1.31 GB.
+CASE_LIMIT = 48
+
 # testbed stages by the node they drive: 0 is the ramp, 3 the output of the cell under test
 STAGES = ("shaping_1", "shaping_2", "under_test", "load_1", "load_2")
 UNDER_TEST = 3
@@ -599,10 +605,29 @@ def run(gates, corner, folder, first_stop=FIRST_STOP, timeout=1800, fanouts=FANO
     return records, leakage, stats
 
 
-def simulate(gate, corner, folder, first_stop, timeout):
-    """The testbeds and leakage states of one cell in a session of its own."""
-    records, leakage, stats = run([gate], corner, folder, first_stop, timeout)
+def fanout_groups(gate, fanouts=FANOUTS, limit=CASE_LIMIT):
+    """The fanouts of one cell in groups whose cases fit one session."""
+    each = len(benches.arcs(gate))
+    if not 0 < each <= limit:
+        raise StudyError(f"{gate.name}: {each} arcs a fanout, where a session holds 1 to {limit} cases")
+    size = limit // each
+    return [tuple(fanouts[start:start + size]) for start in range(0, len(fanouts), size)]
+
+
+def simulate(gate, corner, folder, first_stop, timeout, fanouts=FANOUTS):
+    """The testbeds and leakage states of one cell at some fanouts, in a session of its own."""
+    records, leakage, stats = run([gate], corner, folder, first_stop, timeout, fanouts)
     return records[gate.name], leakage[gate.name], stats
+
+
+def joined(parts):
+    """One cell's sessions at its fanout groups as one result; every session gives the same leakage states."""
+    records = [record for part in parts for record in part[0]]
+    stats = {"sessions": len(parts), "transients": sum(part[2]["transients"] for part in parts),
+             "cpu_s": round(sum(part[2]["cpu_s"] for part in parts), 2),
+             "peak_mb": max(part[2]["peak_mb"] for part in parts), "cases": sum(part[2]["cases"] for part in parts),
+             "stop_s": max(part[2]["stop_s"] for part in parts), "points": [part[2]["points"] for part in parts]}
+    return records, parts[0][1], stats
 
 
 def simulate_all(gates, chosen, out, timeout, workers):
@@ -624,13 +649,16 @@ def simulate_all(gates, chosen, out, timeout, workers):
                 jobs = {}
                 for corner in chosen:
                     for gate in group:
-                        folder = Path(out) / "runs" / f"study_{corner.name}" / gate.name
                         first_stop = max([FIRST_STOP, *(stats["stop_s"] for (name, cell), (_, _, stats) in found.items()
                                                         if name == corner.name and library_of(gates, cell) == gate.library
                                                         and (group is largest or cell == INVERTERS[gate.library]))])
-                        jobs[corner.name, gate.name] = pool.submit(simulate, gate, corner, folder, first_stop, timeout)
-                for key, job in jobs.items():
-                    found[key] = job.result()
+                        for fanouts in fanout_groups(gate):
+                            runs = Path(out) / "runs" / f"study_{corner.name}" / gate.name
+                            folder = runs / ("h" + "_".join(map(str, fanouts)))
+                            jobs.setdefault((corner.name, gate.name), []).append(
+                                pool.submit(simulate, gate, corner, folder, first_stop, timeout, fanouts))
+                for key, parts in jobs.items():
+                    found[key] = joined([job.result() for job in parts])
         except BrokenProcessPool:
             raise StudyError("a study session ended without a result") from None
         except BaseException:
@@ -647,7 +675,7 @@ def write_corner(gates, corner, found, out):
     records = {gate.name: found[corner.name, gate.name][0] for gate in gates}
     leakage = {gate.name: found[corner.name, gate.name][1] for gate in gates}
     cells = {gate.name: found[corner.name, gate.name][2] for gate in gates}
-    stats = {"sessions": len(cells), "transients": sum(entry["transients"] for entry in cells.values()),
+    stats = {"sessions": sum(entry["sessions"] for entry in cells.values()), "transients": sum(entry["transients"] for entry in cells.values()),
              "cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 2), "cells": cells}
     figures, libraries = library_figures(gates, records, leakage)
 

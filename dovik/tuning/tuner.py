@@ -19,7 +19,7 @@ from ..layout.generator import generate
 from ..layout.template import HEIGHT, SITE, SITE_WIDTH
 from ..spice.benches import arcs
 from ..spice.session import corners as limit_corners
-from ..study.testbed import fo4
+from ..study.testbed import CASE_LIMIT, fo4
 from ..views.lef import write_site_lef
 from . import judge
 from .score import extract_all, score
@@ -27,11 +27,6 @@ from .score import extract_all, score
 GENERATOR = "dovik.tuning"
 BATCH = 8
 
-# Testbed cases in one batch, so that no ngspice session passes 1.5 GB. Peak memory (VmHWM) follows the
-# transistors a case brings: at tt the testbed of aoi21_1 took 248 MB at 10 cases and 812 MB at 40 (19 MB a
-# case), and that of aoi22_1 711 MB at 24 and 1914 MB at 72 (25 MB a case), so 48 aoi22_1 cases take about
-# 1.31 GB. The transfer curves run in sessions of their own.
-CASE_LIMIT = 48
 
 EXHAUSTIVE_LIMIT = 64
 REFERENCE = "inv_1"
