@@ -92,7 +92,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 ## Study figures and noise margins
 
-`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our eleven logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, a22oi_1, o22ai_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6. A run lasts until every output has settled within 1% of its rail, doubling from 2 us, and the time step is capped at its length over 500 as in characterisation. Switching energy is the charge from the cell's own supply times VDD, less leakage: the start state's supply current up to the output's 50% crossing, and the end state's DC leakage after it, which is the supply current at the start of the case with the other input edge, since every stage of that case starts where this one ends. It is integrated up to the first of 2, 4, 8 us and so on at which every output of the cell has settled, so it depends on the cell alone and not on how long the session ran. The inner nodes of a stack keep drawing a little charge for far longer (nand3_1 took some 500 us to come within 10% of its leakage), a time no cycle of the workload reaches.
+`python -m dovik.study.testbed` runs the reference study's gate testbed (section II-A, Fig. 1) on our eleven logic cells and on the kit's nearest cells (sky130_fd_sc_hd inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, a22oi_1, o22ai_1, inv_4 and buf_2), which `make extract-kit` extracts from the kit's own layout with `signoff extract`. The cell under test is driven through one input by two shaping stages of the same cell and drives H copies of itself and a second load stage, with a supply of its own. Each cell gets an ngspice session of its own, because every kit transistor carries a copy of its model bins and one circuit for all cells grew past 4 GB. A cell whose cases at all four fanouts would pass 48 (aoi22_1, oai22_1 and the kit's a22oi_1 and o22ai_1) runs them in two sessions of two fanouts each, so that no session passes 1.5 GB. The inverters run first, and each other cell starts from the stop time its library's inverter needed. The four-input cells run last, from the longest stop of their library so far, because each doubling of the stop runs the whole transient again. Fanout is made with current-controlled sources that draw H − 1 times the current of the driven pin, since ngspice's `m=` on a cell instance scales its capacitors but not the kit's transistors, which sit in subcircuits of their own. FO4 is inv_1's average delay at H = 4 and tau is FO4/5, each library in its own. g and p come from a straight fit of the worst input's delay over H = 1, 2, 4 and 6. A run lasts until every output has settled within 1% of its rail, doubling from 2 us, and the time step is capped at its length over 500 as in characterisation. Switching energy is the charge from the cell's own supply times VDD, less leakage: the start state's supply current up to the output's 50% crossing, and the end state's DC leakage after it, which is the supply current at the start of the case with the other input edge, since every stage of that case starts where this one ends. It is integrated up to the first of 2, 4, 8 us and so on at which every output of the cell has settled, so it depends on the cell alone and not on how long the session ran. The inner nodes of a stack keep drawing a little charge for far longer (nand3_1 took some 500 us to come within 10% of its leakage), a time no cycle of the workload reaches.
 
 `python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), placed between two steps on the logarithm of the gain, which grows about exponentially there, NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
