@@ -216,3 +216,15 @@ def test_batch_cost_is_shared_by_stage(tmp_path, monkeypatch):
     assert {entry["peak_mb"] for entry in entries} == {512.5}
     assert {entry["testbed_cases"] for entry in entries} == {4}
     assert [by_index[index]["window_s"] for index in (0, 2)] == [2e-6, 2e-6] and "window_s" not in by_index[1]
+
+
+# points drawn side by side
+
+def test_points_drawn_side_by_side_match_one_by_one():
+    workload = read_workload(ROOT / "workloads" / "study.toml")
+    together = Tuner("oai21_1", workload.for_cell("oai21_1"), ROOT / "cells", "unused")
+    alone = Tuner("oai21_1", workload.for_cell("oai21_1"), ROOT / "cells", "unused")
+    points = [tuner.widths_at(together.cell, indices) for indices in ((0, 0, 0, 0), (1, 0, 0, 0), (3, 3, 5, 5))]
+    together.draw_all(points + points[:1])
+    assert together.drawn == {point: alone.sites(point) for point in points}
+    assert len({together.drawn[point] for point in points}) > 1

@@ -90,6 +90,10 @@ def case_count(cell, fanouts):
     return len(arcs(cell)) * len(fanouts)
 
 
+def drawn_sites(cell, point):
+    return generate(with_widths(cell, dict(point))).width // SITE_WIDTH
+
+
 def candidate_name(cell, index):
     return f"{cell.name}__t{index}"
 
@@ -364,8 +368,19 @@ class Tuner:
     def sites(self, point):
         """Sites of the cell drawn at point; drawing takes a fraction of a second and needs no tool."""
         if point not in self.drawn:
-            self.drawn[point] = generate(with_widths(self.cell, dict(point))).width // SITE_WIDTH
+            self.drawn[point] = drawn_sites(self.cell, point)
         return self.drawn[point]
+
+    def draw_all(self, points):
+        """Sites of many points, drawn side by side on the run's cores. A point with a width step inside a band
+        can take 1.5 to 2.3 s to draw, and a generation of oai22_1 holds thirty such points, while the workers
+        wait for the generation."""
+        todo = list(dict.fromkeys(point for point in points if point not in self.drawn))
+        if len(todo) < 2:
+            return
+        with ProcessPoolExecutor(min(len(todo), cores())) as pool:
+            for point, sites in zip(todo, pool.map(drawn_sites, [self.cell] * len(todo), todo)):
+                self.drawn[point] = sites
 
     def over_area(self, point):
         sites = self.sites(point)
@@ -384,6 +399,7 @@ class Tuner:
             if point not in self.entries and point not in fresh:
                 fresh.append(point)
         fitting = []
+        self.draw_all(fresh)
         for point in fresh:
             if self.sites(point) > self.sites_cap:
                 self.entries[point] = self.over_area(point)
