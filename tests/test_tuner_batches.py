@@ -3,6 +3,7 @@ import shutil
 import threading
 import time
 from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -228,3 +229,17 @@ def test_points_drawn_side_by_side_match_one_by_one():
     together.draw_all(points + points[:1])
     assert together.drawn == {point: alone.sites(point) for point in points}
     assert len({together.drawn[point] for point in points}) > 1
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_short_generation_is_filled_for_every_worker(stubbed, workers):
+    found = Tuner("inv_small", read_workload(), stubbed, "unused", workers=workers, batch=3, limit=40,
+                  progress=lambda line: None)
+    with ProcessPoolExecutor(workers) as pool:
+        found.first(pool)
+        assert len(found.entries) == 3
+        untried = next(tuner.widths_at(found.cell, (i, j)) for i in range(3) for j in range(3)
+                       if tuner.widths_at(found.cell, (i, j)) not in found.entries)
+        found.score_points([untried], pool)
+    assert len(found.entries) == 3 + 3 * workers
+    assert untried in found.entries

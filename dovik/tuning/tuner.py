@@ -392,8 +392,9 @@ class Tuner:
 
     def score_points(self, points, pool, reference=False):
         """Untried points. Those over the area cap are logged at once, and the rest go to the workers in batches
-        of batch_size. A short last batch is filled with untried points within the cap nearest the best feasible
-        point so far, because a batch costs its model loads whatever its size."""
+        of batch_size. The batches are filled with untried points within the cap nearest the best feasible point
+        so far, up to one full batch for every worker, because a batch costs its model loads whatever its size
+        and a worker left without one waits for the generation."""
         fresh = []
         for point in points:
             if point not in self.entries and point not in fresh:
@@ -407,13 +408,15 @@ class Tuner:
                 fitting.append(point)
         room = self.limit - self.judged()
         fitting = fitting[:room]
-        size = self.batch_size(reference)
-        short = min(-len(fitting) % size, room - len(fitting))
+        # A generation whose points mostly fall over the area cap, as oai22_1's do, would leave workers idle,
+        # so its batches are filled until every worker has one.
+        group = self.batch_size(reference) * (1 if reference else self.workers)
+        short = min(-len(fitting) % group, room - len(fitting))
         if fitting and short:
             best = self.best()
             centre = tuple(best["widths"].items()) if best else fitting[0]
             for point in self.neighbours(centre, fitting)[:FILL_DRAWS]:
-                if len(fitting) % size == 0 or len(fitting) >= room:
+                if len(fitting) % group == 0 or len(fitting) >= room:
                     break
                 if self.sites(point) <= self.sites_cap:
                     fitting.append(point)
