@@ -142,7 +142,7 @@ Every candidate takes one path, in batches of at most eight (`TUNE_BATCH`) and a
 
 Each log entry records the CPU seconds a candidate took by stage (judge, extraction, testbed, margins), the batch's cost shared over its candidates, and the peak memory of the batch's largest session, and `doc/tuning.md` tabulates them.
 
-Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A batch that a generation leaves short is filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these), because a batch costs six model loads whatever its size. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
+Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A generation's batches are filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these) until every worker has a full batch, because a batch costs six model loads whatever its size and a worker without one waits for the generation. This matters for oai22_1, whose generations fall mostly over the area cap: only the 132 points with one width per band fit it. The points of a generation are drawn side by side on the run's cores, since one with a width step can take 2 s to draw. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
 
 A tuned cell's description says `tuned=True`, and the build then draws it at the widths of its toml. A tuned cell without a readable toml stops the build. In CI, `tests/test_chosen_point.py` rebuilds each chosen point from scratch and holds d, E_sw, P_leak and area within 0.5% of its log entry, and the widths in `lib/cdl` to the toml. `tests/test_tuning_second.py` computes d, E_sw and P_leak of nand2_1's chosen point once more from a deck that it writes out itself, with ngspice's own measures, and holds them within 0.5% of the log.
 
