@@ -41,7 +41,7 @@ def test_session_figures_by_hand(tmp_path):
     # 300 CPU s over two logic cells, and 5000 iterations over 2000 accepted points
     assert cells[4:10] == ["stop/500", "531", "2.50", "444", "300.0", "150.0"]
     split = row(text, "| tt | 8.2").split(" | ")
-    assert split[2:9] == ["280.0", "2.5", "0.4", "70%", "10%", "5%", "4%"]
+    assert split[2:9] == ["280.0", "2.5", "0.4", "70%", "10%", "5%", "4% |"]
     assert "| tt | 2 | 0.5 | 4 | about 10 |" in text
 
 
