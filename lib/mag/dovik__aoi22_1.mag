@@ -1,128 +1,117 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 566488797
+timestamp 781630919
 << nwell >>
 rect 0 366 460 854
 << pwell >>
 rect 29 -17 63 32
-rect 1 32 457 190
-rect 186 190 457 201
+rect 1 32 453 212
 << scpmos >>
-rect 262 578 292 758
-rect 348 578 378 758
-rect 80 602 110 758
-rect 166 602 196 758
+rect 80 650 110 758
+rect 166 650 196 758
+rect 252 650 282 758
+rect 344 650 374 758
 << nmoslvt >>
-rect 80 58 110 164
-rect 166 58 196 164
-rect 262 58 292 175
-rect 348 58 378 175
+rect 80 58 110 186
+rect 166 58 196 186
+rect 252 58 282 186
+rect 344 58 374 186
 << ndiff >>
 rect 27 58 80 70
-rect 110 58 166 164
-rect 196 58 262 94
-rect 292 58 348 175
-rect 378 58 431 70
+rect 110 58 166 186
+rect 196 58 252 71
+rect 282 58 344 186
+rect 374 58 427 70
 rect 27 70 35 104
 rect 69 70 80 104
-rect 378 70 389 104
-rect 423 70 431 104
-rect 196 94 212 128
-rect 246 94 262 128
-rect 27 104 80 164
-rect 378 104 431 175
-rect 196 128 262 164
-rect 212 164 262 175
+rect 374 70 385 104
+rect 419 70 427 104
+rect 196 71 207 105
+rect 241 71 252 105
+rect 27 104 80 138
+rect 374 104 427 138
+rect 196 105 252 139
+rect 27 138 35 172
+rect 69 138 80 172
+rect 374 138 385 172
+rect 419 138 427 172
+rect 196 139 207 173
+rect 241 139 252 173
+rect 27 172 80 186
+rect 374 172 427 186
+rect 196 173 252 186
 << pdiff >>
-rect 212 578 262 602
-rect 292 578 348 644
-rect 378 578 431 617
-rect 27 602 80 629
-rect 110 602 166 629
-rect 196 602 262 629
-rect 378 617 389 651
-rect 423 617 431 651
-rect 27 629 35 663
-rect 69 629 80 663
-rect 110 629 121 663
-rect 155 629 166 663
-rect 196 629 212 663
-rect 246 629 262 663
-rect 292 644 303 678
-rect 337 644 348 678
-rect 378 651 431 685
-rect 27 663 80 697
-rect 110 663 166 697
-rect 196 663 262 697
-rect 292 678 348 712
-rect 378 685 389 719
-rect 423 685 431 719
-rect 27 697 35 731
-rect 69 697 80 731
-rect 110 697 121 731
-rect 155 697 166 731
-rect 196 697 212 731
-rect 246 697 262 731
-rect 292 712 303 746
-rect 337 712 348 746
-rect 378 719 431 758
-rect 27 731 80 758
-rect 110 731 166 758
-rect 196 731 262 758
-rect 292 746 348 758
+rect 27 650 80 687
+rect 110 650 166 687
+rect 196 650 252 687
+rect 282 650 344 712
+rect 374 650 427 687
+rect 27 687 35 721
+rect 69 687 80 721
+rect 110 687 121 721
+rect 155 687 166 721
+rect 196 687 207 721
+rect 241 687 252 721
+rect 374 687 385 721
+rect 419 687 427 721
+rect 282 712 296 746
+rect 330 712 344 746
+rect 27 721 80 758
+rect 110 721 166 758
+rect 196 721 252 758
+rect 374 721 427 758
+rect 282 746 344 758
 << ndiffc >>
 rect 35 70 69 104
-rect 389 70 423 104
-rect 212 94 246 128
+rect 385 70 419 104
+rect 207 71 241 105
+rect 35 138 69 172
+rect 385 138 419 172
+rect 207 139 241 173
 << pdiffc >>
-rect 389 617 423 651
-rect 35 629 69 663
-rect 121 629 155 663
-rect 212 629 246 663
-rect 303 644 337 678
-rect 389 685 423 719
-rect 35 697 69 731
-rect 121 697 155 731
-rect 212 697 246 731
-rect 303 712 337 746
+rect 35 687 69 721
+rect 121 687 155 721
+rect 207 687 241 721
+rect 385 687 419 721
+rect 296 712 330 746
 << poly >>
 rect 80 32 110 58
 rect 166 32 196 58
-rect 262 32 292 58
-rect 348 32 378 58
-rect 80 164 110 294
-rect 166 164 196 294
-rect 262 175 292 294
-rect 348 175 378 294
+rect 252 32 282 58
+rect 344 32 374 58
+rect 80 186 110 294
+rect 166 186 196 294
+rect 252 186 282 294
+rect 344 186 374 294
 rect 21 294 110 310
 rect 152 294 206 310
-rect 250 294 304 310
-rect 348 294 417 310
+rect 248 294 302 310
+rect 344 294 417 310
 rect 21 310 31 344
 rect 65 310 110 344
 rect 152 310 162 344
 rect 196 310 206 344
-rect 250 310 260 344
-rect 294 310 304 344
-rect 348 310 373 344
+rect 248 310 258 344
+rect 292 310 302 344
+rect 344 310 373 344
 rect 407 310 417 344
 rect 21 344 110 360
 rect 152 344 206 360
-rect 250 344 304 360
-rect 348 344 417 360
-rect 80 360 110 602
-rect 166 360 196 602
-rect 262 360 292 578
-rect 348 360 378 578
+rect 248 344 302 360
+rect 344 344 417 360
+rect 80 360 110 650
+rect 166 360 196 650
+rect 252 360 282 650
+rect 344 360 374 650
 rect 80 758 110 784
 rect 166 758 196 784
-rect 262 758 292 784
-rect 348 758 378 784
+rect 252 758 282 784
+rect 344 758 374 784
 << polycont >>
 rect 31 310 65 344
 rect 162 310 196 344
-rect 260 310 294 344
+rect 258 310 292 344
 rect 373 310 407 344
 << locali >>
 rect 0 -17 29 17
@@ -132,37 +121,35 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 35 17 69 70
-rect 389 17 423 70
-rect 212 78 246 94
-rect 35 104 69 120
-rect 389 104 423 120
+rect 385 17 419 70
+rect 207 55 241 71
+rect 35 104 69 138
+rect 385 104 419 138
+rect 207 105 241 139
+rect 35 172 69 188
+rect 385 172 419 188
 rect 29 289 65 310
 rect 121 289 196 310
-rect 260 289 339 310
+rect 258 289 339 310
 rect 373 289 431 310
 rect 29 310 31 344
 rect 121 310 162 344
-rect 294 310 339 344
+rect 292 310 339 344
 rect 407 310 431 344
 rect 29 344 65 360
 rect 121 344 196 360
-rect 260 344 339 360
+rect 258 344 339 360
 rect 373 344 431 360
-rect 35 394 423 428
-rect 35 428 69 629
-rect 212 428 246 629
-rect 389 428 423 617
-rect 303 628 337 644
-rect 389 651 423 685
-rect 35 663 69 697
-rect 121 663 155 697
-rect 212 663 246 697
-rect 303 678 337 712
-rect 389 719 423 735
-rect 35 731 69 747
-rect 121 731 155 747
-rect 212 731 246 747
-rect 303 746 337 799
+rect 35 394 419 428
+rect 35 428 69 687
+rect 207 428 241 687
+rect 385 428 419 687
+rect 296 696 330 712
+rect 35 721 69 737
+rect 121 721 155 737
+rect 207 721 241 737
+rect 385 721 419 737
+rect 296 746 330 799
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -175,8 +162,8 @@ rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
-rect 212 110 246 144
-rect 121 613 155 647
+rect 207 155 241 189
+rect 121 671 155 705
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -191,14 +178,14 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 17 460 48
-rect 206 98 252 110
-rect 206 110 212 144
-rect 246 110 252 144
-rect 206 144 252 607
-rect 109 607 252 613
-rect 109 613 121 647
-rect 155 613 252 647
-rect 109 647 252 653
+rect 201 143 247 155
+rect 201 155 207 189
+rect 241 155 247 189
+rect 201 189 247 665
+rect 109 665 247 671
+rect 109 671 121 705
+rect 155 671 247 705
+rect 109 705 247 711
 rect 0 768 460 799
 rect 0 799 29 833
 rect 63 799 121 833
@@ -224,7 +211,7 @@ rlabel nwell s 29 799 63 833 0 VPB
 port 7 nsew power bidirectional
 rlabel metal1 s 0 768 460 864 0 VPWR
 port 8 nsew power bidirectional abutment
-rlabel locali s 121 629 155 663 0 Y
+rlabel locali s 121 697 155 731 0 Y
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 816

@@ -1,43 +1,43 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 649912678
+timestamp 1308098768
 << nwell >>
 rect 0 366 460 854
 << pwell >>
 rect 29 -17 63 32
-rect 1 32 453 180
+rect 1 32 453 168
 << scpmos >>
 rect 80 650 110 758
 rect 166 650 196 758
 rect 252 650 282 758
 rect 344 650 374 758
 << nmoslvt >>
-rect 80 58 110 154
-rect 166 58 196 154
-rect 252 58 282 154
-rect 344 58 374 154
+rect 80 58 110 142
+rect 166 58 196 142
+rect 252 58 282 142
+rect 344 58 374 142
 << ndiff >>
 rect 27 58 80 70
-rect 110 58 166 89
-rect 196 58 252 89
-rect 282 58 344 89
+rect 110 58 166 83
+rect 196 58 252 83
+rect 282 58 344 83
 rect 374 58 427 70
 rect 27 70 35 104
 rect 69 70 80 104
 rect 374 70 385 104
 rect 419 70 427 104
-rect 110 89 121 123
-rect 155 89 166 123
-rect 196 89 207 123
-rect 241 89 252 123
-rect 282 89 296 123
-rect 330 89 344 123
-rect 27 104 80 154
-rect 374 104 427 154
-rect 110 123 166 154
-rect 196 123 252 154
-rect 282 123 344 154
+rect 110 83 121 117
+rect 155 83 166 117
+rect 196 83 207 117
+rect 241 83 252 117
+rect 282 83 296 117
+rect 330 83 344 117
+rect 27 104 80 142
+rect 374 104 427 142
+rect 110 117 166 142
+rect 196 117 252 142
+rect 282 117 344 142
 << pdiff >>
 rect 27 650 80 687
 rect 110 650 166 687
@@ -59,9 +59,9 @@ rect 282 746 344 758
 << ndiffc >>
 rect 35 70 69 104
 rect 385 70 419 104
-rect 121 89 155 123
-rect 207 89 241 123
-rect 296 89 330 123
+rect 121 83 155 117
+rect 207 83 241 117
+rect 296 83 330 117
 << pdiffc >>
 rect 35 687 69 721
 rect 121 687 155 721
@@ -72,10 +72,10 @@ rect 80 32 110 58
 rect 166 32 196 58
 rect 252 32 282 58
 rect 344 32 374 58
-rect 80 154 110 294
-rect 166 154 196 294
-rect 252 154 282 294
-rect 344 154 374 294
+rect 80 142 110 294
+rect 166 142 196 294
+rect 252 142 282 294
+rect 344 142 374 294
 rect 21 294 110 310
 rect 152 294 206 310
 rect 248 294 302 310
@@ -114,13 +114,13 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 35 17 69 70
 rect 385 17 419 70
-rect 121 73 155 89
-rect 207 73 241 89
-rect 296 73 330 89
+rect 121 67 155 83
+rect 207 67 241 83
+rect 296 67 330 83
 rect 35 104 69 120
 rect 385 104 419 120
-rect 121 123 155 221
-rect 296 123 330 221
+rect 121 117 155 221
+rect 296 117 330 221
 rect 121 221 330 255
 rect 29 289 65 310
 rect 121 289 196 310
@@ -154,7 +154,7 @@ rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
-rect 207 105 241 139
+rect 207 99 241 133
 rect 121 671 155 705
 rect 29 799 63 833
 rect 121 799 155 833
@@ -170,10 +170,10 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 17 460 48
-rect 201 93 247 105
-rect 201 105 207 139
-rect 241 105 247 139
-rect 201 139 247 665
+rect 201 87 247 99
+rect 201 99 207 133
+rect 241 99 247 133
+rect 201 133 247 665
 rect 109 665 247 671
 rect 109 671 121 705
 rect 155 671 247 705

@@ -15,7 +15,7 @@ module dovik__buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (103.907, 124.601);
+        (A => X) = (103.826, 124.621);
     endspecify
 
 endmodule

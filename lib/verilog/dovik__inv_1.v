@@ -15,7 +15,7 @@ module dovik__inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (68.9323, 55.9659);
+        (A => Y) = (69.0021, 55.9984);
     endspecify
 
 endmodule

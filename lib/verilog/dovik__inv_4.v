@@ -15,7 +15,7 @@ module dovik__inv_4 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (41.4114, 38.4112);
+        (A => Y) = (41.4794, 38.4378);
     endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module dovik__nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (72.0934, 73.9353);
-        (B => Y) = (76.3979, 81.2424);
+        (A => Y) = (72.1539, 73.9841);
+        (B => Y) = (76.4693, 81.2547);
     endspecify
 
 endmodule

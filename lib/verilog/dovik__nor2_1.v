@@ -16,8 +16,8 @@ module dovik__nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A => Y) = (115.422, 56.9858);
-        (B => Y) = (127.004, 58.8924);
+        (A => Y) = (115.54, 57.0124);
+        (B => Y) = (127.074, 58.9259);
     endspecify
 
 endmodule

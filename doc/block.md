@@ -16,7 +16,7 @@ Logic cells are the cells with a signal pin, tie cells included. Tap and fill ce
 | Logic cells | 96 | 41 |
 | Logic cells of the adder | 83 | 41 |
 | Tap cells | 29 | 5 |
-| Fill cells | 117 | 64 |
+| Fill cells | 114 | 64 |
 | Logic cell area (um2) | 619.344 | 325.312 |
 | Adder cell area (um2) | 525.504 | 325.312 |
 | Adder cell width, end to end (um) | 128.80 | 119.60 |
@@ -56,11 +56,11 @@ OpenSTA times our routed adder at 0.5 V and 25 C from our tt and ss Liberty file
 
 | Corner | Worst path | Delay (ns) |
 |---|---|---|
-| tt | `a[3]` to `sum[5]` | 1751.3 |
-| ss | `b[0]` to `sum[5]` | 6497.6 |
+| tt | `a[3]` to `sum[5]` | 1798.4 |
+| ss | `a[3]` to `sum[5]` | 6619.8 |
 
 The kit has no Liberty at 0.5 V, so its delay is not compared here. The block energy study will compare the two adders by simulation.
 
 ## Runs
 
-Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `af7f554-dirty`.
+Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `3528d9d-dirty`.

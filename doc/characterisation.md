@@ -4,42 +4,51 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision af7f554-dirty.
+The figures come from `make lib` on revision 3528d9d-dirty.
 
 ## Sessions
 
-| Corner | FO4 (ns) | Transients | Fixtures | CPU (s) | Wall (s) |
-|---|---|---|---|---|---|
-| tt | 127.7 | 53 | 94 | 846.1 | 889.8 |
-| ss | 518.8 | 56 | 94 | 876.0 | 924.4 |
+| Corner | FO4 (ns) | Transients | Fixtures | Step cap | Points a transient | Iterations a point | Peak memory (MB) | CPU (s) | CPU a cell (s) | Wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 127.7 | 53 | 94 | stop/500 | 538 | 2.66 | 537 | 1006.3 | 91.5 | 1059.9 |
+| ss | 518.8 | 56 | 94 | stop/500 | 540 | 2.60 | 542 | 1036.6 | 94.2 | 1089.9 |
+
+The CPU time of each session splits by ngspice command as below (model load is the circuit's first reading), and ngspice's own accounting splits the transients' time between device evaluation (load), matrix factoring and solving, and the truncation-error check.
+
+| Corner | Model load (s) | Transients (s) | Alter (s) | Operating points (s) | Load | Factor | Solve | Truncation |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.7 | 965.0 | 22.5 | 5.8 | 62% | 14% | 9% | 7% |
+| ss | 13.7 | 990.2 | 24.9 | 7.4 | 62% | 14% | 9% | 7% |
+
+Before the step cap became a share of each table point's own run and the table points moved sources and loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 CPU s at ss for the same 94 fixtures, or 70.5 and 73.0 CPU s a cell, and the 46 fixtures of c5c2f3e took 278 to 351 CPU s a corner, or 28 to 39 CPU s a cell.
 
 ## Cells
 
 | Cell | Corner | Fixtures | CPU share (s) |
 |---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 90.0 |
-| dovik__aoi22_1 | tt | 24 | 216.0 |
-| dovik__buf_2 | tt | 2 | 18.0 |
-| dovik__inv_1 | tt | 2 | 18.0 |
-| dovik__inv_4 | tt | 2 | 18.0 |
-| dovik__nand2_1 | tt | 4 | 36.0 |
-| dovik__nand3_1 | tt | 6 | 54.0 |
-| dovik__nor2_1 | tt | 4 | 36.0 |
-| dovik__nor3_1 | tt | 6 | 54.0 |
-| dovik__oai21_1 | tt | 10 | 90.0 |
-| dovik__oai22_1 | tt | 24 | 216.0 |
+| dovik__aoi21_1 | tt | 10 | 107.1 |
+| dovik__aoi22_1 | tt | 24 | 256.9 |
+| dovik__buf_2 | tt | 2 | 21.4 |
+| dovik__inv_1 | tt | 2 | 21.4 |
+| dovik__inv_4 | tt | 2 | 21.4 |
+| dovik__nand2_1 | tt | 4 | 42.8 |
+| dovik__nand3_1 | tt | 6 | 64.2 |
+| dovik__nor2_1 | tt | 4 | 42.8 |
+| dovik__nor3_1 | tt | 6 | 64.2 |
+| dovik__oai21_1 | tt | 10 | 107.1 |
+| dovik__oai22_1 | tt | 24 | 256.9 |
 | dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 93.2 |
-| dovik__aoi22_1 | ss | 24 | 223.7 |
-| dovik__buf_2 | ss | 2 | 18.6 |
-| dovik__inv_1 | ss | 2 | 18.6 |
-| dovik__inv_4 | ss | 2 | 18.6 |
-| dovik__nand2_1 | ss | 4 | 37.3 |
-| dovik__nand3_1 | ss | 6 | 55.9 |
-| dovik__nor2_1 | ss | 4 | 37.3 |
-| dovik__nor3_1 | ss | 6 | 55.9 |
-| dovik__oai21_1 | ss | 10 | 93.2 |
-| dovik__oai22_1 | ss | 24 | 223.7 |
+| dovik__aoi21_1 | ss | 10 | 110.3 |
+| dovik__aoi22_1 | ss | 24 | 264.7 |
+| dovik__buf_2 | ss | 2 | 22.1 |
+| dovik__inv_1 | ss | 2 | 22.1 |
+| dovik__inv_4 | ss | 2 | 22.1 |
+| dovik__nand2_1 | ss | 4 | 44.1 |
+| dovik__nand3_1 | ss | 6 | 66.2 |
+| dovik__nor2_1 | ss | 4 | 44.1 |
+| dovik__nor3_1 | ss | 6 | 66.2 |
+| dovik__oai21_1 | ss | 10 | 110.3 |
+| dovik__oai22_1 | ss | 24 | 264.7 |
 | dovik__tie_1 | ss | 0 | 0.0 |
 
 ## Slowest side state
@@ -49,113 +58,113 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | Cell | Corner | Input | Output edge | Side states | Slowest | Entries | Delay (ns) | Spread (%) |
 |---|---|---|---|---|---|---|---|---|
 | dovik__aoi21_1 | tt | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 168.1 | 0.0 |
-| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 197.2 | 0.0 |
+| dovik__aoi21_1 | tt | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 197.3 | 0.0 |
 | dovik__aoi21_1 | tt | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 177.0 | 0.0 |
-| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.7 | 0.0 |
+| dovik__aoi21_1 | tt | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 202.8 | 0.0 |
 | dovik__aoi21_1 | tt | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 109.3 | 1.3 |
-| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.1 | 19.7 |
-| dovik__aoi22_1 | tt | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 144.6 | 0.3 |
-| dovik__aoi22_1 | tt | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 182.9 | 30.3 |
-| dovik__aoi22_1 | tt | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 154.8 | 0.2 |
-| dovik__aoi22_1 | tt | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 190.6 | 30.9 |
-| dovik__aoi22_1 | tt | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 152.1 | 2.7 |
-| dovik__aoi22_1 | tt | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 222.8 | 17.5 |
-| dovik__aoi22_1 | tt | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 162.3 | 2.6 |
-| dovik__aoi22_1 | tt | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 231.5 | 17.8 |
-| dovik__buf_2 | tt | A | fall | 1 | none | 49 of 49 | 158.7 | 0.0 |
+| dovik__aoi21_1 | tt | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 232.2 | 19.7 |
+| dovik__aoi22_1 | tt | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 124.8 | 0.3 |
+| dovik__aoi22_1 | tt | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 218.7 | 31.7 |
+| dovik__aoi22_1 | tt | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 134.8 | 0.2 |
+| dovik__aoi22_1 | tt | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 230.7 | 32.2 |
+| dovik__aoi22_1 | tt | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 136.7 | 2.0 |
+| dovik__aoi22_1 | tt | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 256.2 | 21.2 |
+| dovik__aoi22_1 | tt | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 146.9 | 1.9 |
+| dovik__aoi22_1 | tt | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 268.6 | 21.5 |
+| dovik__buf_2 | tt | A | fall | 1 | none | 49 of 49 | 158.8 | 0.0 |
 | dovik__buf_2 | tt | A | rise | 1 | none | 49 of 49 | 146.3 | 0.0 |
-| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.5 | 0.0 |
-| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.7 | 0.0 |
+| dovik__inv_1 | tt | A | fall | 1 | none | 49 of 49 | 102.6 | 0.0 |
+| dovik__inv_1 | tt | A | rise | 1 | none | 49 of 49 | 122.8 | 0.0 |
 | dovik__inv_4 | tt | A | fall | 1 | none | 49 of 49 | 70.8 | 0.0 |
-| dovik__inv_4 | tt | A | rise | 1 | none | 49 of 49 | 72.8 | 0.0 |
+| dovik__inv_4 | tt | A | rise | 1 | none | 49 of 49 | 72.9 | 0.0 |
 | dovik__nand2_1 | tt | A | fall | 1 | B=1 | 49 of 49 | 129.1 | 0.0 |
 | dovik__nand2_1 | tt | A | rise | 1 | B=1 | 49 of 49 | 125.9 | 0.0 |
 | dovik__nand2_1 | tt | B | fall | 1 | A=1 | 49 of 49 | 139.2 | 0.0 |
-| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.5 | 0.0 |
+| dovik__nand2_1 | tt | B | rise | 1 | A=1 | 49 of 49 | 130.6 | 0.0 |
 | dovik__nand3_1 | tt | A | fall | 1 | B=1 C=1 | 49 of 49 | 160.2 | 0.0 |
 | dovik__nand3_1 | tt | A | rise | 1 | B=1 C=1 | 49 of 49 | 133.0 | 0.0 |
 | dovik__nand3_1 | tt | B | fall | 1 | A=1 C=1 | 49 of 49 | 176.0 | 0.0 |
-| dovik__nand3_1 | tt | B | rise | 1 | A=1 C=1 | 49 of 49 | 138.9 | 0.0 |
+| dovik__nand3_1 | tt | B | rise | 1 | A=1 C=1 | 49 of 49 | 139.0 | 0.0 |
 | dovik__nand3_1 | tt | C | fall | 1 | A=1 B=1 | 49 of 49 | 183.0 | 0.0 |
-| dovik__nand3_1 | tt | C | rise | 1 | A=1 B=1 | 49 of 49 | 141.8 | 0.0 |
-| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 103.5 | 0.0 |
-| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 196.0 | 0.0 |
+| dovik__nand3_1 | tt | C | rise | 1 | A=1 B=1 | 49 of 49 | 141.9 | 0.0 |
+| dovik__nor2_1 | tt | A | fall | 1 | B=0 | 49 of 49 | 103.6 | 0.0 |
+| dovik__nor2_1 | tt | A | rise | 1 | B=0 | 49 of 49 | 196.2 | 0.0 |
 | dovik__nor2_1 | tt | B | fall | 1 | A=0 | 49 of 49 | 105.7 | 0.0 |
-| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 210.9 | 0.0 |
+| dovik__nor2_1 | tt | B | rise | 1 | A=0 | 49 of 49 | 211.0 | 0.0 |
 | dovik__nor3_1 | tt | A | fall | 1 | B=0 C=0 | 49 of 49 | 106.7 | 0.0 |
-| dovik__nor3_1 | tt | A | rise | 1 | B=0 C=0 | 49 of 49 | 275.9 | 0.0 |
+| dovik__nor3_1 | tt | A | rise | 1 | B=0 C=0 | 49 of 49 | 276.1 | 0.0 |
 | dovik__nor3_1 | tt | B | fall | 1 | A=0 C=0 | 49 of 49 | 109.0 | 0.0 |
-| dovik__nor3_1 | tt | B | rise | 1 | A=0 C=0 | 49 of 49 | 296.9 | 0.0 |
+| dovik__nor3_1 | tt | B | rise | 1 | A=0 C=0 | 49 of 49 | 297.0 | 0.0 |
 | dovik__nor3_1 | tt | C | fall | 1 | A=0 B=0 | 49 of 49 | 109.8 | 0.0 |
-| dovik__nor3_1 | tt | C | rise | 1 | A=0 B=0 | 49 of 49 | 306.4 | 0.0 |
+| dovik__nor3_1 | tt | C | rise | 1 | A=0 B=0 | 49 of 49 | 306.5 | 0.0 |
 | dovik__oai21_1 | tt | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 168.0 | 0.0 |
-| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 199.2 | 0.0 |
-| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 172.9 | 0.0 |
-| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.3 | 0.0 |
+| dovik__oai21_1 | tt | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 199.3 | 0.0 |
+| dovik__oai21_1 | tt | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 173.0 | 0.0 |
+| dovik__oai21_1 | tt | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 212.4 | 0.0 |
 | dovik__oai21_1 | tt | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 191.2 | 18.6 |
-| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.1 | 1.5 |
-| dovik__oai22_1 | tt | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 162.9 | 31.5 |
-| dovik__oai22_1 | tt | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 202.4 | 0.3 |
-| dovik__oai22_1 | tt | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 168.6 | 32.1 |
-| dovik__oai22_1 | tt | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 218.2 | 0.3 |
-| dovik__oai22_1 | tt | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 174.7 | 17.0 |
-| dovik__oai22_1 | tt | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 221.7 | 2.2 |
-| dovik__oai22_1 | tt | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 186.0 | 17.8 |
-| dovik__oai22_1 | tt | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 251.8 | 1.9 |
-| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 981.4 | 0.0 |
-| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 598.6 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1028.2 | 0.0 |
-| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 608.7 | 0.0 |
-| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 577.7 | 1.2 |
-| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 698.4 | 16.7 |
-| dovik__aoi22_1 | ss | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 729.1 | 0.2 |
-| dovik__aoi22_1 | ss | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 517.3 | 19.9 |
-| dovik__aoi22_1 | ss | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 779.5 | 0.2 |
-| dovik__aoi22_1 | ss | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 532.4 | 20.5 |
-| dovik__aoi22_1 | ss | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 746.6 | 2.4 |
-| dovik__aoi22_1 | ss | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 628.5 | 14.7 |
-| dovik__aoi22_1 | ss | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 794.9 | 2.2 |
-| dovik__aoi22_1 | ss | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 646.2 | 15.0 |
-| dovik__buf_2 | ss | A | fall | 1 | none | 49 of 49 | 605.3 | 0.0 |
-| dovik__buf_2 | ss | A | rise | 1 | none | 49 of 49 | 667.6 | 0.0 |
-| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 531.7 | 0.0 |
-| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 417.3 | 0.0 |
-| dovik__inv_4 | ss | A | fall | 1 | none | 49 of 49 | 335.9 | 0.0 |
-| dovik__inv_4 | ss | A | rise | 1 | none | 49 of 49 | 276.3 | 0.0 |
-| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 617.6 | 0.0 |
-| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 426.6 | 0.0 |
-| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 665.8 | 0.0 |
-| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 437.8 | 0.0 |
-| dovik__nand3_1 | ss | A | fall | 1 | B=1 C=1 | 49 of 49 | 726.5 | 0.0 |
-| dovik__nand3_1 | ss | A | rise | 1 | B=1 C=1 | 49 of 49 | 447.7 | 0.0 |
-| dovik__nand3_1 | ss | B | fall | 1 | A=1 C=1 | 49 of 49 | 799.6 | 0.0 |
-| dovik__nand3_1 | ss | B | rise | 1 | A=1 C=1 | 49 of 49 | 462.7 | 0.0 |
-| dovik__nand3_1 | ss | C | fall | 1 | A=1 B=1 | 49 of 49 | 831.3 | 0.0 |
-| dovik__nand3_1 | ss | C | rise | 1 | A=1 B=1 | 49 of 49 | 469.1 | 0.0 |
-| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 538.1 | 0.0 |
-| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 595.1 | 0.0 |
-| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 553.3 | 0.0 |
-| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 640.3 | 0.0 |
-| dovik__nor3_1 | ss | A | fall | 1 | B=0 C=0 | 49 of 49 | 558.8 | 0.0 |
-| dovik__nor3_1 | ss | A | rise | 1 | B=0 C=0 | 49 of 49 | 799.8 | 0.0 |
-| dovik__nor3_1 | ss | B | fall | 1 | A=0 C=0 | 49 of 49 | 574.6 | 0.0 |
-| dovik__nor3_1 | ss | B | rise | 1 | A=0 C=0 | 49 of 49 | 861.5 | 0.0 |
-| dovik__nor3_1 | ss | C | fall | 1 | A=0 B=0 | 49 of 49 | 582.9 | 0.0 |
-| dovik__nor3_1 | ss | C | rise | 1 | A=0 B=0 | 49 of 49 | 889.4 | 0.0 |
-| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 980.0 | 0.0 |
-| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 603.8 | 0.0 |
-| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 1015.8 | 0.0 |
-| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 644.2 | 0.0 |
-| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.6 | 21.3 |
-| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 447.5 | 1.0 |
-| dovik__oai22_1 | ss | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 881.9 | 37.6 |
-| dovik__oai22_1 | ss | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 611.9 | 0.2 |
-| dovik__oai22_1 | ss | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 917.5 | 38.0 |
-| dovik__oai22_1 | ss | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 660.0 | 0.2 |
-| dovik__oai22_1 | ss | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 936.7 | 19.1 |
-| dovik__oai22_1 | ss | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 655.0 | 1.7 |
-| dovik__oai22_1 | ss | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 1011.1 | 19.8 |
-| dovik__oai22_1 | ss | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 747.2 | 1.5 |
+| dovik__oai21_1 | tt | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 135.2 | 1.5 |
+| dovik__oai22_1 | tt | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 182.8 | 34.0 |
+| dovik__oai22_1 | tt | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 200.6 | 0.3 |
+| dovik__oai22_1 | tt | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 189.8 | 34.6 |
+| dovik__oai22_1 | tt | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 216.4 | 0.3 |
+| dovik__oai22_1 | tt | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 194.0 | 18.4 |
+| dovik__oai22_1 | tt | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 217.5 | 2.0 |
+| dovik__oai22_1 | tt | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 207.8 | 19.2 |
+| dovik__oai22_1 | tt | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 247.5 | 1.8 |
+| dovik__aoi21_1 | ss | A1 | fall | 1 | A2=1 B1=0 | 49 of 49 | 981.7 | 0.0 |
+| dovik__aoi21_1 | ss | A1 | rise | 1 | A2=1 B1=0 | 49 of 49 | 599.2 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | fall | 1 | A1=1 B1=0 | 49 of 49 | 1028.4 | 0.0 |
+| dovik__aoi21_1 | ss | A2 | rise | 1 | A1=1 B1=0 | 49 of 49 | 609.4 | 0.0 |
+| dovik__aoi21_1 | ss | B1 | fall | 3 | A1=0 A2=0 | 49 of 49 | 578.1 | 1.2 |
+| dovik__aoi21_1 | ss | B1 | rise | 3 | A1=1 A2=0 | 49 of 49 | 698.8 | 16.7 |
+| dovik__aoi22_1 | ss | A1 | fall | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 576.2 | 0.2 |
+| dovik__aoi22_1 | ss | A1 | rise | 3 | A2=1 B1=1 B2=0 | 49 of 49 | 653.8 | 24.5 |
+| dovik__aoi22_1 | ss | A2 | fall | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 622.7 | 0.2 |
+| dovik__aoi22_1 | ss | A2 | rise | 3 | A1=1 B1=1 B2=0 | 49 of 49 | 682.6 | 25.1 |
+| dovik__aoi22_1 | ss | B1 | fall | 3 | A1=0 A2=0 B2=1 | 49 of 49 | 638.5 | 1.7 |
+| dovik__aoi22_1 | ss | B1 | rise | 3 | A1=1 A2=0 B2=1 | 49 of 49 | 768.0 | 18.4 |
+| dovik__aoi22_1 | ss | B2 | fall | 3 | A1=0 A2=0 B1=1 | 49 of 49 | 685.8 | 1.6 |
+| dovik__aoi22_1 | ss | B2 | rise | 3 | A1=1 A2=0 B1=1 | 49 of 49 | 797.8 | 18.8 |
+| dovik__buf_2 | ss | A | fall | 1 | none | 49 of 49 | 605.7 | 0.0 |
+| dovik__buf_2 | ss | A | rise | 1 | none | 49 of 49 | 667.7 | 0.0 |
+| dovik__inv_1 | ss | A | fall | 1 | none | 49 of 49 | 532.0 | 0.0 |
+| dovik__inv_1 | ss | A | rise | 1 | none | 49 of 49 | 417.8 | 0.0 |
+| dovik__inv_4 | ss | A | fall | 1 | none | 49 of 49 | 336.3 | 0.0 |
+| dovik__inv_4 | ss | A | rise | 1 | none | 49 of 49 | 276.9 | 0.0 |
+| dovik__nand2_1 | ss | A | fall | 1 | B=1 | 49 of 49 | 618.1 | 0.0 |
+| dovik__nand2_1 | ss | A | rise | 1 | B=1 | 49 of 49 | 427.0 | 0.0 |
+| dovik__nand2_1 | ss | B | fall | 1 | A=1 | 49 of 49 | 666.1 | 0.0 |
+| dovik__nand2_1 | ss | B | rise | 1 | A=1 | 49 of 49 | 438.3 | 0.0 |
+| dovik__nand3_1 | ss | A | fall | 1 | B=1 C=1 | 49 of 49 | 727.0 | 0.0 |
+| dovik__nand3_1 | ss | A | rise | 1 | B=1 C=1 | 49 of 49 | 448.2 | 0.0 |
+| dovik__nand3_1 | ss | B | fall | 1 | A=1 C=1 | 49 of 49 | 799.9 | 0.0 |
+| dovik__nand3_1 | ss | B | rise | 1 | A=1 C=1 | 49 of 49 | 463.2 | 0.0 |
+| dovik__nand3_1 | ss | C | fall | 1 | A=1 B=1 | 49 of 49 | 831.6 | 0.0 |
+| dovik__nand3_1 | ss | C | rise | 1 | A=1 B=1 | 49 of 49 | 469.6 | 0.0 |
+| dovik__nor2_1 | ss | A | fall | 1 | B=0 | 49 of 49 | 538.4 | 0.0 |
+| dovik__nor2_1 | ss | A | rise | 1 | B=0 | 49 of 49 | 595.7 | 0.0 |
+| dovik__nor2_1 | ss | B | fall | 1 | A=0 | 49 of 49 | 553.6 | 0.0 |
+| dovik__nor2_1 | ss | B | rise | 1 | A=0 | 49 of 49 | 640.9 | 0.0 |
+| dovik__nor3_1 | ss | A | fall | 1 | B=0 C=0 | 49 of 49 | 559.0 | 0.0 |
+| dovik__nor3_1 | ss | A | rise | 1 | B=0 C=0 | 49 of 49 | 800.5 | 0.0 |
+| dovik__nor3_1 | ss | B | fall | 1 | A=0 C=0 | 49 of 49 | 574.9 | 0.0 |
+| dovik__nor3_1 | ss | B | rise | 1 | A=0 C=0 | 49 of 49 | 862.0 | 0.0 |
+| dovik__nor3_1 | ss | C | fall | 1 | A=0 B=0 | 49 of 49 | 583.2 | 0.0 |
+| dovik__nor3_1 | ss | C | rise | 1 | A=0 B=0 | 49 of 49 | 890.0 | 0.0 |
+| dovik__oai21_1 | ss | A1 | fall | 1 | A2=0 B1=1 | 49 of 49 | 980.4 | 0.0 |
+| dovik__oai21_1 | ss | A1 | rise | 1 | A2=0 B1=1 | 49 of 49 | 604.3 | 0.0 |
+| dovik__oai21_1 | ss | A2 | fall | 1 | A1=0 B1=1 | 49 of 49 | 1016.3 | 0.0 |
+| dovik__oai21_1 | ss | A2 | rise | 1 | A1=0 B1=1 | 49 of 49 | 644.6 | 0.0 |
+| dovik__oai21_1 | ss | B1 | fall | 3 | A1=0 A2=1 | 49 of 49 | 1121.9 | 21.2 |
+| dovik__oai21_1 | ss | B1 | rise | 3 | A1=1 A2=1 | 49 of 49 | 448.0 | 1.0 |
+| dovik__oai22_1 | ss | A1 | fall | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 1089.1 | 42.0 |
+| dovik__oai22_1 | ss | A1 | rise | 3 | A2=0 B1=0 B2=1 | 49 of 49 | 607.1 | 0.2 |
+| dovik__oai22_1 | ss | A2 | fall | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 1137.2 | 42.3 |
+| dovik__oai22_1 | ss | A2 | rise | 3 | A1=0 B1=0 B2=1 | 49 of 49 | 654.9 | 0.2 |
+| dovik__oai22_1 | ss | B1 | fall | 3 | A1=0 A2=1 B2=0 | 49 of 49 | 1140.3 | 21.0 |
+| dovik__oai22_1 | ss | B1 | rise | 3 | A1=1 A2=1 B2=0 | 49 of 49 | 643.0 | 1.5 |
+| dovik__oai22_1 | ss | B2 | fall | 3 | A1=0 A2=1 B1=0 | 49 of 49 | 1242.2 | 21.6 |
+| dovik__oai22_1 | ss | B2 | rise | 3 | A1=1 A2=1 B1=0 | 49 of 49 | 735.0 | 1.3 |
 
 ## Leakage
 
@@ -169,22 +178,22 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | tt | A1&!A2&B1 | 2.284 |
 | dovik__aoi21_1 | tt | A1&A2&!B1 | 5.682 |
 | dovik__aoi21_1 | tt | A1&A2&B1 | 1.03 |
-| dovik__aoi22_1 | tt | !A1&!A2&!B1&!B2 | 0.102 |
-| dovik__aoi22_1 | tt | !A1&!A2&!B1&B2 | 0.2054 |
-| dovik__aoi22_1 | tt | !A1&!A2&B1&!B2 | 0.187 |
-| dovik__aoi22_1 | tt | !A1&!A2&B1&B2 | 5.739 |
-| dovik__aoi22_1 | tt | !A1&A2&!B1&!B2 | 0.1955 |
-| dovik__aoi22_1 | tt | !A1&A2&!B1&B2 | 0.2989 |
-| dovik__aoi22_1 | tt | !A1&A2&B1&!B2 | 0.2805 |
-| dovik__aoi22_1 | tt | !A1&A2&B1&B2 | 5.415 |
-| dovik__aoi22_1 | tt | A1&!A2&!B1&!B2 | 0.1792 |
-| dovik__aoi22_1 | tt | A1&!A2&!B1&B2 | 0.2825 |
-| dovik__aoi22_1 | tt | A1&!A2&B1&!B2 | 0.2642 |
-| dovik__aoi22_1 | tt | A1&!A2&B1&B2 | 5.415 |
-| dovik__aoi22_1 | tt | A1&A2&!B1&!B2 | 8.082 |
-| dovik__aoi22_1 | tt | A1&A2&!B1&B2 | 8.079 |
-| dovik__aoi22_1 | tt | A1&A2&B1&!B2 | 8.079 |
-| dovik__aoi22_1 | tt | A1&A2&B1&B2 | 1.706 |
+| dovik__aoi22_1 | tt | !A1&!A2&!B1&!B2 | 0.1148 |
+| dovik__aoi22_1 | tt | !A1&!A2&!B1&B2 | 0.228 |
+| dovik__aoi22_1 | tt | !A1&!A2&B1&!B2 | 0.2075 |
+| dovik__aoi22_1 | tt | !A1&!A2&B1&B2 | 4.568 |
+| dovik__aoi22_1 | tt | !A1&A2&!B1&!B2 | 0.228 |
+| dovik__aoi22_1 | tt | !A1&A2&!B1&B2 | 0.3412 |
+| dovik__aoi22_1 | tt | !A1&A2&B1&!B2 | 0.3208 |
+| dovik__aoi22_1 | tt | !A1&A2&B1&B2 | 4.391 |
+| dovik__aoi22_1 | tt | A1&!A2&!B1&!B2 | 0.2075 |
+| dovik__aoi22_1 | tt | A1&!A2&!B1&B2 | 0.3207 |
+| dovik__aoi22_1 | tt | A1&!A2&B1&!B2 | 0.3003 |
+| dovik__aoi22_1 | tt | A1&!A2&B1&B2 | 4.391 |
+| dovik__aoi22_1 | tt | A1&A2&!B1&!B2 | 5.684 |
+| dovik__aoi22_1 | tt | A1&A2&!B1&B2 | 5.682 |
+| dovik__aoi22_1 | tt | A1&A2&B1&!B2 | 5.682 |
+| dovik__aoi22_1 | tt | A1&A2&B1&B2 | 1.744 |
 | dovik__buf_2 | tt | !A | 6.075 |
 | dovik__buf_2 | tt | A | 3.208 |
 | dovik__inv_1 | tt | !A | 0.1139 |
@@ -223,19 +232,19 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | tt | A1&!A2&B1 | 5.685 |
 | dovik__oai21_1 | tt | A1&A2&!B1 | 0.1045 |
 | dovik__oai21_1 | tt | A1&A2&B1 | 3.715 |
-| dovik__oai22_1 | tt | !A1&!A2&!B1&!B2 | 0.09002 |
-| dovik__oai22_1 | tt | !A1&!A2&!B1&B2 | 0.2588 |
-| dovik__oai22_1 | tt | !A1&!A2&B1&!B2 | 0.2588 |
-| dovik__oai22_1 | tt | !A1&!A2&B1&B2 | 0.2588 |
-| dovik__oai22_1 | tt | !A1&A2&!B1&!B2 | 0.224 |
+| dovik__oai22_1 | tt | !A1&!A2&!B1&!B2 | 0.08071 |
+| dovik__oai22_1 | tt | !A1&!A2&!B1&B2 | 0.2275 |
+| dovik__oai22_1 | tt | !A1&!A2&B1&!B2 | 0.2275 |
+| dovik__oai22_1 | tt | !A1&!A2&B1&B2 | 0.2275 |
+| dovik__oai22_1 | tt | !A1&A2&!B1&!B2 | 0.1982 |
 | dovik__oai22_1 | tt | !A1&A2&!B1&B2 | 4.568 |
 | dovik__oai22_1 | tt | !A1&A2&B1&!B2 | 5.126 |
 | dovik__oai22_1 | tt | !A1&A2&B1&B2 | 3.156 |
-| dovik__oai22_1 | tt | A1&!A2&!B1&!B2 | 0.224 |
+| dovik__oai22_1 | tt | A1&!A2&!B1&!B2 | 0.1982 |
 | dovik__oai22_1 | tt | A1&!A2&!B1&B2 | 5.126 |
 | dovik__oai22_1 | tt | A1&!A2&B1&!B2 | 5.684 |
 | dovik__oai22_1 | tt | A1&!A2&B1&B2 | 3.714 |
-| dovik__oai22_1 | tt | A1&A2&!B1&!B2 | 0.23 |
+| dovik__oai22_1 | tt | A1&A2&!B1&!B2 | 0.2033 |
 | dovik__oai22_1 | tt | A1&A2&!B1&B2 | 3.156 |
 | dovik__oai22_1 | tt | A1&A2&B1&!B2 | 3.714 |
 | dovik__oai22_1 | tt | A1&A2&B1&B2 | 1.744 |
@@ -248,22 +257,22 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__aoi21_1 | ss | A1&!A2&B1 | 0.3329 |
 | dovik__aoi21_1 | ss | A1&A2&!B1 | 0.7999 |
 | dovik__aoi21_1 | ss | A1&A2&B1 | 0.1615 |
-| dovik__aoi22_1 | ss | !A1&!A2&!B1&!B2 | 0.01367 |
-| dovik__aoi22_1 | ss | !A1&!A2&!B1&B2 | 0.02764 |
-| dovik__aoi22_1 | ss | !A1&!A2&B1&!B2 | 0.02527 |
-| dovik__aoi22_1 | ss | !A1&!A2&B1&B2 | 0.855 |
-| dovik__aoi22_1 | ss | !A1&A2&!B1&!B2 | 0.02513 |
-| dovik__aoi22_1 | ss | !A1&A2&!B1&B2 | 0.0391 |
-| dovik__aoi22_1 | ss | !A1&A2&B1&!B2 | 0.03675 |
-| dovik__aoi22_1 | ss | !A1&A2&B1&B2 | 0.818 |
-| dovik__aoi22_1 | ss | A1&!A2&!B1&!B2 | 0.02322 |
-| dovik__aoi22_1 | ss | A1&!A2&!B1&B2 | 0.0372 |
-| dovik__aoi22_1 | ss | A1&!A2&B1&!B2 | 0.03484 |
-| dovik__aoi22_1 | ss | A1&!A2&B1&B2 | 0.818 |
-| dovik__aoi22_1 | ss | A1&A2&!B1&!B2 | 1.165 |
-| dovik__aoi22_1 | ss | A1&A2&!B1&B2 | 1.165 |
-| dovik__aoi22_1 | ss | A1&A2&B1&!B2 | 1.165 |
-| dovik__aoi22_1 | ss | A1&A2&B1&B2 | 0.2929 |
+| dovik__aoi22_1 | ss | !A1&!A2&!B1&!B2 | 0.01764 |
+| dovik__aoi22_1 | ss | !A1&!A2&!B1&B2 | 0.03421 |
+| dovik__aoi22_1 | ss | !A1&!A2&B1&!B2 | 0.0314 |
+| dovik__aoi22_1 | ss | !A1&!A2&B1&B2 | 0.6656 |
+| dovik__aoi22_1 | ss | !A1&A2&!B1&!B2 | 0.03422 |
+| dovik__aoi22_1 | ss | !A1&A2&!B1&B2 | 0.0508 |
+| dovik__aoi22_1 | ss | !A1&A2&B1&!B2 | 0.04799 |
+| dovik__aoi22_1 | ss | !A1&A2&B1&B2 | 0.6452 |
+| dovik__aoi22_1 | ss | A1&!A2&!B1&!B2 | 0.03138 |
+| dovik__aoi22_1 | ss | A1&!A2&!B1&B2 | 0.04796 |
+| dovik__aoi22_1 | ss | A1&!A2&B1&!B2 | 0.04515 |
+| dovik__aoi22_1 | ss | A1&!A2&B1&B2 | 0.6452 |
+| dovik__aoi22_1 | ss | A1&A2&!B1&!B2 | 0.8 |
+| dovik__aoi22_1 | ss | A1&A2&!B1&B2 | 0.7999 |
+| dovik__aoi22_1 | ss | A1&A2&B1&!B2 | 0.7999 |
+| dovik__aoi22_1 | ss | A1&A2&B1&B2 | 0.2677 |
 | dovik__buf_2 | ss | !A | 0.9477 |
 | dovik__buf_2 | ss | A | 0.4898 |
 | dovik__inv_1 | ss | !A | 0.01069 |
@@ -302,19 +311,19 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai21_1 | ss | A1&!A2&B1 | 0.8001 |
 | dovik__oai21_1 | ss | A1&A2&!B1 | 0.01006 |
 | dovik__oai21_1 | ss | A1&A2&B1 | 0.5338 |
-| dovik__oai22_1 | ss | !A1&!A2&!B1&!B2 | 0.01003 |
-| dovik__oai22_1 | ss | !A1&!A2&!B1&B2 | 0.02857 |
-| dovik__oai22_1 | ss | !A1&!A2&B1&!B2 | 0.02857 |
-| dovik__oai22_1 | ss | !A1&!A2&B1&B2 | 0.02858 |
-| dovik__oai22_1 | ss | !A1&A2&!B1&!B2 | 0.02493 |
+| dovik__oai22_1 | ss | !A1&!A2&!B1&!B2 | 0.007479 |
+| dovik__oai22_1 | ss | !A1&!A2&!B1&B2 | 0.0211 |
+| dovik__oai22_1 | ss | !A1&!A2&B1&!B2 | 0.0211 |
+| dovik__oai22_1 | ss | !A1&!A2&B1&B2 | 0.0211 |
+| dovik__oai22_1 | ss | !A1&A2&!B1&!B2 | 0.01853 |
 | dovik__oai22_1 | ss | !A1&A2&!B1&B2 | 0.6656 |
 | dovik__oai22_1 | ss | !A1&A2&B1&!B2 | 0.7326 |
 | dovik__oai22_1 | ss | !A1&A2&B1&B2 | 0.4665 |
-| dovik__oai22_1 | ss | A1&!A2&!B1&!B2 | 0.02494 |
+| dovik__oai22_1 | ss | A1&!A2&!B1&!B2 | 0.01852 |
 | dovik__oai22_1 | ss | A1&!A2&!B1&B2 | 0.733 |
 | dovik__oai22_1 | ss | A1&!A2&B1&!B2 | 0.8 |
 | dovik__oai22_1 | ss | A1&!A2&B1&B2 | 0.5339 |
-| dovik__oai22_1 | ss | A1&A2&!B1&!B2 | 0.02558 |
+| dovik__oai22_1 | ss | A1&A2&!B1&!B2 | 0.019 |
 | dovik__oai22_1 | ss | A1&A2&!B1&B2 | 0.4667 |
 | dovik__oai22_1 | ss | A1&A2&B1&!B2 | 0.5338 |
 | dovik__oai22_1 | ss | A1&A2&B1&B2 | 0.2677 |

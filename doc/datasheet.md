@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision af7f554.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet` on revision 3528d9d.
 
 ## How the figures are taken
 
@@ -27,22 +27,22 @@ g and p are in each library's own tau, and the delay is the average of rise and 
 |---|---|---|---|---|---|---|---|---|
 | dovik__inv_1 | 3 | 5.630 | A | 1.02 | 0.92 | 123.9 | 1.00 | 1.00 |
 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | A | 1.00 | 0.99 | 1904.2 | 1.00 | 1.00 |
-| dovik__nand2_1 | 3 | 5.630 | B (A=1) | 1.29 | 1.55 | 166.2 | 1.16 | 2.00 |
-| sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | B (A=1) | 1.15 | 1.64 | 2384.1 | 1.09 | 1.00 |
+| dovik__nand2_1 | 3 | 5.630 | B (A=1) | 1.29 | 1.55 | 166.2 | 1.17 | 2.00 |
+| sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | B (A=1) | 1.15 | 1.64 | 2384.1 | 1.10 | 1.00 |
 | dovik__nor2_1 | 3 | 5.630 | B (A=0) | 1.53 | 1.88 | 197.9 | 1.04 | 0.95 |
 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | A (B=0) | 2.01 | 2.83 | 4135.7 | 1.09 | 1.97 |
 | dovik__aoi21_1 | 4 | 7.507 | A2 (A1=1 B1=0) | 1.71 | 2.39 | 228.5 | 0.97 | 1.91 |
-| sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | A2 (A1=1 B1=0) | 2.12 | 3.94 | 4731.6 | 1.13 | 1.97 |
+| sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | A2 (A1=1 B1=0) | 2.12 | 3.94 | 4731.6 | 1.15 | 1.97 |
 | dovik__oai21_1 | 4 | 7.507 | A1 (A2=0 B1=1) | 1.86 | 2.12 | 236.5 | 1.06 | 1.91 |
-| sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | A2 (A1=0 B1=1) | 2.45 | 3.54 | 5087.3 | 1.25 | 1.58 |
-| dovik__nand3_1 | 4 | 7.507 | B (A=1 C=1) | 1.61 | 2.47 | 220.7 | 1.39 | 3.00 |
+| sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | A2 (A1=0 B1=1) | 2.45 | 3.54 | 5087.3 | 1.26 | 1.58 |
+| dovik__nand3_1 | 4 | 7.507 | B (A=1 C=1) | 1.61 | 2.47 | 220.7 | 1.40 | 3.00 |
 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | B (A=1 C=1) | 1.36 | 2.66 | 3077.0 | 1.29 | 1.00 |
-| dovik__nor3_1 | 4 | 7.507 | B (A=0 C=0) | 2.14 | 3.22 | 292.0 | 1.17 | 0.95 |
-| sky130_fd_sc_hd__nor3_1 | 4 | 5.005 | B (A=0 C=0) | 3.34 | 6.17 | 7431.0 | 1.33 | 2.97 |
-| dovik__aoi22_1 | 5 | 9.384 | B2 (A1=1 A2=0 B1=1) | 1.94 | 3.96 | 290.8 | 1.58 | 2.71 |
-| sky130_fd_sc_hd__a22oi_1 | 6 | 7.507 | A2 (A1=1 B1=1 B2=0) | 2.19 | 6.42 | 5789.7 | 1.41 | 2.00 |
-| dovik__oai22_1 | 5 | 9.384 | B2 (A1=0 A2=1 B1=0) | 1.96 | 4.22 | 298.8 | 1.31 | 1.91 |
-| sky130_fd_sc_hd__o22ai_1 | 5 | 6.256 | A2 (A1=0 B1=1 B2=0) | 2.43 | 5.06 | 5641.4 | 1.38 | 1.97 |
+| dovik__nor3_1 | 4 | 7.507 | B (A=0 C=0) | 2.14 | 3.22 | 292.0 | 1.18 | 0.95 |
+| sky130_fd_sc_hd__nor3_1 | 4 | 5.005 | B (A=0 C=0) | 3.34 | 6.18 | 7431.0 | 1.33 | 2.97 |
+| dovik__aoi22_1 | 5 | 9.384 | B2 (A1=1 A2=0 B1=1) | 1.92 | 4.10 | 292.4 | 1.47 | 1.91 |
+| sky130_fd_sc_hd__a22oi_1 | 6 | 7.507 | A2 (A1=1 B1=1 B2=0) | 2.19 | 6.42 | 5790.0 | 1.43 | 2.00 |
+| dovik__oai22_1 | 5 | 9.384 | B2 (A1=0 A2=1 B1=0) | 2.01 | 4.32 | 306.7 | 1.28 | 1.91 |
+| sky130_fd_sc_hd__o22ai_1 | 5 | 6.256 | A2 (A1=0 B1=1 B2=0) | 2.43 | 5.06 | 5641.0 | 1.39 | 1.97 |
 | dovik__inv_4 | 5 | 9.384 | A | 0.86 | 0.60 | 99.9 | 3.24 | 4.00 |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | A | 0.99 | 0.75 | 1796.3 | 3.78 | 3.93 |
 | dovik__buf_2 | 4 | 7.507 | A | 0.59 | 3.49 | 145.5 | 1.79 | 2.04 |
@@ -72,16 +72,16 @@ Least noise margin in mV at 0.5 V in each corner. The binding corner is the one 
 | sky130_fd_sc_hd__nand3_1 | 164.1 | 149.0 | 175.3 | 73.2 | 144.4 | sf | A NML (B=1 C=1) |
 | dovik__nor3_1 | 149.9 | 137.8 | 164.1 | 122.1 | 28.3 | fs | A NMH (B=0 C=0) |
 | sky130_fd_sc_hd__nor3_1 | 163.6 | 148.3 | 174.8 | 67.9 | 145.0 | sf | C NML (A=0 B=0) |
-| dovik__aoi22_1 | 147.2 | 139.0 | 157.5 | 136.9 | 32.7 | fs | A1 NMH (A2=1 B1=0 B2=0) |
+| dovik__aoi22_1 | 159.1 | 154.7 | 168.6 | 125.8 | 42.0 | fs | A1 NMH (A2=1 B1=0 B2=0) |
 | sky130_fd_sc_hd__a22oi_1 | 163.9 | 148.6 | 175.1 | 70.6 | 144.7 | sf | B1 NML (A1=0 A2=1 B2=1) |
-| dovik__oai22_1 | 152.3 | 143.0 | 164.9 | 125.4 | 23.1 | fs | A1 NMH (A2=0 B1=1 B2=0) |
+| dovik__oai22_1 | 149.0 | 137.0 | 162.8 | 124.4 | 12.4 | fs | A1 NMH (A2=0 B1=1 B2=0) |
 | sky130_fd_sc_hd__o22ai_1 | 163.9 | 148.7 | 175.1 | 70.6 | 144.7 | sf | B2 NML (A1=1 A2=0 B1=0) |
 | dovik__inv_4 | 148.9 | 135.5 | 161.8 | 127.9 | 28.2 | fs | A NMH |
 | sky130_fd_sc_hd__inv_4 | 164.1 | 149.0 | 175.3 | 73.2 | 145.0 | sf | A NML |
 | dovik__buf_2 | 197.3 | 182.6 | 210.8 | 174.8 | 85.3 | fs | A NMH |
 | sky130_fd_sc_hd__buf_2 | 233.6 | 244.6 | 238.9 | 124.0 | 135.1 | sf | A NML |
 
-Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__aoi22_1 (32.7 mV at fs), dovik__oai22_1 (23.1 mV at fs), dovik__inv_4 (28.2 mV at fs).
+Below the 60 mV goal: dovik__inv_1 (28.2 mV at fs), dovik__nand2_1 (36.6 mV at fs), dovik__nor2_1 (28.2 mV at fs), dovik__aoi21_1 (12.4 mV at fs), dovik__oai21_1 (12.3 mV at fs), dovik__nand3_1 (36.7 mV at fs), dovik__nor3_1 (28.3 mV at fs), dovik__aoi22_1 (42.0 mV at fs), dovik__oai22_1 (12.4 mV at fs), dovik__inv_4 (28.2 mV at fs).
 
 Our cells bind in fs, on NMH.
 
@@ -94,12 +94,12 @@ The reference study's Table I (section II-B5) gives the same figures for its gat
 | Cell | Study's gate | g | Study's g | p | Study's p | Energy | Study's energy | Leakage | Study's leakage | Margin at tt (mV) | Study's margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | dovik__inv_1 | inv | 1.02 | 0.961 | 0.92 | 1.134 | 1.00 | 1.000 | 1.00 | 1.000 | 148.9 | 90 |
-| dovik__nand2_1 | nand2 | 1.29 | 1.337 | 1.55 | 1.526 | 1.16 | 1.785 | 2.00 | 0.999 | 156.1 | 91 |
+| dovik__nand2_1 | nand2 | 1.29 | 1.337 | 1.55 | 1.526 | 1.17 | 1.785 | 2.00 | 0.999 | 156.1 | 91 |
 | dovik__nor2_1 | nor2 | 1.53 | 1.734 | 1.88 | 2.327 | 1.04 | 1.860 | 0.95 | 1.999 | 149.8 | 87 |
 | dovik__aoi21_1 | aoi21 | 1.71 | 1.906 | 2.39 | 3.311 | 0.97 | 2.182 | 1.91 | 1.998 | 149.0 | 87 |
 | dovik__oai21_1 | oai21 | 1.86 | 1.913 | 2.12 | 3.409 | 1.06 | 2.101 | 1.91 | 1.856 | 149.0 | 90 |
-| dovik__nand3_1 | nand3 | 1.61 | 1.322 | 2.47 | 2.825 | 1.39 | 2.122 | 3.00 | 1.217 | 159.5 | 91 |
-| dovik__nor3_1 | nor3 | 2.14 | 2.137 | 3.22 | 4.191 | 1.17 | 2.024 | 0.95 | 2.997 | 149.9 | 84 |
+| dovik__nand3_1 | nand3 | 1.61 | 1.322 | 2.47 | 2.825 | 1.40 | 2.122 | 3.00 | 1.217 | 159.5 | 91 |
+| dovik__nor3_1 | nor3 | 2.14 | 2.137 | 3.22 | 4.191 | 1.18 | 2.024 | 0.95 | 2.997 | 149.9 | 84 |
 
 Leakage is one place where SKY130 at 0.5 V departs from the study. Our nand2_1 leaks 2.00 times as much as inv_1 and our nor2_1 0.95 times, the reverse of the study's 1.0 and 2.0, because the off current of pfet_01v8 carries our leakage. Our inv_1 leaks 2.98 pW with A high, where its pfet is off, and 0.114 pW with A low, where its nfet is off. Our nand2_1 has two pfets side by side to leak through, where nor2_1 has its two in series, and nand2_1 leaks most in state A&B and nor2_1 in state A&!B.
 

@@ -11,7 +11,7 @@ Each tuned cell's finger widths are chosen on its extracted layout, against the 
 | m (system leakage multiple) | 100 |
 | Corner | tt, 0.5 V |
 
-Every candidate is a width vector on the lattice of its cell description, and candidate 0 is the starting point. Each is drawn by the generator, and a drawn cell wider than the start is logged as over area before anything else runs. signoff then judges DRC and LVS for its batch of eight, and a failed item rejects the candidate. The Magic driver extracts the rest, and the study testbed runs once per input at fanout h (d is the largest of the inputs' average delays, each in its slowest side state, and E_sw the mean over the inputs). P_leak is the mean over input states. The noise margins are taken at tt, ss, ff, sf and fs. A candidate is feasible when d is within the delay cap, the cell fits the area cap and the least margin at every corner is above the floor. The chosen point is the feasible one with the least E_op, and the library is built from it.
+Every candidate is a width vector on the lattice of its cell description, and candidate 0 is the starting point. Each is drawn by the generator, and a drawn cell wider than the start is logged as over area before anything else runs. signoff then judges DRC and LVS for its batch, which holds the run's batch size of candidates or fewer where their testbed cases would pass the tuner's bound, and a failed item rejects the candidate. The Magic driver extracts the rest, and the study testbed runs once per input at fanout h (d is the largest of the inputs' average delays, each in its slowest side state, and E_sw the mean over the inputs). P_leak is the mean over input states. The noise margins are taken at tt, ss, ff, sf and fs, one session a corner. A candidate is feasible when d is within the delay cap, the cell fits the area cap and the least margin at every corner is above the floor. The chosen point is the feasible one with the least E_op, and the library is built from it.
 
 The figures below come from the committed logs, and this page was written by `python -m dovik.tuning.report`.
 
@@ -19,17 +19,17 @@ The figures below come from the committed logs, and this page was written by `py
 
 | Cell | Start E_op (fJ) | Chosen E_op (fJ) | Change | Judged | Over area | Chosen |
 |---|---|---|---|---|---|---|
-| inv_1 | 9.3130 | 8.2462 | -11.46% | 96 | 0 | 14 |
-| nand2_1 | 10.8433 | 9.4989 | -12.40% | 88 | 0 | 42 |
-| nor2_1 | 10.7259 | 8.7772 | -18.17% | 96 | 0 | 13 |
-| aoi21_1 | 12.7722 | 9.4838 | -25.75% | 96 | 679 | 321 |
-| oai21_1 | 13.1380 | 10.2282 | -22.15% | 80 | 1031 | 332 |
-| nand3_1 | 11.7432 | 10.2524 | -12.70% | 80 | 0 | 39 |
-| nor3_1 | 11.2375 | 9.2568 | -17.63% | 88 | 0 | 13 |
-| aoi22_1 | 14.9569 | 13.2519 | -11.40% | 24 | 0 | 8 |
-| oai22_1 | 15.5967 | 12.6896 | -18.64% | 24 | 351 | 373 |
-| inv_4 | 32.3698 | 27.9322 | -13.71% | 96 | 0 | 14 |
-| buf_2 | 27.6684 | 25.2278 | -8.82% | 96 | 0 | 14 |
+| inv_1 | 9.3129 | 8.2461 | -11.46% | 96 | 0 | 14 |
+| nand2_1 | 10.8611 | 9.5151 | -12.39% | 88 | 0 | 42 |
+| nor2_1 | 10.7535 | 8.7889 | -18.27% | 96 | 0 | 13 |
+| aoi21_1 | 12.8329 | 9.5188 | -25.83% | 80 | 1194 | 464 |
+| oai21_1 | 13.1907 | 10.2576 | -22.24% | 68 | 1031 | 321 |
+| nand3_1 | 11.7869 | 10.2931 | -12.67% | 87 | 0 | 45 |
+| nor3_1 | 11.2968 | 9.2829 | -17.83% | 87 | 0 | 12 |
+| aoi22_1 | 15.0967 | 12.9159 | -14.45% | 96 | 0 | 57 |
+| oai22_1 | 15.7427 | 12.6080 | -19.91% | 61 | 1075 | 320 |
+| inv_4 | 32.3691 | 27.9315 | -13.71% | 96 | 0 | 14 |
+| buf_2 | 27.6680 | 25.2276 | -8.82% | 96 | 0 | 14 |
 
 ## Misses
 
@@ -43,48 +43,48 @@ The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored ag
 |---|---|---|---|---|---|---|---|
 | inv_1 | 1 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 6.7274 | 5.6788 | -15.59% |
 | inv_1 | 10 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 6.9625 | 5.9122 | -15.08% |
-| inv_1 | 100 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 9.3130 | 8.2462 | -11.46% |
-| inv_1 | 1000 | 21 | nfet 0.475, pfet 0.555 | 121.24 | 32.8184 | 31.5857 | -3.76% |
-| nand2_1 | 1 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 7.8935 | 6.5563 | -16.94% |
-| nand2_1 | 10 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 8.1617 | 6.8238 | -16.39% |
-| nand2_1 | 100 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 10.8433 | 9.4989 | -12.40% |
-| nand2_1 | 1000 | 42 | nfet 0.585, pfet 0.555 | 166.16 | 37.6592 | 36.2497 | -3.74% |
-| nor2_1 | 1 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 7.7563 | 5.9051 | -23.87% |
-| nor2_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 8.0263 | 6.1662 | -23.18% |
-| nor2_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 10.7259 | 8.7772 | -18.17% |
-| nor2_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 192.34 | 37.7216 | 34.8516 | -7.61% |
-| aoi21_1 | 1 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 9.0476 | 5.8763 | -35.05% |
-| aoi21_1 | 10 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 9.3862 | 6.2043 | -33.90% |
-| aoi21_1 | 100 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 12.7722 | 9.4838 | -25.75% |
-| aoi21_1 | 1000 | 318 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 46.6327 | 42.2568 | -9.38% |
-| oai21_1 | 1 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 8.8840 | 6.0615 | -31.77% |
-| oai21_1 | 10 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 9.2708 | 6.4403 | -30.53% |
-| oai21_1 | 100 | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 13.1380 | 10.2282 | -22.15% |
-| oai21_1 | 1000 | 233 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 51.8108 | 47.7010 | -7.93% |
-| nand3_1 | 1 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 9.1614 | 7.6857 | -16.11% |
-| nand3_1 | 10 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 9.3961 | 7.9190 | -15.72% |
-| nand3_1 | 100 | 39 | nfet 0.695, pfet 0.555 | 220.65 | 11.7432 | 10.2524 | -12.70% |
-| nand3_1 | 1000 | 47 | nfet 0.75, pfet 0.555 | 216.85 | 35.2134 | 33.5826 | -4.63% |
-| nor3_1 | 1 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 8.3970 | 6.4655 | -23.00% |
-| nor3_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 8.6553 | 6.7192 | -22.37% |
-| nor3_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 291.98 | 11.2375 | 9.2568 | -17.63% |
-| nor3_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 281.49 | 37.0597 | 34.4139 | -7.14% |
-| aoi22_1 | 1 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 9.8586 | 8.2826 | -15.99% |
-| aoi22_1 | 10 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 10.3221 | 8.7344 | -15.38% |
-| aoi22_1 | 100 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 14.9569 | 13.2519 | -11.40% |
-| aoi22_1 | 1000 | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 61.3054 | 58.4274 | -4.69% |
-| oai22_1 | 1 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 10.0065 | 7.2561 | -27.49% |
-| oai22_1 | 10 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 10.5147 | 7.7500 | -26.29% |
-| oai22_1 | 100 | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 15.5967 | 12.6896 | -18.64% |
-| oai22_1 | 1000 | 314 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 66.4171 | 61.6455 | -7.18% |
-| inv_4 | 1 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 22.6522 | 18.4017 | -18.76% |
-| inv_4 | 10 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 23.5356 | 19.2681 | -18.13% |
-| inv_4 | 100 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 32.3698 | 27.9322 | -13.71% |
-| inv_4 | 1000 | 14 | nfet 0.42, pfet 0.555 | 99.83 | 120.7114 | 114.5729 | -5.09% |
+| inv_1 | 100 | 14 | nfet 0.42, pfet 0.555 | 123.87 | 9.3129 | 8.2461 | -11.46% |
+| inv_1 | 1000 | 21 | nfet 0.475, pfet 0.555 | 121.23 | 32.8178 | 31.5848 | -3.76% |
+| nand2_1 | 1 | 42 | nfet 0.585, pfet 0.555 | 166.15 | 7.9115 | 6.5726 | -16.92% |
+| nand2_1 | 10 | 42 | nfet 0.585, pfet 0.555 | 166.15 | 8.1796 | 6.8401 | -16.38% |
+| nand2_1 | 100 | 42 | nfet 0.585, pfet 0.555 | 166.15 | 10.8611 | 9.5151 | -12.39% |
+| nand2_1 | 1000 | 42 | nfet 0.585, pfet 0.555 | 166.15 | 37.6760 | 36.2648 | -3.75% |
+| nor2_1 | 1 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 7.7841 | 5.9169 | -23.99% |
+| nor2_1 | 10 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 8.0541 | 6.1780 | -23.29% |
+| nor2_1 | 100 | 13 | nfet 0.42, pfet 0.54 | 197.85 | 10.7535 | 8.7889 | -18.27% |
+| nor2_1 | 1000 | 36 | nfet 0.42, pfet 0.66 | 192.34 | 37.7481 | 34.8643 | -7.64% |
+| aoi21_1 | 1 | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 9.1084 | 5.9114 | -35.10% |
+| aoi21_1 | 10 | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 9.4470 | 6.2393 | -33.95% |
+| aoi21_1 | 100 | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 12.8329 | 9.5188 | -25.83% |
+| aoi21_1 | 1000 | 434 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 46.6926 | 42.2927 | -9.42% |
+| oai21_1 | 1 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 8.9370 | 6.0913 | -31.84% |
+| oai21_1 | 10 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 9.3237 | 6.4700 | -30.61% |
+| oai21_1 | 100 | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 13.1907 | 10.2576 | -22.24% |
+| oai21_1 | 1000 | 320 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 51.8611 | 47.7340 | -7.96% |
+| nand3_1 | 1 | 45 | nfet 0.695, pfet 0.555 | 220.65 | 9.2053 | 7.7265 | -16.06% |
+| nand3_1 | 10 | 45 | nfet 0.695, pfet 0.555 | 220.65 | 9.4400 | 7.9598 | -15.68% |
+| nand3_1 | 100 | 45 | nfet 0.695, pfet 0.555 | 220.65 | 11.7869 | 10.2931 | -12.67% |
+| nand3_1 | 1000 | 46 | nfet 0.75, pfet 0.555 | 216.85 | 35.2569 | 33.6258 | -4.63% |
+| nor3_1 | 1 | 12 | nfet 0.42, pfet 0.54 | 291.98 | 8.4565 | 6.4916 | -23.23% |
+| nor3_1 | 10 | 12 | nfet 0.42, pfet 0.54 | 291.98 | 8.7147 | 6.7454 | -22.60% |
+| nor3_1 | 100 | 12 | nfet 0.42, pfet 0.54 | 291.98 | 11.2968 | 9.2829 | -17.83% |
+| nor3_1 | 1000 | 35 | nfet 0.42, pfet 0.66 | 281.49 | 37.1183 | 34.4438 | -7.21% |
+| aoi22_1 | 1 | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 9.9985 | 7.9310 | -20.68% |
+| aoi22_1 | 10 | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 10.4620 | 8.3841 | -19.86% |
+| aoi22_1 | 100 | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 15.0967 | 12.9159 | -14.45% |
+| aoi22_1 | 1000 | 47 | nfet_a 0.53, nfet_b 0.75, pfet_a 0.66, pfet_b 0.66 | 279.40 | 61.4438 | 57.3415 | -6.68% |
+| oai22_1 | 1 | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 10.1526 | 7.0895 | -30.17% |
+| oai22_1 | 10 | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 10.6608 | 7.5912 | -28.79% |
+| oai22_1 | 100 | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 15.7427 | 12.6080 | -19.91% |
+| oai22_1 | 1000 | 317 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 66.5615 | 61.7496 | -7.23% |
+| inv_4 | 1 | 14 | nfet 0.42, pfet 0.555 | 99.82 | 22.6522 | 18.4017 | -18.76% |
+| inv_4 | 10 | 14 | nfet 0.42, pfet 0.555 | 99.82 | 23.5355 | 19.2680 | -18.13% |
+| inv_4 | 100 | 14 | nfet 0.42, pfet 0.555 | 99.82 | 32.3691 | 27.9315 | -13.71% |
+| inv_4 | 1000 | 14 | nfet 0.42, pfet 0.555 | 99.82 | 120.7045 | 114.5664 | -5.09% |
 | buf_2 | 1 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 18.1131 | 15.6862 | -13.40% |
 | buf_2 | 10 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 18.9818 | 16.5536 | -12.79% |
-| buf_2 | 100 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 27.6684 | 25.2278 | -8.82% |
-| buf_2 | 1000 | 51 | nfet 0.53, pfet 0.69 | 187.74 | 114.5344 | 110.1260 | -3.85% |
+| buf_2 | 100 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 27.6680 | 25.2276 | -8.82% |
+| buf_2 | 1000 | 51 | nfet 0.53, pfet 0.69 | 187.72 | 114.5309 | 110.1218 | -3.85% |
 
 ## The cost of a 60 mV margin
 
@@ -92,21 +92,21 @@ These runs hold the least noise margin above 60 mV at all five corners, the libr
 
 | Cell | 1 mV choice E_op (fJ) | Its d (ns) | Its least margin (mV) | 60 mV choice E_op (fJ) | Its d (ns) | Its least margin (mV) | Widths (um) | E_op change | d change |
 |---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 8.2462 | 123.87 | 28.2 | 9.3189 | 149.86 | 60.5 | nfet 0.75, pfet 0.42 | +13.01% | +20.98% |
-| nor2_1 | 8.7772 | 197.85 | 28.2 | 10.1676 | 253.51 | 60.6 | nfet 0.75, pfet 0.42 | +15.84% | +28.13% |
+| inv_1 | 8.2461 | 123.87 | 28.2 | 9.3188 | 149.86 | 60.5 | nfet 0.75, pfet 0.42 | +13.01% | +20.99% |
+| nor2_1 | 8.7889 | 197.85 | 28.2 | 10.1783 | 253.52 | 60.6 | nfet 0.75, pfet 0.42 | +15.81% | +28.13% |
 
 Both runs score E_op with P_sys from their own start, which is the same starting point as the 1 mV run, so the two E_op figures of a cell compare directly.
 
 ## inv_1, 60 mV floor
 
-The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 2 --margin-floor 60 --no-delay-cap --log tuning/inv_1.margin60.jsonl --widths `, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 390 s. FO4 was 126.25 ns and P_sys 1293.0 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
+The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 1 --margin-floor 60 --no-delay-cap --log tuning/inv_1.margin60.jsonl --widths ''`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1180 s. FO4 was 126.24 ns and P_sys 1293.0 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
 
-Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 12.0 CPU s per scored candidate on average and 13.7 CPU s at most.
+Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 11.9 CPU s per scored candidate on average and 13.4 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 0.96 | 126.25 | 1.1125 | 2.1549 | 5.630 | 31.9 | 9.3130 |
-| Chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3189 |
+| Start | 0 | nfet 0.42, pfet 0.96 | 126.24 | 1.1125 | 2.1549 | 5.630 | 31.9 | 9.3129 |
+| Chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3188 |
 
 E_op changes by +0.06% from the start, with d +18.71%, E_sw -2.42% and P_leak -62.05%.
 
@@ -114,43 +114,63 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 61 | nfet 0.75, pfet 0.825 | 114.79 | 1.2649 | 2.1532 | 5.630 | 60.6 | 10.1373 |
-| Pareto | 52 | nfet 0.805, pfet 0.69 | 115.90 | 1.2436 | 2.0117 | 5.630 | 62.3 | 10.0167 |
-| Pareto | 31 | nfet 0.805, pfet 0.555 | 123.08 | 1.1793 | 1.5970 | 5.630 | 62.1 | 9.6822 |
-| Pareto, chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3189 |
+| Pareto | 61 | nfet 0.75, pfet 0.825 | 114.78 | 1.2649 | 2.1532 | 5.630 | 60.6 | 10.1373 |
+| Pareto | 52 | nfet 0.805, pfet 0.69 | 115.90 | 1.2436 | 2.0117 | 5.630 | 62.3 | 10.0166 |
+| Pareto | 31 | nfet 0.805, pfet 0.555 | 123.08 | 1.1793 | 1.5970 | 5.630 | 62.1 | 9.6821 |
+| Pareto, chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3188 |
 
 ## nor2_1, 60 mV floor
 
-The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 2 --margin-floor 60 --no-delay-cap --log tuning/nor2_1.margin60.jsonl --widths `, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 502 s. FO4 was 126.26 ns and P_sys 1184.3 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
+The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 1 --margin-floor 60 --no-delay-cap --log tuning/nor2_1.margin60.jsonl --widths ''`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1617 s. FO4 was 126.25 ns and P_sys 1184.3 pW. The delay cap was set aside, the area cap 3 sites and the margin floor 60 mV.
 
-Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 13.9 CPU s per scored candidate on average and 16.2 CPU s at most.
+Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the margin check 47 times. Judging and scoring took 16.3 CPU s per scored candidate on average and 18.2 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2827 | 1.9738 | 5.630 | 34.1 | 10.7259 |
-| Chosen | 51 | nfet 0.75, pfet 0.42 | 253.51 | 1.1426 | 0.9094 | 5.630 | 60.6 | 10.1676 |
+| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2874 | 1.9738 | 5.630 | 34.1 | 10.7535 |
+| Chosen | 51 | nfet 0.75, pfet 0.42 | 253.52 | 1.1444 | 0.9094 | 5.630 | 60.6 | 10.1783 |
 
-E_op changes by -5.21% from the start, with d +19.75%, E_sw -10.92% and P_leak -53.92%.
+E_op changes by -5.35% from the start, with d +19.75%, E_sw -11.10% and P_leak -53.92%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 69 | nfet 0.75, pfet 0.78 | 200.46 | 1.3100 | 2.0556 | 5.630 | 60.2 | 10.8101 |
-| Pareto | 55 | nfet 0.805, pfet 0.66 | 203.28 | 1.2943 | 1.9546 | 5.630 | 62.2 | 10.7347 |
-| Pareto | 45 | nfet 0.805, pfet 0.54 | 214.23 | 1.2355 | 1.6061 | 5.630 | 62.1 | 10.4551 |
-| Pareto, chosen | 51 | nfet 0.75, pfet 0.42 | 253.51 | 1.1426 | 0.9094 | 5.630 | 60.6 | 10.1676 |
+| Pareto | 69 | nfet 0.75, pfet 0.78 | 200.46 | 1.3127 | 2.0556 | 5.630 | 60.2 | 10.8264 |
+| Pareto | 55 | nfet 0.805, pfet 0.66 | 203.28 | 1.2967 | 1.9546 | 5.630 | 62.2 | 10.7486 |
+| Pareto | 45 | nfet 0.805, pfet 0.54 | 214.23 | 1.2375 | 1.6061 | 5.630 | 62.1 | 10.4670 |
+| Pareto, chosen | 51 | nfet 0.75, pfet 0.42 | 253.52 | 1.1444 | 0.9094 | 5.630 | 60.6 | 10.1783 |
+
+## Cost
+
+The table gives the mean CPU seconds per candidate of each stage, with a batch's cost shared over the candidates that went through the stage: judging (signoff's DRC and LVS) over those judged, and extraction (the Magic driver), the testbed and the margins (the ngspice sessions' own CPU) over those scored. The testbed has a session at the workload's corner and the transfer curves one at each of the five corners, and each session's CPU includes its model load of about 8 s. The last column is the largest peak resident memory of any session of the run. Logs written before these figures were kept show them as not recorded.
+
+| Run | Judge (CPU s) | Extraction (CPU s) | Testbed (CPU s) | Margins (CPU s) | Largest session (MB) |
+|---|---|---|---|---|---|
+| inv_1 | 2.7 | 0.8 | 1.9 | 7.3 | 166 |
+| nand2_1 | 2.4 | 0.8 | 3.9 | 7.8 | 527 |
+| nor2_1 | 2.7 | 0.8 | 4.2 | 8.6 | 527 |
+| aoi21_1 | 3.3 | 0.7 | 13.7 | 17.4 | 917 |
+| oai21_1 | 3.4 | 0.7 | 13.7 | 21.0 | 918 |
+| nand3_1 | 2.5 | 0.8 | 10.9 | 10.6 | 1173 |
+| nor3_1 | 2.8 | 0.9 | 9.9 | 14.3 | 1173 |
+| aoi22_1 | 6.5 | 0.7 | 47.5 | 66.5 | 1393 |
+| oai22_1 | 6.9 | 0.8 | 47.3 | 75.5 | 1393 |
+| inv_4 | 2.7 | 0.8 | 3.5 | 7.7 | 524 |
+| buf_2 | 4.9 | 0.9 | 3.5 | 8.0 | 718 |
+| inv_1, 60 mV floor | 2.4 | 0.8 | 1.9 | 6.9 | 166 |
+| nor2_1, 60 mV floor | 2.6 | 0.8 | 4.4 | 8.6 | 527 |
 
 ## inv_1
 
-The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates. It took 296 s. FO4 was 126.25 ns and P_sys 1293.0 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning inv_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1280 s. FO4 was 126.24 ns and P_sys 1293.0 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
 
-Of 96 candidates, 73 were feasible, 23 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 23 times. Judging and scoring took 11.3 CPU s per scored candidate on average and 12.8 CPU s at most.
+Of 96 candidates, 73 were feasible, 23 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 23 times. Judging and scoring took 12.7 CPU s per scored candidate on average and 14.4 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 0.96 | 126.25 | 1.1125 | 2.1549 | 5.630 | 31.9 | 9.3130 |
-| Chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2462 |
+| Start | 0 | nfet 0.42, pfet 0.96 | 126.24 | 1.1125 | 2.1549 | 5.630 | 31.9 | 9.3129 |
+| Chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2461 |
 
 E_op changes by -11.46% from the start, with d -1.88%, E_sw -15.59% and P_leak -28.19%.
 
@@ -158,229 +178,234 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 55 | nfet 0.64, pfet 0.69 | 114.54 | 1.1420 | 1.9905 | 5.630 | 52.0 | 9.3959 |
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 114.55 | 1.1050 | 1.9834 | 5.630 | 47.6 | 9.1745 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 115.51 | 1.0709 | 1.9763 | 5.630 | 42.4 | 8.9773 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 117.46 | 1.0369 | 1.9692 | 5.630 | 36.3 | 8.7883 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 119.99 | 1.0070 | 1.5617 | 5.630 | 41.9 | 8.6239 |
+| Pareto | 55 | nfet 0.64, pfet 0.69 | 114.53 | 1.1420 | 1.9905 | 5.630 | 52.0 | 9.3958 |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 114.55 | 1.1050 | 1.9834 | 5.630 | 47.6 | 9.1744 |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 115.50 | 1.0709 | 1.9763 | 5.630 | 42.4 | 8.9772 |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 117.45 | 1.0369 | 1.9692 | 5.630 | 36.3 | 8.7882 |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 119.99 | 1.0070 | 1.5617 | 5.630 | 41.9 | 8.6238 |
 | Pareto | 6 | nfet 0.42, pfet 0.69 | 120.91 | 1.0028 | 1.9620 | 5.630 | 28.8 | 8.6103 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 121.24 | 0.9731 | 1.5546 | 5.630 | 35.8 | 8.4301 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2462 |
-| Pareto | 38 | nfet 0.475, pfet 0.42 | 143.28 | 0.9138 | 0.7825 | 5.630 | 37.4 | 8.2368 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 121.23 | 0.9731 | 1.5546 | 5.630 | 35.8 | 8.4300 |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2461 |
+| Pareto | 38 | nfet 0.475, pfet 0.42 | 143.27 | 0.9138 | 0.7825 | 5.630 | 37.4 | 8.2367 |
 | Pareto | 37 | nfet 0.42, pfet 0.42 | 144.48 | 0.8799 | 0.7753 | 5.630 | 29.9 | 8.0425 |
 
 ## nand2_1
 
-The run was `python -m dovik.tuning nand2_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 15 generations, with every member of the population on one point. It took 411 s. FO4 was 126.26 ns and P_sys 1315.5 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning nand2_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 15 generations, with every member of the population on one point. It took 1339 s. FO4 was 126.25 ns and P_sys 1315.5 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
 
-Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 14.8 CPU s per scored candidate on average and 15.6 CPU s at most.
+Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 14.8 CPU s per scored candidate on average and 16.3 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.64, pfet 0.96 | 167.07 | 1.3057 | 2.1924 | 5.630 | 46.7 | 10.8433 |
-| Chosen | 42 | nfet 0.585, pfet 0.555 | 166.16 | 1.0842 | 1.5774 | 5.630 | 36.6 | 9.4989 |
+| Start | 0 | nfet 0.64, pfet 0.96 | 167.07 | 1.3086 | 2.1924 | 5.630 | 46.7 | 10.8611 |
+| Chosen | 42 | nfet 0.585, pfet 0.555 | 166.15 | 1.0869 | 1.5774 | 5.630 | 36.6 | 9.5151 |
 
-E_op changes by -12.40% from the start, with d -0.55%, E_sw -16.96% and P_leak -28.05%.
+E_op changes by -12.39% from the start, with d -0.55%, E_sw -16.94% and P_leak -28.05%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 41 | nfet 0.86, pfet 0.69 | 156.62 | 1.3351 | 2.0301 | 5.630 | 58.1 | 10.9348 |
-| Pareto | 33 | nfet 0.805, pfet 0.69 | 156.92 | 1.2999 | 2.0225 | 5.630 | 54.9 | 10.7253 |
-| Pareto | 65 | nfet 0.75, pfet 0.69 | 157.64 | 1.2640 | 2.0148 | 5.630 | 51.4 | 10.5158 |
-| Pareto | 54 | nfet 0.695, pfet 0.69 | 158.96 | 1.2283 | 2.0072 | 5.630 | 47.4 | 10.3118 |
-| Pareto | 39 | nfet 0.64, pfet 0.69 | 161.07 | 1.1925 | 1.9996 | 5.630 | 42.8 | 10.1138 |
-| Pareto | 37 | nfet 0.585, pfet 0.69 | 163.36 | 1.1510 | 1.9920 | 5.630 | 37.5 | 9.8830 |
-| Pareto | 51 | nfet 0.64, pfet 0.555 | 164.86 | 1.1256 | 1.5850 | 5.630 | 42.0 | 9.7373 |
-| Pareto, chosen | 42 | nfet 0.585, pfet 0.555 | 166.16 | 1.0842 | 1.5774 | 5.630 | 36.6 | 9.4989 |
-| Pareto | 50 | nfet 0.53, pfet 0.555 | 169.64 | 1.0483 | 1.5698 | 5.630 | 30.2 | 9.3111 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 175.07 | 1.0125 | 1.5621 | 5.630 | 22.3 | 9.1392 |
-| Pareto | 14 | nfet 0.42, pfet 0.555 | 183.46 | 0.9765 | 1.5544 | 5.630 | 12.4 | 8.9900 |
-| Pareto | 60 | nfet 0.475, pfet 0.42 | 195.11 | 0.9520 | 0.7901 | 5.630 | 24.4 | 8.9246 |
-| Pareto | 62 | nfet 0.42, pfet 0.42 | 201.30 | 0.9162 | 0.7823 | 5.630 | 14.5 | 8.7587 |
+| Pareto | 41 | nfet 0.86, pfet 0.69 | 156.62 | 1.3391 | 2.0301 | 5.630 | 58.1 | 10.9586 |
+| Pareto | 33 | nfet 0.805, pfet 0.69 | 156.92 | 1.3036 | 2.0225 | 5.630 | 54.9 | 10.7477 |
+| Pareto | 65 | nfet 0.75, pfet 0.69 | 157.63 | 1.2675 | 2.0148 | 5.630 | 51.4 | 10.5366 |
+| Pareto | 54 | nfet 0.695, pfet 0.69 | 158.96 | 1.2315 | 2.0072 | 5.630 | 47.4 | 10.3311 |
+| Pareto | 39 | nfet 0.64, pfet 0.69 | 161.07 | 1.1955 | 1.9996 | 5.630 | 42.8 | 10.1316 |
+| Pareto | 37 | nfet 0.585, pfet 0.69 | 163.35 | 1.1537 | 1.9920 | 5.630 | 37.5 | 9.8992 |
+| Pareto | 51 | nfet 0.64, pfet 0.555 | 164.86 | 1.1286 | 1.5850 | 5.630 | 42.0 | 9.7550 |
+| Pareto, chosen | 42 | nfet 0.585, pfet 0.555 | 166.15 | 1.0869 | 1.5774 | 5.630 | 36.6 | 9.5151 |
+| Pareto | 50 | nfet 0.53, pfet 0.555 | 169.64 | 1.0508 | 1.5698 | 5.630 | 30.2 | 9.3258 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 175.06 | 1.0147 | 1.5621 | 5.630 | 22.3 | 9.1524 |
+| Pareto | 14 | nfet 0.42, pfet 0.555 | 183.45 | 0.9785 | 1.5544 | 5.630 | 12.4 | 9.0017 |
+| Pareto | 60 | nfet 0.475, pfet 0.42 | 195.10 | 0.9543 | 0.7901 | 5.630 | 24.4 | 8.9378 |
+| Pareto | 62 | nfet 0.42, pfet 0.42 | 201.30 | 0.9182 | 0.7823 | 5.630 | 14.5 | 8.7704 |
 
 ## nor2_1
 
-The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 495 s. FO4 was 126.26 ns and P_sys 1184.3 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning nor2_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1673 s. FO4 was 126.25 ns and P_sys 1184.3 pW. The delay cap was 1 times the start's d, the area cap 3 sites and the margin floor 1 mV.
 
-Of 96 candidates, 69 were feasible, 27 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 27 times. Judging and scoring took 15.6 CPU s per scored candidate on average and 17.9 CPU s at most.
+Of 96 candidates, 69 were feasible, 27 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 27 times. Judging and scoring took 16.4 CPU s per scored candidate on average and 17.3 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2827 | 1.9738 | 5.630 | 34.1 | 10.7259 |
-| Chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9755 | 1.5566 | 5.630 | 28.2 | 8.7772 |
+| Start | 0 | nfet 0.42, pfet 1.26 | 211.70 | 1.2874 | 1.9738 | 5.630 | 34.1 | 10.7535 |
+| Chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9775 | 1.5566 | 5.630 | 28.2 | 8.7889 |
 
-E_op changes by -18.17% from the start, with d -6.54%, E_sw -23.95% and P_leak -21.14%.
+E_op changes by -18.27% from the start, with d -6.54%, E_sw -24.07% and P_leak -21.14%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 5 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 38 | nfet 0.475, pfet 0.66 | 191.06 | 1.0700 | 1.9122 | 5.630 | 36.0 | 9.3005 |
-| Pareto | 36 | nfet 0.42, pfet 0.66 | 192.34 | 1.0341 | 1.9050 | 5.630 | 28.6 | 9.0942 |
-| Pareto | 20 | nfet 0.475, pfet 0.54 | 197.55 | 1.0114 | 1.5637 | 5.630 | 35.8 | 8.9903 |
-| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9755 | 1.5566 | 5.630 | 28.2 | 8.7772 |
-| Pareto | 35 | nfet 0.42, pfet 0.42 | 230.41 | 0.9189 | 0.8669 | 5.630 | 29.9 | 8.6595 |
+| Pareto | 38 | nfet 0.475, pfet 0.66 | 191.06 | 1.0723 | 1.9122 | 5.630 | 36.0 | 9.3142 |
+| Pareto | 36 | nfet 0.42, pfet 0.66 | 192.34 | 1.0364 | 1.9050 | 5.630 | 28.5 | 9.1079 |
+| Pareto | 20 | nfet 0.475, pfet 0.54 | 197.55 | 1.0134 | 1.5637 | 5.630 | 35.8 | 9.0020 |
+| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9775 | 1.5566 | 5.630 | 28.2 | 8.7889 |
+| Pareto | 35 | nfet 0.42, pfet 0.42 | 230.41 | 0.9206 | 0.8669 | 5.630 | 29.9 | 8.6699 |
 
 ## aoi21_1
 
-The run was `python -m dovik.tuning aoi21_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1971 s. FO4 was 126.25 ns and P_sys 1383.5 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning aoi21_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 68 generations, with every member of the population on one point. It took 2985 s. FO4 was 126.25 ns and P_sys 1383.5 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
 
-Of 775 candidates, 52 were feasible, 44 were scored and infeasible, 0 were rejected by DRC or LVS and 679 were over the area cap. The infeasible ones failed the delay check 44 times. Judging and scoring took 32.3 CPU s per scored candidate on average and 38.3 CPU s at most.
+Of 1274 candidates, 46 were feasible, 34 were scored and infeasible, 0 were rejected by DRC or LVS and 1194 were over the area cap. The infeasible ones failed the delay check 34 times. Judging and scoring took 35.1 CPU s per scored candidate on average and 44.1 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 242.80 | 1.4954 | 2.3059 | 7.507 | 49.3 | 12.7722 |
-| Chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 0.9686 | 1.7813 | 7.507 | 12.4 | 9.4838 |
+| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 242.79 | 1.5055 | 2.3059 | 7.507 | 49.3 | 12.8329 |
+| Chosen | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 0.9745 | 1.7813 | 7.507 | 12.4 | 9.5188 |
 
-E_op changes by -25.75% from the start, with d -5.87%, E_sw -35.23% and P_leak -22.75%.
+E_op changes by -25.83% from the start, with d -5.87%, E_sw -35.27% and P_leak -22.75%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 261 | nfet_a 0.585, nfet_b 0.585, pfet_a 0.66, pfet_b 0.66 | 219.73 | 1.1538 | 2.2114 | 7.507 | 37.2 | 10.5278 |
-| Pareto | 288 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.66, pfet_b 0.66 | 220.05 | 1.1148 | 2.2023 | 7.507 | 30.9 | 10.2963 |
-| Pareto | 293 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.66, pfet_b 0.66 | 222.09 | 1.0759 | 2.1931 | 7.507 | 23.2 | 10.0799 |
-| Pareto | 291 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.54, pfet_b 0.54 | 224.75 | 1.0464 | 1.7997 | 7.507 | 30.2 | 9.9194 |
-| Pareto | 318 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 1.0076 | 1.7905 | 7.507 | 22.3 | 9.6921 |
-| Pareto, chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.54 | 0.9686 | 1.7813 | 7.507 | 12.4 | 9.4838 |
-| Pareto | 322 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 255.87 | 0.9023 | 0.9939 | 7.507 | 14.6 | 9.3012 |
+| Pareto | 328 | nfet_a 0.585, nfet_b 0.585, pfet_a 0.66, pfet_b 0.66 | 219.73 | 1.1612 | 2.2114 | 7.507 | 37.2 | 10.5720 |
+| Pareto | 379 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.66, pfet_b 0.66 | 220.06 | 1.1218 | 2.2023 | 7.507 | 30.9 | 10.3384 |
+| Pareto | 544 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.66, pfet_b 0.66 | 222.08 | 1.0825 | 2.1931 | 7.507 | 23.1 | 10.1196 |
+| Pareto | 381 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.54, pfet_b 0.54 | 224.75 | 1.0530 | 1.7997 | 7.507 | 30.2 | 9.9587 |
+| Pareto | 434 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 1.0138 | 1.7905 | 7.507 | 22.4 | 9.7291 |
+| Pareto, chosen | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 0.9745 | 1.7813 | 7.507 | 12.4 | 9.5188 |
+| Pareto | 520 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 255.86 | 0.9078 | 0.9939 | 7.507 | 14.6 | 9.3344 |
 
 ## oai21_1
 
-The run was `python -m dovik.tuning oai21_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 63 generations, with every member of the population on one point. It took 1746 s. FO4 was 126.26 ns and P_sys 1569.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning oai21_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 63 generations, with every member of the population on one point. It took 2805 s. FO4 was 126.24 ns and P_sys 1569.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
 
-Of 1111 candidates, 53 were feasible, 27 were scored and infeasible, 0 were rejected by DRC or LVS and 1031 were over the area cap. The infeasible ones failed the delay check 27 times. Judging and scoring took 36.5 CPU s per scored candidate on average and 45.7 CPU s at most.
+Of 1099 candidates, 44 were feasible, 24 were scored and infeasible, 0 were rejected by DRC or LVS and 1031 were over the area cap. The infeasible ones failed the delay check 24 times. Judging and scoring took 38.9 CPU s per scored candidate on average and 49.8 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 245.83 | 1.4664 | 2.6161 | 7.507 | 45.7 | 13.1380 |
-| Chosen | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 0.9982 | 1.8891 | 7.507 | 12.3 | 10.2282 |
+| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 245.82 | 1.4752 | 2.6161 | 7.507 | 45.7 | 13.1907 |
+| Chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 1.0031 | 1.8891 | 7.507 | 12.3 | 10.2576 |
 
-E_op changes by -22.15% from the start, with d -3.81%, E_sw -31.93% and P_leak -27.79%.
+E_op changes by -22.24% from the start, with d -3.81%, E_sw -32.00% and P_leak -27.79%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 236 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 220.45 | 1.1971 | 2.4085 | 7.507 | 38.7 | 11.2777 |
-| Pareto | 233 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 1.1524 | 2.3989 | 7.507 | 32.1 | 11.0267 |
-| Pareto | 235 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 226.17 | 1.1074 | 2.3893 | 7.507 | 23.9 | 10.7939 |
-| Pareto | 238 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 228.58 | 1.0881 | 1.9084 | 7.507 | 31.4 | 10.6930 |
-| Pareto | 327 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0432 | 1.8988 | 7.507 | 23.1 | 10.4460 |
-| Pareto, chosen | 332 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 0.9982 | 1.8891 | 7.507 | 12.3 | 10.2282 |
-| Pareto | 593 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9378 | 1.0169 | 7.507 | 14.5 | 10.1497 |
+| Pareto | 287 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 220.45 | 1.2033 | 2.4085 | 7.507 | 38.7 | 11.3147 |
+| Pareto | 320 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 1.1583 | 2.3989 | 7.507 | 32.1 | 11.0619 |
+| Pareto | 289 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 226.17 | 1.1130 | 2.3893 | 7.507 | 23.9 | 10.8274 |
+| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 228.57 | 1.0936 | 1.9084 | 7.507 | 31.4 | 10.7259 |
+| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0484 | 1.8988 | 7.507 | 23.1 | 10.4771 |
+| Pareto, chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 1.0031 | 1.8891 | 7.507 | 12.3 | 10.2576 |
+| Pareto | 351 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9425 | 1.0169 | 7.507 | 14.5 | 10.1775 |
 
 ## nand3_1
 
-The run was `python -m dovik.tuning nand3_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 110 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 18 generations, with every member of the population on one point. It took 1171 s. FO4 was 126.26 ns and P_sys 1002.4 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning nand3_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 110 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 18 generations, with every member of the population on one point. It took 2232 s. FO4 was 126.26 ns and P_sys 1002.4 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
 
-Of 80 candidates, 27 were feasible, 53 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 53 times. Judging and scoring took 25.3 CPU s per scored candidate on average and 28.1 CPU s at most.
+Of 87 candidates, 30 were feasible, 57 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 57 times. Judging and scoring took 24.8 CPU s per scored candidate on average and 30.8 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.75, pfet 0.96 | 223.18 | 1.5182 | 1.6706 | 7.507 | 47.5 | 11.7432 |
-| Chosen | 39 | nfet 0.695, pfet 0.555 | 220.65 | 1.2735 | 1.2085 | 7.507 | 36.7 | 10.2524 |
+| Start | 0 | nfet 0.75, pfet 0.96 | 223.18 | 1.5255 | 1.6706 | 7.507 | 47.4 | 11.7869 |
+| Chosen | 45 | nfet 0.695, pfet 0.555 | 220.65 | 1.2803 | 1.2085 | 7.507 | 36.7 | 10.2931 |
 
-E_op changes by -12.70% from the start, with d -1.13%, E_sw -16.12% and P_leak -27.66%.
+E_op changes by -12.67% from the start, with d -1.13%, E_sw -16.07% and P_leak -27.66%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 16 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 54 | nfet 1.025, pfet 0.69 | 203.22 | 1.5802 | 1.5625 | 7.507 | 59.9 | 11.9919 |
-| Pareto | 13 | nfet 0.97, pfet 0.69 | 204.60 | 1.5409 | 1.5526 | 7.507 | 56.8 | 11.7644 |
-| Pareto | 33 | nfet 0.915, pfet 0.69 | 205.58 | 1.5033 | 1.5459 | 7.507 | 53.8 | 11.5452 |
-| Pareto | 68 | nfet 0.86, pfet 0.69 | 207.77 | 1.4658 | 1.5393 | 7.507 | 50.5 | 11.3334 |
-| Pareto | 43 | nfet 0.97, pfet 0.555 | 210.30 | 1.4610 | 1.2417 | 7.507 | 55.8 | 11.3152 |
-| Pareto | 48 | nfet 0.805, pfet 0.69 | 210.65 | 1.4283 | 1.5326 | 7.507 | 46.9 | 11.1258 |
-| Pareto | 52 | nfet 0.915, pfet 0.555 | 210.66 | 1.4236 | 1.2350 | 7.507 | 52.8 | 11.0926 |
-| Pareto | 31 | nfet 0.86, pfet 0.555 | 212.04 | 1.3861 | 1.2284 | 7.507 | 49.4 | 10.8763 |
-| Pareto | 61 | nfet 0.805, pfet 0.555 | 214.07 | 1.3487 | 1.2218 | 7.507 | 45.7 | 10.6641 |
-| Pareto | 47 | nfet 0.75, pfet 0.555 | 216.85 | 1.3111 | 1.2151 | 7.507 | 41.5 | 10.4550 |
-| Pareto, chosen | 39 | nfet 0.695, pfet 0.555 | 220.65 | 1.2735 | 1.2085 | 7.507 | 36.7 | 10.2524 |
-| Pareto | 30 | nfet 0.64, pfet 0.555 | 225.75 | 1.2359 | 1.2018 | 7.507 | 31.1 | 10.0576 |
-| Pareto | 21 | nfet 0.585, pfet 0.555 | 231.81 | 1.1936 | 1.1952 | 7.507 | 24.5 | 9.8404 |
-| Pareto | 14 | nfet 0.53, pfet 0.555 | 240.97 | 1.1558 | 1.1886 | 7.507 | 16.3 | 9.6689 |
-| Pareto | 57 | nfet 0.585, pfet 0.42 | 254.39 | 1.1260 | 0.6162 | 7.507 | 26.7 | 9.5619 |
-| Pareto | 62 | nfet 0.53, pfet 0.42 | 261.43 | 1.0884 | 0.6096 | 7.507 | 18.7 | 9.3785 |
+| Pareto | 53 | nfet 1.025, pfet 0.69 | 203.21 | 1.5901 | 1.5625 | 7.507 | 59.9 | 12.0517 |
+| Pareto | 12 | nfet 0.97, pfet 0.69 | 204.60 | 1.5503 | 1.5526 | 7.507 | 56.8 | 11.8209 |
+| Pareto | 32 | nfet 0.915, pfet 0.69 | 205.57 | 1.5122 | 1.5459 | 7.507 | 53.8 | 11.5984 |
+| Pareto | 67 | nfet 0.86, pfet 0.69 | 207.77 | 1.4742 | 1.5393 | 7.507 | 50.5 | 11.3835 |
+| Pareto | 42 | nfet 0.97, pfet 0.555 | 210.29 | 1.4704 | 1.2417 | 7.507 | 55.8 | 11.3716 |
+| Pareto | 47 | nfet 0.805, pfet 0.69 | 210.65 | 1.4362 | 1.5326 | 7.507 | 46.9 | 11.1727 |
+| Pareto | 51 | nfet 0.915, pfet 0.555 | 210.65 | 1.4325 | 1.2350 | 7.507 | 52.8 | 11.1459 |
+| Pareto | 30 | nfet 0.86, pfet 0.555 | 212.04 | 1.3945 | 1.2284 | 7.507 | 49.4 | 10.9264 |
+| Pareto | 61 | nfet 0.805, pfet 0.555 | 214.07 | 1.3566 | 1.2218 | 7.507 | 45.7 | 10.7111 |
+| Pareto | 46 | nfet 0.75, pfet 0.555 | 216.85 | 1.3184 | 1.2151 | 7.507 | 41.5 | 10.4986 |
+| Pareto, chosen | 45 | nfet 0.695, pfet 0.555 | 220.65 | 1.2803 | 1.2085 | 7.507 | 36.7 | 10.2931 |
+| Pareto | 29 | nfet 0.64, pfet 0.555 | 225.75 | 1.2421 | 1.2018 | 7.507 | 31.1 | 10.0950 |
+| Pareto | 20 | nfet 0.585, pfet 0.555 | 231.81 | 1.1993 | 1.1952 | 7.507 | 24.5 | 9.8746 |
+| Pareto | 13 | nfet 0.53, pfet 0.555 | 240.97 | 1.1610 | 1.1886 | 7.507 | 16.3 | 9.6999 |
+| Pareto | 56 | nfet 0.585, pfet 0.42 | 254.39 | 1.1317 | 0.6162 | 7.507 | 26.7 | 9.5961 |
+| Pareto | 62 | nfet 0.53, pfet 0.42 | 261.43 | 1.0936 | 0.6096 | 7.507 | 18.7 | 9.4095 |
 
 ## nor3_1
 
-The run was `python -m dovik.tuning nor3_1 --limit 96 --seed 1 --workers 2`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 9 generations, with every member of the population on one point. It took 981 s. FO4 was 126.25 ns and P_sys 935.3 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning nor3_1 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 144 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 9 generations, with every member of the population on one point. It took 2573 s. FO4 was 126.25 ns and P_sys 935.3 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
 
-Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 24.9 CPU s per scored candidate on average and 26.5 CPU s at most.
+Of 87 candidates, 36 were feasible, 51 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 51 times. Judging and scoring took 27.8 CPU s per scored candidate on average and 30.9 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 1.26 | 300.83 | 1.3899 | 1.5589 | 7.507 | 34.2 | 11.2375 |
-| Chosen | 13 | nfet 0.42, pfet 0.54 | 291.98 | 1.0688 | 1.3421 | 7.507 | 28.3 | 9.2568 |
+| Start | 0 | nfet 0.42, pfet 1.26 | 300.83 | 1.3998 | 1.5589 | 7.507 | 34.2 | 11.2968 |
+| Chosen | 12 | nfet 0.42, pfet 0.54 | 291.98 | 1.0732 | 1.3421 | 7.507 | 28.3 | 9.2829 |
 
-E_op changes by -17.63% from the start, with d -2.94%, E_sw -23.10% and P_leak -13.91%.
+E_op changes by -17.83% from the start, with d -2.94%, E_sw -23.33% and P_leak -13.91%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 36 | nfet 0.42, pfet 0.66 | 281.49 | 1.1300 | 1.5897 | 7.507 | 28.6 | 9.5686 |
-| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 291.98 | 1.0688 | 1.3421 | 7.507 | 28.3 | 9.2568 |
-| Pareto | 35 | nfet 0.42, pfet 0.42 | 344.90 | 1.0080 | 0.7757 | 7.507 | 29.9 | 9.1798 |
+| Pareto | 35 | nfet 0.42, pfet 0.66 | 281.49 | 1.1351 | 1.5897 | 7.507 | 28.6 | 9.5992 |
+| Pareto, chosen | 12 | nfet 0.42, pfet 0.54 | 291.98 | 1.0732 | 1.3421 | 7.507 | 28.3 | 9.2829 |
+| Pareto | 34 | nfet 0.42, pfet 0.42 | 344.90 | 1.0119 | 0.7757 | 7.507 | 29.9 | 9.2031 |
 
 ## aoi22_1
 
-The run was `python -m dovik.tuning aoi22_1 --limit 24 --seed 1 --workers 2 --batch 3`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 24 candidates judged, and it stopped at the count limit of 24 candidates judged. It took 1340 s. FO4 was 126.26 ns and P_sys 1669.1 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning aoi22_1 --limit 96 --seed 1 --workers 3 --batch 8`, by differential evolution over the 20736 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 4354 s. FO4 was 126.25 ns and P_sys 1669.1 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
 
-Of 24 candidates, 11 were feasible, 13 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 13 times. Judging and scoring took 182.5 CPU s per scored candidate on average and 199.9 CPU s at most.
-
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 303.80 | 1.6259 | 2.7818 | 9.384 | 49.3 | 14.9569 |
-| Chosen | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 1.3637 | 2.7819 | 9.384 | 32.7 | 13.2519 |
-
-E_op changes by -11.40% from the start, with d -4.28%, E_sw -16.13% and P_leak +0.00%.
-
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points.
+Of 96 candidates, 44 were feasible, 52 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 52 times. Judging and scoring took 121.2 CPU s per scored candidate on average and 155.2 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 16 | nfet_a 0.64, nfet_b 0.75, pfet_a 1.14, pfet_b 0.78 | 285.60 | 1.5600 | 2.8518 | 9.384 | 48.5 | 14.3783 |
-| Pareto, chosen | 8 | nfet_a 0.53, nfet_b 0.585, pfet_a 0.78, pfet_b 0.9 | 290.79 | 1.3637 | 2.7819 | 9.384 | 32.7 | 13.2519 |
-| Pareto | 5 | nfet_a 0.585, nfet_b 0.53, pfet_a 0.42, pfet_b 0.78 | 327.71 | 1.2282 | 1.7601 | 9.384 | 38.4 | 12.7923 |
+| Start | 0 | nfet_a 0.64, nfet_b 0.64, pfet_a 1.26, pfet_b 1.26 | 303.80 | 1.6493 | 2.7818 | 9.384 | 49.3 | 15.0967 |
+| Chosen | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 1.3069 | 2.1507 | 9.384 | 42.0 | 12.9159 |
 
-## oai22_1
-
-The run was `python -m dovik.tuning oai22_1 --limit 24 --seed 1 --workers 2 --batch 3`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 24 candidates judged, and it stopped at the count limit of 24 candidates judged. It took 2351 s. FO4 was 126.26 ns and P_sys 1796.5 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
-
-Of 375 candidates, 15 were feasible, 9 were scored and infeasible, 0 were rejected by DRC or LVS and 351 were over the area cap. The infeasible ones failed the delay check 9 times. Judging and scoring took 154.0 CPU s per scored candidate on average and 190.4 CPU s at most.
-
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 313.45 | 1.6489 | 2.9941 | 9.384 | 45.7 | 15.5967 |
-| Chosen | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.1930 | 2.3459 | 9.384 | 23.1 | 12.6896 |
-
-E_op changes by -18.64% from the start, with d -4.68%, E_sw -27.65% and P_leak -21.65%.
+E_op changes by -14.45% from the start, with d -3.76%, E_sw -20.76% and P_leak -22.69%.
 
 The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 314 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 1.3495 | 2.8911 | 9.384 | 38.7 | 13.4982 |
-| Pareto | 346 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 288.58 | 1.3066 | 2.8799 | 9.384 | 32.1 | 13.2701 |
-| Pareto | 345 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 294.98 | 1.2359 | 2.3571 | 9.384 | 31.4 | 12.9057 |
-| Pareto, chosen | 373 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.1930 | 2.3459 | 9.384 | 23.1 | 12.6896 |
+| Pareto | 47 | nfet_a 0.53, nfet_b 0.75, pfet_a 0.66, pfet_b 0.66 | 279.40 | 1.3737 | 2.6441 | 9.384 | 30.8 | 13.1943 |
+| Pareto, chosen | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 1.3069 | 2.1507 | 9.384 | 42.0 | 12.9159 |
+| Pareto | 36 | nfet_a 0.475, nfet_b 0.585, pfet_a 0.42, pfet_b 0.54 | 313.33 | 1.1766 | 1.5592 | 9.384 | 24.4 | 12.3339 |
+| Pareto | 39 | nfet_a 0.42, nfet_b 0.475, pfet_a 0.42, pfet_b 0.54 | 315.80 | 1.1091 | 1.5420 | 9.384 | 14.5 | 11.9538 |
 
-## inv_4
+## oai22_1
 
-The run was `python -m dovik.tuning inv_4 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 487 s. FO4 was 126.26 ns and P_sys 5171.4 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning oai22_1 --limit 96 --seed 1 --workers 3 --batch 8`, by differential evolution over the 17424 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at convergence after 73 generations, with every member of the population on one point. It took 3940 s. FO4 was 126.25 ns and P_sys 1796.5 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
 
-Of 96 candidates, 53 were feasible, 43 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 43 times. Judging and scoring took 13.5 CPU s per scored candidate on average and 14.9 CPU s at most.
+Of 1136 candidates, 41 were feasible, 20 were scored and infeasible, 0 were rejected by DRC or LVS and 1075 were over the area cap. The infeasible ones failed the delay check 20 times. Judging and scoring took 130.4 CPU s per scored candidate on average and 159.5 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 0.96 | 105.92 | 3.7426 | 8.6190 | 9.384 | 31.9 | 32.3698 |
-| Chosen | 14 | nfet 0.42, pfet 0.555 | 99.83 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9322 |
+| Start | 0 | nfet_a 0.6, nfet_b 0.6, pfet_a 1.26, pfet_b 1.26 | 313.45 | 1.6733 | 2.9941 | 9.384 | 45.7 | 15.7427 |
+| Chosen | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 1.1651 | 2.3346 | 9.384 | 12.4 | 12.6080 |
+
+E_op changes by -19.91% from the start, with d -2.14%, E_sw -30.37% and P_leak -22.03%.
+
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 8 points.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Pareto | 317 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 1.3671 | 2.8911 | 9.384 | 38.7 | 13.6039 |
+| Pareto | 384 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 288.58 | 1.3238 | 2.8799 | 9.384 | 32.1 | 13.3728 |
+| Pareto | 385 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.54, pfet_b 0.54 | 293.80 | 1.2950 | 2.3683 | 9.384 | 38.2 | 13.2480 |
+| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 294.10 | 1.2803 | 2.8686 | 9.384 | 23.9 | 13.1721 |
+| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 294.98 | 1.2518 | 2.3571 | 9.384 | 31.4 | 13.0013 |
+| Pareto | 355 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.2085 | 2.3459 | 9.384 | 23.1 | 12.7823 |
+| Pareto, chosen | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 1.1651 | 2.3346 | 9.384 | 12.4 | 12.6080 |
+| Pareto | 354 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 342.89 | 1.0941 | 1.3001 | 9.384 | 14.5 | 12.5543 |
+
+## inv_4
+
+The run was `python -m dovik.tuning inv_4 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1462 s. FO4 was 126.25 ns and P_sys 5171.4 pW. The delay cap was 1 times the start's d, the area cap 5 sites and the margin floor 1 mV.
+
+Of 96 candidates, 53 were feasible, 43 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 43 times. Judging and scoring took 14.7 CPU s per scored candidate on average and 15.8 CPU s at most.
+
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Start | 0 | nfet 0.42, pfet 0.96 | 105.91 | 3.7426 | 8.6190 | 9.384 | 31.9 | 32.3691 |
+| Chosen | 14 | nfet 0.42, pfet 0.555 | 99.82 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9315 |
 
 E_op changes by -13.71% from the start, with d -5.75%, E_sw -18.79% and P_leak -28.19%.
 
@@ -388,40 +413,41 @@ The Pareto set of d, E_op and area over the candidates that meet the margin floo
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 95.79 | 3.7083 | 7.9329 | 9.384 | 47.6 | 31.8386 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 95.94 | 3.5697 | 7.9046 | 9.384 | 42.4 | 31.0114 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 96.85 | 3.4314 | 7.8762 | 9.384 | 36.3 | 30.2096 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 98.38 | 3.3161 | 6.2462 | 9.384 | 41.9 | 29.5476 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 98.59 | 3.1780 | 6.2178 | 9.384 | 35.8 | 28.7256 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 99.83 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9322 |
-| Pareto | 37 | nfet 0.42, pfet 0.42 | 114.23 | 2.7971 | 3.1006 | 9.384 | 29.9 | 26.8925 |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 95.78 | 3.7083 | 7.9329 | 9.384 | 47.6 | 31.8379 |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 95.93 | 3.5697 | 7.9046 | 9.384 | 42.4 | 31.0108 |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 96.84 | 3.4314 | 7.8762 | 9.384 | 36.3 | 30.2089 |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 98.38 | 3.3161 | 6.2462 | 9.384 | 41.9 | 29.5470 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 98.58 | 3.1780 | 6.2178 | 9.384 | 35.8 | 28.7250 |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 99.82 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9315 |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 114.23 | 2.7971 | 3.1006 | 9.384 | 29.9 | 26.8919 |
 
 ## buf_2
 
-The run was `python -m dovik.tuning buf_2 --limit 96 --seed 1 --workers 2`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 774 s. FO4 was 126.25 ns and P_sys 3878.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
+The run was `python -m dovik.tuning buf_2 --limit 96 --seed 1 --workers 1 --batch 8`, by differential evolution over the 132 points of the lattice with seed 1, limited to 96 candidates judged, and it stopped at the count limit of 96 candidates judged. It took 1975 s. FO4 was 126.24 ns and P_sys 3878.7 pW. The delay cap was 1 times the start's d, the area cap 4 sites and the margin floor 1 mV.
 
-Of 96 candidates, 76 were feasible, 20 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 20 times. Judging and scoring took 13.9 CPU s per scored candidate on average and 15.4 CPU s at most.
+Of 96 candidates, 76 were feasible, 20 were scored and infeasible, 0 were rejected by DRC or LVS and 0 were over the area cap. The infeasible ones failed the delay check 20 times. Judging and scoring took 17.3 CPU s per scored candidate on average and 18.9 CPU s at most.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Start | 0 | nfet 0.42, pfet 0.96 | 204.32 | 2.9867 | 6.4645 | 7.507 | 93.0 | 27.6684 |
-| Chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.4 | 25.2278 |
+| Start | 0 | nfet 0.42, pfet 0.96 | 204.31 | 2.9867 | 6.4645 | 7.507 | 93.0 | 27.6680 |
+| Chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.3 | 25.2276 |
 
 E_op changes by -8.82% from the start, with d -0.29%, E_sw -13.39% and P_leak -28.19%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 12 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points.
 
 | Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Pareto | 69 | nfet 0.695, pfet 0.825 | 184.46 | 3.2827 | 6.4380 | 7.507 | 116.1 | 28.9773 |
-| Pareto | 60 | nfet 0.64, pfet 0.825 | 185.09 | 3.2008 | 6.4168 | 7.507 | 112.5 | 28.5004 |
-| Pareto | 68 | nfet 0.695, pfet 0.69 | 185.39 | 3.1547 | 5.9923 | 7.507 | 113.9 | 28.2247 |
-| Pareto | 55 | nfet 0.64, pfet 0.69 | 185.57 | 3.0729 | 5.9712 | 7.507 | 110.2 | 27.7379 |
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 185.72 | 2.9796 | 5.9500 | 7.507 | 106.0 | 27.1815 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 187.74 | 2.8973 | 5.9287 | 7.507 | 101.0 | 26.7343 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 191.37 | 2.8151 | 5.9074 | 7.507 | 95.2 | 26.3265 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 196.25 | 2.7509 | 4.6849 | 7.507 | 98.7 | 26.0382 |
-| Pareto | 6 | nfet 0.42, pfet 0.69 | 197.54 | 2.7325 | 5.8858 | 7.507 | 87.9 | 25.9752 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 198.82 | 2.6690 | 4.6635 | 7.507 | 92.7 | 25.6065 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.4 | 25.2278 |
-| Pareto | 37 | nfet 0.42, pfet 0.42 | 238.93 | 2.4487 | 2.3257 | 7.507 | 84.1 | 25.1872 |
+| Pareto | 65 | nfet 0.75, pfet 0.825 | 184.46 | 3.3645 | 6.4592 | 7.507 | 119.3 | 29.4682 |
+| Pareto | 69 | nfet 0.695, pfet 0.825 | 184.46 | 3.2827 | 6.4380 | 7.507 | 116.1 | 28.9770 |
+| Pareto | 60 | nfet 0.64, pfet 0.825 | 185.08 | 3.2008 | 6.4168 | 7.507 | 112.5 | 28.5000 |
+| Pareto | 68 | nfet 0.695, pfet 0.69 | 185.38 | 3.1547 | 5.9923 | 7.507 | 113.9 | 28.2243 |
+| Pareto | 55 | nfet 0.64, pfet 0.69 | 185.56 | 3.0729 | 5.9712 | 7.507 | 110.2 | 27.7376 |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 185.72 | 2.9796 | 5.9500 | 7.507 | 106.0 | 27.1813 |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 187.72 | 2.8973 | 5.9287 | 7.507 | 101.1 | 26.7339 |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 191.36 | 2.8151 | 5.9074 | 7.507 | 95.2 | 26.3261 |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 196.24 | 2.7509 | 4.6849 | 7.507 | 98.7 | 26.0378 |
+| Pareto | 6 | nfet 0.42, pfet 0.69 | 197.53 | 2.7325 | 5.8858 | 7.507 | 87.9 | 25.9749 |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 198.81 | 2.6690 | 4.6635 | 7.507 | 92.7 | 25.6062 |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.3 | 25.2276 |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 238.92 | 2.4487 | 2.3257 | 7.507 | 84.1 | 25.1869 |
