@@ -20,8 +20,9 @@ STUDY_NOR2_RATIO = 10
 # the sessions before the step cap and alter, as the committed report of 1f36304 gives them
 BEFORE = ("Before the step cap became a share of each table point's own run and the table points moved sources and "
           "loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 "
-          "CPU s at ss for the same 94 fixtures, or 70.5 and 73.0 CPU s a cell, and the 46 fixtures of c5c2f3e took "
-          "278 to 351 CPU s a corner, or 28 to 39 CPU s a cell.")
+          "CPU s at ss for the same 94 fixtures of 11 logic cells, or 76.9 and 79.6 CPU s a cell, and the 46 fixtures "
+          "of c5c2f3e took 278 to 351 CPU s a corner. The cap that passes the comparison with half of it (doc/step_cap.md) "
+          "resolves the fast outputs of the slow-input entries, and costs more CPU than the reset it replaces saves.")
 
 
 def revision():
