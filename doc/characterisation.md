@@ -4,7 +4,7 @@
 
 Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
 
-The figures come from `make lib` on revision 3528d9d-dirty.
+The figures come from `make lib` at 3528d9d, the page written again by `python -m dovik.characterisation.report` on revision 20a1459-dirty.
 
 ## Sessions
 
@@ -20,7 +20,7 @@ The CPU time of each session splits by ngspice command as below (model load is t
 | tt | 12.7 | 965.0 | 22.5 | 5.8 | 62% | 14% | 9% | 7% |
 | ss | 13.7 | 990.2 | 24.9 | 7.4 | 62% | 14% | 9% | 7% |
 
-Before the step cap became a share of each table point's own run and the table points moved sources and loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 CPU s at ss for the same 94 fixtures, or 70.5 and 73.0 CPU s a cell, and the 46 fixtures of c5c2f3e took 278 to 351 CPU s a corner, or 28 to 39 CPU s a cell.
+Before the step cap became a share of each table point's own run and the table points moved sources and loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 CPU s at ss for the same 94 fixtures of 11 logic cells, or 76.9 and 79.6 CPU s a cell, and the 46 fixtures of c5c2f3e took 278 to 351 CPU s a corner. The cap that passes the comparison with half of it (doc/step_cap.md) resolves the fast outputs of the slow-input entries, and costs more CPU than the reset it replaces saves.
 
 ## Cells
 
