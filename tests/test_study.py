@@ -496,7 +496,7 @@ def within(first, second, tolerance=FIT_TOLERANCE):
 
 FIT_CELLS = ("dovik__inv_1", "dovik__nand2_1")
 
-# The tuned inv_1 has rise and fall parasitic delays 1.3% apart (0.914 and 0.926 tau), so a swap of its edges
+# The tuned inv_1 has rise and fall parasitic delays 1.3% apart (0.913 and 0.925 tau), so a swap of its edges
 # lies inside the 5% that the hand fit is held to, and that case cannot fail.
 INV_P_MISS = ("miss:g-p-swap-inv_1: the tuned inv_1's rise and fall p differ by less than the 5% tolerance, "
               "so a swapped edge is not seen on it; nand2_1 catches the swap")
