@@ -58,15 +58,7 @@ class ResetRun(characterise.Run):
 def characterised(method, folder):
     cells = [cell for cell in load_all(ROOT / "cells") if cell.name in CELLS]
     netlists = {cell.full_name: ROOT / "build" / "extracted" / f"{cell.full_name}.spice" for cell in cells}
-    run = method(cells, corners()["tt"], netlists, folder, 900)
-    try:
-        run.calibrate()
-        run.probe()
-        run.tables()
-        run.leakage()
-        results, _ = run.results(netlists)
-    finally:
-        run.session.close()
+    results, _ = method(cells, corners()["tt"], netlists, folder, 900).complete(netlists)
     return results
 
 

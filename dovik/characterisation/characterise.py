@@ -292,6 +292,17 @@ class Run:
 
     # results
 
+    def complete(self, netlists):
+        """FO4, the tables, every leakage state and the results, closing the session whatever happens."""
+        try:
+            self.calibrate()
+            self.probe()
+            self.tables()
+            self.leakage()
+            return self.results(netlists)
+        finally:
+            self.session.close()
+
     def results(self, netlists):
         accounting = self.session.accounting()
         usage = self.session.usage()
@@ -329,15 +340,7 @@ class Run:
 def run_corner(cells, corner, netlists, out, timeout):
     folder = Path(out) / "runs" / f"char_{corner.name}"
     started = time.monotonic()
-    run = Run(cells, corner, netlists, folder, timeout)
-    try:
-        run.calibrate()
-        run.probe()
-        run.tables()
-        run.leakage()
-        results, stats = run.results(netlists)
-    finally:
-        run.session.close()
+    results, stats = Run(cells, corner, netlists, folder, timeout).complete(netlists)
     stats["wall_s"] = round(time.monotonic() - started, 1)
     target = Path(out) / "char" / corner.name
     target.mkdir(parents=True, exist_ok=True)
