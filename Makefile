@@ -11,7 +11,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: all .venv views extract extract-kit characterise liberty verilog build stepcap report study margins datasheet \
-        synth pnr gds sta block block-kit block-report lib tune tune-margin tuning-report test clean
+        synth pnr gds sta block block-kit block-report lib tune tune-margin adopt tuning-report test clean
 
 all: lib
 
@@ -98,8 +98,10 @@ margins: extract extract-kit
 datasheet: study margins
 	$(PYTHON) -m dovik.study.datasheet
 
-# width tuning of one cell (make tune CELL=inv_1); not part of make test, whose chosen-point rebuilds
-# check the committed logs
+# width tuning of one cell (make tune CELL=inv_1), written under build/tuning; make adopt CELL=inv_1 copies the
+# finished run into tuning/, which the build reads. Not part of make test, whose chosen-point rebuilds check the
+# adopted logs.
+TUNE_OUT := build/tuning
 TUNE_LIMIT := 96
 TUNE_SEED := 1
 TUNE_WORKERS := 2
@@ -108,14 +110,20 @@ TUNE_BATCH := 8
 tune: $(INSTALLED)
 	@test -n "$(CELL)" || { echo "name the cell: make tune CELL=inv_1"; exit 1; }
 	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS) \
-	    --batch $(TUNE_BATCH)
+	    --batch $(TUNE_BATCH) --log $(TUNE_OUT)/$(CELL).jsonl --widths $(TUNE_OUT)
 
 # the same search held to the 60 mV stretch goal at every corner, with the delay cap set aside; its log
 # is kept beside the cell's own and no widths are written
 tune-margin: $(INSTALLED)
 	@test -n "$(CELL)" || { echo "name the cell: make tune-margin CELL=inv_1"; exit 1; }
 	$(PYTHON) -m dovik.tuning $(CELL) --limit $(TUNE_LIMIT) --seed $(TUNE_SEED) --workers $(TUNE_WORKERS) \
-	    --margin-floor 60 --no-delay-cap --log tuning/$(CELL).margin60.jsonl --widths ''
+	    --margin-floor 60 --no-delay-cap --log $(TUNE_OUT)/$(CELL).margin60.jsonl --widths ''
+
+# make adopt CELL=inv_1 takes build/tuning/inv_1.jsonl and writes tuning/inv_1.jsonl and .toml;
+# make adopt CELL=inv_1 RUN=margin60 takes the 60 mV run's log alone
+adopt: $(INSTALLED)
+	@test -n "$(CELL)" || { echo "name the cell: make adopt CELL=inv_1"; exit 1; }
+	$(PYTHON) -m dovik.tuning.adopt $(TUNE_OUT)/$(CELL)$(if $(RUN),.$(RUN)).jsonl
 
 tuning-report: $(INSTALLED)
 	$(PYTHON) -m dovik.tuning.report

@@ -14,9 +14,9 @@ class JudgeError(RuntimeError):
     pass
 
 
-def configuration_name(cell, worker, batch):
-    """signoff empties build/signoff/<name>/ at every run, so no two batches may share a name."""
-    return f"tune-{cell}-w{worker}-b{batch}"
+def configuration_name(run, worker, batch):
+    """signoff empties build/signoff/<name>/ at every run, so no two batches, nor two runs, may share a name."""
+    return f"tune-{run}-w{worker}-b{batch}"
 
 
 def write_configuration(path, name, cells, views, tap):

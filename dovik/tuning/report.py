@@ -1,4 +1,4 @@
-"""doc/tuning.md from the committed tuning logs, with a plot of E_op against d for each cell under build/."""
+"""doc/tuning.md from the committed tuning logs, with its plots in doc/plots/."""
 
 import argparse
 import json
@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cell import DescriptionError, load_all
+from ..plots import PlotError, pyplot, save
 from .chosen import FOLDER
 from .workload import Workload
 
@@ -83,6 +84,25 @@ def point_row(label, entry):
             f"{entry['least_margin_mv']:.1f} | {entry['e_op_fj']:.4f} |")
 
 
+CHECK_TEXT = {"delay": "over the delay cap", "margin": "under the margin floor", "area": "over the area cap"}
+
+
+def status_text(entry):
+    """feasible, or the checks a scored entry failed"""
+    if entry["status"] == "feasible":
+        return "feasible"
+    failed = [CHECK_TEXT.get(check, check) for check, verdict in entry["verdicts"].items()
+              if verdict not in ("pass", "no cap")]
+    if not failed:
+        raise ReportError(f"candidate {entry['index']} is {entry['status']} and fails no check")
+    return ", ".join(failed)
+
+
+def delay_cap_ns(header):
+    cap = header["workload"]["delay_cap"]
+    return None if cap is None else cap * header["start_delay_ns"]
+
+
 POINT_HEADING = ["| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) "
                  "| E_op (fJ) |", "|---|---|---|---|---|---|---|---|---|"]
 
@@ -119,10 +139,17 @@ def cell_section(name, header, entries):
               f"{change_pct(start['delay_ns'], best['delay_ns']):+.2f}%, E_sw "
               f"{change_pct(start['switching_fj'], best['switching_fj']):+.2f}% and P_leak "
               f"{change_pct(start['leakage_pw'], best['leakage_pw']):+.2f}%."]
-    pareto = sorted((entry for entry in entries if entry.get("pareto")), key=lambda entry: entry["delay_ns"])
+    pareto = sorted((entry for entry in entries if entry.get("pareto")), key=lambda entry: (entry["delay_ns"],
+                                                                                              entry["index"]))
+    over_cap = sum(entry["status"] != "feasible" for entry in pareto)
     lines += ["", f"The Pareto set of d, E_op and area over the candidates that meet the margin floor has "
-              f"{len(pareto)} points.", "", *POINT_HEADING]
-    lines += [point_row("Pareto" + (", chosen" if entry is best else ""), entry) for entry in pareto]
+              f"{len(pareto)} points" + (", all of them feasible." if not over_cap else
+                                         ", and one of them fails a check that the last column names."
+                                         if over_cap == 1 else
+                                         f", and {over_cap} of them fail a check that the last column names."),
+              "", POINT_HEADING[0] + " Status |", POINT_HEADING[1] + "---|"]
+    lines += [point_row("Pareto" + (", chosen" if entry is best else ""), entry) + f" {status_text(entry)} |"
+              for entry in pareto]
     return lines
 
 
@@ -313,7 +340,11 @@ def document(logs, run, extra=None):
         lines += ["", f"Not tuned yet: {', '.join(untuned)}. These cells are built from their starting widths."]
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every tuned cell found a better point than its start."]
-    lines += ["", *multiple_section(logs, tuned), "", *margin_section(logs, extra)]
+    lines += ["", "The candidates of each run, with the Pareto set and the delay cap, are plotted below.", "",
+              "![E_op against d of every scored candidate, a panel a cell](plots/tuning_energy_delay.png)"]
+    lines += ["", *multiple_section(logs, tuned), "",
+              "![E_op against m of each cell's start and choice, a panel a cell](plots/tuning_energy_multiple.png)",
+              "", *margin_section(logs, extra)]
     runs = [(name, logs[name][1]) for name in tuned]
     runs += [(f"{name}, 60 mV floor" if kind == MARGIN_RUN else f"{name}, {kind}", extra[name, kind][1])
              for name in [*tuned, *sorted({name for name, _ in extra} - set(tuned))]
@@ -324,60 +355,75 @@ def document(logs, run, extra=None):
     return "\n".join(lines) + "\n"
 
 
-def plot_multiples(logs, out):
-    """E_op against m for the start and the point chosen at m = 100 of every tuned cell, with the choice at each m."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def grid(plt, count):
+    columns = min(count, 4)
+    rows = -(-count // columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(3.2 * columns, 2.6 * rows), squeeze=False)
+    for spare in axes.flat[count:]:
+        spare.set_visible(False)
+    return figure, axes.flat
 
+
+def plot_multiples(logs, out):
+    """E_op against m for the start and the point chosen at m = 100 of every tuned cell, one panel a cell, with
+    the choice at each m."""
+    plt = pyplot()
+    drawn = [(name, header, entries) for name, (header, entries) in logs.items() if header["chosen"] is not None]
+    if not drawn:
+        raise ReportError("no tuned cell has a chosen point to plot")
     sweep = np.logspace(0, 3, 31)
-    figure, axes = plt.subplots(figsize=(6.5, 4.5))
-    for name, (header, entries) in logs.items():
-        if header["chosen"] is None:
-            continue
+    figure, panels = grid(plt, len(drawn))
+    for axes, (name, header, entries) in zip(panels, drawn):
         energies = [rescored(header, entries, multiple) for multiple in sweep]
-        start_curve = [found[0] for found in energies]
-        chosen_curve = [found[header["chosen"]] for found in energies]
-        line, = axes.plot(sweep, start_curve, linestyle="--", label=f"{name} start")
-        axes.plot(sweep, chosen_curve, color=line.get_color(), label=f"{name} chosen at m = 100")
+        axes.plot(sweep, [found[0] for found in energies], linestyle="--", color="tab:red", label="start")
+        axes.plot(sweep, [found[header["chosen"]] for found in energies], color="tab:blue",
+                  label="chosen at m = 100")
         marks = [choice_at(header, entries, multiple)[1] for multiple in MULTIPLES]
-        axes.scatter(MULTIPLES, marks, color=line.get_color(), s=20)
-    axes.set(xscale="log", yscale="log", xlabel="m", ylabel="E_op (fJ)", title="E_op against the system's leakage")
-    axes.legend(fontsize=7)
+        axes.scatter(MULTIPLES, marks, color="black", s=12, zorder=3, label="best at each m")
+        axes.set(xscale="log", yscale="log", title=name)
+        plain = plt.FuncFormatter(lambda value, _: f"{value:g}")
+        axes.yaxis.set_major_formatter(plain)
+        axes.yaxis.set_minor_formatter(plain)
+        axes.tick_params(which="both", labelsize=6)
+    panels[0].legend(fontsize=6)
+    figure.supxlabel("m (system leakage multiple)", fontsize=9)
+    figure.supylabel("E_op (fJ)", fontsize=9)
     figure.tight_layout()
-    path = Path(out) / "energy_multiple.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
+    path = save(figure, Path(out) / "tuning_energy_multiple.png", f"{GENERATOR} from tuning/*.jsonl")
     plt.close(figure)
     return path
 
 
-def plot(name, header, entries, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    scored = [entry for entry in entries if entry["status"] in ("feasible", "infeasible")]
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for status, marker in (("feasible", "o"), ("infeasible", "x")):
-        points = [(entry["delay_ns"], entry["e_op_fj"]) for entry in scored if entry["status"] == status]
-        if points:
-            axes.scatter(*zip(*points), marker=marker, s=18, label=status)
-    pareto = sorted((entry["delay_ns"], entry["e_op_fj"]) for entry in scored if entry.get("pareto"))
-    if pareto:
-        axes.plot(*zip(*pareto), color="black", linewidth=1, label="Pareto set")
-    start = entries[0]
-    axes.scatter([start["delay_ns"]], [start["e_op_fj"]], marker="s", facecolors="none", edgecolors="red", s=60,
-                 label="start")
-    if header["chosen"] is not None:
-        best = entries[header["chosen"]]
-        axes.scatter([best["delay_ns"]], [best["e_op_fj"]], marker="*", color="green", s=120, label="chosen")
-    axes.set(xlabel="d (ns)", ylabel="E_op (fJ)", title=f"dovik__{name}")
-    axes.legend(fontsize=8)
+def plot(logs, out):
+    """E_op against d of every scored candidate, one panel a cell, with the Pareto set, the start, the choice and
+    the delay cap."""
+    plt = pyplot()
+    figure, panels = grid(plt, len(logs))
+    for axes, (name, (header, entries)) in zip(panels, logs.items()):
+        scored = [entry for entry in entries if entry["status"] in ("feasible", "infeasible")]
+        for status, marker, colour in (("feasible", "o", "tab:blue"), ("infeasible", "x", "tab:orange")):
+            points = [(entry["delay_ns"], entry["e_op_fj"]) for entry in scored if entry["status"] == status]
+            if points:
+                axes.scatter(*zip(*points), marker=marker, s=10, color=colour, label=status)
+        pareto = sorted((entry["delay_ns"], entry["e_op_fj"]) for entry in scored if entry.get("pareto"))
+        if pareto:
+            axes.plot(*zip(*pareto), color="black", linewidth=0.8, label="Pareto set")
+        cap = delay_cap_ns(header)
+        if cap is not None:
+            axes.axvline(cap, color="tab:red", linewidth=0.8, linestyle=":", label="delay cap")
+        start = entries[0]
+        axes.scatter([start["delay_ns"]], [start["e_op_fj"]], marker="s", facecolors="none", edgecolors="red", s=40,
+                     label="start")
+        if header["chosen"] is not None:
+            best = entries[header["chosen"]]
+            axes.scatter([best["delay_ns"]], [best["e_op_fj"]], marker="*", color="green", s=80, label="chosen")
+        axes.set_title(name, fontsize=9)
+        axes.tick_params(labelsize=7)
+    panels[0].legend(fontsize=6)
+    figure.supxlabel("d (ns)", fontsize=9)
+    figure.supylabel("E_op (fJ)", fontsize=9)
     figure.tight_layout()
-    path = Path(out) / f"energy_delay_{name}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
+    path = save(figure, Path(out) / "tuning_energy_delay.png", f"{GENERATOR} from tuning/*.jsonl")
     plt.close(figure)
     return path
 
@@ -387,7 +433,7 @@ def main(argv=None):
     parser.add_argument("--tuning", default=str(FOLDER))
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--out", default="doc/tuning.md")
-    parser.add_argument("--plots", default="build/tuning")
+    parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--run", default="`python -m dovik.tuning.report`")
     args = parser.parse_args(argv)
     try:
@@ -399,10 +445,10 @@ def main(argv=None):
                 logs[name] = read_log(path)
             for other in sorted(Path(args.tuning).glob(f"{name}.*.jsonl")):
                 extra[name, other.name[len(name) + 1:-len(".jsonl")]] = read_log(other)
+        logs = {name: logs[name] for name in [*CENTRAL, *sorted(set(logs) - set(CENTRAL))] if name in logs}
         text = document(logs, args.run, extra)
-        written = [plot(name, header, entries, args.plots) for name, (header, entries) in logs.items()]
-        written.append(plot_multiples(logs, args.plots))
-    except (ReportError, DescriptionError, KeyError) as error:
+        written = [plot(logs, args.plots), plot_multiples(logs, args.plots)]
+    except (ReportError, DescriptionError, PlotError, KeyError) as error:
         print(f"tuning report: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

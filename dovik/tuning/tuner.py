@@ -61,6 +61,7 @@ class Job:
     sites_cap: int
     reference: bool = False
     sessions: int = 1      # ngspice sessions the worker may run at once
+    run: str = ""          # the run's name, which its signoff configurations carry
 
 
 # workers
@@ -139,7 +140,7 @@ def run_batch(job):
     judged = [*drawn.values(), *([reference] if reference else [])]
     found = {}
     if judged:
-        name = judge.configuration_name(cell.name, worker, job.batch)
+        name = judge.configuration_name(job.run or cell.name, worker, job.batch)
         configuration = judge.write_configuration(folder / "signoff.toml", name, [c.full_name for c in judged], views,
                                                   descriptions[TAP].full_name)
         found = judge.verdicts(judge.run_signoff(configuration, name), [c.full_name for c in judged],
@@ -211,7 +212,9 @@ def start_indices(cell):
 
 class Tuner:
     def __init__(self, cell_name, workload, cells="cells", root="build/runs/tune", workers=1, limit=None, seed=1,
-                 sites_cap=None, progress=print, batch=BATCH, case_limit=CASE_LIMIT):
+                 sites_cap=None, progress=print, batch=BATCH, case_limit=CASE_LIMIT, name=None):
+        if limit is not None and (isinstance(limit, bool) or not isinstance(limit, int) or limit < 1):
+            raise TuneError(f"the count limit must be a whole number of candidates above 0, not {limit!r}")
         if isinstance(batch, bool) or not isinstance(batch, int) or batch < 1:
             raise TuneError(f"a batch holds at least one candidate, not {batch!r}")
         if isinstance(case_limit, bool) or not isinstance(case_limit, int) or case_limit < 1:
@@ -231,7 +234,9 @@ class Tuner:
             raise TuneError(f"{cell_name}: the description states no lattice")
         self.workload = workload
         self.cells = cells
-        self.root = Path(root) / cell_name
+        # runs of one cell with other logs, as tune and tune-margin, keep apart by the log's name
+        self.name = name or cell_name
+        self.root = Path(root) / self.name
         self.workers = workers
         # ngspice sessions a worker runs at once, so that the workers never hold more than the cores
         self.sessions = cores() // workers
@@ -304,7 +309,7 @@ class Tuner:
         """Run batches of (index, widths) through the workers; the entries land in self.entries."""
         jobs = [pool.submit(run_batch, Job(self.cell.name, self.cells, tuple(batch), self.batches + number,
                                              str(self.root), self.workload, self.sites_cap, reference and number == 0,
-                                             self.sessions))
+                                             self.sessions, self.name))
                 for number, batch in enumerate(batches)]
         self.batches += len(jobs)
         for number, job in enumerate(jobs):
@@ -460,7 +465,10 @@ class Tuner:
             self.method = "exhaustive"
             points = [widths_at(self.cell, indices) for indices in itertools.product(*map(range, sizes))]
             self.score_points(points, pool)
-            self.stopped = "every point was tried"
+            tried = sum(point in self.entries for point in points)
+            self.stopped = ("every point was tried" if tried == len(points) else
+                            f"the count limit of {self.limit} candidates judged, with {tried} of the "
+                            f"{len(points)} points tried")
             return
 
         self.method = "differential evolution"

@@ -100,7 +100,7 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 ## Width tuning
 
-`make tune CELL=inv_1` tunes one cell's finger widths on its extracted layout, against the reference study's energy per operation (section III). It is not part of `make test`. A path of D stages of the cell, each driving h copies of itself, runs at a cycle T = D·d + 10·FO4, and the rest of the system leaks P_sys = m·D·P_leak of the starting point, held for the whole run, so that
+`make tune CELL=inv_1` tunes one cell's finger widths on its extracted layout, against the reference study's energy per operation (section III). It is not part of `make test`. `TUNE_LIMIT` sets how many candidates it may judge (96 by default, at least 1), so `make tune CELL=inv_1 TUNE_LIMIT=4` is a short trial. A run writes its log and chosen widths under `build/tuning/` and leaves the committed library alone. `make adopt CELL=inv_1` then copies the finished run's log into `tuning/` and writes `tuning/inv_1.toml` from the log's chosen candidate, and the next `make lib` draws the cell at those widths. A run that did not finish, or found nothing feasible, is refused. Two runs that would write the same log stop each other at the start. A path of D stages of the cell, each driving h copies of itself, runs at a cycle T = D·d + 10·FO4, and the rest of the system leaks P_sys = m·D·P_leak of the starting point, held for the whole run, so that
 
 E_op = D·E_sw + T·(D·P_leak + P_sys)
 
@@ -135,18 +135,18 @@ In aoi21_1, oai21_1 and oai22_1 a group whose width differs from its neighbour's
 
 Every candidate takes one path, in batches of at most eight (`TUNE_BATCH`) and at most 48 study-testbed cases, so that no ngspice session passes 1.5 GB (a case takes 19 to 25 MB, so a batch holds two aoi22_1 or oai22_1 candidates or four of aoi21_1). A run never holds more ngspice sessions at once than the cores it may use, and refuses more workers than cores:
 
-1. The generator draws it as `dovik__<cell>__t<index>` in its worker's run folder under `build/runs/tune/`. A cell wider than the area cap is logged as over area and goes no further.
-2. `signoff run --only drc,lvs` judges the batch on a configuration named for the cell, the worker and the batch (signoff empties its report folder by that name). A failed item rejects its candidate. A report without its verdict or without an item for a listed candidate stops the run.
+1. The generator draws it as `dovik__<cell>__t<index>` in its worker's run folder under `build/runs/tune/<run>/`, where the run is named after its log (`inv_1`, or `inv_1-margin60` for the 60 mV run). A cell wider than the area cap is logged as over area and goes no further.
+2. `signoff run --only drc,lvs` judges the batch on a configuration named for the run, the worker and the batch (signoff empties its report folder by that name). A failed item rejects its candidate. A report without its verdict or without an item for a listed candidate stops the run.
 3. Our Magic driver extracts it (`dovik/magic/extract.tcl`, with the settings that `signoff extract` uses). A test holds every net's capacitance within 1% of `signoff extract` for every library cell.
 4. The study testbed runs every input at fanout h at tt, in one ngspice session for the batch. d is the largest of the inputs' average delays, each in its slowest side state, E_sw the mean over the inputs, and P_leak the mean over the input states. The transfer curves give the noise margins at the five corners, in one session per corner. The tt curves are not swept inside the testbed's circuit, because there each Newton iteration of the sweep solves the whole testbed as well, and one aoi22_1 candidate took 498 CPU s against 19.7 CPU s in a session of its own.
 
 Each log entry records the CPU seconds a candidate took by stage (judge, extraction, testbed, margins), the batch's cost shared over its candidates, and the peak memory of the batch's largest session, and `doc/tuning.md` tabulates them.
 
-Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A generation's batches are filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these) until every worker has a full batch, because a batch costs six model loads whatever its size and a worker without one waits for the generation. This matters for oai22_1, whose generations fall mostly over the area cap: only the 132 points with one width per band fit it. The points of a generation are drawn side by side on the run's cores, since one with a width step can take 2 s to draw. The feasible candidate with the least E_op is chosen. `tuning/<cell>.jsonl` logs every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `tuning/<cell>.toml` holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
+Candidate 0 is always the starting point. Lattices of at most 64 points are searched whole, and larger ones by scipy's differential evolution with integer variables, seed 1 and 8 points a generation for each width group. The search stops after 96 candidates have been judged, or earlier when its population converges. A cell drawn over the area cap takes a fraction of a second and no tool, so it is logged but not counted. A generation's batches are filled with the untried points nearest the best feasible one so far (at most 64 of them are drawn to find these) until every worker has a full batch, because a batch costs six model loads whatever its size and a worker without one waits for the generation. This matters for oai22_1, whose generations fall mostly over the area cap: only the 132 points with one width per band fit it. The points of a generation are drawn side by side on the run's cores, since one with a width step can take 2 s to draw. The feasible candidate with the least E_op is chosen. The log, `build/tuning/<cell>.jsonl` until it is adopted, records the command in a form that can be pasted into a shell, and every candidate (widths, verdicts, the digest and capacitance of the netlist scored, d by input and edge, E_sw, P_leak, area, margins, E_op, CPU time and whether it is on the Pareto set of d, E_op and area), and `<cell>.toml` beside it holds the chosen widths. A run where nothing is feasible writes no toml and exits with an error.
 
 A tuned cell's description says `tuned=True`, and the build then draws it at the widths of its toml. A tuned cell without a readable toml stops the build. In CI, `tests/test_chosen_point.py` rebuilds each chosen point from scratch and holds d, E_sw, P_leak and area within 0.5% of its log entry, and the widths in `lib/cdl` to the toml. `tests/test_tuning_second.py` computes d, E_sw and P_leak of nand2_1's chosen point once more from a deck that it writes out itself, with ngspice's own measures, and holds them within 0.5% of the log.
 
-The log keeps d, E_sw and P_leak of every candidate, so `doc/tuning.md` scores each log again at m = 1, 10, 100 and 1000 with no new simulation, as the study's Fig. 11 sweeps the system's leakage. `make tune-margin CELL=inv_1` runs the same search with a margin floor of 60 mV, the library's stretch goal, and with the delay cap set aside, and logs it in `tuning/inv_1.margin60.jsonl` without writing widths. `make tuning-report` writes `doc/tuning.md` from the logs, with plots of E_op against d for each cell and of E_op against m under `build/tuning/`.
+The log keeps d, E_sw and P_leak of every candidate, so `doc/tuning.md` scores each log again at m = 1, 10, 100 and 1000 with no new simulation, as the study's Fig. 11 sweeps the system's leakage. `make tune-margin CELL=inv_1` runs the same search with a margin floor of 60 mV, the library's stretch goal, and with the delay cap set aside, and logs it in `build/tuning/inv_1.margin60.jsonl` without writing widths (`make adopt CELL=inv_1 RUN=margin60` adopts it). `make tuning-report` writes `doc/tuning.md` from the adopted logs, with two committed plots in `doc/plots/`: E_op against d for every candidate with the delay cap drawn, and E_op against m, each a panel a cell. The Pareto table of each cell gives each point's status, since points over the delay cap can be on the set.
 
 ## The block
 
@@ -185,9 +185,9 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 | `dovik/study/` | The study testbed (`testbed.py`), the noise margins (`margins.py`) and the datasheet (`datasheet.py`) |
 | `dovik/block/` | Checks of the mapped block (`check.py`), the Liberty path sum (`timing.py`) and the block page (`report.py`) |
 | `dovik/magic/` | The Magic batch extraction driver (`extract.py` with `extract.tcl`) |
-| `dovik/tuning/` | The workload model (`workload.py`), signoff's judgement of a batch (`judge.py`), scoring (`score.py`), the search (`tuner.py`), the chosen widths (`chosen.py`) and the tuning report (`report.py`) |
+| `dovik/tuning/` | The workload model (`workload.py`), signoff's judgement of a batch (`judge.py`), scoring (`score.py`), the search (`tuner.py`), the chosen widths (`chosen.py`), the adopt step (`adopt.py`) and the tuning report (`report.py`) |
 | `workloads/` | `study.toml`, the reference study's system model |
-| `tuning/` | Tuning logs and chosen widths, written by `make tune` and committed |
+| `tuning/` | Tuning logs and chosen widths, copied from `build/tuning/` by `make adopt` and committed |
 | `cells/` | One Python description per cell |
 | `block/` | The adder RTL, the Yosys script, the OpenROAD and OpenSTA scripts and the GDS merge |
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |

@@ -35,6 +35,10 @@ The figures below come from the committed logs, and this page was written by `py
 
 Every tuned cell found a better point than its start.
 
+The candidates of each run, with the Pareto set and the delay cap, are plotted below.
+
+![E_op against d of every scored candidate, a panel a cell](plots/tuning_energy_delay.png)
+
 ## The choice against m
 
 The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored again here at other values of m, as the study's Fig. 11 sweeps the system's leakage, with no new simulation. P_sys is m·D times the start's P_leak at each m, and the caps and the margin floor are those of the run. The choice at each m is made among the candidates that the run at its own m tried, so a point that only a search at another m would have reached is missing here.
@@ -86,6 +90,8 @@ The log keeps d, E_sw and P_leak of every scored candidate, so E_op is scored ag
 | buf_2 | 100 | 14 | nfet 0.42, pfet 0.555 | 203.73 | 27.6680 | 25.2276 | -8.82% |
 | buf_2 | 1000 | 51 | nfet 0.53, pfet 0.69 | 187.72 | 114.5309 | 110.1218 | -3.85% |
 
+![E_op against m of each cell's start and choice, a panel a cell](plots/tuning_energy_multiple.png)
+
 ## The cost of a 60 mV margin
 
 These runs hold the least noise margin above 60 mV at all five corners, the library's stretch goal, and set the delay cap aside, because no starting point meets 60 mV at fs. The area cap stays. Each is logged in `tuning/<cell>.margin60.jsonl` and writes no widths. The library keeps the 1 mV choice.
@@ -110,14 +116,14 @@ Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were reject
 
 E_op changes by +0.06% from the start, with d +18.71%, E_sw -2.42% and P_leak -62.05%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points, all of them feasible.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 61 | nfet 0.75, pfet 0.825 | 114.78 | 1.2649 | 2.1532 | 5.630 | 60.6 | 10.1373 |
-| Pareto | 52 | nfet 0.805, pfet 0.69 | 115.90 | 1.2436 | 2.0117 | 5.630 | 62.3 | 10.0166 |
-| Pareto | 31 | nfet 0.805, pfet 0.555 | 123.08 | 1.1793 | 1.5970 | 5.630 | 62.1 | 9.6821 |
-| Pareto, chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3188 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 61 | nfet 0.75, pfet 0.825 | 114.78 | 1.2649 | 2.1532 | 5.630 | 60.6 | 10.1373 | feasible |
+| Pareto | 52 | nfet 0.805, pfet 0.69 | 115.90 | 1.2436 | 2.0117 | 5.630 | 62.3 | 10.0166 | feasible |
+| Pareto | 31 | nfet 0.805, pfet 0.555 | 123.08 | 1.1793 | 1.5970 | 5.630 | 62.1 | 9.6821 | feasible |
+| Pareto, chosen | 53 | nfet 0.75, pfet 0.42 | 149.86 | 1.0856 | 0.8179 | 5.630 | 60.5 | 9.3188 | feasible |
 
 ## nor2_1, 60 mV floor
 
@@ -132,14 +138,14 @@ Of 96 candidates, 49 were feasible, 47 were scored and infeasible, 0 were reject
 
 E_op changes by -5.35% from the start, with d +19.75%, E_sw -11.10% and P_leak -53.92%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points, all of them feasible.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 69 | nfet 0.75, pfet 0.78 | 200.46 | 1.3127 | 2.0556 | 5.630 | 60.2 | 10.8264 |
-| Pareto | 55 | nfet 0.805, pfet 0.66 | 203.28 | 1.2967 | 1.9546 | 5.630 | 62.2 | 10.7486 |
-| Pareto | 45 | nfet 0.805, pfet 0.54 | 214.23 | 1.2375 | 1.6061 | 5.630 | 62.1 | 10.4670 |
-| Pareto, chosen | 51 | nfet 0.75, pfet 0.42 | 253.52 | 1.1444 | 0.9094 | 5.630 | 60.6 | 10.1783 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 69 | nfet 0.75, pfet 0.78 | 200.46 | 1.3127 | 2.0556 | 5.630 | 60.2 | 10.8264 | feasible |
+| Pareto | 55 | nfet 0.805, pfet 0.66 | 203.28 | 1.2967 | 1.9546 | 5.630 | 62.2 | 10.7486 | feasible |
+| Pareto | 45 | nfet 0.805, pfet 0.54 | 214.23 | 1.2375 | 1.6061 | 5.630 | 62.1 | 10.4670 | feasible |
+| Pareto, chosen | 51 | nfet 0.75, pfet 0.42 | 253.52 | 1.1444 | 0.9094 | 5.630 | 60.6 | 10.1783 | feasible |
 
 ## Cost
 
@@ -174,20 +180,20 @@ Of 96 candidates, 73 were feasible, 23 were scored and infeasible, 0 were reject
 
 E_op changes by -11.46% from the start, with d -1.88%, E_sw -15.59% and P_leak -28.19%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 10 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 10 points, and 2 of them fail a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 55 | nfet 0.64, pfet 0.69 | 114.53 | 1.1420 | 1.9905 | 5.630 | 52.0 | 9.3958 |
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 114.55 | 1.1050 | 1.9834 | 5.630 | 47.6 | 9.1744 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 115.50 | 1.0709 | 1.9763 | 5.630 | 42.4 | 8.9772 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 117.45 | 1.0369 | 1.9692 | 5.630 | 36.3 | 8.7882 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 119.99 | 1.0070 | 1.5617 | 5.630 | 41.9 | 8.6238 |
-| Pareto | 6 | nfet 0.42, pfet 0.69 | 120.91 | 1.0028 | 1.9620 | 5.630 | 28.8 | 8.6103 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 121.23 | 0.9731 | 1.5546 | 5.630 | 35.8 | 8.4300 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2461 |
-| Pareto | 38 | nfet 0.475, pfet 0.42 | 143.27 | 0.9138 | 0.7825 | 5.630 | 37.4 | 8.2367 |
-| Pareto | 37 | nfet 0.42, pfet 0.42 | 144.48 | 0.8799 | 0.7753 | 5.630 | 29.9 | 8.0425 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 55 | nfet 0.64, pfet 0.69 | 114.53 | 1.1420 | 1.9905 | 5.630 | 52.0 | 9.3958 | feasible |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 114.55 | 1.1050 | 1.9834 | 5.630 | 47.6 | 9.1744 | feasible |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 115.50 | 1.0709 | 1.9763 | 5.630 | 42.4 | 8.9772 | feasible |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 117.45 | 1.0369 | 1.9692 | 5.630 | 36.3 | 8.7882 | feasible |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 119.99 | 1.0070 | 1.5617 | 5.630 | 41.9 | 8.6238 | feasible |
+| Pareto | 6 | nfet 0.42, pfet 0.69 | 120.91 | 1.0028 | 1.9620 | 5.630 | 28.8 | 8.6103 | feasible |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 121.23 | 0.9731 | 1.5546 | 5.630 | 35.8 | 8.4300 | feasible |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 123.87 | 0.9390 | 1.5474 | 5.630 | 28.2 | 8.2461 | feasible |
+| Pareto | 38 | nfet 0.475, pfet 0.42 | 143.27 | 0.9138 | 0.7825 | 5.630 | 37.4 | 8.2367 | over the delay cap |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 144.48 | 0.8799 | 0.7753 | 5.630 | 29.9 | 8.0425 | over the delay cap |
 
 ## nand2_1
 
@@ -202,23 +208,23 @@ Of 88 candidates, 36 were feasible, 52 were scored and infeasible, 0 were reject
 
 E_op changes by -12.39% from the start, with d -0.55%, E_sw -16.94% and P_leak -28.05%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points, and 5 of them fail a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 41 | nfet 0.86, pfet 0.69 | 156.62 | 1.3391 | 2.0301 | 5.630 | 58.1 | 10.9586 |
-| Pareto | 33 | nfet 0.805, pfet 0.69 | 156.92 | 1.3036 | 2.0225 | 5.630 | 54.9 | 10.7477 |
-| Pareto | 65 | nfet 0.75, pfet 0.69 | 157.63 | 1.2675 | 2.0148 | 5.630 | 51.4 | 10.5366 |
-| Pareto | 54 | nfet 0.695, pfet 0.69 | 158.96 | 1.2315 | 2.0072 | 5.630 | 47.4 | 10.3311 |
-| Pareto | 39 | nfet 0.64, pfet 0.69 | 161.07 | 1.1955 | 1.9996 | 5.630 | 42.8 | 10.1316 |
-| Pareto | 37 | nfet 0.585, pfet 0.69 | 163.35 | 1.1537 | 1.9920 | 5.630 | 37.5 | 9.8992 |
-| Pareto | 51 | nfet 0.64, pfet 0.555 | 164.86 | 1.1286 | 1.5850 | 5.630 | 42.0 | 9.7550 |
-| Pareto, chosen | 42 | nfet 0.585, pfet 0.555 | 166.15 | 1.0869 | 1.5774 | 5.630 | 36.6 | 9.5151 |
-| Pareto | 50 | nfet 0.53, pfet 0.555 | 169.64 | 1.0508 | 1.5698 | 5.630 | 30.2 | 9.3258 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 175.06 | 1.0147 | 1.5621 | 5.630 | 22.3 | 9.1524 |
-| Pareto | 14 | nfet 0.42, pfet 0.555 | 183.45 | 0.9785 | 1.5544 | 5.630 | 12.4 | 9.0017 |
-| Pareto | 60 | nfet 0.475, pfet 0.42 | 195.10 | 0.9543 | 0.7901 | 5.630 | 24.4 | 8.9378 |
-| Pareto | 62 | nfet 0.42, pfet 0.42 | 201.30 | 0.9182 | 0.7823 | 5.630 | 14.5 | 8.7704 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 41 | nfet 0.86, pfet 0.69 | 156.62 | 1.3391 | 2.0301 | 5.630 | 58.1 | 10.9586 | feasible |
+| Pareto | 33 | nfet 0.805, pfet 0.69 | 156.92 | 1.3036 | 2.0225 | 5.630 | 54.9 | 10.7477 | feasible |
+| Pareto | 65 | nfet 0.75, pfet 0.69 | 157.63 | 1.2675 | 2.0148 | 5.630 | 51.4 | 10.5366 | feasible |
+| Pareto | 54 | nfet 0.695, pfet 0.69 | 158.96 | 1.2315 | 2.0072 | 5.630 | 47.4 | 10.3311 | feasible |
+| Pareto | 39 | nfet 0.64, pfet 0.69 | 161.07 | 1.1955 | 1.9996 | 5.630 | 42.8 | 10.1316 | feasible |
+| Pareto | 37 | nfet 0.585, pfet 0.69 | 163.35 | 1.1537 | 1.9920 | 5.630 | 37.5 | 9.8992 | feasible |
+| Pareto | 51 | nfet 0.64, pfet 0.555 | 164.86 | 1.1286 | 1.5850 | 5.630 | 42.0 | 9.7550 | feasible |
+| Pareto, chosen | 42 | nfet 0.585, pfet 0.555 | 166.15 | 1.0869 | 1.5774 | 5.630 | 36.6 | 9.5151 | feasible |
+| Pareto | 50 | nfet 0.53, pfet 0.555 | 169.64 | 1.0508 | 1.5698 | 5.630 | 30.2 | 9.3258 | over the delay cap |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 175.06 | 1.0147 | 1.5621 | 5.630 | 22.3 | 9.1524 | over the delay cap |
+| Pareto | 14 | nfet 0.42, pfet 0.555 | 183.45 | 0.9785 | 1.5544 | 5.630 | 12.4 | 9.0017 | over the delay cap |
+| Pareto | 60 | nfet 0.475, pfet 0.42 | 195.10 | 0.9543 | 0.7901 | 5.630 | 24.4 | 8.9378 | over the delay cap |
+| Pareto | 62 | nfet 0.42, pfet 0.42 | 201.30 | 0.9182 | 0.7823 | 5.630 | 14.5 | 8.7704 | over the delay cap |
 
 ## nor2_1
 
@@ -233,15 +239,15 @@ Of 96 candidates, 69 were feasible, 27 were scored and infeasible, 0 were reject
 
 E_op changes by -18.27% from the start, with d -6.54%, E_sw -24.07% and P_leak -21.14%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 5 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 5 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 38 | nfet 0.475, pfet 0.66 | 191.06 | 1.0723 | 1.9122 | 5.630 | 36.0 | 9.3142 |
-| Pareto | 36 | nfet 0.42, pfet 0.66 | 192.34 | 1.0364 | 1.9050 | 5.630 | 28.5 | 9.1079 |
-| Pareto | 20 | nfet 0.475, pfet 0.54 | 197.55 | 1.0134 | 1.5637 | 5.630 | 35.8 | 9.0020 |
-| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9775 | 1.5566 | 5.630 | 28.2 | 8.7889 |
-| Pareto | 35 | nfet 0.42, pfet 0.42 | 230.41 | 0.9206 | 0.8669 | 5.630 | 29.9 | 8.6699 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 38 | nfet 0.475, pfet 0.66 | 191.06 | 1.0723 | 1.9122 | 5.630 | 36.0 | 9.3142 | feasible |
+| Pareto | 36 | nfet 0.42, pfet 0.66 | 192.34 | 1.0364 | 1.9050 | 5.630 | 28.5 | 9.1079 | feasible |
+| Pareto | 20 | nfet 0.475, pfet 0.54 | 197.55 | 1.0134 | 1.5637 | 5.630 | 35.8 | 9.0020 | feasible |
+| Pareto, chosen | 13 | nfet 0.42, pfet 0.54 | 197.85 | 0.9775 | 1.5566 | 5.630 | 28.2 | 8.7889 | feasible |
+| Pareto | 35 | nfet 0.42, pfet 0.42 | 230.41 | 0.9206 | 0.8669 | 5.630 | 29.9 | 8.6699 | over the delay cap |
 
 ## aoi21_1
 
@@ -256,17 +262,17 @@ Of 1274 candidates, 46 were feasible, 34 were scored and infeasible, 0 were reje
 
 E_op changes by -25.83% from the start, with d -5.87%, E_sw -35.27% and P_leak -22.75%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 328 | nfet_a 0.585, nfet_b 0.585, pfet_a 0.66, pfet_b 0.66 | 219.73 | 1.1612 | 2.2114 | 7.507 | 37.2 | 10.5720 |
-| Pareto | 379 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.66, pfet_b 0.66 | 220.06 | 1.1218 | 2.2023 | 7.507 | 30.9 | 10.3384 |
-| Pareto | 544 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.66, pfet_b 0.66 | 222.08 | 1.0825 | 2.1931 | 7.507 | 23.1 | 10.1196 |
-| Pareto | 381 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.54, pfet_b 0.54 | 224.75 | 1.0530 | 1.7997 | 7.507 | 30.2 | 9.9587 |
-| Pareto | 434 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 1.0138 | 1.7905 | 7.507 | 22.4 | 9.7291 |
-| Pareto, chosen | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 0.9745 | 1.7813 | 7.507 | 12.4 | 9.5188 |
-| Pareto | 520 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 255.86 | 0.9078 | 0.9939 | 7.507 | 14.6 | 9.3344 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 328 | nfet_a 0.585, nfet_b 0.585, pfet_a 0.66, pfet_b 0.66 | 219.73 | 1.1612 | 2.2114 | 7.507 | 37.2 | 10.5720 | feasible |
+| Pareto | 379 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.66, pfet_b 0.66 | 220.06 | 1.1218 | 2.2023 | 7.507 | 30.9 | 10.3384 | feasible |
+| Pareto | 544 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.66, pfet_b 0.66 | 222.08 | 1.0825 | 2.1931 | 7.507 | 23.1 | 10.1196 | feasible |
+| Pareto | 381 | nfet_a 0.53, nfet_b 0.53, pfet_a 0.54, pfet_b 0.54 | 224.75 | 1.0530 | 1.7997 | 7.507 | 30.2 | 9.9587 | feasible |
+| Pareto | 434 | nfet_a 0.475, nfet_b 0.475, pfet_a 0.54, pfet_b 0.54 | 225.45 | 1.0138 | 1.7905 | 7.507 | 22.4 | 9.7291 | feasible |
+| Pareto, chosen | 464 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 228.53 | 0.9745 | 1.7813 | 7.507 | 12.4 | 9.5188 | feasible |
+| Pareto | 520 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 255.86 | 0.9078 | 0.9939 | 7.507 | 14.6 | 9.3344 | over the delay cap |
 
 ## oai21_1
 
@@ -281,17 +287,17 @@ Of 1099 candidates, 44 were feasible, 24 were scored and infeasible, 0 were reje
 
 E_op changes by -22.24% from the start, with d -3.81%, E_sw -32.00% and P_leak -27.79%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 287 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 220.45 | 1.2033 | 2.4085 | 7.507 | 38.7 | 11.3147 |
-| Pareto | 320 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 1.1583 | 2.3989 | 7.507 | 32.1 | 11.0619 |
-| Pareto | 289 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 226.17 | 1.1130 | 2.3893 | 7.507 | 23.9 | 10.8274 |
-| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 228.57 | 1.0936 | 1.9084 | 7.507 | 31.4 | 10.7259 |
-| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0484 | 1.8988 | 7.507 | 23.1 | 10.4771 |
-| Pareto, chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 1.0031 | 1.8891 | 7.507 | 12.3 | 10.2576 |
-| Pareto | 351 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9425 | 1.0169 | 7.507 | 14.5 | 10.1775 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 287 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 220.45 | 1.2033 | 2.4085 | 7.507 | 38.7 | 11.3147 | feasible |
+| Pareto | 320 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 222.25 | 1.1583 | 2.3989 | 7.507 | 32.1 | 11.0619 | feasible |
+| Pareto | 289 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 226.17 | 1.1130 | 2.3893 | 7.507 | 23.9 | 10.8274 | feasible |
+| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 228.57 | 1.0936 | 1.9084 | 7.507 | 31.4 | 10.7259 | feasible |
+| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 230.95 | 1.0484 | 1.8988 | 7.507 | 23.1 | 10.4771 | feasible |
+| Pareto, chosen | 321 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 236.45 | 1.0031 | 1.8891 | 7.507 | 12.3 | 10.2576 | feasible |
+| Pareto | 351 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 267.95 | 0.9425 | 1.0169 | 7.507 | 14.5 | 10.1775 | over the delay cap |
 
 ## nand3_1
 
@@ -306,26 +312,26 @@ Of 87 candidates, 30 were feasible, 57 were scored and infeasible, 0 were reject
 
 E_op changes by -12.67% from the start, with d -1.13%, E_sw -16.07% and P_leak -27.66%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 16 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 16 points, and 5 of them fail a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 53 | nfet 1.025, pfet 0.69 | 203.21 | 1.5901 | 1.5625 | 7.507 | 59.9 | 12.0517 |
-| Pareto | 12 | nfet 0.97, pfet 0.69 | 204.60 | 1.5503 | 1.5526 | 7.507 | 56.8 | 11.8209 |
-| Pareto | 32 | nfet 0.915, pfet 0.69 | 205.57 | 1.5122 | 1.5459 | 7.507 | 53.8 | 11.5984 |
-| Pareto | 67 | nfet 0.86, pfet 0.69 | 207.77 | 1.4742 | 1.5393 | 7.507 | 50.5 | 11.3835 |
-| Pareto | 42 | nfet 0.97, pfet 0.555 | 210.29 | 1.4704 | 1.2417 | 7.507 | 55.8 | 11.3716 |
-| Pareto | 47 | nfet 0.805, pfet 0.69 | 210.65 | 1.4362 | 1.5326 | 7.507 | 46.9 | 11.1727 |
-| Pareto | 51 | nfet 0.915, pfet 0.555 | 210.65 | 1.4325 | 1.2350 | 7.507 | 52.8 | 11.1459 |
-| Pareto | 30 | nfet 0.86, pfet 0.555 | 212.04 | 1.3945 | 1.2284 | 7.507 | 49.4 | 10.9264 |
-| Pareto | 61 | nfet 0.805, pfet 0.555 | 214.07 | 1.3566 | 1.2218 | 7.507 | 45.7 | 10.7111 |
-| Pareto | 46 | nfet 0.75, pfet 0.555 | 216.85 | 1.3184 | 1.2151 | 7.507 | 41.5 | 10.4986 |
-| Pareto, chosen | 45 | nfet 0.695, pfet 0.555 | 220.65 | 1.2803 | 1.2085 | 7.507 | 36.7 | 10.2931 |
-| Pareto | 29 | nfet 0.64, pfet 0.555 | 225.75 | 1.2421 | 1.2018 | 7.507 | 31.1 | 10.0950 |
-| Pareto | 20 | nfet 0.585, pfet 0.555 | 231.81 | 1.1993 | 1.1952 | 7.507 | 24.5 | 9.8746 |
-| Pareto | 13 | nfet 0.53, pfet 0.555 | 240.97 | 1.1610 | 1.1886 | 7.507 | 16.3 | 9.6999 |
-| Pareto | 56 | nfet 0.585, pfet 0.42 | 254.39 | 1.1317 | 0.6162 | 7.507 | 26.7 | 9.5961 |
-| Pareto | 62 | nfet 0.53, pfet 0.42 | 261.43 | 1.0936 | 0.6096 | 7.507 | 18.7 | 9.4095 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 53 | nfet 1.025, pfet 0.69 | 203.21 | 1.5901 | 1.5625 | 7.507 | 59.9 | 12.0517 | feasible |
+| Pareto | 12 | nfet 0.97, pfet 0.69 | 204.60 | 1.5503 | 1.5526 | 7.507 | 56.8 | 11.8209 | feasible |
+| Pareto | 32 | nfet 0.915, pfet 0.69 | 205.57 | 1.5122 | 1.5459 | 7.507 | 53.8 | 11.5984 | feasible |
+| Pareto | 67 | nfet 0.86, pfet 0.69 | 207.77 | 1.4742 | 1.5393 | 7.507 | 50.5 | 11.3835 | feasible |
+| Pareto | 42 | nfet 0.97, pfet 0.555 | 210.29 | 1.4704 | 1.2417 | 7.507 | 55.8 | 11.3716 | feasible |
+| Pareto | 47 | nfet 0.805, pfet 0.69 | 210.65 | 1.4362 | 1.5326 | 7.507 | 46.9 | 11.1727 | feasible |
+| Pareto | 51 | nfet 0.915, pfet 0.555 | 210.65 | 1.4325 | 1.2350 | 7.507 | 52.8 | 11.1459 | feasible |
+| Pareto | 30 | nfet 0.86, pfet 0.555 | 212.04 | 1.3945 | 1.2284 | 7.507 | 49.4 | 10.9264 | feasible |
+| Pareto | 61 | nfet 0.805, pfet 0.555 | 214.07 | 1.3566 | 1.2218 | 7.507 | 45.7 | 10.7111 | feasible |
+| Pareto | 46 | nfet 0.75, pfet 0.555 | 216.85 | 1.3184 | 1.2151 | 7.507 | 41.5 | 10.4986 | feasible |
+| Pareto, chosen | 45 | nfet 0.695, pfet 0.555 | 220.65 | 1.2803 | 1.2085 | 7.507 | 36.7 | 10.2931 | feasible |
+| Pareto | 29 | nfet 0.64, pfet 0.555 | 225.75 | 1.2421 | 1.2018 | 7.507 | 31.1 | 10.0950 | over the delay cap |
+| Pareto | 20 | nfet 0.585, pfet 0.555 | 231.81 | 1.1993 | 1.1952 | 7.507 | 24.5 | 9.8746 | over the delay cap |
+| Pareto | 13 | nfet 0.53, pfet 0.555 | 240.97 | 1.1610 | 1.1886 | 7.507 | 16.3 | 9.6999 | over the delay cap |
+| Pareto | 56 | nfet 0.585, pfet 0.42 | 254.39 | 1.1317 | 0.6162 | 7.507 | 26.7 | 9.5961 | over the delay cap |
+| Pareto | 62 | nfet 0.53, pfet 0.42 | 261.43 | 1.0936 | 0.6096 | 7.507 | 18.7 | 9.4095 | over the delay cap |
 
 ## nor3_1
 
@@ -340,13 +346,13 @@ Of 87 candidates, 36 were feasible, 51 were scored and infeasible, 0 were reject
 
 E_op changes by -17.83% from the start, with d -2.94%, E_sw -23.33% and P_leak -13.91%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 3 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 35 | nfet 0.42, pfet 0.66 | 281.49 | 1.1351 | 1.5897 | 7.507 | 28.6 | 9.5992 |
-| Pareto, chosen | 12 | nfet 0.42, pfet 0.54 | 291.98 | 1.0732 | 1.3421 | 7.507 | 28.3 | 9.2829 |
-| Pareto | 34 | nfet 0.42, pfet 0.42 | 344.90 | 1.0119 | 0.7757 | 7.507 | 29.9 | 9.2031 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 35 | nfet 0.42, pfet 0.66 | 281.49 | 1.1351 | 1.5897 | 7.507 | 28.6 | 9.5992 | feasible |
+| Pareto, chosen | 12 | nfet 0.42, pfet 0.54 | 291.98 | 1.0732 | 1.3421 | 7.507 | 28.3 | 9.2829 | feasible |
+| Pareto | 34 | nfet 0.42, pfet 0.42 | 344.90 | 1.0119 | 0.7757 | 7.507 | 29.9 | 9.2031 | over the delay cap |
 
 ## aoi22_1
 
@@ -361,14 +367,14 @@ Of 96 candidates, 44 were feasible, 52 were scored and infeasible, 0 were reject
 
 E_op changes by -14.45% from the start, with d -3.76%, E_sw -20.76% and P_leak -22.69%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 4 points, and 2 of them fail a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 47 | nfet_a 0.53, nfet_b 0.75, pfet_a 0.66, pfet_b 0.66 | 279.40 | 1.3737 | 2.6441 | 9.384 | 30.8 | 13.1943 |
-| Pareto, chosen | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 1.3069 | 2.1507 | 9.384 | 42.0 | 12.9159 |
-| Pareto | 36 | nfet_a 0.475, nfet_b 0.585, pfet_a 0.42, pfet_b 0.54 | 313.33 | 1.1766 | 1.5592 | 9.384 | 24.4 | 12.3339 |
-| Pareto | 39 | nfet_a 0.42, nfet_b 0.475, pfet_a 0.42, pfet_b 0.54 | 315.80 | 1.1091 | 1.5420 | 9.384 | 14.5 | 11.9538 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 47 | nfet_a 0.53, nfet_b 0.75, pfet_a 0.66, pfet_b 0.66 | 279.40 | 1.3737 | 2.6441 | 9.384 | 30.8 | 13.1943 | feasible |
+| Pareto, chosen | 57 | nfet_a 0.64, nfet_b 0.64, pfet_a 0.54, pfet_b 0.54 | 292.38 | 1.3069 | 2.1507 | 9.384 | 42.0 | 12.9159 | feasible |
+| Pareto | 36 | nfet_a 0.475, nfet_b 0.585, pfet_a 0.42, pfet_b 0.54 | 313.33 | 1.1766 | 1.5592 | 9.384 | 24.4 | 12.3339 | over the delay cap |
+| Pareto | 39 | nfet_a 0.42, nfet_b 0.475, pfet_a 0.42, pfet_b 0.54 | 315.80 | 1.1091 | 1.5420 | 9.384 | 14.5 | 11.9538 | over the delay cap |
 
 ## oai22_1
 
@@ -383,18 +389,18 @@ Of 1136 candidates, 41 were feasible, 20 were scored and infeasible, 0 were reje
 
 E_op changes by -19.91% from the start, with d -2.14%, E_sw -30.37% and P_leak -22.03%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 8 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 8 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 317 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 1.3671 | 2.8911 | 9.384 | 38.7 | 13.6039 |
-| Pareto | 384 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 288.58 | 1.3238 | 2.8799 | 9.384 | 32.1 | 13.3728 |
-| Pareto | 385 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.54, pfet_b 0.54 | 293.80 | 1.2950 | 2.3683 | 9.384 | 38.2 | 13.2480 |
-| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 294.10 | 1.2803 | 2.8686 | 9.384 | 23.9 | 13.1721 |
-| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 294.98 | 1.2518 | 2.3571 | 9.384 | 31.4 | 13.0013 |
-| Pareto | 355 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.2085 | 2.3459 | 9.384 | 23.1 | 12.7823 |
-| Pareto, chosen | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 1.1651 | 2.3346 | 9.384 | 12.4 | 12.6080 |
-| Pareto | 354 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 342.89 | 1.0941 | 1.3001 | 9.384 | 14.5 | 12.5543 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 317 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.66, pfet_b 0.66 | 285.89 | 1.3671 | 2.8911 | 9.384 | 38.7 | 13.6039 | feasible |
+| Pareto | 384 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.66, pfet_b 0.66 | 288.58 | 1.3238 | 2.8799 | 9.384 | 32.1 | 13.3728 | feasible |
+| Pareto | 385 | nfet_a 0.6, nfet_b 0.6, pfet_a 0.54, pfet_b 0.54 | 293.80 | 1.2950 | 2.3683 | 9.384 | 38.2 | 13.2480 | feasible |
+| Pareto | 319 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.66, pfet_b 0.66 | 294.10 | 1.2803 | 2.8686 | 9.384 | 23.9 | 13.1721 | feasible |
+| Pareto | 353 | nfet_a 0.54, nfet_b 0.54, pfet_a 0.54, pfet_b 0.54 | 294.98 | 1.2518 | 2.3571 | 9.384 | 31.4 | 13.0013 | feasible |
+| Pareto | 355 | nfet_a 0.48, nfet_b 0.48, pfet_a 0.54, pfet_b 0.54 | 298.76 | 1.2085 | 2.3459 | 9.384 | 23.1 | 12.7823 | feasible |
+| Pareto, chosen | 320 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.54, pfet_b 0.54 | 306.74 | 1.1651 | 2.3346 | 9.384 | 12.4 | 12.6080 | feasible |
+| Pareto | 354 | nfet_a 0.42, nfet_b 0.42, pfet_a 0.42, pfet_b 0.42 | 342.89 | 1.0941 | 1.3001 | 9.384 | 14.5 | 12.5543 | over the delay cap |
 
 ## inv_4
 
@@ -409,17 +415,17 @@ Of 96 candidates, 53 were feasible, 43 were scored and infeasible, 0 were reject
 
 E_op changes by -13.71% from the start, with d -5.75%, E_sw -18.79% and P_leak -28.19%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 7 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 95.78 | 3.7083 | 7.9329 | 9.384 | 47.6 | 31.8379 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 95.93 | 3.5697 | 7.9046 | 9.384 | 42.4 | 31.0108 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 96.84 | 3.4314 | 7.8762 | 9.384 | 36.3 | 30.2089 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 98.38 | 3.3161 | 6.2462 | 9.384 | 41.9 | 29.5470 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 98.58 | 3.1780 | 6.2178 | 9.384 | 35.8 | 28.7250 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 99.82 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9315 |
-| Pareto | 37 | nfet 0.42, pfet 0.42 | 114.23 | 2.7971 | 3.1006 | 9.384 | 29.9 | 26.8919 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 95.78 | 3.7083 | 7.9329 | 9.384 | 47.6 | 31.8379 | feasible |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 95.93 | 3.5697 | 7.9046 | 9.384 | 42.4 | 31.0108 | feasible |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 96.84 | 3.4314 | 7.8762 | 9.384 | 36.3 | 30.2089 | feasible |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 98.38 | 3.3161 | 6.2462 | 9.384 | 41.9 | 29.5470 | feasible |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 98.58 | 3.1780 | 6.2178 | 9.384 | 35.8 | 28.7250 | feasible |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 99.82 | 3.0394 | 6.1890 | 9.384 | 28.2 | 27.9315 | feasible |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 114.23 | 2.7971 | 3.1006 | 9.384 | 29.9 | 26.8919 | over the delay cap |
 
 ## buf_2
 
@@ -434,20 +440,20 @@ Of 96 candidates, 76 were feasible, 20 were scored and infeasible, 0 were reject
 
 E_op changes by -8.82% from the start, with d -0.29%, E_sw -13.39% and P_leak -28.19%.
 
-The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points.
+The Pareto set of d, E_op and area over the candidates that meet the margin floor has 13 points, and one of them fails a check that the last column names.
 
-| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| Pareto | 65 | nfet 0.75, pfet 0.825 | 184.46 | 3.3645 | 6.4592 | 7.507 | 119.3 | 29.4682 |
-| Pareto | 69 | nfet 0.695, pfet 0.825 | 184.46 | 3.2827 | 6.4380 | 7.507 | 116.1 | 28.9770 |
-| Pareto | 60 | nfet 0.64, pfet 0.825 | 185.08 | 3.2008 | 6.4168 | 7.507 | 112.5 | 28.5000 |
-| Pareto | 68 | nfet 0.695, pfet 0.69 | 185.38 | 3.1547 | 5.9923 | 7.507 | 113.9 | 28.2243 |
-| Pareto | 55 | nfet 0.64, pfet 0.69 | 185.56 | 3.0729 | 5.9712 | 7.507 | 110.2 | 27.7376 |
-| Pareto | 43 | nfet 0.585, pfet 0.69 | 185.72 | 2.9796 | 5.9500 | 7.507 | 106.0 | 27.1813 |
-| Pareto | 51 | nfet 0.53, pfet 0.69 | 187.72 | 2.8973 | 5.9287 | 7.507 | 101.1 | 26.7339 |
-| Pareto | 23 | nfet 0.475, pfet 0.69 | 191.36 | 2.8151 | 5.9074 | 7.507 | 95.2 | 26.3261 |
-| Pareto | 39 | nfet 0.53, pfet 0.555 | 196.24 | 2.7509 | 4.6849 | 7.507 | 98.7 | 26.0378 |
-| Pareto | 6 | nfet 0.42, pfet 0.69 | 197.53 | 2.7325 | 5.8858 | 7.507 | 87.9 | 25.9749 |
-| Pareto | 21 | nfet 0.475, pfet 0.555 | 198.81 | 2.6690 | 4.6635 | 7.507 | 92.7 | 25.6062 |
-| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.3 | 25.2276 |
-| Pareto | 37 | nfet 0.42, pfet 0.42 | 238.92 | 2.4487 | 2.3257 | 7.507 | 84.1 | 25.1869 |
+| Point | Candidate | Widths (um) | d (ns) | E_sw (fJ) | P_leak (pW) | Area (um2) | Least margin (mV) | E_op (fJ) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Pareto | 65 | nfet 0.75, pfet 0.825 | 184.46 | 3.3645 | 6.4592 | 7.507 | 119.3 | 29.4682 | feasible |
+| Pareto | 69 | nfet 0.695, pfet 0.825 | 184.46 | 3.2827 | 6.4380 | 7.507 | 116.1 | 28.9770 | feasible |
+| Pareto | 60 | nfet 0.64, pfet 0.825 | 185.08 | 3.2008 | 6.4168 | 7.507 | 112.5 | 28.5000 | feasible |
+| Pareto | 68 | nfet 0.695, pfet 0.69 | 185.38 | 3.1547 | 5.9923 | 7.507 | 113.9 | 28.2243 | feasible |
+| Pareto | 55 | nfet 0.64, pfet 0.69 | 185.56 | 3.0729 | 5.9712 | 7.507 | 110.2 | 27.7376 | feasible |
+| Pareto | 43 | nfet 0.585, pfet 0.69 | 185.72 | 2.9796 | 5.9500 | 7.507 | 106.0 | 27.1813 | feasible |
+| Pareto | 51 | nfet 0.53, pfet 0.69 | 187.72 | 2.8973 | 5.9287 | 7.507 | 101.1 | 26.7339 | feasible |
+| Pareto | 23 | nfet 0.475, pfet 0.69 | 191.36 | 2.8151 | 5.9074 | 7.507 | 95.2 | 26.3261 | feasible |
+| Pareto | 39 | nfet 0.53, pfet 0.555 | 196.24 | 2.7509 | 4.6849 | 7.507 | 98.7 | 26.0378 | feasible |
+| Pareto | 6 | nfet 0.42, pfet 0.69 | 197.53 | 2.7325 | 5.8858 | 7.507 | 87.9 | 25.9749 | feasible |
+| Pareto | 21 | nfet 0.475, pfet 0.555 | 198.81 | 2.6690 | 4.6635 | 7.507 | 92.7 | 25.6062 | feasible |
+| Pareto, chosen | 14 | nfet 0.42, pfet 0.555 | 203.73 | 2.5868 | 4.6420 | 7.507 | 85.3 | 25.2276 | feasible |
+| Pareto | 37 | nfet 0.42, pfet 0.42 | 238.92 | 2.4487 | 2.3257 | 7.507 | 84.1 | 25.1869 | over the delay cap |
