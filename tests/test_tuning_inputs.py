@@ -265,3 +265,10 @@ def test_adopt_of_a_missing_or_garbled_log_writes_nothing(tmp_path, capsys):
 ])
 def test_the_run_names_its_adopt_step(log, said):
     assert command.adopt_command("inv_1", Path(log)) == said
+
+
+def test_every_committed_header_is_the_present_tuner_s(workplace):
+    assert run(["--limit", "4"]) == 0
+    keys = set(json.loads((workplace.folder / "build" / "tuning" / "inv_1.jsonl").read_text().splitlines()[0]))
+    for log in sorted((ROOT / "tuning").glob("*.jsonl")):
+        assert set(json.loads(log.read_text().splitlines()[0])) == keys, log.name
