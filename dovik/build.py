@@ -18,13 +18,25 @@ VIEWS = ("gds", "mag", "lef", "cdl")
 
 def build_cell(cell, out, source):
     layout = generate(cell)
+    write_views(cell, layout, out, source)
+    return layout
+
+
+def write_views(cell, layout, out, source):
     name = cell.full_name
     ports = [(port, cell.direction(port)) for port in cell.ports]
     write_gds(layout, out / "gds" / f"{name}.gds")
     write_mag(layout, out / "mag" / f"{name}.mag", ports)
     write_cell_lef(layout, ports, out / "lef" / f"{name}.lef", source, kind=cell.kind)
     write_cdl(cell, out / "cdl" / f"{name}.cdl", source)
-    return layout
+
+
+def named(cell, error):
+    """The error with the cell's name in front, unless it already starts with it."""
+    text = str(error)
+    if text.startswith((f"{cell.name}:", f"{cell.full_name}:")):
+        return text
+    return f"{cell.name}: {text}"
 
 
 def main(argv=None):
@@ -35,26 +47,41 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="build only these cells (short names)")
     args = parser.parse_args(argv)
 
-    out = Path(args.out)
-    for view in VIEWS:
-        (out / view).mkdir(parents=True, exist_ok=True)
-    write_site_lef(out / "lef" / f"{SITE}.lef")
     try:
         cells = load_all(args.cells)
     except DescriptionError as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
+    if args.names:
+        unknown = [name for name in args.names if name not in {cell.name for cell in cells}]
+        if unknown:
+            print(f"build: no cell {', '.join(unknown)} in {args.cells}", file=sys.stderr)
+            return 1
+        cells = [cell for cell in cells if cell.name in args.names]
+
+    # Every cell's widths and layout come first, so that a bad width file or a layout that does not fit stops
+    # the build before anything is written.
+    drawn = []
     for cell in cells:
-        if args.names and cell.name not in args.names:
-            continue
         source = f"{Path(args.cells).name}/{cell.name}.py"
         if cell.tuned:
             source += f" and {Path(args.tuning).name}/{cell.name}.toml"
         try:
             cell = apply_chosen(cell, args.tuning)
-            layout = build_cell(cell, out, source)
+            drawn.append((cell, generate(cell), source))
         except (LayoutError, DescriptionError, ValueError) as error:
-            print(f"build: {cell.name}: {error}", file=sys.stderr)
+            print(f"build: {named(cell, error)}", file=sys.stderr)
+            return 1
+
+    out = Path(args.out)
+    for view in VIEWS:
+        (out / view).mkdir(parents=True, exist_ok=True)
+    write_site_lef(out / "lef" / f"{SITE}.lef")
+    for cell, layout, source in drawn:
+        try:
+            write_views(cell, layout, out, source)
+        except (DescriptionError, ValueError) as error:
+            print(f"build: {named(cell, error)}", file=sys.stderr)
             return 1
         print(f"{cell.full_name}: {layout.width // 460} sites")
     return 0

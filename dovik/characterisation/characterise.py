@@ -71,8 +71,9 @@ def partners(fixtures):
 class Run:
     """The characterisation circuit of one corner and its session."""
 
-    def __init__(self, cells, corner, netlists, folder, timeout, steps_per_run=None):
+    def __init__(self, cells, corner, netlists, folder, timeout, steps_per_run=None, progress=None):
         self.corner = corner
+        self.progress = progress
         self.vdd = corner.vdd
         self.steps_per_run = steps_per_run or STEPS_PER_RUN
         self.cells = [cell for cell in cells if cell.kind == "logic"]
@@ -238,7 +239,7 @@ class Run:
                  for fixture in self.fixtures}
         self.drive(self.moving(self.fixtures))
         tails = self.tails()
-        for i, j in points:
+        for number, (i, j) in enumerate(points, 1):
             slew, load = self.index["slew_ns"][i], self.index["load_pf"][j]
             ramp, load = slew * 1e-9 * RAMP_PER_SLEW, load * 1e-12
             self.drive(ramp=ramp, load=load)
@@ -253,6 +254,8 @@ class Run:
                                                 f"at slew {slew} ns, load {load * 1e12:.4g} pF: {error}") from None
                 for key, value in values.items():
                     found[fixture.index][key][i, j] = value
+            if self.progress:
+                self.progress(f"table point {number} of {len(points)}, {self.session.cpu_seconds():.0f} s CPU")
         self.found = found
 
     # leakage of every input state
@@ -337,10 +340,29 @@ class Run:
         return results, stats
 
 
+def chosen_corners(names):
+    """The named corners of the limits, each once; an empty list is an error rather than nothing to do."""
+    known = corners()
+    if not names:
+        raise CharacterisationError(f"--corners names no corner; the limits have {', '.join(known)}")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise CharacterisationError(f"no corner {', '.join(unknown)} in the limits, which have {', '.join(known)}")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CharacterisationError(f"corner {', '.join(twice)} is named more than once")
+    return [known[name] for name in names]
+
+
 def run_corner(cells, corner, netlists, out, timeout):
     folder = Path(out) / "runs" / f"char_{corner.name}"
+
+    # Each line is flushed at once, because the worker's output is usually a pipe and would wait for the run's end.
+    def progress(line):
+        print(f"characterise {corner.name}: {line}", flush=True)
+
     started = time.monotonic()
-    results, stats = Run(cells, corner, netlists, folder, timeout).complete(netlists)
+    results, stats = Run(cells, corner, netlists, folder, timeout, progress=progress).complete(netlists)
     stats["wall_s"] = round(time.monotonic() - started, 1)
     target = Path(out) / "char" / corner.name
     target.mkdir(parents=True, exist_ok=True)
@@ -360,13 +382,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = load_all(args.cells)
-        known = corners()
-        chosen = [known[name] for name in args.corners]
-    except (DescriptionError, SpiceError, KitError) as error:
+        chosen = chosen_corners(args.corners)
+    except (DescriptionError, SpiceError, KitError, CharacterisationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"characterise: no corner {error} in the limits", file=sys.stderr)
         return 1
     netlists = {}
     for cell in cells:

@@ -9,8 +9,9 @@ import numpy as np
 
 from ..cell import DescriptionError, load_all
 from ..kit import KitError
-from ..spice.session import SpiceError, corners
-from ..views.liberty import LibertyError, library_name, write_liberty
+from ..spice.session import SpiceError
+from ..views.liberty import LibertyError, library_name, liberty_text
+from .characterise import CharacterisationError, chosen_corners
 
 LIBERTY_CORNERS = ("tt", "ss")
 TABLE_KEYS = ("delay_ns", "slew_ns", "energy_pj", "charge_pc")
@@ -147,23 +148,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = load_all(args.cells)
-        known = corners()
-        for name in args.corners:
-            if name not in known:
-                raise SelectionError(f"no corner {name} in the limits")
-            corner = known[name]
+        chosen = chosen_corners(args.corners)
+
+        # every corner's text before any file, so that a bad result leaves no library behind
+        texts = {}
+        for corner in chosen:
+            folder = Path(args.char) / corner.name
             selected = {}
             for cell in cells:
                 if cell.kind == "logic":
-                    selected[cell.full_name] = select(read_result(Path(args.char) / name / f"{cell.full_name}.json"))
+                    selected[cell.full_name] = select(read_result(folder / f"{cell.full_name}.json"))
                 elif cell.kind == "tie":
-                    selected[cell.full_name] = select_tie(read_result(Path(args.char) / name / f"{cell.full_name}.json"))
+                    selected[cell.full_name] = select_tie(read_result(folder / f"{cell.full_name}.json"))
             path = Path(args.out) / f"{library_name(corner)}.lib"
-            write_liberty(path, corner, cells, selected, Path(args.lef), source=f"{args.char}/{name}")
-            print(f"wrote {path}")
-    except (SelectionError, LibertyError, DescriptionError, SpiceError, KitError) as error:
+            texts[path] = liberty_text(corner, cells, selected, Path(args.lef), source=f"{args.char}/{corner.name}")
+    except (SelectionError, CharacterisationError, LibertyError, DescriptionError, SpiceError, KitError) as error:
         print(f"select: {error}", file=sys.stderr)
         return 1
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
     return 0
 
 
