@@ -1,17 +1,23 @@
 import json
 import math
+import shutil
 from dataclasses import astuple
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from dovik.cell import load_all
+from dovik.characterisation.report import DigestError
+from dovik.plots import MAX_BYTES
 from dovik.study import datasheet
 from dovik.study.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY = ROOT / "build" / "study" / "tt"
+SLOW = ROOT / "build" / "study" / "ss"
 MARGINS = ROOT / "build" / "margins"
+LIBERTY = ROOT / "build" / "liberty" / "dovik_tt_025C_0v50.lib"
 
 
 def built():
@@ -23,12 +29,22 @@ def built():
     return study, margins, sizes, leakage, tuned
 
 
+def built_sheet(study, margins, sizes, leakage, tuned):
+    ours = [name for name, _ in study["pairs"]]
+    pins = datasheet.input_capacitance(LIBERTY, ours)
+    capacitance = {name: datasheet.capacitance_text(pins[name], datasheet.read_json(STUDY / f"{name}.json")["inputs"],
+                                                    name) for name in ours}
+    slow = datasheet.read_json(SLOW / "summary.json")
+    return datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned, slow, capacitance, "0123456789ab")
+
+
 def test_built_datasheet_names_every_cell_and_corner():
     study, margins, sizes, leakage, tuned = built()
-    text = datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned)
+    text = built_sheet(study, margins, sizes, leakage, tuned)
     for name in [name for pair in study["pairs"] for name in pair]:
         assert text.count(f"| {name} |") >= 2
     assert "| Cell | tt | ss | ff | sf | fs |" in text
+    assert "| Delay (ns) | Delay at ss (ns) |" in text
 
 
 def test_built_datasheet_holds_the_new_cells_and_the_study():
@@ -37,7 +53,7 @@ def test_built_datasheet_holds_the_new_cells_and_the_study():
                  ("dovik__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("dovik__oai22_1", "sky130_fd_sc_hd__o22ai_1"),
                  ("dovik__inv_4", "sky130_fd_sc_hd__inv_4"), ("dovik__buf_2", "sky130_fd_sc_hd__buf_2")]:
         assert list(pair) in study["pairs"]
-    text = datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned)
+    text = built_sheet(study, margins, sizes, leakage, tuned)
     section = text.split("## Against the reference study")[1].split("\n## ")[0]
     rows = [line for line in section.splitlines() if line.startswith("| dovik__")]
     assert [row.split(" | ")[1] for row in rows] == ["inv", "nand2", "nor2", "aoi21", "oai21", "nand3", "nor3"]
@@ -90,19 +106,135 @@ def made_up(pfet=3.0, nfet=0.4, nand2=2.0, nor2=0.95):
     return study, margins, sizes, leakage, tuned
 
 
+def made_up_slow(moved=()):
+    """The slow run's rows: four times the tt delay, and the worst input B instead of A in the cells named."""
+    names = [name for pair in PAIRS for name in pair]
+    cells = [{"cell": name, "worst_input": "B" if name in moved else "A", "side": {"A": 1} if name in moved else {},
+              "delay_ns": 400.0} for name in names]
+    return {"corner": {"name": "ss", "vdd": 0.5}, "fanouts": [4], "cells": cells,
+            "libraries": {"dovik": {"fo4_ns": 410.0}, "sky130_fd_sc_hd": {"fo4_ns": 6000.0}}}
+
+
+CAPACITANCE = {name: "A 1.54" for name, _ in PAIRS}
+
+
+def sheet(study, margins, sizes, leakage, tuned, slow=None, capacitance=None):
+    return datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned, slow or made_up_slow(),
+                               CAPACITANCE if capacitance is None else capacitance, "0123456789ab")
+
+
 def rows_of(study):
     return {row["cell"]: row for row in study["cells"]}
 
 
 def test_made_up_datasheet_puts_the_study_beside_ours():
     study, margins, sizes, leakage, tuned = made_up()
-    text = datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned)
+    text = sheet(study, margins, sizes, leakage, tuned)
     assert "| dovik__nand2_1 | nand2 | 1.30 | 1.337 | 1.50 | 1.526 | 1.10 | 1.785 | 2.00 | 0.999 | 150.0 | 91 |" in text
     assert "| dovik | 1.30 | 1.56 | 1.20 |" in text
     assert "| sky130_fd_sc_hd | 1.20 | 1.50 | 1.25 |" in text
     assert "nand3_1 is drawn at starting widths" in text
-    assert "Our nand3_1 has 1.20 times the g of our nand2_1, and the kit's 1.25 times. Our nand3_1 is still at its" in text
+    assert "Our nand3_1 has 1.20 times the g of our nand2_1, and the kit's 1.25 times.\n" in text
+    assert "starting widths." not in text.split("## Against the reference study")[1]
     assert "The table has no row for inv_4." in text
+
+
+def test_made_up_datasheet_puts_ss_and_pin_capacitance_beside_tt():
+    study, margins, sizes, leakage, tuned = made_up()
+    text = sheet(study, margins, sizes, leakage, tuned)
+    assert "| dovik__nand2_1 | 3 | 5.630 | A | 1.30 | 1.50 | 100.0 | 400.0 | 1.10 | 2.00 | A 1.54 |" in text
+    assert "| sky130_fd_sc_hd__nand2_1 | 3 | 5.630 | A | 1.20 | 1.50 | 100.0 | 400.0 | 1.10 | 1.00 | – |" in text
+    assert "| dovik | 100.0 | 20.00 | 1.000 | 1 | 410.0 |" in text
+    assert "| sky130_fd_sc_hd | 1500.0 | 20.00 | 1.000 | 1 | 6000.0 |" in text
+    assert text.count("so the kit's cells have no input capacitance here.") == 1
+    assert "from inputs of digest `0123456789ab`" in text
+    assert "![Delay against fanout H of every cell, ours and the kit's](plots/delay_by_fanout.png)" in text
+    assert "(plots/transfer_inv_1.png)" in text
+    assert "Our inv_1 binds on NMH at fs, and the kit's on NMH at fs." in text
+
+
+def test_slow_worst_input_is_named_where_it_moves():
+    study, margins, sizes, leakage, tuned = made_up()
+    text = sheet(study, margins, sizes, leakage, tuned)
+    assert "It is the same input and side state as at tt in every cell." in text
+    text = sheet(study, margins, sizes, leakage, tuned, made_up_slow({"dovik__nor2_1", "sky130_fd_sc_hd__inv_4"}))
+    assert ("from a run of the same testbed at that fanout alone. In dovik__nor2_1 it is B (A=1), where at tt it is A. "
+            "In sky130_fd_sc_hd__inv_4 it is B (A=1), where at tt it is A.\n") in text
+    assert "same input and side state" not in text
+
+
+def test_slow_run_without_a_cell_or_at_another_corner_fails():
+    study, margins, sizes, leakage, tuned = made_up()
+    slow = made_up_slow()
+    slow["cells"] = [row for row in slow["cells"] if row["cell"] != "sky130_fd_sc_hd__nor2_1"]
+    with pytest.raises(DatasheetError, match="no ss figures for sky130_fd_sc_hd__nor2_1"):
+        sheet(study, margins, sizes, leakage, tuned, slow)
+    for change in ({"corner": {"name": "ff"}}, {"fanouts": [1, 2, 4, 6]}, {"fanouts": [6]}):
+        with pytest.raises(DatasheetError, match="where ss at fanout 4 alone is expected"):
+            sheet(study, margins, sizes, leakage, tuned, made_up_slow() | change)
+    slow = made_up_slow()
+    slow["cells"][0]["delay_ns"] = "400"
+    with pytest.raises(DatasheetError, match="dovik__inv_1 at ss: delay_ns '400' is not a finite number"):
+        sheet(study, margins, sizes, leakage, tuned, slow)
+    slow = made_up_slow()
+    del slow["libraries"]["sky130_fd_sc_hd"]
+    with pytest.raises(DatasheetError, match="sky130_fd_sc_hd at ss: fo4_ns None"):
+        sheet(study, margins, sizes, leakage, tuned, slow)
+
+
+def test_our_cell_without_its_capacitance_fails():
+    study, margins, sizes, leakage, tuned = made_up()
+    with pytest.raises(DatasheetError, match="no input capacitance for dovik__nor2_1"):
+        sheet(study, margins, sizes, leakage, tuned,
+              capacitance={name: text for name, text in CAPACITANCE.items() if name != "dovik__nor2_1"})
+
+
+# input capacitance from our Liberty
+
+def liberty(tmp_path, unit="1, pf", capacitance="0.0015", cell="dovik__inv_1"):
+    path = tmp_path / "made_up.lib"
+    path.write_text(f"library (made_up) {{\n  capacitive_load_unit ({unit});\n  cell ({cell}) {{\n"
+                    f"    pin (A) {{ direction : input; capacitance : {capacitance}; }}\n"
+                    "    pin (Y) { direction : output; function : \"!A\"; }\n  }\n}\n")
+    return path
+
+
+def test_input_capacitance_of_the_built_liberty():
+    pins = datasheet.input_capacitance(LIBERTY, ["dovik__inv_1", "dovik__aoi21_1"])
+    assert set(pins["dovik__aoi21_1"]) == {"A1", "A2", "B1"}
+    # inv_1's input is 0.5 times the smallest load index of the Liberty tables, and about 1.5 fF
+    assert 1.0 < pins["dovik__inv_1"]["A"] < 2.5
+
+
+@pytest.mark.parametrize("unit, expected", [("1, pf", 1.5), ("1, ff", 0.0015), ("10, ff", 0.015)])
+def test_input_capacitance_follows_the_unit(tmp_path, unit, expected):
+    pins = datasheet.input_capacitance(liberty(tmp_path, unit), ["dovik__inv_1"])
+    assert pins == {"dovik__inv_1": {"A": pytest.approx(expected)}}
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"unit": "1, nf"}, "no capacitive_load_unit in pF or fF"),
+    ({"capacitance": "0"}, "capacitance 0 is not positive"),
+    ({"capacitance": "-0.001"}, "is not positive"),
+    ({"capacitance": "\"x\""}, "is not a finite number"),
+    ({"cell": "dovik__nokit_1"}, "no cell dovik__inv_1"),
+], ids=["unit", "zero", "negative", "text", "no cell"])
+def test_garbled_liberty_capacitance_fails(tmp_path, options, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.input_capacitance(liberty(tmp_path, **options), ["dovik__inv_1"])
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing; run make liberty first"):
+        datasheet.input_capacitance(tmp_path / "none.lib", ["dovik__inv_1"])
+
+
+def test_capacitance_pins_must_be_the_cells_inputs():
+    assert datasheet.capacitance_text({"B": 1.3, "A": 1.5}, ["A", "B"], "dovik__nand2_1") == "A 1.50, B 1.30"
+    with pytest.raises(DatasheetError, match="the Liberty has inputs A, the study A, B"):
+        datasheet.capacitance_text({"A": 1.5}, ["A", "B"], "dovik__nand2_1")
+    with pytest.raises(DatasheetError, match="the Liberty has inputs A, C, the study A, B"):
+        datasheet.capacitance_text({"A": 1.5, "C": 1.2}, ["A", "B"], "dovik__nand2_1")
 
 
 def test_cell_the_table_lacks_has_no_comparison_row():
@@ -123,7 +255,7 @@ def test_garbled_figure_fails(garble):
     with pytest.raises(DatasheetError, match="dovik__nand2_1: .* is not a finite number"):
         datasheet.study_lines(rows_of(study), margins, PAIRS)
     with pytest.raises(DatasheetError, match="dovik__nand2_1: .* is not a finite number"):
-        datasheet.datasheet(study, margins, sizes, "a test", leakage, tuned)
+        sheet(study, margins, sizes, leakage, tuned)
 
 
 def test_study_gate_without_figures_fails():
@@ -249,3 +381,90 @@ def test_delay_plot_without_a_fall_delay_fails(tmp_path):
     (tmp_path / f"{name}.json").write_text(json.dumps(record))
     with pytest.raises(DatasheetError, match="fanout 4 has no fall delay"):
         datasheet.plots(tmp_path, MARGINS, tmp_path / "plots", [(name,)])
+
+
+# the written datasheet and its plots, from copies of the built results
+
+def write(tmp_path, study, slow, name):
+    out = tmp_path / name
+    assert datasheet.main(["--study", str(study), "--slow", str(slow), "--margins", str(MARGINS),
+                           "--lef", str(ROOT / "build" / "lef"), "--liberty", str(LIBERTY), "--cells", str(ROOT / "cells"),
+                           "--out", str(out / "datasheet.md"), "--plots", str(out / "every"),
+                           "--doc-plots", str(out / "plots")]) == 0
+    return [(out / "datasheet.md").read_bytes()] + [(out / "plots" / plot).read_bytes()
+                                                    for plot in (datasheet.DELAY_PLOT, datasheet.TRANSFER_PLOT)]
+
+
+def edit(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def test_same_results_give_the_same_bytes_and_cost_figures_change_nothing(tmp_path, capsys):
+    study, slow = tmp_path / "tt", tmp_path / "ss"
+    shutil.copytree(STUDY, study)
+    shutil.copytree(SLOW, slow)
+    first = write(tmp_path, study, slow, "first")
+    assert write(tmp_path, study, slow, "second") == first
+    assert all(len(plot) < MAX_BYTES and b"Generated by dovik.study.datasheet" in plot for plot in first[1:])
+
+    def slower(data):
+        data["session"]["cpu_s"] *= 2
+        for cell in data["session"].get("cells", {}).values():
+            cell["peak_mb"] += 1
+
+    for path in (study / "summary.json", study / "dovik__inv_1.json", slow / "summary.json"):
+        edit(path, slower)
+    assert write(tmp_path, study, slow, "slower") == first
+
+
+def digest_of(study, slow):
+    arguments = SimpleNamespace(study=study, slow=slow, margins=MARGINS, lef=ROOT / "build" / "lef", liberty=LIBERTY)
+    pairs = datasheet.read_json(STUDY / "summary.json")["pairs"]
+    cells = sorted((ROOT / "cells").glob("*.py"))
+    return datasheet.input_digest(datasheet.digest_parts(arguments, pairs, cells, datasheet.kit_lef()))
+
+
+@pytest.mark.parametrize("folder, name", [("tt", "dovik__nor2_1.json"), ("ss", "sky130_fd_sc_hd__inv_4.json")])
+def test_a_changed_result_changes_the_digest(tmp_path, folder, name):
+    study, slow = tmp_path / "tt", tmp_path / "ss"
+    shutil.copytree(STUDY, study)
+    shutil.copytree(SLOW, slow)
+    before = digest_of(study, slow)
+    assert len(before) == 12 and digest_of(study, slow) == before
+
+    # a record the page does not print, so only the digest can tell
+    edit(tmp_path / folder / name, lambda data: data["measurements"][0].update(delay_ns=data["measurements"][0]["delay_ns"] * 1.01))
+    assert digest_of(study, slow) != before
+
+
+def test_digest_of_a_missing_input_fails(tmp_path):
+    study = tmp_path / "tt"
+    shutil.copytree(STUDY, study)
+    (study / "sky130_fd_sc_hd__buf_2.json").unlink()
+    with pytest.raises(DigestError, match="sky130_fd_sc_hd__buf_2.json: missing"):
+        digest_of(study, SLOW)
+
+
+def test_missing_slow_run_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--slow", str(tmp_path / "ss"), "--out", str(out), "--plots", str(tmp_path / "every"),
+                           "--doc-plots", str(tmp_path / "plots")]) == 1
+    assert "ss/summary.json: missing" in capsys.readouterr().err
+    assert not out.exists() and not (tmp_path / "plots").exists()
+
+
+def test_transfer_curve_without_its_binding_input_fails(tmp_path):
+    corner = tmp_path / "tt"
+    corner.mkdir()
+    record = datasheet.read_json(MARGINS / "tt" / "dovik__inv_1.json")
+    record["binding"]["pin"] = "B"
+    (corner / "dovik__inv_1.json").write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="no curve of the binding input B"):
+        datasheet.transfer_curve(tmp_path, "dovik__inv_1", "tt")
+    record["binding"]["pin"] = "A"
+    record["curves"][0]["output_v"] = record["curves"][0]["output_v"][:-1]
+    (corner / "dovik__inv_1.json").write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="unequal or no points"):
+        datasheet.transfer_curve(tmp_path, "dovik__inv_1", "tt")

@@ -639,11 +639,12 @@ STOPS = {"dovik__inv_1": 2e-6, "dovik__nand2_1": 2e-6, "dovik__aoi22_1": 2e-6,
          "sky130_fd_sc_hd__a22oi_1": 64e-6}
 
 
-def settling(gate, corner, folder, first_stop, timeout, fanouts):
+def settling(gate, corner, folder, first_stop, timeout, fanouts, with_leakage=True):
     """Stand-in for a session: the stop each cell needs, or the first stop where that is longer."""
     stats = {"stop_s": max(first_stop, STOPS[gate.name]), "transients": 1, "cpu_s": 1.0, "peak_mb": 10.0,
              "cases": len(fanouts), "points": [500]}
-    return [{"fanout": fanout, "first_stop": first_stop} for fanout in fanouts], [], stats
+    leakage = [{"when": "A", "power_pw": 1.0}] if with_leakage else []
+    return [{"fanout": fanout, "first_stop": first_stop} for fanout in fanouts], leakage, stats
 
 
 def test_largest_cells_start_from_their_librarys_longest_stop(monkeypatch, tmp_path):
@@ -685,3 +686,97 @@ def test_split_sessions_join_into_one_result():
                      "points": [[500], [500, 520]]}
     swapped = study.joined(parts[::-1])[2]
     assert (swapped["peak_mb"], swapped["stop_s"]) == (1100.0, 4e-6)
+
+
+# the slow corner at FO4 fanout alone
+
+def test_a_corner_at_fo4_alone_runs_one_fanout(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "simulate", settling)
+    gates = [Gate(name, "dovik" if name.startswith("dovik") else "sky130_fd_sc_hd", inputs, "Y", "x", Path("n"))
+             for name, inputs in (("dovik__aoi22_1", ("A1", "A2", "B1", "B2")), ("dovik__inv_1", ("A",)),
+                                  ("sky130_fd_sc_hd__inv_1", ("A",)))]
+    # 24 arcs a fanout, as aoi22_1 has, take two sessions at four fanouts and one at fanout 4 alone
+    monkeypatch.setattr(study.benches, "arcs", lambda gate: [None] * (24 if len(gate.inputs) == 4 else 2))
+    found = study.simulate_all(gates, [corners()["tt"], corners()["ss"]], tmp_path, 60, 1, {"ss": (4,)})
+    fanouts = {key: [record["fanout"] for record in records] for key, (records, _, _) in found.items()}
+    assert fanouts[("tt", "dovik__aoi22_1")] == [1, 2, 4, 6] and found[("tt", "dovik__aoi22_1")][2]["sessions"] == 2
+    assert fanouts[("ss", "dovik__aoi22_1")] == [4] and found[("ss", "dovik__aoi22_1")][2]["sessions"] == 1
+    assert fanouts[("ss", "sky130_fd_sc_hd__inv_1")] == [4] and fanouts[("tt", "sky130_fd_sc_hd__inv_1")] == list(FANOUTS)
+    # the corner at fanout 4 alone holds no leakage instances, the full one does
+    assert all(found[("ss", gate.name)][1] == [] and found[("tt", gate.name)][1] for gate in gates)
+
+
+@pytest.mark.parametrize("full, loaded, message", [
+    ([], [], "no corner to run"),
+    (["tt"], ["tt"], "corner tt is named more than once"),
+    (["tt", "tt"], [], "corner tt is named more than once"),
+    (["tt"], ["nokit"], "no corner nokit in the limits"),
+])
+def test_unusable_corner_lists_fail(full, loaded, message):
+    with pytest.raises(StudyError, match=message):
+        study.chosen_corners(full, loaded)
+
+
+def test_corner_lists_keep_their_order():
+    full, loaded = study.chosen_corners(["tt"], ["ss"])
+    assert [corner.name for corner in full] == ["tt"] and [corner.name for corner in loaded] == ["ss"]
+    assert study.chosen_corners([], ["ss"])[0] == []
+
+
+def test_the_same_corner_twice_fails_in_main(capsys):
+    assert study.main(["--corners", "ss", "--fo4-corners", "ss", "--out", "unused"]) == 1
+    assert "corner ss is named more than once" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("slowest", ["A", "B"])
+def test_worst_input_at_fo4_alone_in_either_order(slowest):
+    slow, fast = (6.0, 8.0), (4.0, 5.0)
+    delays = {("A", (("B", 1),)): {4: slow if slowest == "A" else fast},
+              ("B", (("A", 1),)): {4: slow if slowest == "B" else fast}}
+    figures = study.loaded_figures(records(delays, energy=(2.0, 1.0)))
+    assert figures["pin"] == slowest
+    assert figures["delay_average_ns"] == pytest.approx(7.0)
+    assert (figures["delay_rise_ns"], figures["delay_fall_ns"]) == (6.0, 8.0)
+    assert figures["energy_fj"] == pytest.approx(1.5)
+    assert figures["delay_ns"] == {"4": {"rise": 6.0, "fall": 8.0, "average": 7.0}}
+
+
+def test_worst_input_at_fo4_alone_needs_that_fanout():
+    with pytest.raises(StudyError, match="nothing measured at fanout 4"):
+        study.loaded_figures(records({("A", ()): {6: (6.0, 8.0)}}))
+
+
+def fo4_run(names):
+    gates = [Gate(name, "dovik" if name.startswith("dovik") else "sky130_fd_sc_hd",
+                  ("A",) if "inv" in name else ("A", "B"), "Y", "x", Path("n")) for name in names]
+    found = {}
+    for gate in gates:
+        delays = {("A", ()): {4: (10.0, 14.0)}} if "inv" in gate.name else {("A", (("B", 1),)): {4: (20.0, 30.0)},
+                                                                           ("B", (("A", 1),)): {4: (22.0, 24.0)}}
+        stats = {"sessions": 1, "transients": 2, "cpu_s": 3.5, "peak_mb": 90.0, "cases": 4, "stop_s": 4e-6,
+                 "points": [[500, 510]]}
+        found[("ss", gate.name)] = (records(delays), [], stats)
+    return gates, found
+
+
+def test_fo4_run_is_written_beside_the_full_one(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "digest", lambda path: "made up")
+    gates, found = fo4_run(["dovik__inv_1", "dovik__nand2_1", "sky130_fd_sc_hd__inv_1"])
+    summary = study.write_at_fo4(gates, corners()["ss"], found, tmp_path)
+    assert summary["fanouts"] == [4] and summary["corner"]["name"] == "ss"
+    assert summary["libraries"]["dovik"] == {"inverter": "dovik__inv_1", "fo4_ns": 12.0}
+    rows = {row["cell"]: row for row in summary["cells"]}
+    assert (rows["dovik__nand2_1"]["worst_input"], rows["dovik__nand2_1"]["delay_ns"]) == ("A", 25.0)
+    assert "g" not in rows["dovik__nand2_1"] and "leakage_pw" not in rows["dovik__nand2_1"]
+    assert summary["session"]["cpu_s"] == 10.5
+    written = json.loads((tmp_path / "study" / "ss" / "dovik__nand2_1.json").read_text())
+    assert written["fo4_ns"] == 12.0 and written["worst"]["pin"] == "A"
+    assert json.loads((tmp_path / "study" / "ss" / "summary.json").read_text()) == summary
+    assert any("E_sw fJ" in line for line in study.table_lines(summary))
+
+
+def test_fo4_run_without_its_inverter_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "digest", lambda path: "made up")
+    gates, found = fo4_run(["dovik__nand2_1"])
+    with pytest.raises(StudyError, match="the dovik figures need dovik__inv_1"):
+        study.write_at_fo4(gates, corners()["ss"], found, tmp_path)

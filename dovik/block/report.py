@@ -1,6 +1,7 @@
 """The block report, doc/block.md: our routed adder beside the kit's, from the two runs' own outputs."""
 
 import argparse
+import json
 import os
 import shutil
 import subprocess
@@ -9,6 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..characterisation.report import DIGEST_DIGITS, DigestError, input_digest
 from .check import BlockError, read_netlist
 from .timing import TimingError, read_report, worst
 
@@ -297,13 +299,20 @@ def worst_delays(pattern=STA_REPORT, corners=CORNERS):
 
 # document
 
-def revision():
+def layout_bytes(layout):
+    """The figures read from a database, as text; the database's own bytes hold more than the page reads."""
+    cells = [[cell.name, cell.master, cell.kind, cell.width, cell.height] for cell in layout.instances]
+    return json.dumps({"top": layout.top, "core_area": layout.core_area, "instances": cells}).encode()
+
+
+def run_digest(ours, kit, netlist, sta=STA_REPORT, corners=CORNERS):
+    """The digest of everything the page reads: both layouts, our mapped netlist and the timing reports."""
+    parts = [("ours", layout_bytes(ours)), ("kit", layout_bytes(kit)), ("netlist", Path(netlist))]
+    parts += [(f"sta_{corner}", Path(sta.format(corner=corner))) for corner in corners]
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise BlockReportError(f"git describe failed: {error}") from None
-    return done.stdout.strip()
+        return input_digest(parts)
+    except DigestError as error:
+        raise BlockReportError(str(error)) from None
 
 
 def _cells(instances):
@@ -320,7 +329,7 @@ def _unused(block):
     return f" Our adder uses none of {listed}, which stand only beside it."
 
 
-def document(ours, kit, paths, tree):
+def document(ours, kit, paths, digest):
     cell_ratio = area_ratio(ours.adder_area, kit.adder_area)
     core_ratio = area_ratio(ours.core_area, kit.core_area)
     extra = len(ours.logic) - len(ours.adder)
@@ -415,7 +424,9 @@ def document(ours, kit, paths, tree):
         f"from each block's final database by OpenROAD. Our placed logic cells are first held to the "
         f"mapped netlist `{OURS_NETLIST}`, instance by instance and cell by cell, so the counts are "
         f"those of the netlist. The delays come from our OpenSTA reports. "
-        f"This page was written by `{REPORT_COMMAND}` on the tree at `{tree}`.",
+        f"This page was written by `{REPORT_COMMAND}` from inputs of digest `{digest}`, the first "
+        f"{DIGEST_DIGITS} hex digits of a sha256 over the cells and core read from both databases, the "
+        "mapped netlist and the timing reports.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -430,10 +441,13 @@ def main(argv=None):
     parser.add_argument("--out", default=OUTPUT)
     args = parser.parse_args(argv)
     try:
-        ours = figures(measure(args.ours, args.run_dir, "ours"), "ours", OURS_ADDER_PREFIX)
+        ours_layout = measure(args.ours, args.run_dir, "ours")
+        ours = figures(ours_layout, "ours", OURS_ADDER_PREFIX)
         check_netlist(ours, args.netlist)
-        kit = figures(measure(args.kit, args.run_dir, "kit"), "kit")
-        text = document(ours, kit, worst_delays(args.sta), revision())
+        kit_layout = measure(args.kit, args.run_dir, "kit")
+        kit = figures(kit_layout, "kit")
+        paths = worst_delays(args.sta)
+        text = document(ours, kit, paths, run_digest(ours_layout, kit_layout, args.netlist, args.sta))
     except BlockReportError as error:
         print(f"block_report: {error}", file=sys.stderr)
         return 1

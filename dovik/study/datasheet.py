@@ -8,15 +8,22 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import plots as committed
 from ..cell import DescriptionError, load_all
-from ..kit import KIT, KIT_LIBRARY, KitError, kit_root
-from ..characterisation.report import STUDY_NOR2_RATIO, revision
-from .testbed import StudyError, delays_by_fanout
+from ..kit import KIT, KIT_LIBRARY, KitError, kit_root, liberty_cell, plain
+from ..characterisation.report import DIGEST_DIGITS, STUDY_NOR2_RATIO, DigestError, input_digest
+from .testbed import FO4_FANOUT, INVERTERS, StudyError, delays_by_fanout
 
 GENERATOR = "dovik.study.datasheet"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SITE_WIDTH = 0.46
 STRETCH_V = 0.06
+SLOW = "ss"
+
+# committed plots, under doc/plots and linked from the datasheet
+DELAY_PLOT = "delay_by_fanout.png"
+TRANSFER_PLOT = "transfer_inv_1.png"
+CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
 
 
 @dataclass(frozen=True)
@@ -190,6 +197,74 @@ def fanin_lines(cells):
     return lines, ratios
 
 
+def input_capacitance(path, names):
+    """Each input pin's capacitance in fF, by cell, from a Liberty file of ours."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing; run make liberty first")
+    text = path.read_text()
+    unit = re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", text)
+    if not unit or unit[2].lower() not in CAPACITANCE_UNITS:
+        raise DatasheetError(f"{path}: no capacitive_load_unit in pF or fF")
+    scale = float(unit[1]) * CAPACITANCE_UNITS[unit[2].lower()]
+    found = {}
+    for name in names:
+        try:
+            cell = liberty_cell(text, name, path.name)
+        except KitError as error:
+            raise DatasheetError(str(error)) from None
+        pins = {}
+        for pin in cell.get_groups("pin"):
+            if plain(pin.get("direction")) == "input":
+                where = f"{path.name}: {name} pin {plain(pin.args[0])}"
+                value = number({"capacitance": pin.get("capacitance")}, "capacitance", where)
+                if value <= 0:
+                    raise DatasheetError(f"{where}: capacitance {value:g} is not positive")
+                pins[plain(pin.args[0])] = value * scale
+        if not pins:
+            raise DatasheetError(f"{path.name}: {name} has no input pin")
+        found[name] = pins
+    return found
+
+
+def capacitance_text(pins, inputs, name):
+    """Pin capacitances in fF as text, such as A1 1.54, A2 1.34; the pins must be the cell's inputs."""
+    if sorted(pins) != sorted(inputs):
+        raise DatasheetError(f"{name}: the Liberty has inputs {', '.join(pins)}, the study {', '.join(inputs)}")
+    return ", ".join(f"{pin} {pins[pin]:.2f}" for pin in inputs)
+
+
+def slow_rows(slow, pairs):
+    """The rows of the run at the slow corner, at FO4 fanout alone, by cell."""
+    corner = slow.get("corner", {}).get("name") if isinstance(slow.get("corner"), dict) else None
+    if corner != SLOW or slow.get("fanouts") != [FO4_FANOUT]:
+        raise DatasheetError(f"the slow run is at corner {corner!r} and fanouts {slow.get('fanouts')!r}, "
+                             f"where {SLOW} at fanout {FO4_FANOUT} alone is expected")
+    rows = {row.get("cell"): row for row in slow.get("cells", [])}
+    for name in (name for pair in pairs for name in pair):
+        if name not in rows:
+            raise DatasheetError(f"no {SLOW} figures for {name}")
+        number(rows[name], "delay_ns", f"{name} at {SLOW}")
+    return rows
+
+
+def worst_input_text(row):
+    side = " ".join(f"{pin}={level}" for pin, level in row["side"].items())
+    return row["worst_input"] + (f" ({side})" if side else "")
+
+
+def slow_input_line(cells, slow, pairs):
+    """Where the slow corner's worst input at FO4 differs from tt's."""
+    moved = [f" In {name} it is {worst_input_text(slow[name])}, where at tt it is {worst_input_text(cells[name])}."
+             for pair in pairs for name in pair
+             if (slow[name]["worst_input"], slow[name]["side"]) != (cells[name]["worst_input"], cells[name]["side"])]
+    text = (f"The delay at {SLOW} is the average of rise and fall of the worst input at {SLOW}, at H = {FO4_FANOUT}, "
+            f"from a run of the same testbed at that fanout alone.")
+    if not moved:
+        return text + " It is the same input and side state as at tt in every cell."
+    return text + "".join(moved)
+
+
 def widths_line(tuned, pairs):
     ours = [name for name, _ in pairs]
     missing = [name for name in ours if name not in tuned]
@@ -203,18 +278,22 @@ def widths_line(tuned, pairs):
     return f"{listed} {verb} drawn at starting widths, and our other cells at their tuned widths."
 
 
-def datasheet(study, margins, sizes, run, leakage, tuned):
+def datasheet(study, margins, sizes, run, leakage, tuned, slow, capacitance, digest):
     libraries = study["libraries"]
     cells = {row["cell"]: row for row in study["cells"]}
     pairs = study["pairs"]
     ours, theirs = libraries["dovik"], libraries[KIT_LIBRARY]
     vdd, temp = study["corner"]["vdd"], study["corner"]["temp"]
+    slow_cells = slow_rows(slow, pairs)
 
-    lines = [f"<!-- Generated by {GENERATOR} from build/study and build/margins -->", "", "# dovik datasheet", "",
+    lines = [f"<!-- Generated by {GENERATOR} from build/study, build/margins, build/lef and build/liberty -->", "",
+             "# dovik datasheet", "",
              f"These are the gate figures of the reference study (section II), measured on our extracted layouts at "
              f"{vdd:g} V and {temp:g} C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, "
              f"extracted from the kit's own layout by `signoff extract` and run through the same testbed. "
-             f"The figures come from {run} on {revision()}.", "",
+             f"The figures come from {run}, from inputs of digest `{digest}`. That is the first {DIGEST_DIGITS} hex "
+             "digits of a sha256 over the study and margin results (less their CPU, memory and wall-clock figures), "
+             "the LEF views, our tt Liberty and the cell descriptions.", "",
              "## How the figures are taken", "",
              "Each cell is driven through one input by two shaping stages of the same cell and drives H copies of itself, "
              "which drive a second load stage, as in the study's Fig. 1. The cell under test has a supply of its own. "
@@ -230,34 +309,45 @@ def datasheet(study, margins, sizes, run, leakage, tuned):
              "This FO4 comes from the study testbed. The characterisation measures its own FO4 on a simpler chain "
              "to scale the Liberty table indices, and the two differ by a few per cent.", "",
              "## Reference gates", "",
-             "| Library | FO4 (ns) | tau (ns) | inv_1 energy per switch (fJ) | inv_1 leakage (pW) |",
-             "|---|---|---|---|---|"]
+             f"| Library | FO4 (ns) | tau (ns) | inv_1 energy per switch (fJ) | inv_1 leakage (pW) | FO4 at {SLOW} (ns) |",
+             "|---|---|---|---|---|---|"]
     for name, library in (("dovik", ours), (KIT_LIBRARY, theirs)):
+        slow_fo4 = number(slow.get("libraries", {}).get(name), "fo4_ns", f"{name} at {SLOW}")
         lines.append(f"| {name} | {library['fo4_ns']:.1f} | {library['tau_ns']:.2f} | {library['energy_fj']:.3f} | "
-                     f"{library['leakage_pw']:.4g} |")
+                     f"{library['leakage_pw']:.4g} | {slow_fo4:.1f} |")
 
     lines += ["", "## Gate figures", "",
-              "g and p are in each library's own tau, and the delay is the average of rise and fall at H = 4.", "",
-              "| Cell | Sites | Area (um2) | Worst input | g | p | Delay (ns) | Energy | Leakage |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              f"g and p are in each library's own tau, and the delay is the average of rise and fall at H = "
+              f"{FO4_FANOUT}. The input capacitance of each pin is that of our tt Liberty.", "",
+              f"| Cell | Sites | Area (um2) | Worst input | g | p | Delay (ns) | Delay at {SLOW} (ns) | Energy | "
+              "Leakage | Input capacitance (fF) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for pair in pairs:
         for name in pair:
             if name not in cells:
                 raise DatasheetError(f"no study figures for {name}")
             row, (width, height) = cells[name], sizes[name]
-            side = " ".join(f"{pin}={level}" for pin, level in row["side"].items())
-            worst = row["worst_input"] + (f" ({side})" if side else "")
             g, p, delay, energy, leaks = (number(row, key, name) for key in
                                           ("g", "p", "delay_ns", "energy_relative", "leakage_relative"))
-            lines.append(f"| {name} | {round(width / SITE_WIDTH)} | {width * height:.3f} | {worst} | {g:.2f} | "
-                         f"{p:.2f} | {delay:.1f} | {energy:.2f} | {leaks:.2f} |")
+            if name.startswith("dovik__") and name not in capacitance:
+                raise DatasheetError(f"no input capacitance for {name}")
+            pins = capacitance.get(name, "–")
+            lines.append(f"| {name} | {round(width / SITE_WIDTH)} | {width * height:.3f} | {worst_input_text(row)} | "
+                         f"{g:.2f} | {p:.2f} | {delay:.1f} | {slow_cells[name]['delay_ns']:.1f} | {energy:.2f} | "
+                         f"{leaks:.2f} | {pins} |")
 
-    lines += ["", widths_line(tuned, pairs), "",
+    lines += ["", slow_input_line(cells, slow_cells, pairs),
+              "", f"The kit has no Liberty at {vdd:g} V and our characterisation runs only our cells, so the kit's "
+              "cells have no input capacitance here.",
+              "", widths_line(tuned, pairs), "",
               "In the kit's tau the kit's cells keep their own shape. To compare speed directly, the kit's inv_1 at "
               f"{vdd:g} V has an FO4 of {theirs['fo4_ns']:.0f} ns against our {ours['fo4_ns']:.0f} ns, "
               f"{theirs['fo4_ns'] / ours['fo4_ns']:.1f} times slower, while its inv_1 leaks "
               f"{ours['leakage_pw'] / theirs['leakage_pw']:.0f} times less, because our nfets are nfet_01v8_lvt and the kit's are "
               "nfet_01v8 with pfet_01v8_hvt.", "",
+              "The plot below gives the worst input's delay against H in each library's own tau, the line whose "
+              "slope and intercept are g and p.", "",
+              f"![Delay against fanout H of every cell, ours and the kit's](plots/{DELAY_PLOT})", "",
               "## Noise margins", "",
               "Least noise margin in mV at 0.5 V in each corner. The binding corner is the one with the least margin. "
               "The specification requires a margin above zero at every corner. The library's own goal of "
@@ -279,6 +369,11 @@ def datasheet(study, margins, sizes, run, leakage, tuned):
         corners = sorted({margin_row(margins, name)[1] for name in names})
         figures = sorted({margin_row(margins, name)[2]["figure"] for name in names})
         lines += ["", f"{library} cells bind in {' and '.join(corners)}, on {' and '.join(figures)}."]
+    binding = {library: margin_row(margins, inverter)[1:] for library, inverter in INVERTERS.items()}
+    lines += ["", "The plot below gives the transfer curves of both inverters at the five corners. Our inv_1 binds "
+              f"on {binding['dovik'][1]['figure']} at {binding['dovik'][0]}, and the kit's on "
+              f"{binding[KIT_LIBRARY][1]['figure']} at {binding[KIT_LIBRARY][0]}.", "",
+              f"![Transfer curves of dovik__inv_1 and sky130_fd_sc_hd__inv_1 at five corners](plots/{TRANSFER_PLOT})"]
 
     absent = [name.removeprefix("dovik__") for name, _ in pairs if name not in STUDY_GATES]
     lines += ["", "## Against the reference study", "",
@@ -292,10 +387,9 @@ def datasheet(study, margins, sizes, run, leakage, tuned):
     lines += study_lines(cells, margins, pairs)
     lines += [""] + leakage_lines(cells, leakage, vdd)
     fanin, ratios = fanin_lines(cells)
-    starting = " Our nand3_1 is still at its starting widths." if not tuned.get("dovik__nand3_1", True) else ""
     lines += ["", f"The study found the logical effort of nand3 about equal to that of nand2 at {STUDY_VDD:g} V "
               f"(section II-B2). Our nand3_1 has {ratios['dovik']:.2f} times the g of our nand2_1, and the kit's "
-              f"{ratios[KIT_LIBRARY]:.2f} times.{starting}", ""] + fanin
+              f"{ratios[KIT_LIBRARY]:.2f} times.", ""] + fanin
 
     nor2 = study["nor2_leakage"]
     lines += ["", "## NOR2 leakage by input state", "",
@@ -313,26 +407,40 @@ def datasheet(study, margins, sizes, run, leakage, tuned):
     return "\n".join(lines) + "\n"
 
 
-def plots(study_folder, margins_folder, out, pairs):
-    """Delay against H and the transfer curves at five corners, as PNG files under out."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def transfer_curve(margins_folder, name, corner):
+    """The curve of a cell's binding input and side state at one corner."""
+    cell = read_json(Path(margins_folder) / corner / f"{name}.json")
+    binding = cell.get("binding")
+    if not isinstance(binding, dict):
+        raise DatasheetError(f"{name} at {corner}: no binding input")
+    for curve in cell.get("curves", []):
+        if curve.get("pin") == binding.get("pin") and curve.get("side") == binding.get("side"):
+            if len(curve.get("input_v", [])) != len(curve.get("output_v", [])) or not curve.get("input_v"):
+                raise DatasheetError(f"{name} at {corner}: a transfer curve of unequal or no points")
+            return binding["pin"], curve
+    raise DatasheetError(f"{name} at {corner}: no curve of the binding input {binding.get('pin')}")
 
+
+def worst_delays(study_folder, name):
+    record = read_json(Path(study_folder) / f"{name}.json")
+    try:
+        return record["worst"]["pin"], delays_by_fanout(record.get("worst"), name)
+    except (StudyError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{name}: {error}") from None
+
+
+def plots(study_folder, margins_folder, out, pairs):
+    """Delay against H and the transfer curves at five corners of every cell, as PNG files under out."""
+    plt = committed.pyplot()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name in [name for pair in pairs for name in pair]:
-        record = read_json(Path(study_folder) / f"{name}.json")
-        worst = record["worst"]
+        pin, delays = worst_delays(study_folder, name)
         figure, axes = plt.subplots(figsize=(5, 3.5))
-        try:
-            delays = delays_by_fanout(worst, name)
-        except StudyError as error:
-            raise DatasheetError(str(error)) from None
         for edge in ("rise", "fall"):
             axes.plot(list(delays), [entry[edge] for entry in delays.values()], marker="o", label=f"output {edge}")
-        axes.set(xlabel="fanout H", ylabel="delay (ns)", title=f"{name}, input {worst['pin']}")
+        axes.set(xlabel="fanout H", ylabel="delay (ns)", title=f"{name}, input {pin}")
         axes.legend()
         figure.tight_layout()
         path = out / f"delay_{name}.png"
@@ -342,11 +450,9 @@ def plots(study_folder, margins_folder, out, pairs):
 
         figure, axes = plt.subplots(figsize=(5, 3.5))
         for corner in CORNERS:
-            cell = read_json(Path(margins_folder) / corner / f"{name}.json")
-            binding = cell["binding"]
-            curve = next(curve for curve in cell["curves"] if curve["pin"] == binding["pin"] and curve["side"] == binding["side"])
+            pin, curve = transfer_curve(margins_folder, name, corner)
             axes.plot(curve["input_v"], curve["output_v"], label=corner)
-        axes.set(xlabel=f"{binding['pin']} (V)", ylabel="output (V)", title=f"{name}, transfer curves")
+        axes.set(xlabel=f"{pin} (V)", ylabel="output (V)", title=f"{name}, transfer curves")
         axes.legend()
         figure.tight_layout()
         path = out / f"transfer_{name}.png"
@@ -356,30 +462,96 @@ def plots(study_folder, margins_folder, out, pairs):
     return written
 
 
+def doc_plots(study, study_folder, margins_folder, out):
+    """The datasheet's two committed plots: delay against H in tau for every cell, and both inverters' transfer
+    curves at the five corners."""
+    plt = committed.pyplot()
+    libraries = ("dovik", KIT_LIBRARY)
+    written = []
+
+    figure, panels = plt.subplots(1, 2, figsize=(10, 4.2))
+    colours = [*plt.get_cmap("tab10").colors, "black"]
+    for axes, library in zip(panels, libraries):
+        tau = number(study["libraries"].get(library), "tau_ns", f"{library} tau")
+        names = [name for pair in study["pairs"] for name in pair if name.startswith(f"{library}__")]
+        for index, name in enumerate(names):
+            _, delays = worst_delays(study_folder, name)
+            axes.plot(list(delays), [(entry["rise"] + entry["fall"]) / 2 / tau for entry in delays.values()],
+                      marker="os^vD"[index % 5], markersize=4, color=colours[index % len(colours)],
+                      label=name.removeprefix(f"{library}__"))
+        axes.set(xlabel="fanout H", ylabel="delay of the worst input (tau)", title=f"{library}, tt, tau = {tau:.3g} ns")
+        axes.set_xticks(sorted(delays))
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, ncol=2, loc="upper left")
+    figure.tight_layout()
+    written.append(committed.save(figure, Path(out) / DELAY_PLOT, GENERATOR))
+    plt.close(figure)
+
+    figure, panels = plt.subplots(1, 2, figsize=(10, 4.2), sharey=True)
+    for axes, library in zip(panels, libraries):
+        name = INVERTERS[library]
+        for corner in CORNERS:
+            pin, curve = transfer_curve(margins_folder, name, corner)
+            axes.plot(curve["input_v"], curve["output_v"], label=corner)
+        axes.set(xlabel=f"{pin} (V)", ylabel="Y (V)", title=f"{name}, transfer curves")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    written.append(committed.save(figure, Path(out) / TRANSFER_PLOT, GENERATOR))
+    plt.close(figure)
+    return written
+
+
+def digest_parts(args, pairs, cell_files, kit_lef_path):
+    names = [name for pair in pairs for name in pair]
+    parts = [("study/tt/summary.json", Path(args.study) / "summary.json")]
+    parts += [(f"study/tt/{name}.json", Path(args.study) / f"{name}.json") for name in names]
+    parts += [(f"study/{SLOW}/summary.json", Path(args.slow) / "summary.json")]
+    parts += [(f"study/{SLOW}/{name}.json", Path(args.slow) / f"{name}.json")
+              for name in names]
+    parts += [("margins/summary.json", Path(args.margins) / "summary.json")]
+    parts += [(f"margins/{corner}/{name}.json", Path(args.margins) / corner / f"{name}.json")
+              for corner in CORNERS for name in names]
+    parts += [(f"lef/{name}.lef", Path(args.lef) / f"{name}.lef") for name, _ in pairs]
+    parts += [("kit.lef", kit_lef_path), ("liberty", Path(args.liberty))]
+    parts += [(f"cells/{path.name}", path) for path in cell_files]
+    return parts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--study", default="build/study/tt")
+    parser.add_argument("--slow", default=f"build/study/{SLOW}", help=f"the study run at {SLOW}, at FO4 fanout alone")
     parser.add_argument("--margins", default="build/margins")
     parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--liberty", default="build/liberty/dovik_tt_025C_0v50.lib")
     parser.add_argument("--out", default="doc/datasheet.md")
-    parser.add_argument("--plots", default="build/datasheet")
+    parser.add_argument("--plots", default="build/datasheet", help="folder of every cell's plots")
+    parser.add_argument("--doc-plots", default="doc/plots", help="folder of the plots that the datasheet shows")
     parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     parser.add_argument("--run", default="`make datasheet`", help="the run that made the figures, for the text")
     args = parser.parse_args(argv)
     try:
         study = read_json(Path(args.study) / "summary.json")
+        slow = read_json(Path(args.slow) / "summary.json")
         margins = read_json(Path(args.margins) / "summary.json")
-        sizes = cell_sizes(study["pairs"], args.lef)
-        leakage = {name: read_json(Path(args.study) / f"{name}.json").get("leakage") for name, _ in study["pairs"]}
+        pairs = study["pairs"]
+        sizes = cell_sizes(pairs, args.lef)
+        records = {name: read_json(Path(args.study) / f"{name}.json") for pair in pairs for name in pair}
+        leakage = {name: records[name].get("leakage") for name, _ in pairs}
+        pins = input_capacitance(args.liberty, [name for name, _ in pairs])
+        capacitance = {name: capacitance_text(pins[name], records[name].get("inputs", []), name) for name, _ in pairs}
         tuned = {cell.full_name: cell.tuned for cell in load_all(args.cells)}
-        text = datasheet(study, margins, sizes, args.run, leakage, tuned)
-        written = plots(args.study, args.margins, args.plots, study["pairs"])
-    except (DatasheetError, KitError, KeyError, DescriptionError) as error:
+        parts = digest_parts(args, pairs, sorted(Path(args.cells).glob("*.py")), kit_lef())
+        text = datasheet(study, margins, sizes, args.run, leakage, tuned, slow, capacitance, input_digest(parts))
+        written = plots(args.study, args.margins, args.plots, pairs)
+        shown = doc_plots(study, args.study, args.margins, args.doc_plots)
+    except (DatasheetError, DigestError, KitError, KeyError, DescriptionError, committed.PlotError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
     print(text)
-    print(f"datasheet: {len(written)} plots in {args.plots}")
+    print(f"datasheet: {len(written)} plots in {args.plots}, {len(shown)} in {args.doc_plots}")
     return 0
 
 

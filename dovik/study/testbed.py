@@ -43,6 +43,9 @@ FANOUTS = (1, 2, 4, 6)
 FO4_FANOUT = 4
 TAU_PER_FO4 = 5
 
+# corners that run at the FO4 fanout alone, for the datasheet's delay beside the full run at tt
+FO4_CORNERS = ("ss",)
+
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 
 START = 1e-9
@@ -316,14 +319,15 @@ def energy_window(table, cases, vdd):
 class Study:
     """Testbeds and leakage instances in one circuit and one ngspice session."""
 
-    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice", fanouts=FANOUTS, extra=(), includes=()):
+    def __init__(self, gates, corner, folder, timeout=1800, binary="ngspice", fanouts=FANOUTS, extra=(), includes=(),
+                 with_leakage=True):
         self.gates = list(gates)
         self.corner = corner
         self.vdd = corner.vdd
         ports = {gate.name: instance_ports(gate) for gate in self.gates}
         self.cases = cases_of(self.gates, fanouts)
         self.stills = []
-        for gate in self.gates:
+        for gate in self.gates if with_leakage else []:
             for state in benches.states(gate):
                 self.stills.append(Still(len(self.stills), gate, state))
         circuit = benches.include_lines([*(gate.netlist for gate in self.gates), *includes])
@@ -591,12 +595,12 @@ def nor2_states(gates, leakage):
 
 # one corner
 
-def run(gates, corner, folder, first_stop=FIRST_STOP, timeout=1800, fanouts=FANOUTS):
+def run(gates, corner, folder, first_stop=FIRST_STOP, timeout=1800, fanouts=FANOUTS, with_leakage=True):
     """Leakage states and testbeds of the gates in one session: records and leakage by gate, and its figures."""
     started = time.monotonic()
-    study = Study(gates, corner, folder, timeout, fanouts=fanouts)
+    study = Study(gates, corner, folder, timeout, fanouts=fanouts, with_leakage=with_leakage)
     try:
-        leakage = study.leakage()
+        leakage = study.leakage() if with_leakage else {gate.name: [] for gate in gates}
         records = study.measure(study.transient(first_stop))
         stats = study.stats()
     finally:
@@ -614,9 +618,9 @@ def fanout_groups(gate, fanouts=FANOUTS, limit=CASE_LIMIT):
     return [tuple(fanouts[start:start + size]) for start in range(0, len(fanouts), size)]
 
 
-def simulate(gate, corner, folder, first_stop, timeout, fanouts=FANOUTS):
+def simulate(gate, corner, folder, first_stop, timeout, fanouts=FANOUTS, with_leakage=True):
     """The testbeds and leakage states of one cell at some fanouts, in a session of its own."""
-    records, leakage, stats = run([gate], corner, folder, first_stop, timeout, fanouts)
+    records, leakage, stats = run([gate], corner, folder, first_stop, timeout, fanouts, with_leakage)
     return records[gate.name], leakage[gate.name], stats
 
 
@@ -630,14 +634,17 @@ def joined(parts):
     return records, parts[0][1], stats
 
 
-def simulate_all(gates, chosen, out, timeout, workers):
+def simulate_all(gates, chosen, out, timeout, workers, fanouts=None):
     """Each cell of each corner in a session of its own. The inverters go first, so that every other cell of their
     library starts from the stop time its inverter needed, and the cells with the most arcs go last, starting
     from the longest stop of their library so far, because each doubling of the stop runs the whole transient
-    again and theirs are the costliest (the kit's a22oi_1 needed three runs up to 64 us, 817 CPU s)."""
+    again and theirs are the costliest (the kit's a22oi_1 needed three runs up to 64 us, 817 CPU s). fanouts
+    maps a corner's name to the fanouts it runs, FANOUTS where it is not named. A corner named there gives delays
+    alone, so its sessions hold no leakage instances."""
     # The kit defines the model bins inside each transistor's subcircuit, so every transistor carries a
     # copy of them (about 0.7 MB). One circuit of all ten cells took 4.7 GB and 11 minutes for its first
     # transient, against about 50 CPU s for the largest cell on its own, so the cells are run apart.
+    fanouts = fanouts or {}
     found = {}
     inverters = [gate for gate in gates if gate.name in INVERTERS.values()]
     most = max(len(benches.arcs(gate)) for gate in gates)
@@ -652,11 +659,12 @@ def simulate_all(gates, chosen, out, timeout, workers):
                         first_stop = max([FIRST_STOP, *(stats["stop_s"] for (name, cell), (_, _, stats) in found.items()
                                                         if name == corner.name and library_of(gates, cell) == gate.library
                                                         and (group is largest or cell == INVERTERS[gate.library]))])
-                        for fanouts in fanout_groups(gate):
+                        for group_fanouts in fanout_groups(gate, fanouts.get(corner.name, FANOUTS)):
                             runs = Path(out) / "runs" / f"study_{corner.name}" / gate.name
-                            folder = runs / ("h" + "_".join(map(str, fanouts)))
+                            folder = runs / ("h" + "_".join(map(str, group_fanouts)))
                             jobs.setdefault((corner.name, gate.name), []).append(
-                                pool.submit(simulate, gate, corner, folder, first_stop, timeout, fanouts))
+                                pool.submit(simulate, gate, corner, folder, first_stop, timeout, group_fanouts,
+                                            corner.name not in fanouts))
                 for key, parts in jobs.items():
                     found[key] = joined([job.result() for job in parts])
         except BrokenProcessPool:
@@ -675,8 +683,7 @@ def write_corner(gates, corner, found, out):
     records = {gate.name: found[corner.name, gate.name][0] for gate in gates}
     leakage = {gate.name: found[corner.name, gate.name][1] for gate in gates}
     cells = {gate.name: found[corner.name, gate.name][2] for gate in gates}
-    stats = {"sessions": sum(entry["sessions"] for entry in cells.values()), "transients": sum(entry["transients"] for entry in cells.values()),
-             "cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 2), "cells": cells}
+    stats = corner_stats(cells)
     figures, libraries = library_figures(gates, records, leakage)
 
     target = Path(out) / "study" / corner.name
@@ -708,7 +715,71 @@ def write_corner(gates, corner, found, out):
     return summary
 
 
+def corner_stats(cells):
+    return {"sessions": sum(entry["sessions"] for entry in cells.values()),
+            "transients": sum(entry["transients"] for entry in cells.values()),
+            "cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 2), "cells": cells}
+
+
+def loaded_figures(records, fanout=FO4_FANOUT):
+    """The worst input at one fanout, in its slowest side state, with its delays and energy there."""
+    table = edges(records)
+    key, sides = worst_input(table, fanout)
+    loaded = at_fanout(table, key, fanout)
+    states = [{"pin": pin, "side": side_levels(side), "average_delay_ns": average(at_fanout(table, (pin, side), fanout)),
+               "slowest": sides[pin] == (pin, side)} for pin, side in table]
+    return {"pin": key[0], "side": side_levels(key[1]),
+            "delay_ns": {str(fanout): {"rise": loaded["rise"]["delay"], "fall": loaded["fall"]["delay"],
+                                       "average": average(loaded)}},
+            "delay_rise_ns": loaded["rise"]["delay"], "delay_fall_ns": loaded["fall"]["delay"],
+            "delay_average_ns": average(loaded), "energy_fj": average(loaded, "energy"), "side_states": states}
+
+
+def write_at_fo4(gates, corner, found, out):
+    """A corner run at the FO4 fanout alone: each cell's worst input there and each library's FO4. g and p need
+    the other fanouts and leakage its own instances, so this corner has neither."""
+    records = {gate.name: found[corner.name, gate.name][0] for gate in gates}
+    cells = {gate.name: found[corner.name, gate.name][2] for gate in gates}
+    libraries = {}
+    for library, inverter in INVERTERS.items():
+        if any(gate.library == library for gate in gates):
+            if inverter not in records:
+                raise StudyError(f"the {library} figures need {inverter} in the study")
+            libraries[library] = {"inverter": inverter, "fo4_ns": fo4(records[inverter])}
+
+    target = Path(out) / "study" / corner.name
+    target.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for gate in gates:
+        mine = loaded_figures(records[gate.name])
+        result = {"generator": GENERATOR, "cell": gate.name, "library": gate.library, "function": gate.outputs,
+                  "inputs": list(gate.inputs), "corner": vars(corner), "netlist": str(gate.netlist),
+                  "netlist_sha256": digest(gate.netlist), "fanouts": [FO4_FANOUT],
+                  "thresholds": {"lower": LOWER, "middle": MIDDLE, "upper": UPPER},
+                  "fo4_ns": libraries[gate.library]["fo4_ns"],
+                  "worst": {key: value for key, value in mine.items() if key != "side_states"},
+                  "side_states": mine["side_states"],
+                  "measurements": records[gate.name], "session": cells[gate.name]}
+        (target / f"{gate.name}.json").write_text(json.dumps(result, indent=1) + "\n")
+        rows.append({"cell": gate.name, "library": gate.library, "worst_input": mine["pin"], "side": mine["side"],
+                     "delay_rise_ns": mine["delay_rise_ns"], "delay_fall_ns": mine["delay_fall_ns"],
+                     "delay_ns": mine["delay_average_ns"], "energy_fj": mine["energy_fj"]})
+    summary = {"generator": GENERATOR, "corner": vars(corner), "fanouts": [FO4_FANOUT], "fo4_fanout": FO4_FANOUT,
+               "libraries": libraries, "pairs": [list(pair) for pair in PAIRS], "cells": rows,
+               "session": corner_stats(cells)}
+    (target / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
 def table_lines(summary):
+    if "g" not in summary["cells"][0]:
+        lines = [f"{'cell':28} {'input':6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9}"]
+        for row in summary["cells"]:
+            lines.append(f"{row['cell']:28} {row['worst_input']:6} {row['delay_rise_ns']:9.2f} {row['delay_fall_ns']:9.2f} "
+                         f"{row['energy_fj']:9.4f}")
+        for name, library in summary["libraries"].items():
+            lines.append(f"{name}: FO4 {library['fo4_ns']:.2f} ns")
+        return lines
     lines = [f"{'cell':28} {'input':6} {'g':>6} {'p':>6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9} {'rel':>6} "
              f"{'leak pW':>9} {'rel':>6}"]
     for row in summary["cells"]:
@@ -720,12 +791,29 @@ def table_lines(summary):
     return lines
 
 
+def chosen_corners(full, loaded):
+    """The corners of the limits run at every fanout and at FO4 alone; each may be named once, in either list."""
+    names = [*full, *loaded]
+    if not names:
+        raise StudyError("no corner to run")
+    known = corners()
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise StudyError(f"no corner {', '.join(missing)} in the limits")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise StudyError(f"corner {', '.join(twice)} is named more than once")
+    return [known[name] for name in full], [known[name] for name in loaded]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--corners", nargs="*", default=["tt"], help="corners run at every fanout")
+    parser.add_argument("--fo4-corners", nargs="*", default=list(FO4_CORNERS),
+                        help=f"corners run at fanout {FO4_FANOUT} alone")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--timeout", type=float, default=1800, help="seconds one ngspice command may take")
     args = parser.parse_args(argv)
@@ -733,19 +821,18 @@ def main(argv=None):
         gates = our_gates(args.cells, args.extracted) + kit_gates(args.extracted, args.kit)
         for gate in gates:
             instance_ports(gate)
-        known = corners()
-        missing = [name for name in args.corners if name not in known]
-        if missing:
-            raise StudyError(f"no corner {', '.join(missing)} in the limits")
-        chosen = [known[name] for name in args.corners]
+        full, loaded = chosen_corners(args.corners, args.fo4_corners)
     except (StudyError, SpiceError, KitError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
+    chosen = full + loaded
+    fanouts = {corner.name: (FO4_FANOUT,) for corner in loaded}
     workers = max(1, min(len(chosen) * len(gates), len(os.sched_getaffinity(0))))
     started = time.monotonic()
     try:
-        found = simulate_all(gates, chosen, args.out, args.timeout, workers)
-        summaries = [write_corner(gates, corner, found, args.out) for corner in chosen]
+        found = simulate_all(gates, chosen, args.out, args.timeout, workers, fanouts)
+        summaries = [write_corner(gates, corner, found, args.out) for corner in full]
+        summaries += [write_at_fo4(gates, corner, found, args.out) for corner in loaded]
     except (StudyError, SpiceError, BenchError, waves.WaveError, KitError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -63,4 +63,4 @@ The kit has no Liberty at 0.5 V, so its delay is not compared here. The block en
 
 ## Runs
 
-Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` on the tree at `3528d9d-dirty`.
+Our block comes from `make block` (synthesis, placement, routing, GDS and timing), and the kit's from `make block-kit`, which runs `make -C build/runs/block_kit -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/kit/config.mk WORK_HOME=$PWD/build/runs/block_kit finish`. The cell counts and areas are read from each block's final database by OpenROAD. Our placed logic cells are first held to the mapped netlist `build/block/dovik_block.v`, instance by instance and cell by cell, so the counts are those of the netlist. The delays come from our OpenSTA reports. This page was written by `python -m dovik.block.report` from inputs of digest `a46e4ef3ca17`, the first 12 hex digits of a sha256 over the cells and core read from both databases, the mapped netlist and the timing reports.

@@ -2,54 +2,45 @@
 
 # Characterisation
 
-Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table, so a cell's own CPU time cannot be told apart from the others'. The share below splits the session's CPU time by fixture count, and is an estimate.
+Each Liberty corner is characterised by one ngspice session that reads the models once and holds a fixture for every arc and side state of every cell, each with its own supply. A transient runs every fixture at one entry of the 7 by 7 table.
 
-The figures come from `make lib` at 3528d9d, the page written again by `python -m dovik.characterisation.report` on revision 20a1459-dirty.
+The figures come from `make lib`. This page was written by `python -m dovik.characterisation.report` from results of digest `51d842611420`, the first 12 hex digits of a sha256 over every result file it reads, less their CPU, memory and wall-clock figures. Those change from run to run, so they are left out of this page and kept in `build/reports/characterisation_cost.md`, which the same command writes.
 
 ## Sessions
 
-| Corner | FO4 (ns) | Transients | Fixtures | Step cap | Points a transient | Iterations a point | Peak memory (MB) | CPU (s) | CPU a cell (s) | Wall (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127.7 | 53 | 94 | stop/500 | 538 | 2.66 | 537 | 1006.3 | 91.5 | 1059.9 |
-| ss | 518.8 | 56 | 94 | stop/500 | 540 | 2.60 | 542 | 1036.6 | 94.2 | 1089.9 |
-
-The CPU time of each session splits by ngspice command as below (model load is the circuit's first reading), and ngspice's own accounting splits the transients' time between device evaluation (load), matrix factoring and solving, and the truncation-error check.
-
-| Corner | Model load (s) | Transients (s) | Alter (s) | Operating points (s) | Load | Factor | Solve | Truncation |
-|---|---|---|---|---|---|---|---|---|
-| tt | 12.7 | 965.0 | 22.5 | 5.8 | 62% | 14% | 9% | 7% |
-| ss | 13.7 | 990.2 | 24.9 | 7.4 | 62% | 14% | 9% | 7% |
-
-Before the step cap became a share of each table point's own run and the table points moved sources and loads with alter in place of alterparam and reset, `make lib` at af7f554 took 846.1 CPU s at tt and 876.0 CPU s at ss for the same 94 fixtures of 11 logic cells, or 76.9 and 79.6 CPU s a cell, and the 46 fixtures of c5c2f3e took 278 to 351 CPU s a corner. The cap that passes the comparison with half of it (doc/step_cap.md) resolves the fast outputs of the slow-input entries, and costs more CPU than the reset it replaces saves.
+| Corner | FO4 (ns) | Transients | Fixtures | Step cap | Points a transient | Iterations a point |
+|---|---|---|---|---|---|---|
+| tt | 127.7 | 53 | 94 | stop/500 | 538 | 2.66 |
+| ss | 518.8 | 56 | 94 | stop/500 | 540 | 2.60 |
 
 ## Cells
 
-| Cell | Corner | Fixtures | CPU share (s) |
-|---|---|---|---|
-| dovik__aoi21_1 | tt | 10 | 107.1 |
-| dovik__aoi22_1 | tt | 24 | 256.9 |
-| dovik__buf_2 | tt | 2 | 21.4 |
-| dovik__inv_1 | tt | 2 | 21.4 |
-| dovik__inv_4 | tt | 2 | 21.4 |
-| dovik__nand2_1 | tt | 4 | 42.8 |
-| dovik__nand3_1 | tt | 6 | 64.2 |
-| dovik__nor2_1 | tt | 4 | 42.8 |
-| dovik__nor3_1 | tt | 6 | 64.2 |
-| dovik__oai21_1 | tt | 10 | 107.1 |
-| dovik__oai22_1 | tt | 24 | 256.9 |
-| dovik__tie_1 | tt | 0 | 0.0 |
-| dovik__aoi21_1 | ss | 10 | 110.3 |
-| dovik__aoi22_1 | ss | 24 | 264.7 |
-| dovik__buf_2 | ss | 2 | 22.1 |
-| dovik__inv_1 | ss | 2 | 22.1 |
-| dovik__inv_4 | ss | 2 | 22.1 |
-| dovik__nand2_1 | ss | 4 | 44.1 |
-| dovik__nand3_1 | ss | 6 | 66.2 |
-| dovik__nor2_1 | ss | 4 | 44.1 |
-| dovik__nor3_1 | ss | 6 | 66.2 |
-| dovik__oai21_1 | ss | 10 | 110.3 |
-| dovik__oai22_1 | ss | 24 | 264.7 |
-| dovik__tie_1 | ss | 0 | 0.0 |
+| Cell | Corner | Fixtures |
+|---|---|---|
+| dovik__aoi21_1 | tt | 10 |
+| dovik__aoi22_1 | tt | 24 |
+| dovik__buf_2 | tt | 2 |
+| dovik__inv_1 | tt | 2 |
+| dovik__inv_4 | tt | 2 |
+| dovik__nand2_1 | tt | 4 |
+| dovik__nand3_1 | tt | 6 |
+| dovik__nor2_1 | tt | 4 |
+| dovik__nor3_1 | tt | 6 |
+| dovik__oai21_1 | tt | 10 |
+| dovik__oai22_1 | tt | 24 |
+| dovik__tie_1 | tt | 0 |
+| dovik__aoi21_1 | ss | 10 |
+| dovik__aoi22_1 | ss | 24 |
+| dovik__buf_2 | ss | 2 |
+| dovik__inv_1 | ss | 2 |
+| dovik__inv_4 | ss | 2 |
+| dovik__nand2_1 | ss | 4 |
+| dovik__nand3_1 | ss | 6 |
+| dovik__nor2_1 | ss | 4 |
+| dovik__nor3_1 | ss | 6 |
+| dovik__oai21_1 | ss | 10 |
+| dovik__oai22_1 | ss | 24 |
+| dovik__tie_1 | ss | 0 |
 
 ## Slowest side state
 
@@ -248,7 +239,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai22_1 | tt | A1&A2&!B1&B2 | 3.156 |
 | dovik__oai22_1 | tt | A1&A2&B1&!B2 | 3.714 |
 | dovik__oai22_1 | tt | A1&A2&B1&B2 | 1.744 |
-| dovik__tie_1 | tt |  | 0 |
+| dovik__tie_1 | tt | none (no input) | 0 |
 | dovik__aoi21_1 | ss | !A1&!A2&!B1 | 0.01429 |
 | dovik__aoi21_1 | ss | !A1&!A2&B1 | 0.3432 |
 | dovik__aoi21_1 | ss | !A1&A2&!B1 | 0.0211 |
@@ -327,7 +318,7 @@ The Liberty table of each arc takes, entry by entry, the slowest of its side sta
 | dovik__oai22_1 | ss | A1&A2&!B1&B2 | 0.4667 |
 | dovik__oai22_1 | ss | A1&A2&B1&!B2 | 0.5338 |
 | dovik__oai22_1 | ss | A1&A2&B1&B2 | 0.2677 |
-| dovik__tie_1 | ss |  | 0 |
+| dovik__tie_1 | ss | none (no input) | 0 |
 
 ## NOR2 leakage by state
 
