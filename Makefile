@@ -95,7 +95,7 @@ study: extract extract-kit
 margins: extract extract-kit
 	$(PYTHON) -m dovik.study.margins sweep
 
-datasheet: study margins
+datasheet: study margins liberty
 	$(PYTHON) -m dovik.study.datasheet
 
 # width tuning of one cell (make tune CELL=inv_1), written under build/tuning; make adopt CELL=inv_1 copies the

@@ -299,3 +299,18 @@ def test_alter_moves_a_ramp_and_a_load_in_place(tmp_path):
 
     # four times the load takes longer, and a slower ramp longer again
     assert 1.5 * first < loaded < slow
+
+
+@pytest.mark.parametrize("line, tried", [
+    ("Warning: Dynamic gmin stepping failed", True),
+    ("gmin stepping failed", True),
+    ("  source stepping failed", True),
+    ("Warning: source stepping failed", True),
+    ("Error: gmin stepping failed", False),
+    ("gmin stepping failed, run aborted", False),
+    ("run simulation(s) aborted", False),
+])
+def test_a_failed_step_is_one_try_and_anything_more_is_an_error(line, tried):
+    from dovik.spice.session import ERROR, STEPPING
+    assert ERROR.search(line)
+    assert bool(STEPPING.match(line)) is tried

@@ -18,8 +18,9 @@ LIMITS = Path("signoff/dovik.limits.toml")
 ERROR = re.compile(r"error|fail|abort|singular|too small|not found|no such|cannot|could not|unknown|"
                    r"not available|zero length|skipped", re.I)
 
-# A failed gmin or source step is one try of several; a real failure is reported again as an abort.
-STEPPING = re.compile(r"^\s*(dynamic )?(gmin|source) stepping failed\s*$", re.I)
+# A failed gmin or source step is one try of several; a real failure is reported again as an abort. ngspice 45
+# prints some of these as warnings.
+STEPPING = re.compile(r"^\s*(warning:\s*)?(dynamic )?(gmin|source) stepping failed\s*$", re.I)
 
 
 # rusage lines kept from a session, by the name we give them

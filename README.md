@@ -88,7 +88,7 @@ One circuit holds a fixture for every arc of every cell: the cell with a supply 
 
 The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 128 ns, so the indices run from 10 ns to 640 ns and from 0.8 fF to 49 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (124 ns in the datasheet), which is the figure to quote.
 
-The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state.
+The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state. The page names its results by a digest of them, so that it reads the same for the same results, and the CPU, memory and wall-clock time of each session go to `build/reports/characterisation_cost.md`, written by the same command.
 
 ## Study figures and noise margins
 
@@ -96,7 +96,9 @@ The results of every side state are stored in `build/char/<corner>/<cell>.json`.
 
 `python -m dovik.study.margins` finds the static noise margins. The DC transfer curve of every input is swept in 1 mV steps under every side state that lets that input move the output. VIL and VIH are taken at the unity-gain points (slope −1 for an inverting curve and +1 for a non-inverting one), placed between two steps on the logarithm of the gain, which grows about exponentially there, NML = VIL − VOL and NMH = VOH − VIH, and a cell's figure is the least of these. `signoff run` runs `python -m dovik.study.margins bench` as the bench `margins_<cell>` at all five corners on the netlist and models it supplies, and the locked rows `margin_<cell>` hold each drawn cell to at least 1 mV.
 
-`make datasheet` writes `doc/datasheet.md` from both, and draws delay against H and the transfer curves at the five corners as PNG files under `build/datasheet/`.
+The same command then runs the testbed at ss at H = 4 alone, without leakage instances, into `build/study/ss`, for the datasheet's ss delay and FO4 (about 400 CPU s).
+
+`make datasheet` writes `doc/datasheet.md` from both, the LEF sizes and our tt Liberty's pin capacitances. It draws delay against H and the transfer curves at the five corners of every cell under `build/datasheet/`, and writes the two plots that the datasheet shows into `doc/plots/`.
 
 ## Width tuning
 
