@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -149,3 +150,47 @@ def test_garbled_cost_fails(tmp_path, change, message):
     logs = {"inv_1": read_log(write(tmp_path / "inv_1.jsonl", entries, 1))}
     with pytest.raises(ReportError, match=message):
         document(logs, "a test")
+
+
+# the Pareto set's status and the delay cap
+
+def test_a_pareto_point_over_the_delay_cap_says_so(tmp_path):
+    over = entry(2, 8.0, "infeasible", delay=130.0, pareto=True)
+    over["verdicts"]["delay"] = "130.000 ns over the cap of 126.000 ns"
+    path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 9.0, pareto=True), over], 1)
+    text = document({"inv_1": read_log(path)}, "a test")
+    assert "has 2 points, and one of them fails a check that the last column names." in text
+    rows = [line for line in text.splitlines() if line.startswith("| Pareto")]
+    assert rows[0].startswith("| Pareto, chosen | 1 |") and rows[0].endswith("| feasible |")
+    assert rows[1].startswith("| Pareto | 2 |") and rows[1].endswith("| over the delay cap |")
+
+
+def test_a_pareto_set_of_feasible_points_says_so(tmp_path):
+    path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0, pareto=True), entry(1, 9.0, pareto=True)], 1)
+    assert "has 2 points, all of them feasible." in document({"inv_1": read_log(path)}, "a test")
+
+
+def test_an_infeasible_entry_that_fails_nothing_stops():
+    from dovik.tuning.report import status_text
+    odd = entry(2, 8.0, "infeasible")
+    odd["verdicts"]["delay"] = "pass"
+    with pytest.raises(ReportError, match="fails no check"):
+        status_text(odd)
+
+
+def test_the_plot_draws_the_delay_cap(tmp_path, monkeypatch):
+    from dovik.tuning import report
+    drawn = {}
+
+    def keep(figure, path, generator):
+        drawn[Path(path).name] = figure
+        return path
+
+    monkeypatch.setattr(report, "save", keep)
+    path = write(tmp_path / "inv_1.jsonl", [entry(0, 10.0), entry(1, 9.0, delay=110.0)], 1)
+    header, entries = read_log(path)
+    header["workload"] = {**header["workload"], "delay_cap": 1.05}
+    report.plot({"inv_1": (header, entries)}, tmp_path)
+    axes = drawn["tuning_energy_delay.png"].axes[0]
+    vertical = [line.get_xdata()[0] for line in axes.get_lines() if line.get_label() == "delay cap"]
+    assert vertical == [pytest.approx(1.05 * 126.0)]
