@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from dovik.characterisation.report import (DigestError, cost_report, input_digest, main, report,
-                                           without_cost)
+from dovik.characterisation.report import cost_report, main, report
+from dovik.digest import DigestError, input_digest, without_cost
 from dovik.characterisation.select import SelectionError
 
 SESSION = {"corner": "tt", "transients": 53, "cpu_s": 300.0, "peak_mb": 444.4, "fixtures": 6, "steps_per_run": 500,

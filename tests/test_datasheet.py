@@ -193,7 +193,8 @@ def test_our_cell_without_its_capacitance_fails():
 
 def liberty(tmp_path, unit="1, pf", capacitance="0.0015", cell="dovik__inv_1"):
     path = tmp_path / "made_up.lib"
-    path.write_text(f"library (made_up) {{\n  capacitive_load_unit ({unit});\n  cell ({cell}) {{\n"
+    path.write_text(f"library (made_up) {{\n  time_unit : \"1ns\";\n  capacitive_load_unit ({unit});\n"
+                    f"  cell ({cell}) {{\n"
                     f"    pin (A) {{ direction : input; capacitance : {capacitance}; }}\n"
                     "    pin (Y) { direction : output; function : \"!A\"; }\n  }\n}\n")
     return path

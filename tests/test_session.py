@@ -314,3 +314,21 @@ def test_a_failed_step_is_one_try_and_anything_more_is_an_error(line, tried):
     from dovik.spice.session import ERROR, STEPPING
     assert ERROR.search(line)
     assert bool(STEPPING.match(line)) is tried
+
+
+def test_named_corners_keep_the_order_given():
+    from dovik.spice.session import named_corners
+    assert [corner.name for corner in named_corners(["ss", "tt"])] == ["ss", "tt"]
+    assert [corner.name for corner in named_corners(["tt", "ss"])] == ["tt", "ss"]
+
+
+@pytest.mark.parametrize("names, message", [
+    ([], "no corner named; the limits have tt"),
+    (["nokit"], "no corner nokit in the limits"),
+    (["tt", "nokit"], "no corner nokit in the limits"),
+    (["ss", "ss"], "corner ss is named more than once"),
+])
+def test_named_corners_refuse_none_unknown_and_twice(names, message):
+    from dovik.spice.session import named_corners
+    with pytest.raises(SpiceError, match=message):
+        named_corners(names)

@@ -772,7 +772,7 @@ def test_fo4_run_is_written_beside_the_full_one(monkeypatch, tmp_path):
     written = json.loads((tmp_path / "study" / "ss" / "dovik__nand2_1.json").read_text())
     assert written["fo4_ns"] == 12.0 and written["worst"]["pin"] == "A"
     assert json.loads((tmp_path / "study" / "ss" / "summary.json").read_text()) == summary
-    assert any("E_sw fJ" in line for line in study.table_lines(summary))
+    assert any("E_sw fJ" in line for line in study.fo4_table_lines(summary))
 
 
 def test_fo4_run_without_its_inverter_fails(monkeypatch, tmp_path):

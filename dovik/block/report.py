@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterisation.report import DIGEST_DIGITS, DigestError, input_digest
+from ..digest import DIGEST_DIGITS, DigestError, input_digest
 from .check import BlockError, read_netlist
 from .timing import TimingError, read_report, worst
 

@@ -14,7 +14,7 @@ from ..cell import DescriptionError, load_all
 from ..kit import KitError
 from ..spice import benches, waves
 from ..spice.benches import BenchError, Fixture, digest
-from ..spice.session import Session, SpiceError, corners
+from ..spice.session import Session, SpiceError, named_corners
 from ..spice.waves import WaveError
 
 GENERATOR = "dovik.characterisation.characterise"
@@ -340,20 +340,6 @@ class Run:
         return results, stats
 
 
-def chosen_corners(names):
-    """The named corners of the limits, each once; an empty list is an error rather than nothing to do."""
-    known = corners()
-    if not names:
-        raise CharacterisationError(f"--corners names no corner; the limits have {', '.join(known)}")
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise CharacterisationError(f"no corner {', '.join(unknown)} in the limits, which have {', '.join(known)}")
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise CharacterisationError(f"corner {', '.join(twice)} is named more than once")
-    return [known[name] for name in names]
-
-
 def run_corner(cells, corner, netlists, out, timeout):
     folder = Path(out) / "runs" / f"char_{corner.name}"
 
@@ -382,7 +368,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = load_all(args.cells)
-        chosen = chosen_corners(args.corners)
+        chosen = named_corners(args.corners, "--corners names no corner")
     except (DescriptionError, SpiceError, KitError, CharacterisationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

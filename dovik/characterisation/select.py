@@ -9,9 +9,9 @@ import numpy as np
 
 from ..cell import DescriptionError, load_all
 from ..kit import KitError
-from ..spice.session import SpiceError
+from ..spice.session import SpiceError, named_corners
 from ..views.liberty import LibertyError, library_name, liberty_text
-from .characterise import CharacterisationError, chosen_corners
+from .characterise import CharacterisationError
 
 LIBERTY_CORNERS = ("tt", "ss")
 TABLE_KEYS = ("delay_ns", "slew_ns", "energy_pj", "charge_pc")
@@ -148,7 +148,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cells = load_all(args.cells)
-        chosen = chosen_corners(args.corners)
+        chosen = named_corners(args.corners, "--corners names no corner")
 
         # every corner's text before any file, so that a bad result leaves no library behind
         texts = {}

@@ -66,6 +66,21 @@ def corners(path=LIMITS):
     return found
 
 
+
+def named_corners(names, nothing="no corner named", path=LIMITS):
+    """The named corners of the limits, in the order given and each once; no name at all is an error rather than
+    nothing to do."""
+    known = corners(path)
+    if not names:
+        raise SpiceError(f"{nothing}; the limits have {', '.join(known)}")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SpiceError(f"no corner {', '.join(unknown)} in the limits, which have {', '.join(known)}")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SpiceError(f"corner {', '.join(twice)} is named more than once")
+    return [known[name] for name in names]
+
 def options(path=LIMITS):
     """The simulator options every run shares with signoff, as one .option line."""
     text = read_limits(path).get("spice", {}).get("options")

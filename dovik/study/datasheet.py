@@ -10,8 +10,10 @@ from pathlib import Path
 
 from .. import plots as committed
 from ..cell import DescriptionError, load_all
-from ..kit import KIT, KIT_LIBRARY, KitError, kit_root, liberty_cell, plain
-from ..characterisation.report import DIGEST_DIGITS, STUDY_NOR2_RATIO, DigestError, input_digest
+from ..kit import KIT, KIT_LIBRARY, KitError, kit_root, plain
+from ..characterisation.report import STUDY_NOR2_RATIO
+from ..digest import DIGEST_DIGITS, DigestError, input_digest
+from ..views.verilog import DelayError, read_liberty
 from .testbed import FO4_FANOUT, INVERTERS, StudyError, delays_by_fanout
 
 GENERATOR = "dovik.study.datasheet"
@@ -202,19 +204,21 @@ def input_capacitance(path, names):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: missing; run make liberty first")
-    text = path.read_text()
-    unit = re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", text)
-    if not unit or unit[2].lower() not in CAPACITANCE_UNITS:
+    try:
+        library = read_liberty(path)
+    except DelayError as error:
+        raise DatasheetError(str(error)) from None
+    unit = library.get("capacitive_load_unit")
+    if not isinstance(unit, list) or len(unit) != 2 or str(unit[1]).lower() not in CAPACITANCE_UNITS:
         raise DatasheetError(f"{path}: no capacitive_load_unit in pF or fF")
-    scale = float(unit[1]) * CAPACITANCE_UNITS[unit[2].lower()]
+    scale = float(unit[0]) * CAPACITANCE_UNITS[str(unit[1]).lower()]
+    cells = {plain(cell.args[0]): cell for cell in library.get_groups("cell")}
     found = {}
     for name in names:
-        try:
-            cell = liberty_cell(text, name, path.name)
-        except KitError as error:
-            raise DatasheetError(str(error)) from None
+        if name not in cells:
+            raise DatasheetError(f"{path.name}: no cell {name}")
         pins = {}
-        for pin in cell.get_groups("pin"):
+        for pin in cells[name].get_groups("pin"):
             if plain(pin.get("direction")) == "input":
                 where = f"{path.name}: {name} pin {plain(pin.args[0])}"
                 value = number({"capacitance": pin.get("capacitance")}, "capacitance", where)

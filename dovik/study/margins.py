@@ -18,7 +18,7 @@ from ..kit import KitError, cell_pins, kit_liberty
 from ..layout import template
 from ..spice import benches
 from ..spice.benches import BenchError, digest
-from ..spice.session import ERROR, STEPPING, Session, SpiceError, corners, read_table, spinit
+from ..spice.session import ERROR, STEPPING, Session, SpiceError, corners, named_corners, read_table, spinit
 from .testbed import PAIRS
 
 STEP = 1e-3
@@ -600,12 +600,8 @@ def netlist_paths(targets, extracted):
 
 
 def chosen_corners(names):
-    known = corners()
-    names = names or list(known)
-    missing = [name for name in names if name not in known]
-    if missing:
-        raise MarginError(f"no corner {', '.join(missing)} in the limits")
-    return [known[name] for name in names]
+    """The named corners, or every corner of the limits where none is named."""
+    return named_corners(names or list(corners()))
 
 
 def command_bench(args):

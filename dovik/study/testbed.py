@@ -20,7 +20,7 @@ from ..kit import KIT, KIT_LIBRARY, KitError, cell_pins, kit_liberty as kit_file
 from ..layout import template
 from ..spice import benches, waves
 from ..spice.benches import BenchError, digest
-from ..spice.session import Session, SpiceError, corners
+from ..spice.session import Session, SpiceError, named_corners
 
 GENERATOR = "dovik.study.testbed"
 OURS = "dovik"
@@ -499,6 +499,23 @@ def fo4(records):
     return average(at_fanout(table, key, FO4_FANOUT))
 
 
+def at_fo4(table, key, sides):
+    """The delays and switching energy of input key at fanout 4, and each input's slowest side state there."""
+    loaded = at_fanout(table, key, FO4_FANOUT)
+    states = [{"pin": pin, "side": side_levels(side), "average_delay_ns": average(at_fanout(table, (pin, side), FO4_FANOUT)),
+               "slowest": sides[pin] == (pin, side)} for pin, side in table]
+    return {"delay_rise_ns": loaded["rise"]["delay"], "delay_fall_ns": loaded["fall"]["delay"],
+            "delay_average_ns": average(loaded),
+            "energy_rise_fj": loaded["rise"]["energy"], "energy_fall_fj": loaded["fall"]["energy"],
+            "energy_fj": average(loaded, "energy"),
+            "side_states": states}
+
+
+def delay_table(table, key):
+    return {str(fanout): {"rise": entry["rise"]["delay"], "fall": entry["fall"]["delay"], "average": average(entry)}
+            for fanout, entry in sorted(table[key].items())}
+
+
 def cell_figures(records, tau_ns):
     """g and p of the worst input, its delays and switching energy at fanout 4."""
     tau_ns = _finite(tau_ns, "tau")
@@ -511,19 +528,17 @@ def cell_figures(records, tau_ns):
         points = {fanout: (average(entry) if name == "average" else entry[name]["delay"])
                   for fanout, entry in table[key].items()}
         fits[name] = fit(points)
-    loaded = at_fanout(table, key, FO4_FANOUT)
-    states = [{"pin": pin, "side": side_levels(side), "average_delay_ns": average(at_fanout(table, (pin, side), FO4_FANOUT)),
-               "slowest": sides[pin] == (pin, side)} for pin, side in table]
     return {"pin": key[0], "side": side_levels(key[1]),
             "g": fits["average"]["slope_ns"] / tau_ns, "p": fits["average"]["intercept_ns"] / tau_ns,
-            "fit": fits,
-            "delay_ns": {str(fanout): {"rise": entry["rise"]["delay"], "fall": entry["fall"]["delay"],
-                                       "average": average(entry)} for fanout, entry in sorted(table[key].items())},
-            "delay_rise_ns": loaded["rise"]["delay"], "delay_fall_ns": loaded["fall"]["delay"],
-            "delay_average_ns": average(loaded),
-            "energy_rise_fj": loaded["rise"]["energy"], "energy_fall_fj": loaded["fall"]["energy"],
-            "energy_fj": average(loaded, "energy"),
-            "side_states": states}
+            "fit": fits, "delay_ns": delay_table(table, key), **at_fo4(table, key, sides)}
+
+
+def loaded_figures(records):
+    """The worst input at fanout 4 alone, in its slowest side state, with its delays and energy there."""
+    table = edges(records)
+    key, sides = worst_input(table)
+    return {"pin": key[0], "side": side_levels(key[1]), "delay_ns": delay_table(table, key),
+            **at_fo4(table, key, sides)}
 
 
 def delays_by_fanout(worst, what="the worst input"):
@@ -553,16 +568,23 @@ def highest_leakage(states):
     return worst
 
 
+def library_fo4(gates, records):
+    """FO4 of each library in the study, from its own inverter."""
+    found = {}
+    for library, inverter in INVERTERS.items():
+        if any(gate.library == library for gate in gates):
+            if inverter not in records:
+                raise StudyError(f"the {library} figures need {inverter} in the study")
+            found[library] = fo4(records[inverter])
+    return found
+
+
 def library_figures(gates, records, leakage):
     """FO4 and tau of each library from its own inverter, and every cell's figures relative to that inverter."""
     results, libraries = {}, {}
-    for library, inverter in INVERTERS.items():
+    for library, fo4_ns in library_fo4(gates, records).items():
+        inverter = INVERTERS[library]
         mine = [gate for gate in gates if gate.library == library]
-        if not mine:
-            continue
-        if inverter not in records:
-            raise StudyError(f"the {library} figures need {inverter} in the study")
-        fo4_ns = fo4(records[inverter])
         tau_ns = fo4_ns / TAU_PER_FO4
         base = cell_figures(records[inverter], tau_ns)
         base_leakage = highest_leakage(leakage[inverter])
@@ -721,31 +743,13 @@ def corner_stats(cells):
             "cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 2), "cells": cells}
 
 
-def loaded_figures(records, fanout=FO4_FANOUT):
-    """The worst input at one fanout, in its slowest side state, with its delays and energy there."""
-    table = edges(records)
-    key, sides = worst_input(table, fanout)
-    loaded = at_fanout(table, key, fanout)
-    states = [{"pin": pin, "side": side_levels(side), "average_delay_ns": average(at_fanout(table, (pin, side), fanout)),
-               "slowest": sides[pin] == (pin, side)} for pin, side in table]
-    return {"pin": key[0], "side": side_levels(key[1]),
-            "delay_ns": {str(fanout): {"rise": loaded["rise"]["delay"], "fall": loaded["fall"]["delay"],
-                                       "average": average(loaded)}},
-            "delay_rise_ns": loaded["rise"]["delay"], "delay_fall_ns": loaded["fall"]["delay"],
-            "delay_average_ns": average(loaded), "energy_fj": average(loaded, "energy"), "side_states": states}
-
-
 def write_at_fo4(gates, corner, found, out):
     """A corner run at the FO4 fanout alone: each cell's worst input there and each library's FO4. g and p need
     the other fanouts and leakage its own instances, so this corner has neither."""
     records = {gate.name: found[corner.name, gate.name][0] for gate in gates}
     cells = {gate.name: found[corner.name, gate.name][2] for gate in gates}
-    libraries = {}
-    for library, inverter in INVERTERS.items():
-        if any(gate.library == library for gate in gates):
-            if inverter not in records:
-                raise StudyError(f"the {library} figures need {inverter} in the study")
-            libraries[library] = {"inverter": inverter, "fo4_ns": fo4(records[inverter])}
+    libraries = {library: {"inverter": INVERTERS[library], "fo4_ns": fo4_ns}
+                 for library, fo4_ns in library_fo4(gates, records).items()}
 
     target = Path(out) / "study" / corner.name
     target.mkdir(parents=True, exist_ok=True)
@@ -771,15 +775,18 @@ def write_at_fo4(gates, corner, found, out):
     return summary
 
 
+def fo4_table_lines(summary):
+    """The table of a corner run at fanout 4 alone, which has no g, p or leakage."""
+    lines = [f"{'cell':28} {'input':6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9}"]
+    for row in summary["cells"]:
+        lines.append(f"{row['cell']:28} {row['worst_input']:6} {row['delay_rise_ns']:9.2f} {row['delay_fall_ns']:9.2f} "
+                     f"{row['energy_fj']:9.4f}")
+    for name, library in summary["libraries"].items():
+        lines.append(f"{name}: FO4 {library['fo4_ns']:.2f} ns")
+    return lines
+
+
 def table_lines(summary):
-    if "g" not in summary["cells"][0]:
-        lines = [f"{'cell':28} {'input':6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9}"]
-        for row in summary["cells"]:
-            lines.append(f"{row['cell']:28} {row['worst_input']:6} {row['delay_rise_ns']:9.2f} {row['delay_fall_ns']:9.2f} "
-                         f"{row['energy_fj']:9.4f}")
-        for name, library in summary["libraries"].items():
-            lines.append(f"{name}: FO4 {library['fo4_ns']:.2f} ns")
-        return lines
     lines = [f"{'cell':28} {'input':6} {'g':>6} {'p':>6} {'rise ns':>9} {'fall ns':>9} {'E_sw fJ':>9} {'rel':>6} "
              f"{'leak pW':>9} {'rel':>6}"]
     for row in summary["cells"]:
@@ -793,17 +800,11 @@ def table_lines(summary):
 
 def chosen_corners(full, loaded):
     """The corners of the limits run at every fanout and at FO4 alone; each may be named once, in either list."""
-    names = [*full, *loaded]
-    if not names:
-        raise StudyError("no corner to run")
-    known = corners()
-    missing = [name for name in names if name not in known]
-    if missing:
-        raise StudyError(f"no corner {', '.join(missing)} in the limits")
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise StudyError(f"corner {', '.join(twice)} is named more than once")
-    return [known[name] for name in full], [known[name] for name in loaded]
+    try:
+        found = named_corners([*full, *loaded], "no corner to run")
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
+    return found[:len(full)], found[len(full):]
 
 
 def main(argv=None):
@@ -831,16 +832,16 @@ def main(argv=None):
     started = time.monotonic()
     try:
         found = simulate_all(gates, chosen, args.out, args.timeout, workers, fanouts)
-        summaries = [write_corner(gates, corner, found, args.out) for corner in full]
-        summaries += [write_at_fo4(gates, corner, found, args.out) for corner in loaded]
+        summaries = [(write_corner(gates, corner, found, args.out), table_lines) for corner in full]
+        summaries += [(write_at_fo4(gates, corner, found, args.out), fo4_table_lines) for corner in loaded]
     except (StudyError, SpiceError, BenchError, waves.WaveError, KitError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    for summary in summaries:
+    for summary, lines in summaries:
         stats = summary["session"]
         print(f"study {summary['corner']['name']}: {stats['sessions']} sessions, {stats['transients']} transients, "
               f"{stats['cpu_s']} CPU s, {time.monotonic() - started:.0f} s")
-        for line in table_lines(summary):
+        for line in lines(summary):
             print(f"  {line}")
     return 0
 

@@ -179,7 +179,7 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 
 | Folder | Contents |
 |---|---|
-| `dovik/` | The Python package: cell descriptions and their width lattices (`cell.py`), the build (`build.py`) and the kit's files (`kit.py`) |
+| `dovik/` | The Python package: cell descriptions and their width lattices (`cell.py`), the build (`build.py`), the kit's files (`kit.py`), the digests that name a document's inputs (`digest.py`) and the committed plots (`plots.py`) |
 | `dovik/layout/` | Row template, rule table, geometry core, primitives, generator, and the regions that the LEF and .mag writers share |
 | `dovik/views/` | Writers for CDL, Verilog, LEF, .mag and Liberty |
 | `dovik/spice/` | The ngspice session, the fixtures, the waveform measures and the cross-checks of leakage, energy and pin capacitance |
@@ -195,5 +195,5 @@ The machine provides these. The Python packages (numpy, scipy, gdstk, klayout, p
 | `lib/` | Committed views (CDL, .mag, LEF, Verilog, Liberty), copied from `build/` by `make lib` |
 | `signoff/` | `dovik.toml`, the locked `dovik.limits.toml` and the `pending` list |
 | `tests/` | pytest files, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the patches that plant test bugs |
-| `doc/` | The design review table, the characterisation report, the datasheet, the tuning report and the block page |
+| `doc/` | The design review table, the characterisation report, the datasheet, the tuning report and the block page, with their committed plots in `doc/plots/` |
 | `build/` | Everything the build and signoff write (not committed) |

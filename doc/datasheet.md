@@ -2,7 +2,7 @@
 
 # dovik datasheet
 
-These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet`, from inputs of digest `8ff7734c14aa`. That is the first 12 hex digits of a sha256 over the study and margin results (less their CPU, memory and wall-clock figures), the LEF views, our tt Liberty and the cell descriptions.
+These are the gate figures of the reference study (section II), measured on our extracted layouts at 0.5 V and 25 C in the tt corner, with the same figures for the nearest sky130_fd_sc_hd cell, extracted from the kit's own layout by `signoff extract` and run through the same testbed. The figures come from `make datasheet`, from inputs of digest `aa8c6bbfe3a8`. That is the first 12 hex digits of a sha256 over the study and margin results (less their CPU, memory and wall-clock figures), the LEF views, our tt Liberty and the cell descriptions.
 
 ## How the figures are taken
 
