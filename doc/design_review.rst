@@ -199,3 +199,8 @@ The last column names what covers each finding in this project, either a signoff
      - oai22_1 with a width step between its A and B groups (nfet_a 0.42, nfet_b 0.48, pfets 0.42 um) takes 7 sites and took 9.9 s to draw. At 6 sites the bridge fits, but neither of the output's two contact columns sits on a vertical track and the output has no nfet-row strap, so every attempt failed only when its pin was placed. The tuner draws each point over the area cap in its main process, and differential evolution on oai22_1's lattice, where 17,292 of 17,424 points have a step, draws about 500 of them, some 80 minutes of drawing.
      - Before its gap row is placed, a bridged attempt is refused unless an output contact column lies on a vertical track or the output's nfet-row strap spans one. The layouts of 50 points drawn from both lattices with seed 2 did not change, and the case above takes 3 s.
      - ``test_bridged_output_without_a_track_is_refused_early``
+   * - DR-43
+     - wrong result
+     - Documents omitted that ss does not bound fs, margins hold at 25 C only, real edges slow lightly loaded cells past their tables, and tie outputs settle slowly after power-up.
+     - README and datasheet state them.
+     - Words only.

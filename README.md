@@ -53,7 +53,7 @@ The widths below are those `python -m dovik.build` prints, and the areas are the
 | `dovik__tie_1` | HI = 1, LO = 0 | 3 | 5.630 | conb_1 | 3 | 3.754 |
 | `dovik__fill_1`, `_2`, `_4` | rails, wells and implants | 1, 2, 4 | 1.877, 3.754, 7.507 | fill_1, fill_2, fill_4 | 1, 2, 4 | 1.251, 2.502, 5.005 |
 
-The tie cell is one nfet that pulls LO down with its gate on HI and one pfet that pulls HI up with its gate on LO, so no gate sits on a rail. The two gates are in separate columns and the drains share the column between them. Both devices are on with no voltage across them, so the cell's leakage is below what ngspice resolves, and its Liberty figure is zero.
+The tie cell is one nfet that pulls LO down with its gate on HI and one pfet that pulls HI up with its gate on LO, so no gate sits on a rail. The two gates are in separate columns and the drains share the column between them. Both devices are on with no voltage across them, so the cell's leakage is below what ngspice resolves, and its Liberty figure is zero. After a fast power-up only the two devices' subthreshold current pulls the outputs to their rails, far more slowly than a gate switches, so tied inputs are not valid at once.
 
 The starting widths keep one finger width per band in every cell, because a step in width costs a 0.48 um gate pitch and with it a site in aoi21_1 and oai21_1.
 
@@ -77,7 +77,7 @@ Every logic cell is drawn at the widths that its tuning chose (see Width tuning 
 
 Timing and power come from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, because other extractions of the same layout differ from it by more than the 5% that signoff's arcs check allows. `python -m dovik.characterisation.characterise` runs one ngspice process per Liberty corner (tt and ss), side by side and at most one per core. Each process is the ngspice binary in pipe mode (`ngspice -p`), driven line by line from Python, so the model library is read once and every later run only moves sources and loads in place with `alter`, which leaves the circuit as it is built. Each command ends with an `echo` marker, and any line that ngspice prints with an error, a failed analysis or a missing vector stops the run. Results are read back from `wrdata` files, whose columns and numbers are checked before use, so a lost measure can never turn into a zero.
 
-One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The run starts from the DC operating point, so the inner nodes start fully settled. A run lasts until every output has settled within 1% of its rail. How long that takes is learned once at the table's slowest entry and scaled by the load for the others (at least 4 FO4 after the ramp), and a run that is still moving is repeated at twice its length. The time step is capped at the run's length over 500. That cap was chosen against a run at half of it, where every delay, slew and pin charge of one cell of each kind agrees within 0.5% and every internal energy within 0.5% or 0.005 fJ at tt and ss (`make stepcap`, reported in `doc/step_cap.md`, and `tests/test_step_cap.py` at the table's corners, centre and slow-input small-load entries). Only the vectors that a measurement reads are saved and written.
+One circuit holds a fixture for every arc of every cell: the cell with a supply source of its own, one source per input and a capacitor load. An arc is an input, a side state of the other inputs under which that input moves the output, and an input edge. A transient runs all fixtures at one entry of the table. The input is a straight ramp whose 20 to 80% time is the slew index, delay is taken from 50% to 50% and output slew from 20% to 80%. The tables hold for such ramps. A real cell's edge of the same 20 to 80% time has a slower tail, and a lightly loaded cell driven by one is slower than its table entry, so STA can be optimistic on a path of lightly loaded stages. The run starts from the DC operating point, so the inner nodes start fully settled. A run lasts until every output has settled within 1% of its rail. How long that takes is learned once at the table's slowest entry and scaled by the load for the others (at least 4 FO4 after the ramp), and a run that is still moving is repeated at twice its length. The time step is capped at the run's length over 500. That cap was chosen against a run at half of it, where every delay, slew and pin charge of one cell of each kind agrees within 0.5% and every internal energy within 0.5% or 0.005 fJ at tt and ss (`make stepcap`, reported in `doc/step_cap.md`, and `tests/test_step_cap.py` at the table's corners, centre and slow-input small-load entries). Only the vectors that a measurement reads are saved and written.
 
 | Figure | How it is taken |
 |---|---|
@@ -88,7 +88,7 @@ One circuit holds a fixture for every arc of every cell: the cell with a supply 
 
 The table indices follow each corner's FO4, measured first in the same session on a chain of inv_1 stages that each drive four inverters. Slews run from 1/8 to 8 times the FO4 slew and loads from 0.5 to 32 times the input capacitance of inv_1, in steps of two. At tt this chain's FO4 is about 128 ns, so the indices run from 10 ns to 640 ns and from 0.8 fF to 49 fF. The chain's extra loads drive nothing, so its FO4 is a few per cent longer than the study testbed's (124 ns in the datasheet), which is the figure to quote.
 
-The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state. The page names its results by a digest of them, so that it reads the same for the same results, and the CPU, memory and wall-clock time of each session go to `build/reports/characterisation_cost.md`, written by the same command.
+The results of every side state are stored in `build/char/<corner>/<cell>.json`. Selection (`python -m dovik.characterisation.select`) is a separate step that reads only these files, takes each delay and slew entry from the slowest side state at that entry and the energy as the mean over side states, and writes `dovik_tt_025C_0v50.lib` and `dovik_ss_025C_0v50.lib` into `build/liberty/`. Arcs carry no `when` condition. Units are ns, pF, V, uA and pW, and the energy tables are in pJ. The temperature is 25 C, since the specification names none, and the library is shown to work at that temperature only. At 0.5 V ss is not the slowest corner for every edge, because fs slows nfet_01v8_lvt 2.2 times more than ss does, so the ss Liberty does not bound an fs chip. `python -m dovik.views.verilog` then writes each cell's Verilog model with a `specify` block whose delays are the tt Liberty entries at the third slew and third load index. `doc/characterisation.md` (written by `make lib`, or by `python -m dovik.characterisation.report` after any build) gives each corner's session, the slowest side state of every arc and the leakage of every state. The page names its results by a digest of them, so that it reads the same for the same results, and the CPU, memory and wall-clock time of each session go to `build/reports/characterisation_cost.md`, written by the same command.
 
 ## Study figures and noise margins
 

@@ -62,7 +62,7 @@ The plot below gives the worst input's delay against H in each library's own tau
 
 ## Noise margins
 
-Least noise margin in mV at 0.5 V in each corner. The binding corner is the one with the least margin. The specification requires a margin above zero at every corner. The library's own goal of 60 mV is printed by signoff and gates nothing.
+Least noise margin in mV at 0.5 V and 25 C in each corner. At fs the margins fall as the temperature rises, and the weakest cells lose theirs a little above 25 C. The binding corner is the one with the least margin. The specification requires a margin above zero at every corner. The library's own goal of 60 mV is printed by signoff and gates nothing.
 
 | Cell | tt | ss | ff | sf | fs | Binding corner | Binding input |
 |---|---|---|---|---|---|---|---|
