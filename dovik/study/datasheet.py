@@ -353,8 +353,8 @@ def datasheet(study, margins, sizes, run, leakage, tuned, slow, capacitance, dig
               "slope and intercept are g and p.", "",
               f"![Delay against fanout H of every cell, ours and the kit's](plots/{DELAY_PLOT})", "",
               "## Noise margins", "",
-              "Least noise margin in mV at 0.5 V and 25 C in each corner. At fs the margins fall as the temperature rises, "
-              "and the weakest cells lose theirs a little above 25 C. The binding corner is the one with the least margin. "
+              f"Least noise margin in mV at {vdd:g} V and {temp:g} C in each corner. At fs the margins fall as the temperature "
+              "rises, and the weakest cells lose theirs a little above 25 C. The binding corner is the one with the least margin. "
               "The specification requires a margin above zero at every corner. The library's own goal of "
               f"{STRETCH_V * 1e3:.0f} mV is printed by signoff and gates nothing.", "",
               "| Cell | tt | ss | ff | sf | fs | Binding corner | Binding input |", "|---|---|---|---|---|---|---|---|"]
